@@ -275,7 +275,8 @@ def measure_corner(entry, folder, lengths=LENGTHS):
                 "gm": get("gm"),
                 "gds": get("gds"),
                 "cgs": [abs(a) + b for a, b in zip(get("cgs"), get("cgso"))],
-                "cgd": [abs(a) + b for a, b in zip(get("cgd"), get("cgdo"))],
+                # in saturation the intrinsic gate-drain part is near zero in an AC run, so the overlap alone couples X to IN
+                "cgd": list(get("cgdo")),
                 "cgb": [abs(a) + b for a, b in zip(get("cgb"), get("cgbo"))],
                 "cx": [a + abs(b) for a, b in zip(get("capbd"), get("cdb"))],
             }
@@ -290,12 +291,14 @@ def parallel(work, items):
 
 
 HIGH_RESISTANCE = Corner("ss_cold_high", "ss", -40, passives="high")
+LOW_RESISTANCE = Corner("ss_cold_low", "ss", -40, passives="low")
+PASSIVE_CORNERS = (HIGH_RESISTANCE.name, LOW_RESISTANCE.name)
 
 
 def measure(folder, corners=CORNERS, lengths=LENGTHS):
-    """Device tables at every corner, and the resistor at ss, -40 C with the high-resistance corner."""
+    """Device tables at every corner, and the resistor at ss, -40 C with the high and the low passive corners."""
     folder = Path(folder) / "sweep"
-    tasks = [(entry, lengths) for entry in corners] + [(HIGH_RESISTANCE, lengths[:1])]
+    tasks = [(entry, lengths) for entry in corners] + [(extra, lengths[:1]) for extra in (HIGH_RESISTANCE, LOW_RESISTANCE)]
     found = parallel(lambda task: measure_corner(task[0], folder / task[0].name, task[1]), tasks)
     return {data.corner.name: data for data in found}
 
@@ -506,16 +509,19 @@ class Evaluation:
     box: dict
     first_form: dict
     pole_check: Loop
+    low_resistance: Loop
 
 
 def evaluate(measured, candidate, budgets=BUDGETS):
-    """The model at every corner with X loaded as in the box and as in the first form, and at ss, -40 C with high Rf."""
+    """The model at every corner with X loaded as in the box and as in the first form, and at ss, -40 C with high and low Rf."""
     typical = measured["tt"]
-    corners = [name for name in measured if name != HIGH_RESISTANCE.name]
+    corners = [name for name in measured if name not in PASSIVE_CORNERS]
     box = {name: loop(measured[name], candidate, typical, budgets.compensation_input) for name in corners}
     first_form = {name: loop(measured[name], candidate, typical, budgets.output_load) for name in corners}
-    pole_check = loop(measured["ss_cold"], candidate, typical, budgets.compensation_input, measured[HIGH_RESISTANCE.name])
-    return Evaluation(box, first_form, pole_check)
+    cold = measured["ss_cold"]
+    pole_check = loop(cold, candidate, typical, budgets.compensation_input, measured[HIGH_RESISTANCE.name])
+    low_resistance = loop(cold, candidate, typical, budgets.compensation_input, measured[LOW_RESISTANCE.name])
+    return Evaluation(box, first_form, pole_check, low_resistance)
 
 
 # Budget checks
@@ -537,7 +543,9 @@ def check_budgets(evaluation, budgets=BUDGETS, quick=False):
     corner, tz = worst({name: entry.transimpedance_dbohm() for name, entry in box.items()}, largest=False)
     if tz < budgets.tz_dbohm:
         failures.append(("transimpedance", corner, f"{tz:.2f} dBOhm under {budgets.tz_dbohm}"))
-    corner, share = worst({name: entry.discriminant_share() for name, entry in box.items()}, largest=False)
+    shares = {name: entry.discriminant_share() for name, entry in box.items()}
+    shares[LOW_RESISTANCE.name] = evaluation.low_resistance.discriminant_share()
+    corner, share = worst(shares, largest=False)
     if share < budgets.pole_margin:
         failures.append(("real main-loop poles", corner, f"discriminant {share:+.2f} of 4ac, under {budgets.pole_margin:+.2f}"))
     pole = evaluation.pole_check.input_pole() / (2 * math.pi)
@@ -582,7 +590,7 @@ def shapes(lengths=LENGTHS):
 def least_rf(measured, shape, budgets=BUDGETS):
     """The smallest Rf on the 10 ohm step that holds the transimpedance budget at every corner, or None."""
     typical = measured["tt"]
-    corners = [data for name, data in measured.items() if name != HIGH_RESISTANCE.name]
+    corners = [data for name, data in measured.items() if name not in PASSIVE_CORNERS]
 
     def lowest(rf):
         candidate = Candidate(*shape, rf)
@@ -800,6 +808,20 @@ def read_sizes(path):
     if not isinstance(entry["Rf"].get("ohms"), (int, float)) or entry["Rf"]["ohms"] <= 0:
         raise ValueError(f"sizes file {path}: Rf.ohms is not a positive number")
     return entry
+
+
+def candidate_from_sizes(entry):
+    """The candidate that a sizes file describes, in finger pairs of the search."""
+    unit = 2 * FINGER
+
+    def pairs(name):
+        device = entry.get(name, {"w": 0, "nf": 0})
+        count = device["w"] / unit
+        if abs(count - round(count)) > 1e-6 or device["nf"] != 2 * round(count):
+            raise ValueError(f"{name} of {device['w']} um in {device['nf']} fingers is not a whole number of {unit} um finger pairs")
+        return round(count)
+
+    return Candidate(entry["Ma"]["l"], pairs("Ma"), pairs("Mb"), pairs("Mdn"), pairs("Mdp"), entry["Rf"]["ohms"], entry["Rf"]["segments"])
 
 
 def paper_rows(evaluation, runs, candidate):

@@ -1,0 +1,267 @@
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+from quickreceiver import sizing, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+BUDGETS = sizing.BUDGETS
+
+
+# Budget checks on stand-in loops
+
+@dataclass
+class Stub:
+    current: float = 1e-3
+    tz: float = 63.0
+    share: float = 1.0
+    pole_hz: float = 900e6
+    bandwidth: float = 1e9
+    peaking: float = 0.0
+
+    def transimpedance_dbohm(self):
+        return self.tz
+
+    def discriminant_share(self):
+        return self.share
+
+    def input_pole(self):
+        return 2 * math.pi * self.pole_hz
+
+    def bandwidth_peaking(self):
+        return self.bandwidth, self.peaking
+
+
+def evaluation(**changed):
+    loops = {name: Stub() for name in ("tt", "ss_cold", "ff_hot")}
+    check = Stub()
+    for key, value in changed.items():
+        corner, field = key.split("__")
+        setattr(check if corner == "check" else loops[corner], field, value)
+    return sizing.Evaluation(loops, loops, check, loops["ss_cold"])
+
+
+def broken(**changed):
+    return [row[0] for row in sizing.check_budgets(evaluation(**changed))]
+
+
+def test_a_good_candidate_holds():
+    assert broken() == []
+
+
+@pytest.mark.parametrize("key, inside, outside, budget", [
+    ("ff_hot__current", 3.499e-3, 3.501e-3, "inverter current"),
+    ("ss_cold__tz", 62.01, 61.99, "transimpedance"),
+    ("tt__share", 0.21, 0.19, "real main-loop poles"),
+    ("check__pole_hz", 701e6, 699e6, "input pole, high resistance"),
+    ("ss_cold__bandwidth", 841e6, 839e6, "first-form bandwidth"),
+    ("ff_hot__peaking", 0.69, 0.71, "first-form peaking"),
+])
+def test_each_budget_just_inside_and_just_past(key, inside, outside, budget):
+    assert budget not in broken(**{key: inside})
+    assert budget in broken(**{key: outside})
+
+
+def test_worst_in_both_orders():
+    assert sizing.worst({"a": 1.0, "b": 2.0}, largest=True) == ("b", 2.0)
+    assert sizing.worst({"b": 2.0, "a": 1.0}, largest=True) == ("b", 2.0)
+    assert sizing.worst({"a": 1.0, "b": 2.0}, largest=False) == ("a", 1.0)
+    assert sizing.worst({"b": 2.0, "a": 1.0}, largest=False) == ("a", 1.0)
+    with pytest.raises(ValueError):
+        sizing.worst({}, largest=True)
+
+
+def runs(**changed):
+    made = {}
+    for name in ("tt", "ss_cold", "ff_hot"):
+        made[name] = sizing.Run(name, 1e-3, 0.85, [40e-15, 100e-15], tz=[63.0, 63.0], bandwidth=[1e9, 1e9],
+                                peaking=[0.0, 0.0], poles=[[complex(-6e9, 0), complex(-2e10, 0)]] * 2, noise=[0.2e-6, 0.2e-6])
+    for key, value in changed.items():
+        corner, field = key.split("__")
+        setattr(made[corner], field, value)
+    return [row[0] for row in sizing.check_runs(made)]
+
+
+@pytest.mark.parametrize("key, inside, outside, budget", [
+    ("ff_hot__idd", 3.499e-3, 3.501e-3, "inverter current"),
+    ("tt__tz", [62.01, 63.0], [61.99, 63.0], "transimpedance"),
+    ("ss_cold__bandwidth", [1e9, 841e6], [1e9, 839e6], "first-form bandwidth"),
+    ("tt__peaking", [0.0, 0.69], [0.0, 0.71], "first-form peaking"),
+    ("ff_hot__noise", [0.2e-6, 0.699e-6], [0.2e-6, 0.701e-6], "input noise"),
+    ("ss_cold__poles", [[complex(-6e9, 0)]] * 2, [[complex(-6e9, 1e8), complex(-6e9, -1e8)]] * 2, "real main-loop poles"),
+])
+def test_each_run_budget_just_inside_and_just_past(key, inside, outside, budget):
+    assert budget not in runs(**{key: inside})
+    assert budget in runs(**{key: outside})
+
+
+# The model against hand calculations
+
+def hand_loop(**changed):
+    values = dict(corner="tt", temp=27.0, trip=0.85, current=1e-3, gm=10e-3, go=2e-3, rf=1600.0, cin=400e-15, cf=20e-15,
+                  cx=80e-15, cgs_n=50e-15, cgs_p=50e-15, gm_n=5e-3, gm_p=5e-3, noise_units=(1, 1))
+    values.update(changed)
+    return sizing.Loop(**values)
+
+
+def test_transimpedance_against_its_closed_form():
+    entry = hand_loop()
+    gf = 1 / entry.rf
+    expected = (entry.gm - gf) / (gf * (entry.gm + entry.go))
+    assert 10 ** (entry.transimpedance_dbohm() / 20) == pytest.approx(expected, rel=1e-4)
+
+
+def test_poles_against_the_quadratic_worked_by_hand():
+    entry = hand_loop()
+    a = 400e-15 * 80e-15 + 20e-15 * 480e-15
+    b = 400e-15 * (2e-3 + 1 / 1600) + 80e-15 / 1600 + 20e-15 * 12e-3
+    c = 12e-3 / 1600
+    roots = sorted([(-b + s * math.sqrt(b * b - 4 * a * c)) / (2 * a) for s in (1, -1)], key=abs)
+    assert [pole.real for pole in entry.poles()] == pytest.approx(roots, rel=1e-9)
+    assert entry.real_poles()
+
+
+def test_input_pole_against_its_formula():
+    entry = hand_loop()
+    gain = 10e-3 / (2e-3 + 1 / 1600)
+    assert entry.input_pole() == pytest.approx((1 + gain) / (1600 * (400e-15 + (1 + gain) * 20e-15)))
+
+
+def test_complex_poles_are_refused():
+    # a fast, lightly loaded inverter with a heavy X: Q above 0.5
+    heavy = hand_loop(go=0.3e-3, cx=150e-15, cf=2e-15)
+    assert not heavy.real_poles()
+    with pytest.raises(ValueError, match="complex at ss_cold"):
+        sizing.refuse_complex({"tt": hand_loop(), "ss_cold": heavy})
+    sizing.refuse_complex({"tt": hand_loop()})
+
+
+def test_crossing_of_a_single_pole():
+    grid = sizing.log_grid(1e6, 1e11, 80)
+    magnitude = [1 / math.sqrt(1 + (f / 2e9) ** 2) for f in grid]
+    assert sizing.crossing(grid, magnitude) == pytest.approx(2e9, rel=0.01)
+    with pytest.raises(ValueError):
+        sizing.crossing(grid, [1.0] * len(grid))
+
+
+def test_integrate_a_flat_density():
+    points = [(1e6, 1e-12), (51e6, 1e-12), (101e6, 1e-12)]
+    assert sizing.integrate(points, 101e6) == pytest.approx(1e-8)
+    assert sizing.integrate(points, 51e6) == pytest.approx(1e-12 * math.sqrt(50e6))
+    with pytest.raises(ValueError):
+        sizing.integrate(points, 1e5)
+
+
+def test_flat_channel_and_resistor_noise_against_hand():
+    # at low frequency the input noise is Rf's 4kT/Rf and the channel's through Gf/gm
+    entry = hand_loop(noise_n=[(1e6, 1e-22), (1e10, 1e-22)], noise_p=[(1e6, 1e-22), (1e10, 1e-22)])
+    thermal = 4 * sizing.BOLTZMANN * 300.15 / 1600
+    channel = 2e-22 * ((1 / 1600) / (10e-3 - 1 / 1600)) ** 2
+    assert entry.input_noise_density(1e6) == pytest.approx(thermal + channel, rel=0.01)
+
+
+# Missing and garbled inputs
+
+def test_missing_simulation_output_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="missing"):
+        sizing.read_columns(tmp_path / "none.txt", 1)
+
+
+def test_garbled_simulation_output_fails(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" v-sweep   value\n 1.0  2.0\n 1.1  two\n 1.2  3.0\n")
+    with pytest.raises(spice.SimulationError, match="could not convert"):
+        sizing.read_columns(path, 1)
+    path.write_text(" v-sweep   value\n 1.0  2.0\n 1.1\n 1.2  3.0\n")
+    with pytest.raises(spice.SimulationError, match="expected 2 numbers"):
+        sizing.read_columns(path, 1)
+
+
+def test_missing_poles_fail(tmp_path):
+    path = tmp_path / "poles.txt"
+    path.write_text("pole(1) = 0.000000e+00,0.000000e+00\n")
+    with pytest.raises(spice.SimulationError, match="no poles"):
+        sizing.read_poles(path)
+
+
+def test_sizes_file_refused_when_missing_or_garbled(tmp_path):
+    with pytest.raises(ValueError, match="missing"):
+        sizing.read_sizes(tmp_path / "sizes.json")
+    path = tmp_path / "sizes.json"
+    path.write_text("{\"Ma\": ")
+    with pytest.raises(ValueError, match="not JSON"):
+        sizing.read_sizes(path)
+    path.write_text(json.dumps({"Ma": {"w": 10, "l": 0.15, "nf": 2}, "Mb": {"w": "wide", "l": 0.15, "nf": 2}, "Rf": {"ohms": 1600}}))
+    with pytest.raises(ValueError, match="Mb.w"):
+        sizing.read_sizes(path)
+    path.write_text(json.dumps({"Ma": {"w": 10, "l": 0.15, "nf": 2}, "Mb": {"w": 10, "l": 0.15, "nf": 2}}))
+    with pytest.raises(ValueError, match="no entry Rf"):
+        sizing.read_sizes(path)
+
+
+def test_unknown_process_is_refused():
+    with pytest.raises(ValueError, match="nokit"):
+        spice.Corner("odd", "nokit", 27)
+
+
+def test_models_need_the_kit(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(spice.SimulationError, match="missing"):
+        spice.header(spice.corner("tt"))
+
+
+# Predictions against ngspice on the schematic
+
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    path = ROOT / "build" / "sizes.json"
+    if not path.is_file():
+        pytest.fail("build/sizes.json is missing: run make build first")
+    candidate = sizing.candidate_from_sizes(sizing.read_sizes(path))
+    folder = tmp_path_factory.mktemp("sizing")
+    corners = [spice.corner(name) for name in ("tt", "ss_cold", "ff_hot")]
+    measured = sizing.measure(folder, corners, (candidate.length,))
+    runs = sizing.verify(candidate, measured, folder, corners)
+    model = sizing.with_noise(sizing.evaluate(measured, candidate), runs)
+    return candidate, model, runs
+
+
+def test_input_pole_within_25_percent(sized):
+    _candidate, model, runs = sized
+    simulated = abs(runs["tt"].poles[0][0])
+    assert not any(pole.imag for pole in runs["tt"].poles[0])
+    assert model.box["tt"].input_pole() == pytest.approx(simulated, rel=0.25)
+
+
+def test_noise_within_30_percent(sized):
+    _candidate, model, runs = sized
+    run = runs["tt"]
+    assert model.first_form["tt"].input_noise(run.bandwidth[1]) == pytest.approx(run.noise[1], rel=0.30)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff_hot"])
+def test_supply_current_within_15_percent(sized, corner):
+    _candidate, model, runs = sized
+    assert model.box[corner].current == pytest.approx(runs[corner].idd, rel=0.15)
+
+
+def test_ff_hot_current_under_its_budget(sized):
+    _candidate, _model, runs = sized
+    assert runs["ff_hot"].idd * 1e3 <= BUDGETS.inverter_ma_ff_hot
+
+
+def test_main_loop_holds_at_ss_cold(sized):
+    _candidate, _model, runs = sized
+    run = runs["ss_cold"]
+    assert run.tz[0] >= BUDGETS.tz_dbohm
+    assert run.bandwidth[0] >= BUDGETS.input_pole_hz
+    assert run.bandwidth[1] >= BUDGETS.first_form_bandwidth_hz
+
+
+def test_model_lower_root_within_10_percent_of_pz(sized):
+    _candidate, model, runs = sized
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        assert abs(model.box[corner].poles()[0]) == pytest.approx(abs(runs[corner].poles[0][0]), rel=0.10)

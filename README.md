@@ -1,0 +1,39 @@
+# quickreceiver_cells
+
+A Python library, built on `klayout.db`, that draws analog layout primitives for SKY130 (sky130A) and writes a matching SPICE netlist for every cell it draws. Each cell has one Python description, and both its GDS and its schematic netlist are written from it. The library holds multi-finger nfet_01v8 and pfet_01v8 devices with end dummies, res_high_po strings with dummy ends, substrate and n-well guard rings, and a small Manhattan router on met1 and met2 that joins pins by net name.
+
+The library is proven on the box TIA, the multi-path transimpedance amplifier of "High Bandwidth Transimpedance Amplifier Design Using Active Transmission Lines", redrawn for nfet_01v8 and pfet_01v8 at 1.8 V. The first form of the cell holds the main loop (Ma, Mb, a diode-connected load on X and the feedback resistor Rf) inside its guard rings. The compensation amplifier follows. `doc/box_tia.rst` describes the design and its results, and `doc/design_review.rst` the review of its plan.
+
+## Set-up on a fresh machine
+
+The main job, which builds every layout and netlist from source and signs them off:
+
+    python3 -m venv .venv && . .venv/bin/activate && pip install -e ".[test]" && make
+
+The tests, which build, run pytest and sign off:
+
+    python3 -m venv .venv && . .venv/bin/activate && pip install -e ".[test]" && make test
+
+`.ci/run` does the second on a fresh clone and then prints `signoff/pending`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, corners, mismatch and the specification table |
+| ngspice | sizing runs and the benches |
+| Magic, netgen, KLayout | called by `signoff` for extraction, LVS and DRC |
+| Python 3.11 with `klayout` and `pytest` from PyPI | the library, its build and its tests |
+
+The sky130A kit must be under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every unmet row and every part of the brief not built yet.
+
+## Targets
+
+| target | what it does |
+|---|---|
+| `make build` | sizing (`build/sizes.json`, `build/sizing.txt`), then every GDS (`build/gds/`) and netlist (`build/spice/`) |
+| `make signoff` | `signoff run signoff/box_tia.toml` |
+| `make test` | build, pytest, then sign-off |
+| `make` | build, then sign-off |
+
+`SIZING_JOBS` (default 2) sets how many ngspice runs the sizing starts at once, each on one thread.
