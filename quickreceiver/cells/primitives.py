@@ -1,0 +1,68 @@
+"""Test cells of one primitive each, inside its guard ring, for DRC and LVS on their own.
+
+    python -m quickreceiver.cells.primitives --out build
+"""
+
+import argparse
+import sys
+
+from quickreceiver.cell import Cell, box
+from quickreceiver.guard_ring import TAP, guard_ring
+from quickreceiver.mosfet import transistor
+from quickreceiver.resistor import resistor_string
+
+CLEAR = 1200
+PORT = 800
+
+
+def ringed(name, part, kind, ring_net, ports, mirror=False):
+    """The part inside a ring of kind, with a port pad for every other net along the left side."""
+    cell = Cell(name, ports)
+    placed = cell.place(part, 0, 0, mirror=mirror)
+    inside = placed.bbox().enlarged(CLEAR, CLEAR)
+    inside = box(inside.left - (len(ports) + 1) * 2 * PORT, inside.bottom, inside.right, inside.top)
+    cell.place(guard_ring(kind, inside, ring_net, name=f"ring_{kind}"))
+    x = inside.left + PORT
+    for net in ports:
+        if net == ring_net:
+            cell.label(net, "met1", box(inside.left - TAP, inside.bottom - TAP, inside.left, inside.bottom + PORT))
+            continue
+        y = (inside.bottom + inside.top) // 2 // 5 * 5
+        cell.port(net, "met2", box(x, y - PORT // 2, x + PORT, y + PORT // 2))
+        x += 2 * PORT
+    cell.route([net for net in ports if net != ring_net] + [ring_net])
+    return cell
+
+
+def cells():
+    """Variants that the box TIA does not draw: odd fingers, both gate bars, no dummies, other widths."""
+    made = []
+    nfet = {"g": "G", "d": "D", "s": "VSS", "b": "VSS"}
+    pfet = {"g": "G", "d": "D", "s": "VDD", "b": "VDD"}
+    made.append(ringed("prim_nfet_odd", transistor("nfet_01v8", 3.0, 0.15, 3, nfet, gate="both", name="M1"),
+                       "p", "VSS", ["G", "D", "VSS"]))
+    made.append(ringed("prim_nfet_bottom", transistor("nfet_01v8", 2.0, 0.5, 4, nfet, gate="bottom", dummies=False, name="M1"),
+                       "p", "VSS", ["G", "D", "VSS"]))
+    made.append(ringed("prim_pfet_both", transistor("pfet_01v8", 2.1, 0.15, 5, pfet, gate="both", name="M1"),
+                       "n", "VDD", ["G", "D", "VDD"]))
+    made.append(ringed("prim_pfet_single", transistor("pfet_01v8", 0.42, 0.15, 1, pfet, gate="top", name="M1"),
+                       "n", "VDD", ["G", "D", "VDD"], mirror=True))
+    made.append(ringed("prim_res_narrow", resistor_string(2500.0, 0.35, 1, ("A", "B"), dummy_net="VSS", name="R1"),
+                       "p", "VSS", ["A", "B", "VSS"]))
+    made.append(ringed("prim_res_wide", resistor_string(600.0, 5.73, 4, ("A", "B"), dummy_net="VSS", name="R1"),
+                       "p", "VSS", ["A", "B", "VSS"]))
+    return made
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m quickreceiver.cells.primitives", description=__doc__.splitlines()[0])
+    parser.add_argument("--out", required=True, help="build folder; gds/ and spice/ are written inside")
+    options = parser.parse_args(argv)
+    for cell in cells():
+        gds, spice = cell.write(options.out)
+        print(f"{cell.name}: {gds} and {spice}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

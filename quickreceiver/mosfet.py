@@ -1,0 +1,288 @@
+"""Multi-finger nfet_01v8 and pfet_01v8 with shared diffusion, end dummies and gate bars.
+
+Fingers are vertical poly stripes over one diffusion. Every contact column carries an
+li1 and a met1 strip. The drain comb rises to a met1 bus above the device and the
+source comb falls to a met1 bus below it, so both stay on met1. The top gate bar is
+li1 only, runs under the drain comb and comes up to met1 at pads beyond both ends.
+The bottom gate bar lies below the source bus and is met1 along its whole length.
+"""
+
+from quickreceiver import tech
+from quickreceiver.cell import Part, box
+from quickreceiver.netlist import transistor_lines
+
+# Buses, bars and pads are at least one router pitch tall, so that a track always lands on them.
+BUS = 500
+PAD = 600
+PAD_GAP = 300
+MARGIN = 20
+
+SIDES = ("top", "bottom", "both")
+INNER = tech.LICON_1 + 2 * tech.LICON_11
+OUTER = max(tech.POLY_7, tech.LICON_11 + tech.LICON_1 + tech.LICON_5A)
+
+
+def grid_nm(parameter, value_um):
+    exact = value_um * 1000
+    value_nm = round(exact)
+    if abs(exact - value_nm) > 1e-6 or value_nm % tech.GRID:
+        raise ValueError(f"{parameter} = {value_um} um is off the {tech.GRID} nm manufacturing grid (x.1b)")
+    return value_nm
+
+
+def check_transistor(device, w, l, nf, gate="top"):
+    if device not in tech.TRANSISTORS:
+        raise ValueError(f"device {device!r} is not a transistor that we draw in sky130A ({', '.join(tech.TRANSISTORS)})")
+    if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
+        raise ValueError(f"nf = {nf!r} must be a whole number of fingers, at least 1")
+    if gate not in SIDES:
+        raise ValueError(f"gate = {gate!r} must be one of {', '.join(SIDES)}")
+    width_nm = grid_nm("w", w)
+    length_nm = grid_nm("l", l)
+    if length_nm < tech.TRANSISTOR_MIN_L:
+        raise ValueError(f"l = {l} um is under the {device} minimum of {tech.TRANSISTOR_MIN_L / 1000} um (poly.1a)")
+    if width_nm % nf or (width_nm // nf) % tech.GRID:
+        raise ValueError(f"w / nf = {w} / {nf} um puts the finger off the {tech.GRID} nm manufacturing grid (x.1b)")
+    finger_nm = width_nm // nf
+    if finger_nm < tech.DIFFTAP_2:
+        raise ValueError(f"w / nf = {finger_nm / 1000} um is under the minimum transistor width of {tech.DIFFTAP_2 / 1000} um (difftap.2)")
+    return finger_nm, length_nm
+
+
+def spread(low, high, size, space):
+    """Cuts of one size placed evenly between low and high, on the grid."""
+    count = (high - low + space) // (size + space)
+    if count < 1:
+        return []
+    span = count * size + (count - 1) * space
+    start = low + (high - low - span) // 2 // tech.GRID * tech.GRID
+    return [start + index * (size + space) for index in range(count)]
+
+
+def columns(nf, dummies):
+    """Left-to-right list of regions, gates and breaks in the diffusion."""
+    items = []
+    if dummies:
+        items += [["region", "s"], ["dummy"]]
+    for index in range(nf + 1):
+        items.append(["region", "s" if index % 2 == 0 else "d"])
+        if index < nf:
+            items.append(["gate"])
+    if dummies:
+        if nf % 2 == 0:
+            items += [["dummy"], ["region", "s"]]
+        else:
+            items += [["break"], ["region", "s"], ["dummy"], ["region", "s"]]
+    return items
+
+
+def transistor(device, w, l, nf, nets, dummies=True, gate="top", name="M"):
+    """A transistor of total width w and length l (um) in nf fingers; nets maps g, d, s, b."""
+    finger, length = check_transistor(device, w, l, nf, gate)
+    missing = [terminal for terminal in "gdsb" if terminal not in nets]
+    if missing:
+        raise ValueError(f"nets must name the terminals {', '.join(missing)}")
+
+    part = Part(name)
+    part.facts = {"device": device, "w": w, "l": l, "nf": nf, "finger_nm": finger, "length_nm": length}
+    part.devices = transistor_lines(name, device, nets, finger, length, nf)
+    net = {terminal: nets[terminal] for terminal in "gdsb"}
+
+    # x positions
+    items = columns(nf, dummies)
+    x = 0
+    for index, item in enumerate(items):
+        kind = item[0]
+        if kind == "region":
+            before = items[index - 1][0] if index else "break"
+            after = items[index + 1][0] if index + 1 < len(items) else "break"
+            width = INNER if before != "break" and after != "break" else OUTER
+            if before == "break":
+                contact = x + width - tech.LICON_11 - tech.LICON_1
+            elif after == "break":
+                contact = x + tech.LICON_11
+            else:
+                contact = x + tech.LICON_11
+            item += [x, x + width, contact]
+        elif kind in ("gate", "dummy"):
+            width = length
+            item += [x, x + width]
+        else:
+            width = tech.DIFFTAP_3 + MARGIN
+            item += [x, x + width]
+        x += width
+
+    regions = [item for item in items if item[0] == "region"]
+    gates = [item for item in items if item[0] == "gate"]
+    dummy_gates = [item for item in items if item[0] == "dummy"]
+    islands, current = [], []
+    for item in items:
+        if item[0] == "break":
+            islands.append(current)
+            current = []
+        else:
+            current.append(item)
+    islands.append(current)
+    left, right = items[0][2], items[-1][3]
+
+    # diffusion, implant and well
+    for island in islands:
+        part.add("diff", box(island[0][2], 0, island[-1][3], finger))
+    implant = tech.TRANSISTORS[device]
+    part.add(implant, box(left, 0, right, finger).enlarged(tech.NSD_5A, tech.NSD_5A))
+    if device == "pfet_01v8":
+        well = box(left, 0, right, finger).enlarged(tech.DIFFTAP_8, tech.DIFFTAP_8)
+        grow_x = max(0, tech.NWELL_1 - well.width())
+        grow_y = max(0, tech.NWELL_1 - well.height())
+        grow_x += grow_x % (2 * tech.GRID)
+        grow_y += grow_y % (2 * tech.GRID)
+        part.add("nwell", well.enlarged(grow_x // 2, grow_y // 2), net["b"])
+
+    # contact columns in the diffusion
+    licons = spread(tech.LICON_5C, finger - tech.LICON_5C, tech.LICON_1, tech.LICON_2)
+    if not licons or licons[0] < tech.LICON_5C or licons[-1] + tech.LICON_1 > finger - tech.LICON_5C:
+        raise ValueError(f"w / nf = {finger / 1000} um leaves no room for a contact (licon.5c)")
+    strip_low = licons[0] - tech.LI_5
+    strip_high = licons[-1] + tech.LICON_1 + tech.LI_5
+
+    # A poly contact near p+ diffusion also keeps licon.9 to the psdm that encloses it.
+    contact_gap = tech.LICON_14
+    if implant == "psdm":
+        contact_gap = max(contact_gap, tech.PSD_5A + tech.LICON_9)
+
+    # bottom stack: source li1 bus, dummy gate contacts, source met1 bus, bottom gate bar
+    source_li_top = min(strip_low - tech.LI_3, -contact_gap) - MARGIN
+    source_li_bottom = source_li_top - tech.LI_1
+    source_m1_top = source_li_top + tech.M1_4
+    source_m1_bottom = source_m1_top - BUS
+    dummy_pad_bottom = source_li_bottom - tech.LICON_8A
+    gate_m1_top = source_m1_bottom - tech.M1_2 - MARGIN
+    gate_cut_top = gate_m1_top - tech.M1_4
+    gate_cut_bottom = gate_cut_top - tech.CT_1
+    gate_m1_bottom = gate_m1_top - BUS
+    if gate_cut_top + tech.LICON_8A > dummy_pad_bottom - tech.POLY_2:
+        raise ValueError("bottom gate bar crowds the dummy contacts (poly.2)")
+
+    # top stack: top gate bar, drain met1 bus
+    top_cut_bottom = max(strip_high + tech.LI_3, finger + contact_gap) + MARGIN
+    top_cut_top = top_cut_bottom + tech.LICON_1
+    top_poly_bottom = top_cut_bottom - tech.LICON_8A
+    top_poly_top = top_cut_top + tech.LICON_8A
+    if top_poly_bottom - finger < tech.POLY_8:
+        raise ValueError("top gate bar is too close to the diffusion (poly.8)")
+
+    # mcon ranges along the strips
+    source_cuts = spread(strip_low, strip_high, tech.CT_1, tech.CT_2)
+    drain_cuts = spread(max(strip_low, source_m1_top + tech.M1_2 + tech.M1_5), strip_high, tech.CT_1, tech.CT_2)
+    if not source_cuts or not drain_cuts:
+        raise ValueError(f"w / nf = {finger / 1000} um leaves no room for an mcon (ct.1)")
+    source_strip_top = source_cuts[-1] + tech.CT_1 + tech.M1_5
+    drain_m1_bottom = source_strip_top + tech.M1_2 + MARGIN
+
+    # source and drain strips
+    strip_half = tech.LICON_1 // 2 + tech.M1_4
+    for region in regions:
+        terminal, contact = region[1], region[4]
+        centre = contact + tech.LICON_1 // 2
+        for cut in licons:
+            part.add("licon", box(contact, cut, contact + tech.LICON_1, cut + tech.LICON_1))
+        if terminal == "s":
+            part.add("li", box(contact, source_li_bottom, contact + tech.LICON_1, strip_high), net["s"])
+            cuts = source_cuts
+            part.add("met1", box(centre - strip_half, source_m1_bottom, centre + strip_half, source_strip_top), net["s"])
+        else:
+            part.add("li", box(contact, strip_low, contact + tech.LICON_1, strip_high), net["d"])
+            cuts = drain_cuts
+            part.add("met1", box(centre - strip_half, cuts[0] - tech.M1_5, centre + strip_half, drain_m1_bottom + BUS), net["d"])
+        for cut in cuts:
+            part.add("mcon", box(contact, cut, contact + tech.LICON_1, cut + tech.LICON_1))
+
+    source_strips = [region for region in regions if region[1] == "s"]
+    drain_strips = [region for region in regions if region[1] == "d"]
+    source_x = (source_strips[0][4] - tech.M1_4, source_strips[-1][4] + tech.LICON_1 + tech.M1_4)
+    drain_x = (drain_strips[0][4] - tech.M1_4, drain_strips[-1][4] + tech.LICON_1 + tech.M1_4)
+    part.add("li", box(source_strips[0][4], source_li_bottom, source_strips[-1][4] + tech.LICON_1, source_li_top), net["s"])
+    for cut in spread(source_strips[0][4], source_strips[-1][4] + tech.LICON_1, tech.CT_1, tech.CT_2):
+        part.add("mcon", box(cut, source_li_bottom, cut + tech.CT_1, source_li_top))
+    source_bus = part.add("met1", box(source_x[0], source_m1_bottom, source_x[1], source_m1_top), net["s"])
+    drain_bus = part.add("met1", box(drain_x[0], drain_m1_bottom, drain_x[1], drain_m1_bottom + BUS), net["d"])
+    part.pin(net["s"], "met1", source_bus)
+    part.pin(net["d"], "met1", drain_bus)
+
+    # gates
+    poly_bottom = -tech.POLY_8
+    poly_top = finger + tech.POLY_8
+    if gate in ("bottom", "both"):
+        poly_bottom = gate_cut_bottom - tech.LICON_8A
+    if gate in ("top", "both"):
+        poly_top = top_poly_top
+    for item in gates:
+        part.add("poly", box(item[1], poly_bottom, item[2], poly_top), net["g"])
+
+    # dummies tied to the source through the source li1 bus
+    for item in dummy_gates:
+        centre = (item[1] + item[2]) // 2
+        half = max(length // 2, tech.LICON_1 // 2 + tech.LICON_8)
+        part.add("poly", box(item[1], source_li_top + tech.LICON_8A, item[2], finger + tech.POLY_8), net["s"])
+        part.add("poly", box(centre - half, dummy_pad_bottom, centre + half, source_li_top + tech.LICON_8A), net["s"])
+        cut = centre - tech.LICON_1 // 2
+        part.add("licon", box(cut, source_li_bottom, cut + tech.LICON_1, source_li_top))
+        part.add("npc", box(cut, source_li_bottom, cut + tech.LICON_1, source_li_top).enlarged(tech.LICON_15, tech.LICON_15))
+
+    pad_left = left - PAD_GAP - PAD
+    pad_right = right + PAD_GAP + PAD
+    gate_centres = [(item[1] + item[2]) // 2 for item in gates]
+    gate_cuts = [centre - tech.LICON_1 // 2 for centre in gate_centres]
+
+    def gate_bar(cut_bottom):
+        cut_top = cut_bottom + tech.LICON_1
+        part.add("poly", box(min(gate_cuts[0] - tech.LICON_8, gates[0][1]), cut_bottom - tech.LICON_8A,
+                             max(gate_cuts[-1] + tech.LICON_1 + tech.LICON_8, gates[-1][2]), cut_top + tech.LICON_8A), net["g"])
+        for cut in gate_cuts:
+            part.add("licon", box(cut, cut_bottom, cut + tech.LICON_1, cut_top))
+        part.add("npc", box(gate_cuts[0], cut_bottom, gate_cuts[-1] + tech.LICON_1, cut_top).enlarged(tech.LICON_15, tech.LICON_15))
+
+    if gate in ("top", "both"):
+        gate_bar(top_cut_bottom)
+        middle = (top_cut_bottom + top_cut_top) // 2
+        pad_cuts = (pad_left + PAD // 2 - tech.CT_1 // 2, pad_right - PAD // 2 - tech.CT_1 // 2)
+        part.add("li", box(pad_cuts[0], top_cut_bottom, pad_cuts[1] + tech.CT_1, top_cut_top), net["g"])
+        for cut in pad_cuts:
+            part.add("mcon", box(cut, top_cut_bottom, cut + tech.CT_1, top_cut_top))
+            pad = part.add("met1", box(cut + tech.CT_1 // 2 - PAD // 2, middle - PAD // 2, cut + tech.CT_1 // 2 + PAD // 2, middle + PAD // 2), net["g"])
+            part.pin(net["g"], "met1", pad)
+    if gate in ("bottom", "both"):
+        gate_bar(gate_cut_bottom)
+        part.add("li", box(gate_cuts[0] - tech.LI_5, gate_cut_bottom, gate_cuts[-1] + tech.LICON_1 + tech.LI_5, gate_cut_top), net["g"])
+        for cut in gate_cuts:
+            part.add("mcon", box(cut, gate_cut_bottom, cut + tech.CT_1, gate_cut_top))
+        bar = part.add("met1", box(pad_left, gate_m1_bottom, pad_right, gate_m1_top), net["g"])
+        part.pin(net["g"], "met1", bar)
+    if gate == "both":
+        top_pad = middle + PAD // 2
+        for column in (pad_left, pad_right - PAD):
+            part.add("met1", box(column, gate_m1_bottom, column + PAD, top_pad), net["g"])
+
+    # merge npc cuts that sit closer than npc.2
+    merge_npc(part)
+    return part
+
+
+def merge_npc(part):
+    cuts = [shape for shape in part.shapes if shape.layer == "npc"]
+    part.shapes = [shape for shape in part.shapes if shape.layer != "npc"]
+    merged = True
+    boxes = [shape.box for shape in cuts]
+    while merged:
+        merged = False
+        for first in range(len(boxes)):
+            for second in range(first + 1, len(boxes)):
+                if boxes[first].enlarged(tech.NPC_2, tech.NPC_2).overlaps(boxes[second]):
+                    boxes[first] = boxes[first] + boxes[second]
+                    del boxes[second]
+                    merged = True
+                    break
+            if merged:
+                break
+    for merged_box in boxes:
+        part.add("npc", merged_box)

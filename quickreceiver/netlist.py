@@ -1,0 +1,48 @@
+"""SPICE lines for the devices we draw, in the form that Magic's extraction writes them."""
+
+from dataclasses import dataclass, field
+
+BOX_TIA_PORTS = ("IN", "FB", "OUT", "VDD", "VSS")
+
+
+def um(value_nm):
+    """A length in nm as Magic prints it in um: 5000 is 5, 1615 is 1.615."""
+    return f"{value_nm / 1000:.3f}".rstrip("0").rstrip(".")
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    nets: tuple
+    params: dict = field(default_factory=dict)
+
+    def line(self):
+        values = " ".join(f"{key}={value}" for key, value in self.params.items())
+        return f"X{self.name} {' '.join(self.nets)} {self.model} {values}".rstrip()
+
+
+def transistor_lines(name, device, nets, finger_nm, length_nm, nf):
+    """One line for each finger (drain, gate, source, body), as Magic extracts shared diffusion."""
+    model = f"sky130_fd_pr__{device}"
+    order = (nets["d"], nets["g"], nets["s"], nets["b"])
+    return [Device(f"{name}_{finger}", model, order, {"w": um(finger_nm), "l": um(length_nm)}) for finger in range(nf)]
+
+
+def resistor_line(name, width_nm, length_nm, end_a, end_b, body):
+    """A res_high_po segment under the kit's name for its width, with l between the contact edges."""
+    model = f"sky130_fd_pr__res_high_po_{um(width_nm).replace('.', 'p')}"
+    return Device(name, model, (end_a, end_b, body), {"l": um(length_nm)})
+
+
+def box_tia_ports():
+    return list(BOX_TIA_PORTS)
+
+
+def subcircuit(name, ports, devices):
+    if len(set(ports)) != len(ports):
+        raise ValueError(f"{name}: ports {' '.join(ports)} name a net twice")
+    lines = [f"* {name}, written by quickreceiver from its layout description", f".subckt {name} {' '.join(ports)}"]
+    lines += [device.line() for device in devices]
+    lines += [f".ends {name}", ""]
+    return "\n".join(lines)

@@ -1,0 +1,191 @@
+"""SKY130 layers and the design rules that our generators draw to.
+
+Layer numbers are read from the kit's KLayout layer properties. Rule values are in
+nanometres (one database unit) and carry the names of the SkyWater SKY130 periphery
+rules, so a DRC report can be traced back to the constant that set the shape.
+"""
+
+import functools
+import os
+import re
+from pathlib import Path
+
+DBU_UM = 0.001
+GRID = 5
+
+
+class TechError(RuntimeError):
+    pass
+
+
+# layer keys and their names in the layer properties
+LAYER_NAMES = {
+    "nwell": "nwell.drawing",
+    "diff": "diff.drawing",
+    "tap": "tap.drawing",
+    "psdm": "psdm.drawing",
+    "nsdm": "nsdm.drawing",
+    "poly": "poly.drawing",
+    "poly_res": "poly.res",
+    "rpm": "rpm.drawing",
+    "npc": "npc.drawing",
+    "licon": "licon1.drawing",
+    "li": "li1.drawing",
+    "li_pin": "li1.pin",
+    "li_label": "li1.label",
+    "mcon": "mcon.drawing",
+    "met1": "met1.drawing",
+    "met1_pin": "met1.pin",
+    "met1_label": "met1.label",
+    "via": "via.drawing",
+    "met2": "met2.drawing",
+    "met2_pin": "met2.pin",
+    "met2_label": "met2.label",
+    "boundary": "prBoundary.boundary",
+}
+
+METALS = {"li": ("li_pin", "li_label"), "met1": ("met1_pin", "met1_label"), "met2": ("met2_pin", "met2_label")}
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise TechError("PDK_ROOT is not set, so the sky130A kit cannot be found")
+    return Path(root)
+
+
+def layer_properties_path():
+    return pdk_root() / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+
+
+@functools.cache
+def kit_layers():
+    path = layer_properties_path()
+    if not path.is_file():
+        raise TechError(f"the kit's KLayout layer properties are missing: {path}")
+    found = {}
+    for name in re.findall(r"<name>\s*([^<]+?)\s*</name>", path.read_text()):
+        match = re.fullmatch(r"(\S+) - (\d+)/(\d+)", name)
+        if match:
+            found.setdefault(match.group(1), (int(match.group(2)), int(match.group(3))))
+    missing = [name for name in LAYER_NAMES.values() if name not in found]
+    if missing:
+        raise TechError(f"{path} does not name the layers {', '.join(missing)}")
+    return found
+
+
+def layer(key):
+    return kit_layers()[LAYER_NAMES[key]]
+
+
+def on_grid(value_nm):
+    return value_nm % GRID == 0
+
+
+def to_nm(value_um):
+    return round(value_um * 1000)
+
+
+# devices of the kit that we draw
+TRANSISTORS = {"nfet_01v8": "nsdm", "pfet_01v8": "psdm"}
+TRANSISTOR_MIN_L = 150
+RES_HIGH_PO_WIDTHS = (350, 690, 1410, 2850, 5730)
+
+# nwell
+NWELL_1 = 840
+NWELL_2A = 1270
+
+# diff and tap
+DIFFTAP_1 = 150
+DIFFTAP_2 = 420
+DIFFTAP_3 = 270
+DIFFTAP_8 = 180
+DIFFTAP_9 = 340
+DIFFTAP_10 = 180
+DIFFTAP_11 = 130
+
+# poly
+POLY_1A = 150
+POLY_2 = 210
+POLY_3 = 330
+POLY_4 = 75
+POLY_5 = 55
+POLY_6 = 300
+POLY_7 = 250
+POLY_8 = 130
+POLY_9 = 480
+
+# rpm and npc
+RPM_1A = 1270
+RPM_2 = 840
+RPM_3 = 200
+RPM_4 = 110
+RPM_5 = 95
+RPM_6 = 200
+RPM_7 = 200
+NPC_1 = 270
+NPC_2 = 270
+NPC_4 = 90
+
+# implants
+NSD_1 = 380
+NSD_2 = 380
+NSD_5A = 125
+NSD_5B = 125
+PSD_1 = 380
+PSD_2 = 380
+PSD_5A = 125
+PSD_5B = 125
+
+# licon
+LICON_1 = 170
+LICON_1B = 190
+LICON_1C = 2000
+LICON_2 = 170
+LICON_2C = 510
+LICON_5A = 40
+LICON_5C = 60
+LICON_7 = 120
+LICON_8 = 50
+LICON_8A = 80
+LICON_9 = 110
+LICON_11 = 55
+LICON_13 = 90
+LICON_14 = 190
+LICON_15 = 100
+
+# li1
+LI_1 = 170
+LI_3 = 170
+LI_5 = 80
+LI_6_NM2 = 56100
+
+# mcon
+CT_1 = 170
+CT_2 = 190
+
+# met1
+M1_1 = 140
+M1_2 = 140
+M1_3B = 280
+M1_3_WIDE = 3000
+M1_4 = 30
+M1_5 = 60
+M1_6_NM2 = 83000
+M1_11 = 4000
+
+# via
+VIA_1A = 150
+VIA_2 = 170
+VIA_4A = 55
+VIA_5A = 85
+
+# met2
+M2_1 = 140
+M2_2 = 140
+M2_3B = 280
+M2_3_WIDE = 3000
+M2_4 = 55
+M2_5 = 85
+M2_6_NM2 = 67600
+M2_11 = 4000
