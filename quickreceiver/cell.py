@@ -122,12 +122,8 @@ class Cell:
             raise ValueError(f"{net} is not a port of {self.name}")
         self.labels.append((net, layer, label_box))
 
-    def route(self, nets, keep_apart=(), margin=0):
-        area = db.Box()
-        for shape in self.shapes():
-            area += shape.box
-        area = area.enlarged(margin, margin)
-        wires = router.route(area, self.shapes(), self.pins(), nets, keep_apart=keep_apart)
+    def route(self, nets, keep_apart=()):
+        wires = router.route(self.bbox(), self.shapes(), self.pins(), nets, keep_apart=keep_apart)
         self.wires += [Shape(layer, wire_box, net) for layer, wire_box, net in wires]
 
     def bbox(self):

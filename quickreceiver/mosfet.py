@@ -1,11 +1,12 @@
 """Multi-finger nfet_01v8 and pfet_01v8 with shared diffusion, end dummies and gate bars.
 
-Fingers are vertical poly stripes over one diffusion. Every contact column carries an
-li1 and a met1 strip. The drain comb rises to a met1 bus above the device and the
-source comb falls to a met1 bus below it, so both stay on met1. The top gate bar is
-li1 only, runs under the drain comb and comes up to met1 at pads beyond both ends.
-The bottom gate bar lies below the source bus and is met1 along its whole length.
+Fingers are vertical poly stripes, and every contact column carries an li1 and a met1
+strip. The drain comb rises to a met1 bus above the device and the source comb falls to
+a met1 bus below it. The top gate bar is li1 under the drain comb and reaches met1 at
+pads beyond both ends, while the bottom gate bar, below the source bus, is met1 throughout.
 """
+
+import itertools
 
 from quickreceiver import tech
 from quickreceiver.cell import Part, box
@@ -59,21 +60,52 @@ def spread(low, high, size, space):
     return [start + index * (size + space) for index in range(count)]
 
 
-def columns(nf, dummies):
-    """Left-to-right list of regions, gates and breaks in the diffusion."""
-    items = []
-    if dummies:
-        items += [["region", "s"], ["dummy"]]
+def middle_on_grid(low, high):
+    return (low + high) // 2 // tech.GRID * tech.GRID
+
+
+def columns(nf, dummies, length):
+    """Regions, gates and breaks of the diffusion from left to right, with their x spans."""
+    kinds = [("region", "s"), ("dummy", "s")] if dummies else []
     for index in range(nf + 1):
-        items.append(["region", "s" if index % 2 == 0 else "d"])
+        kinds.append(("region", "s" if index % 2 == 0 else "d"))
         if index < nf:
-            items.append(["gate"])
-    if dummies:
-        if nf % 2 == 0:
-            items += [["dummy"], ["region", "s"]]
+            kinds.append(("gate", "g"))
+    if dummies and nf % 2 == 0:
+        kinds += [("dummy", "s"), ("region", "s")]
+    elif dummies:
+        kinds += [("break", None), ("region", "s"), ("dummy", "s"), ("region", "s")]
+
+    items, x = [], 0
+    for index, (kind, terminal) in enumerate(kinds):
+        before = kinds[index - 1][0] if index else "break"
+        after = kinds[index + 1][0] if index + 1 < len(kinds) else "break"
+        item = {"kind": kind, "terminal": terminal, "left": x}
+        if kind == "region":
+            width = OUTER if "break" in (before, after) else INNER
+            item["contact"] = x + width - tech.LICON_11 - tech.LICON_1 if before == "break" else x + tech.LICON_11
+        elif kind == "break":
+            width = tech.DIFFTAP_3 + MARGIN
         else:
-            items += [["break"], ["region", "s"], ["dummy"], ["region", "s"]]
+            width = length
+        x += width
+        item["right"] = x
+        items.append(item)
     return items
+
+
+def merged_npc(boxes):
+    """NPC boxes closer than npc.2, replaced by the box around them."""
+    boxes = list(boxes)
+    changed = True
+    while changed:
+        changed = False
+        for first, second in itertools.combinations(range(len(boxes)), 2):
+            if boxes[first].enlarged(tech.NPC_2, tech.NPC_2).overlaps(boxes[second]):
+                boxes[first] += boxes.pop(second)
+                changed = True
+                break
+    return boxes
 
 
 def transistor(device, w, l, nf, nets, dummies=True, gate="top", name="M"):
@@ -89,45 +121,16 @@ def transistor(device, w, l, nf, nets, dummies=True, gate="top", name="M"):
     net = {terminal: nets[terminal] for terminal in "gdsb"}
 
     # x positions
-    items = columns(nf, dummies)
-    x = 0
-    for index, item in enumerate(items):
-        kind = item[0]
-        if kind == "region":
-            before = items[index - 1][0] if index else "break"
-            after = items[index + 1][0] if index + 1 < len(items) else "break"
-            width = INNER if before != "break" and after != "break" else OUTER
-            if before == "break":
-                contact = x + width - tech.LICON_11 - tech.LICON_1
-            elif after == "break":
-                contact = x + tech.LICON_11
-            else:
-                contact = x + tech.LICON_11
-            item += [x, x + width, contact]
-        elif kind in ("gate", "dummy"):
-            width = length
-            item += [x, x + width]
-        else:
-            width = tech.DIFFTAP_3 + MARGIN
-            item += [x, x + width]
-        x += width
-
-    regions = [item for item in items if item[0] == "region"]
-    gates = [item for item in items if item[0] == "gate"]
-    dummy_gates = [item for item in items if item[0] == "dummy"]
-    islands, current = [], []
-    for item in items:
-        if item[0] == "break":
-            islands.append(current)
-            current = []
-        else:
-            current.append(item)
-    islands.append(current)
-    left, right = items[0][2], items[-1][3]
+    items = columns(nf, dummies, length)
+    regions = [item for item in items if item["kind"] == "region"]
+    gates = [item for item in items if item["kind"] == "gate"]
+    dummy_gates = [item for item in items if item["kind"] == "dummy"]
+    islands = [list(group) for is_break, group in itertools.groupby(items, key=lambda item: item["kind"] == "break") if not is_break]
+    left, right = items[0]["left"], items[-1]["right"]
 
     # diffusion, implant and well
     for island in islands:
-        part.add("diff", box(island[0][2], 0, island[-1][3], finger))
+        part.add("diff", box(island[0]["left"], 0, island[-1]["right"], finger))
     implant = tech.TRANSISTORS[device]
     part.add(implant, box(left, 0, right, finger).enlarged(tech.NSD_5A, tech.NSD_5A))
     if device == "pfet_01v8":
@@ -140,7 +143,7 @@ def transistor(device, w, l, nf, nets, dummies=True, gate="top", name="M"):
 
     # contact columns in the diffusion
     licons = spread(tech.LICON_5C, finger - tech.LICON_5C, tech.LICON_1, tech.LICON_2)
-    if not licons or licons[0] < tech.LICON_5C or licons[-1] + tech.LICON_1 > finger - tech.LICON_5C:
+    if not licons:
         raise ValueError(f"w / nf = {finger / 1000} um leaves no room for a contact (licon.5c)")
     strip_low = licons[0] - tech.LI_5
     strip_high = licons[-1] + tech.LICON_1 + tech.LI_5
@@ -160,16 +163,11 @@ def transistor(device, w, l, nf, nets, dummies=True, gate="top", name="M"):
     gate_cut_top = gate_m1_top - tech.M1_4
     gate_cut_bottom = gate_cut_top - tech.CT_1
     gate_m1_bottom = gate_m1_top - BUS
-    if gate_cut_top + tech.LICON_8A > dummy_pad_bottom - tech.POLY_2:
-        raise ValueError("bottom gate bar crowds the dummy contacts (poly.2)")
 
     # top stack: top gate bar, drain met1 bus
     top_cut_bottom = max(strip_high + tech.LI_3, finger + contact_gap) + MARGIN
     top_cut_top = top_cut_bottom + tech.LICON_1
-    top_poly_bottom = top_cut_bottom - tech.LICON_8A
     top_poly_top = top_cut_top + tech.LICON_8A
-    if top_poly_bottom - finger < tech.POLY_8:
-        raise ValueError("top gate bar is too close to the diffusion (poly.8)")
 
     # mcon ranges along the strips
     source_cuts = spread(strip_low, strip_high, tech.CT_1, tech.CT_2)
@@ -182,7 +180,7 @@ def transistor(device, w, l, nf, nets, dummies=True, gate="top", name="M"):
     # source and drain strips
     strip_half = tech.LICON_1 // 2 + tech.M1_4
     for region in regions:
-        terminal, contact = region[1], region[4]
+        terminal, contact = region["terminal"], region["contact"]
         centre = contact + tech.LICON_1 // 2
         for cut in licons:
             part.add("licon", box(contact, cut, contact + tech.LICON_1, cut + tech.LICON_1))
@@ -197,12 +195,12 @@ def transistor(device, w, l, nf, nets, dummies=True, gate="top", name="M"):
         for cut in cuts:
             part.add("mcon", box(contact, cut, contact + tech.LICON_1, cut + tech.LICON_1))
 
-    source_strips = [region for region in regions if region[1] == "s"]
-    drain_strips = [region for region in regions if region[1] == "d"]
-    source_x = (source_strips[0][4] - tech.M1_4, source_strips[-1][4] + tech.LICON_1 + tech.M1_4)
-    drain_x = (drain_strips[0][4] - tech.M1_4, drain_strips[-1][4] + tech.LICON_1 + tech.M1_4)
-    part.add("li", box(source_strips[0][4], source_li_bottom, source_strips[-1][4] + tech.LICON_1, source_li_top), net["s"])
-    for cut in spread(source_strips[0][4], source_strips[-1][4] + tech.LICON_1, tech.CT_1, tech.CT_2):
+    source_contacts = [region["contact"] for region in regions if region["terminal"] == "s"]
+    drain_contacts = [region["contact"] for region in regions if region["terminal"] == "d"]
+    source_x = (source_contacts[0] - tech.M1_4, source_contacts[-1] + tech.LICON_1 + tech.M1_4)
+    drain_x = (drain_contacts[0] - tech.M1_4, drain_contacts[-1] + tech.LICON_1 + tech.M1_4)
+    part.add("li", box(source_contacts[0], source_li_bottom, source_contacts[-1] + tech.LICON_1, source_li_top), net["s"])
+    for cut in spread(source_contacts[0], source_contacts[-1] + tech.LICON_1, tech.CT_1, tech.CT_2):
         part.add("mcon", box(cut, source_li_bottom, cut + tech.CT_1, source_li_top))
     source_bus = part.add("met1", box(source_x[0], source_m1_bottom, source_x[1], source_m1_top), net["s"])
     drain_bus = part.add("met1", box(drain_x[0], drain_m1_bottom, drain_x[1], drain_m1_bottom + BUS), net["d"])
@@ -217,30 +215,31 @@ def transistor(device, w, l, nf, nets, dummies=True, gate="top", name="M"):
     if gate in ("top", "both"):
         poly_top = top_poly_top
     for item in gates:
-        part.add("poly", box(item[1], poly_bottom, item[2], poly_top), net["g"])
+        part.add("poly", box(item["left"], poly_bottom, item["right"], poly_top), net["g"])
 
     # dummies tied to the source through the source li1 bus
+    npc = []
     for item in dummy_gates:
-        centre = (item[1] + item[2]) // 2
-        half = max(length // 2, tech.LICON_1 // 2 + tech.LICON_8)
-        part.add("poly", box(item[1], source_li_top + tech.LICON_8A, item[2], finger + tech.POLY_8), net["s"])
-        part.add("poly", box(centre - half, dummy_pad_bottom, centre + half, source_li_top + tech.LICON_8A), net["s"])
-        cut = centre - tech.LICON_1 // 2
-        part.add("licon", box(cut, source_li_bottom, cut + tech.LICON_1, source_li_top))
-        part.add("npc", box(cut, source_li_bottom, cut + tech.LICON_1, source_li_top).enlarged(tech.LICON_15, tech.LICON_15))
+        centre = middle_on_grid(item["left"], item["right"])
+        half = tech.LICON_1 // 2 + tech.LICON_8
+        pad_left, pad_right = min(item["left"], centre - half), max(item["right"], centre + half)
+        part.add("poly", box(item["left"], source_li_top + tech.LICON_8A, item["right"], finger + tech.POLY_8), net["s"])
+        part.add("poly", box(pad_left, dummy_pad_bottom, pad_right, source_li_top + tech.LICON_8A), net["s"])
+        cut = part.add("licon", box(centre - tech.LICON_1 // 2, source_li_bottom, centre + tech.LICON_1 // 2, source_li_top))
+        npc.append(cut.enlarged(tech.LICON_15, tech.LICON_15))
 
     pad_left = left - PAD_GAP - PAD
     pad_right = right + PAD_GAP + PAD
-    gate_centres = [(item[1] + item[2]) // 2 for item in gates]
+    gate_centres = [middle_on_grid(item["left"], item["right"]) for item in gates]
     gate_cuts = [centre - tech.LICON_1 // 2 for centre in gate_centres]
 
     def gate_bar(cut_bottom):
         cut_top = cut_bottom + tech.LICON_1
-        part.add("poly", box(min(gate_cuts[0] - tech.LICON_8, gates[0][1]), cut_bottom - tech.LICON_8A,
-                             max(gate_cuts[-1] + tech.LICON_1 + tech.LICON_8, gates[-1][2]), cut_top + tech.LICON_8A), net["g"])
+        part.add("poly", box(min(gate_cuts[0] - tech.LICON_8, gates[0]["left"]), cut_bottom - tech.LICON_8A,
+                             max(gate_cuts[-1] + tech.LICON_1 + tech.LICON_8, gates[-1]["right"]), cut_top + tech.LICON_8A), net["g"])
         for cut in gate_cuts:
             part.add("licon", box(cut, cut_bottom, cut + tech.LICON_1, cut_top))
-        part.add("npc", box(gate_cuts[0], cut_bottom, gate_cuts[-1] + tech.LICON_1, cut_top).enlarged(tech.LICON_15, tech.LICON_15))
+        npc.append(box(gate_cuts[0], cut_bottom, gate_cuts[-1] + tech.LICON_1, cut_top).enlarged(tech.LICON_15, tech.LICON_15))
 
     if gate in ("top", "both"):
         gate_bar(top_cut_bottom)
@@ -263,26 +262,6 @@ def transistor(device, w, l, nf, nets, dummies=True, gate="top", name="M"):
         for column in (pad_left, pad_right - PAD):
             part.add("met1", box(column, gate_m1_bottom, column + PAD, top_pad), net["g"])
 
-    # merge npc cuts that sit closer than npc.2
-    merge_npc(part)
+    for npc_box in merged_npc(npc):
+        part.add("npc", npc_box)
     return part
-
-
-def merge_npc(part):
-    cuts = [shape for shape in part.shapes if shape.layer == "npc"]
-    part.shapes = [shape for shape in part.shapes if shape.layer != "npc"]
-    merged = True
-    boxes = [shape.box for shape in cuts]
-    while merged:
-        merged = False
-        for first in range(len(boxes)):
-            for second in range(first + 1, len(boxes)):
-                if boxes[first].enlarged(tech.NPC_2, tech.NPC_2).overlaps(boxes[second]):
-                    boxes[first] = boxes[first] + boxes[second]
-                    del boxes[second]
-                    merged = True
-                    break
-            if merged:
-                break
-    for merged_box in boxes:
-        part.add("npc", merged_box)

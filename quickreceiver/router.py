@@ -1,12 +1,10 @@
 """Grid maze router on met1 and met2 that joins pins by net name.
 
-Nodes sit on a square grid of PITCH over the cell, on both layers. A node or the
-bridge to its neighbour is open to a net when a square wire of WIRE there overlaps
-nothing of another net and keeps the metal spacing to every shape it does not overlap,
-its own net's included. Each net grows a tree from its first pin group and reaches the
-nearest group left by Dijkstra's search, with via1 between the layers. A net that
-cannot be joined raises RoutingError naming it, and the finished wiring is checked
-once more for spacing between nets before it is returned.
+Nodes sit on a square grid of PITCH on both layers. A node, or the bridge to its
+neighbour, is open to a net when a square wire there overlaps nothing of another net and
+keeps the metal spacing to every shape it does not join. Each net grows a tree from its
+first pin group to the nearest group left by Dijkstra's search, with via1 between layers,
+and raises RoutingError naming the net when a group cannot be reached.
 """
 
 import heapq
@@ -17,7 +15,7 @@ import klayout.db as db
 from quickreceiver import tech
 
 PITCH = 480
-WIRE = 2 * (tech.VIA_1A // 2 + tech.VIA_5A) + 10
+WIRE = tech.VIA_1A + 2 * (tech.VIA_5A + tech.GRID)
 HALF = WIRE // 2
 SPACE = max(tech.M1_2, tech.M2_2)
 WIDE = min(tech.M1_3_WIDE, tech.M2_3_WIDE)
@@ -84,6 +82,7 @@ class Grid:
         self.fill = {layer: defaultdict(list) for layer in LAYERS}
         self.edge_touch = {layer: defaultdict(set) for layer in LAYERS}
         self.edge_clash = {layer: set() for layer in LAYERS}
+        self.no_via = set()
 
     def x(self, column):
         return (self.left + column) * PITCH
@@ -129,6 +128,15 @@ class Grid:
                 elif found == "clash":
                     self.edge_clash[layer].add((node, direction))
 
+    def add_via(self, cut):
+        half = tech.VIA_1A // 2
+        for node in self.span(cut):
+            x, y = self.x(node[0]), self.y(node[1])
+            gap_x = max(cut.left - x - half, x - half - cut.right)
+            gap_y = max(cut.bottom - y - half, y - half - cut.top)
+            if gap_x < tech.VIA_2 and gap_y < tech.VIA_2:
+                self.no_via.add(node)
+
     def open(self, layer, node, net):
         if node in self.clash[layer] or not self.touch[layer].get(node, set()) <= {net}:
             return False
@@ -136,7 +144,8 @@ class Grid:
 
     def reaches(self, layer, node, shape_box):
         square = self.square(node)
-        return relation(square, shape_box) == "touch" or (relation(square, shape_box) == "clash" and gap_filler(square, shape_box) is not None)
+        found = relation(square, shape_box)
+        return found == "touch" or (found == "clash" and gap_filler(square, shape_box) is not None)
 
     def open_edge(self, layer, node, direction, net):
         key = (node, direction)
@@ -158,7 +167,7 @@ def neighbours(grid, state, net):
             cost = STEP if direction == PREFERRED[layer] else STEP + OFF_AXIS
             yield (layer, other), cost, direction
     other_layer = LAYERS[1 - LAYERS.index(layer)]
-    if grid.open(other_layer, node, net):
+    if node not in grid.no_via and grid.open(other_layer, node, net):
         yield (other_layer, node), VIA_COST, None
 
 
@@ -224,6 +233,8 @@ def route(area, shapes, pins, nets, keep_apart=()):
     for shape in shapes:
         if shape.layer in LAYERS:
             grid.add(shape.layer, shape.box, shape.net or FOREIGN)
+        elif shape.layer == "via":
+            grid.add_via(shape.box)
     apart = defaultdict(set)
     for first, second in keep_apart:
         apart[first].add(second)

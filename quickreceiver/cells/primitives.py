@@ -41,7 +41,7 @@ def cells():
     pfet = {"g": "G", "d": "D", "s": "VDD", "b": "VDD"}
     made.append(ringed("prim_nfet_odd", transistor("nfet_01v8", 3.0, 0.15, 3, nfet, gate="both", name="M1"),
                        "p", "VSS", ["G", "D", "VSS"]))
-    made.append(ringed("prim_nfet_bottom", transistor("nfet_01v8", 2.0, 0.5, 4, nfet, gate="bottom", dummies=False, name="M1"),
+    made.append(ringed("prim_nfet_bottom", transistor("nfet_01v8", 2.0, 0.355, 4, nfet, gate="bottom", dummies=False, name="M1"),
                        "p", "VSS", ["G", "D", "VSS"]))
     made.append(ringed("prim_pfet_both", transistor("pfet_01v8", 2.1, 0.15, 5, pfet, gate="both", name="M1"),
                        "n", "VDD", ["G", "D", "VDD"]))

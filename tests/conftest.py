@@ -1,0 +1,43 @@
+"""Shared helpers: read a written GDS back into merged regions per layer."""
+
+import klayout.db as db
+import pytest
+
+from quickreceiver import tech
+
+
+class Drawn:
+    def __init__(self, path):
+        self.layout = db.Layout()
+        self.layout.read(str(path))
+        self.top = self.layout.top_cell()
+
+    def region(self, key):
+        index = self.layout.find_layer(*tech.layer(key))
+        if index is None:
+            return db.Region()
+        return db.Region(self.top.begin_shapes_rec(index)).merged()
+
+    def points(self):
+        for index in self.layout.layer_indexes():
+            for shape in self.top.begin_shapes_rec(index).each():
+                if shape.shape().is_text():
+                    continue
+                polygon = shape.shape().polygon.transformed(shape.trans())
+                yield from polygon.each_point_hull()
+
+    def texts(self, key):
+        index = self.layout.find_layer(*tech.layer(key))
+        if index is None:
+            return []
+        found = []
+        for shape in self.top.begin_shapes_rec(index).each():
+            if shape.shape().is_text():
+                text = shape.shape().text.transformed(shape.trans())
+                found.append((text.string, text.x, text.y))
+        return found
+
+
+@pytest.fixture
+def drawn():
+    return Drawn

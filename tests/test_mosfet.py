@@ -1,0 +1,107 @@
+import pytest
+
+from quickreceiver import tech
+from quickreceiver.cell import Cell
+from quickreceiver.mosfet import transistor
+
+NETS = {"g": "G", "d": "D", "s": "S", "b": "S"}
+
+
+def write(tmp_path, part):
+    cell = Cell("dut", ["G", "D", "S"])
+    placed = cell.place(part)
+    for net in ("G", "D", "S"):
+        cell.label(net, "met1", placed.pins_of(net)[0].box)
+    return cell.write(tmp_path)
+
+
+def gates(drawn, gds, device):
+    layout = drawn(gds)
+    channel = layout.region("poly") & layout.region("diff")
+    return sorted(channel.each(), key=lambda polygon: polygon.bbox().left)
+
+
+def finger_lines(spice):
+    return [line.split() for line in spice.read_text().splitlines() if line.startswith("X")]
+
+
+@pytest.mark.parametrize("device, w, l, nf, gate", [
+    ("nfet_01v8", 30.0, 0.15, 6, "top"),
+    ("pfet_01v8", 60.0, 0.15, 12, "top"),
+    ("nfet_01v8", 3.0, 0.5, 3, "both"),
+    ("pfet_01v8", 2.1, 0.3, 5, "bottom"),
+    ("nfet_01v8", 0.42, 0.15, 1, "top"),
+])
+def test_netlist_lines_match_drawn_gates(tmp_path, drawn, device, w, l, nf, gate):
+    gds, spice = write(tmp_path, transistor(device, w, l, nf, NETS, dummies=False, gate=gate))
+    found = gates(drawn, gds, device)
+    lines = finger_lines(spice)
+
+    assert len(found) == nf == len(lines)
+    for polygon, line in zip(found, lines):
+        assert polygon.is_box()
+        width, length = polygon.bbox().height() / 1000, polygon.bbox().width() / 1000
+        assert line[5] == f"sky130_fd_pr__{device}"
+        assert line[1:5] == ["D", "G", "S", "S"]
+        assert float(line[6].removeprefix("w=")) == pytest.approx(width)
+        assert float(line[7].removeprefix("l=")) == pytest.approx(length)
+    assert sum(float(line[6].removeprefix("w=")) for line in lines) == pytest.approx(w)
+    assert all(length == pytest.approx(l) for length in [float(line[7].removeprefix("l=")) for line in lines])
+
+
+@pytest.mark.parametrize("nf", [4, 5])
+def test_dummies_sit_outside_the_fingers(tmp_path, drawn, nf):
+    gds, spice = write(tmp_path, transistor("nfet_01v8", 0.5 * nf, 0.15, nf, NETS))
+    found = gates(drawn, gds, "nfet_01v8")
+    islands = list(drawn(gds).region("diff").each())
+
+    assert len(found) == nf + 2
+    assert len(finger_lines(spice)) == nf
+    assert len(islands) == (1 if nf % 2 == 0 else 2)
+
+
+def test_pfet_sits_in_nwell(tmp_path, drawn):
+    gds, _ = write(tmp_path, transistor("pfet_01v8", 2.0, 0.15, 2, NETS))
+    layout = drawn(gds)
+    assert (layout.region("diff") - layout.region("nwell")).is_empty()
+    assert (layout.region("diff") - layout.region("psdm")).is_empty()
+
+
+def test_geometry_on_grid(tmp_path, drawn):
+    gds, _ = write(tmp_path, transistor("pfet_01v8", 7.35, 0.255, 3, NETS, gate="both"))
+    assert all(point.x % tech.GRID == 0 and point.y % tech.GRID == 0 for point in drawn(gds).points())
+
+
+def test_terminals_are_met1_pins():
+    part = transistor("nfet_01v8", 4.0, 0.15, 4, NETS, gate="both")
+    assert {pin.net for pin in part.pins} == {"G", "D", "S"}
+    assert all(pin.layer == "met1" for pin in part.pins)
+
+
+@pytest.mark.parametrize("device, w, l, nf, words", [
+    ("nfet_01v8", 1.0, 0.145, 1, ("l = 0.145", "poly.1a")),
+    ("pfet_01v8", 1.0, 0.145, 1, ("l = 0.145", "poly.1a")),
+    ("nfet_01v8", 0.415, 0.15, 1, ("w / nf", "difftap.2")),
+    ("pfet_01v8", 4.0, 0.15, 10, ("w / nf", "difftap.2")),
+    ("nfet_01v8", 1.002, 0.15, 1, ("w = 1.002", "x.1b")),
+    ("nfet_01v8", 1.0, 0.152, 1, ("l = 0.152", "x.1b")),
+    ("nfet_01v8", 1.005, 0.15, 2, ("w / nf", "x.1b")),
+    ("nfet_01v8", 1.0, 0.15, 0, ("nf = 0",)),
+    ("nfet_01v8", 1.0, 0.15, 1.5, ("nf = 1.5",)),
+    ("nokit", 1.0, 0.15, 1, ("device 'nokit'",)),
+])
+def test_bad_parameters_are_refused(device, w, l, nf, words):
+    with pytest.raises(ValueError) as error:
+        transistor(device, w, l, nf, NETS)
+    for word in words:
+        assert word in str(error.value)
+
+
+@pytest.mark.parametrize("device, w, l, nf", [("nfet_01v8", 0.42, 0.15, 1), ("pfet_01v8", 4.2, 0.15, 10)])
+def test_sizes_at_the_limits_are_drawn(device, w, l, nf):
+    assert transistor(device, w, l, nf, NETS).facts["nf"] == nf
+
+
+def test_unknown_gate_side_is_refused():
+    with pytest.raises(ValueError, match="gate = 'left'"):
+        transistor("nfet_01v8", 1.0, 0.15, 1, NETS, gate="left")
