@@ -117,7 +117,6 @@ def transistor(device, w, l, nf, nets, dummies=True, gate="top", name="M"):
 
     part = Part(name)
     part.facts = {"device": device, "w": w, "l": l, "nf": nf, "finger_nm": finger, "length_nm": length}
-    part.devices = transistor_lines(name, device, nets, finger, length, nf)
     net = {terminal: nets[terminal] for terminal in "gdsb"}
 
     # x positions
@@ -127,6 +126,21 @@ def transistor(device, w, l, nf, nets, dummies=True, gate="top", name="M"):
     dummy_gates = [item for item in items if item["kind"] == "dummy"]
     islands = [list(group) for is_break, group in itertools.groupby(items, key=lambda item: item["kind"] == "break") if not is_break]
     left, right = items[0]["left"], items[-1]["right"]
+
+    # diffusion that each finger's lines carry
+    diffusions = []
+    for index, item in enumerate(items):
+        if item["kind"] != "gate":
+            continue
+        sides = {}
+        for region in (items[index - 1], items[index + 1]):
+            width = region["right"] - region["left"]
+            position = items.index(region)
+            shared = sum(1 for other in (position - 1, position + 1)
+                         if 0 <= other < len(items) and items[other]["kind"] in ("gate", "dummy"))
+            sides[region["terminal"]] = (width * finger // shared, 2 * (width + finger) // shared)
+        diffusions.append((sides["d"], sides["s"]))
+    part.devices = transistor_lines(name, device, nets, finger, length, diffusions)
 
     # diffusion, implant and well
     for island in islands:

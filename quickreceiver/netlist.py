@@ -22,11 +22,24 @@ class Device:
         return f"X{self.name} {' '.join(self.nets)} {self.model} {values}".rstrip()
 
 
-def transistor_lines(name, device, nets, finger_nm, length_nm, nf):
-    """One line for each finger (drain, gate, source, body), as Magic extracts shared diffusion."""
+def area_um2(value_nm2):
+    return f"{value_nm2 / 1e6:.6g}"
+
+
+def transistor_lines(name, device, nets, finger_nm, length_nm, diffusions):
+    """One line for each finger (drain, gate, source, body), as Magic extracts shared diffusion.
+
+    diffusions holds, for every finger, the drain and source (area nm2, perimeter nm) that
+    fall to it, a shared region giving each of its gates an equal part.
+    """
     model = f"sky130_fd_pr__{device}"
     order = (nets["d"], nets["g"], nets["s"], nets["b"])
-    return [Device(f"{name}_{finger}", model, order, {"w": um(finger_nm), "l": um(length_nm)}) for finger in range(nf)]
+    lines = []
+    for finger, (drain, source) in enumerate(diffusions):
+        params = {"ad": area_um2(drain[0]), "pd": um(drain[1]), "as": area_um2(source[0]), "ps": um(source[1]),
+                  "w": um(finger_nm), "l": um(length_nm)}
+        lines.append(Device(f"{name}_{finger}", model, order, params))
+    return lines
 
 
 def resistor_line(name, width_nm, length_nm, end_a, end_b, body):

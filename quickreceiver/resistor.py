@@ -126,8 +126,8 @@ def draw_head(part, left, width, bottom, net, outer_edge):
     return part.add("met1", head, net)
 
 
-def resistor_string(ohms, w, segments, nets, dummy_net=None, body_net="VSS", name="R", temp=27.0):
-    """A string of segments from nets[0] to nets[1]; a dummy segment on dummy_net closes each end."""
+def resistor_string(ohms, w, segments, nets, dummy_net="VSS", body_net="VSS", name="R", temp=27.0):
+    """A string of segments from nets[0] to nets[1], closed at each end by a dummy on dummy_net (None for none)."""
     width, length = check_string(ohms, w, segments, temp)
     end_a, end_b = nets
 

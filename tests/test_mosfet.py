@@ -22,7 +22,13 @@ def gates(drawn, gds, device):
 
 
 def finger_lines(spice):
-    return [line.split() for line in spice.read_text().splitlines() if line.startswith("X")]
+    lines = []
+    for line in spice.read_text().splitlines():
+        if line.startswith("X"):
+            words = line.split()
+            params = dict(word.split("=") for word in words[6:])
+            lines.append((words[1:5], words[5], {key: float(value) for key, value in params.items()}))
+    return lines
 
 
 @pytest.mark.parametrize("device, w, l, nf, gate", [
@@ -38,15 +44,22 @@ def test_netlist_lines_match_drawn_gates(tmp_path, drawn, device, w, l, nf, gate
     lines = finger_lines(spice)
 
     assert len(found) == nf == len(lines)
-    for polygon, line in zip(found, lines):
+    for polygon, (nets, model, params) in zip(found, lines):
         assert polygon.is_box()
         width, length = polygon.bbox().height() / 1000, polygon.bbox().width() / 1000
-        assert line[5] == f"sky130_fd_pr__{device}"
-        assert line[1:5] == ["D", "G", "S", "S"]
-        assert float(line[6].removeprefix("w=")) == pytest.approx(width)
-        assert float(line[7].removeprefix("l=")) == pytest.approx(length)
-    assert sum(float(line[6].removeprefix("w=")) for line in lines) == pytest.approx(w)
-    assert all(length == pytest.approx(l) for length in [float(line[7].removeprefix("l=")) for line in lines])
+        assert model == f"sky130_fd_pr__{device}"
+        assert nets == ["D", "G", "S", "S"]
+        assert params["w"] == pytest.approx(width)
+        assert params["l"] == pytest.approx(length) == pytest.approx(l)
+    assert sum(params["w"] for _, _, params in lines) == pytest.approx(w)
+
+
+def test_diffusion_areas_add_up_to_the_drawn_diffusion(tmp_path, drawn):
+    gds, spice = write(tmp_path, transistor("nfet_01v8", 6.0, 0.15, 4, NETS, dummies=False))
+    layout = drawn(gds)
+    bare = (layout.region("diff") - layout.region("poly")).area() / 1e6
+    lines = finger_lines(spice)
+    assert sum(params["ad"] + params["as"] for _, _, params in lines) == pytest.approx(bare)
 
 
 @pytest.mark.parametrize("nf", [4, 5])

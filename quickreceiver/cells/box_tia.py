@@ -2,6 +2,7 @@
 
 import klayout.db as db
 
+from quickreceiver import tech
 from quickreceiver.cell import Cell, box
 from quickreceiver.guard_ring import TAP, guard_ring
 from quickreceiver.mosfet import transistor
@@ -56,12 +57,12 @@ def build(sizes):
     cell.place(guard_ring("n", high_inside, "VDD", name="ring_n"))
 
     # ports: IN and OUT at the two ends of the channel between the rings, FB at the resistor's end
-    channel = (low_inside.top + TAP + GAP // 2) // 5 * 5
+    channel = (low_inside.top + TAP + GAP // 2) // tech.GRID * tech.GRID
     outer_left, outer_right = left - TAP, right + TAP
     cell.port("IN", "met2", box(outer_left, channel - PORT // 2, outer_left + PORT, channel + PORT // 2))
     cell.port("OUT", "met2", box(outer_right - PORT, channel - PORT // 2, outer_right, channel + PORT // 2))
     fb_pin = next(pin for pin in placed_rf.pins if pin.net == "FB")
-    fb_y = fb_pin.box.center().y // 5 * 5
+    fb_y = fb_pin.box.center().y // tech.GRID * tech.GRID
     cell.port("FB", "met2", box(outer_right - PORT, fb_y - PORT // 2, outer_right, fb_y + PORT // 2))
     cell.label("VSS", "met1", box(outer_left, low_inside.bottom - TAP, outer_left + TAP, low_inside.bottom + PORT))
     cell.label("VDD", "met1", box(outer_left, high_inside.top - PORT, outer_left + TAP, high_inside.top + TAP))

@@ -6,6 +6,7 @@
 import argparse
 import sys
 
+from quickreceiver import tech
 from quickreceiver.cell import Cell, box
 from quickreceiver.guard_ring import TAP, guard_ring
 from quickreceiver.mosfet import transistor
@@ -27,7 +28,7 @@ def ringed(name, part, kind, ring_net, ports, mirror=False):
         if net == ring_net:
             cell.label(net, "met1", box(inside.left - TAP, inside.bottom - TAP, inside.left, inside.bottom + PORT))
             continue
-        y = (inside.bottom + inside.top) // 2 // 5 * 5
+        y = (inside.bottom + inside.top) // 2 // tech.GRID * tech.GRID
         cell.port(net, "met2", box(x, y - PORT // 2, x + PORT, y + PORT // 2))
         x += 2 * PORT
     cell.route([net for net in ports if net != ring_net] + [ring_net])
