@@ -90,12 +90,18 @@ class Cell:
         self.labels = []
         self.port_pins = []
 
-    def place(self, part, x=0, y=0, mirror=False):
+    def place(self, part, x=0, y=0, orientation=db.Trans.R0):
+        """Place part turned by orientation (a db.Trans code such as db.Trans.R90), then moved by (x, y)."""
         if x % tech.GRID or y % tech.GRID:
             raise ValueError(f"{part.name} placed off the {tech.GRID} nm grid at ({x}, {y})")
-        trans = db.Trans(db.Trans.M0 if mirror else db.Trans.R0, x, y)
+        trans = db.Trans(orientation, x, y)
         self.placements.append(Placement(part, trans))
         return self.placements[-1].world()
+
+    def place_at(self, part, left, bottom, orientation=db.Trans.R0):
+        """Place part turned by orientation with its bounding box at (left, bottom)."""
+        outline = part.bbox().transformed(orientation)
+        return self.place(part, left - outline.left, bottom - outline.bottom, orientation)
 
     def parts(self):
         return [placement.world() for placement in self.placements]

@@ -1,6 +1,6 @@
 """Grid maze router on met1 and met2 that joins pins by net name.
 
-Nodes sit on a square grid of PITCH on both layers. A node, or the bridge to its
+Nodes sit on a square grid of PITCH on both layers. A node, or the segment to its
 neighbour, is open to a net when a square wire there overlaps nothing of another net and
 keeps the metal spacing to every shape it does not join. Each net grows a tree from its
 first pin group to the nearest group left by Dijkstra's search, with via1 between layers,
@@ -94,11 +94,12 @@ class Grid:
         x, y = self.x(node[0]), self.y(node[1])
         return db.Box(x - HALF, y - HALF, x + HALF, y + HALF)
 
-    def bridge(self, node, direction):
+    def segment(self, node, direction):
+        """The wire from node to its neighbour to the right (0) or above (1), squares included."""
         x, y = self.x(node[0]), self.y(node[1])
         if direction == 0:
-            return db.Box(x + HALF, y - HALF, x + PITCH - HALF, y + HALF)
-        return db.Box(x - HALF, y + HALF, x + HALF, y + PITCH - HALF)
+            return db.Box(x - HALF, y - HALF, x + PITCH + HALF, y + HALF)
+        return db.Box(x - HALF, y - HALF, x + HALF, y + PITCH + HALF)
 
     def span(self, shape_box):
         reach = HALF + spacing(shape_box)
@@ -122,7 +123,7 @@ class Grid:
             elif found == "clash":
                 self.clash[layer].add(node)
             for direction in (0, 1):
-                found = relation(self.bridge(node, direction), shape_box)
+                found = relation(self.segment(node, direction), shape_box)
                 if found == "touch":
                     self.edge_touch[layer][(node, direction)].add(net)
                 elif found == "clash":
@@ -219,7 +220,7 @@ def wires_of(grid, net, used_nodes, used_edges, vias):
         wires.append((layer, grid.square(node), net))
         wires += [(layer, filler, net) for _, filler in grid.fill[layer].get(node, ())]
     for layer, node, direction in sorted(used_edges):
-        wires.append((layer, grid.bridge(node, direction), net))
+        wires.append((layer, grid.segment(node, direction), net))
     for node in sorted(vias):
         x, y = grid.x(node[0]), grid.y(node[1])
         half = tech.VIA_1A // 2

@@ -96,3 +96,22 @@ def test_bad_sizes_write_nothing(tmp_path, capsys, old, new, words):
     for word in words:
         assert word in message
     assert not out.exists()
+
+
+@pytest.mark.parametrize("ma, mb, rf", [
+    ((200.0, 0.5, 40), (200.0, 0.5, 40), (2500.0, 1.41, 4)),
+    ((10.0, 0.15, 2), (20.0, 0.15, 4), (800.0, 1.41, 1)),
+    ((10.0, 0.15, 2), (20.0, 0.15, 4), (1600.0, 1.41, 2)),
+    ((35.0, 0.25, 7), (63.0, 0.25, 9), (1000.0, 2.85, 2)),
+    ((150.0, 0.15, 30), (180.0, 0.4, 36), (2200.0, 5.73, 2)),
+])
+def test_box_tia_routes_across_the_sizing_range(tmp_path, ma, mb, rf):
+    sizes = {"generator": "quickreceiver.sizing",
+             "Ma": {"device": "nfet_01v8", "w": ma[0], "l": ma[1], "nf": ma[2]},
+             "Mb": {"device": "pfet_01v8", "w": mb[0], "l": mb[1], "nf": mb[2]},
+             "Rf": {"device": "res_high_po", "ohms": rf[0], "w": rf[1], "segments": rf[2]}}
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps(sizes))
+    start = time.monotonic()
+    assert build.main(["--sizes", str(path), "--out", str(tmp_path / "out")]) == 0
+    assert time.monotonic() - start < 30

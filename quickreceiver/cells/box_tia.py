@@ -1,4 +1,10 @@
-"""The box TIA's main loop: Ma and Mb as an inverter on IN, with Rf from OUT to FB."""
+"""The box TIA's main loop: Ma and Mb as an inverter on IN, with Rf from OUT to FB.
+
+Rf and Ma share a p+ ring and Mb sits in its n+ ring to their right. Both transistors
+have their gate bars at the bottom and their drain buses at the top, so the IN wiring
+stays in the bottom band and the OUT wiring in the top band. IN and FB leave the cell
+side by side on the bottom edge, where the level above joins them, and OUT on the top edge.
+"""
 
 import klayout.db as db
 
@@ -12,14 +18,7 @@ from quickreceiver.resistor import resistor_string
 CLEAR = 1200
 GAP = 2000
 PORT = 800
-
-
-def shifted(part, left, bottom, mirror=False):
-    """Offsets that put the part's bounding box at (left, bottom)."""
-    outline = part.bbox()
-    if mirror:
-        outline = outline.transformed(db.Trans(db.Trans.M0, 0, 0))
-    return left - outline.left, bottom - outline.bottom
+PORT_SPACE = 600
 
 
 def build(sizes):
@@ -27,45 +26,38 @@ def build(sizes):
     resistance = sizes["Rf"]["ohms"]
     cell = Cell("box_tia", box_tia_ports())
 
-    nfet = transistor(ma["device"], ma["w"], ma["l"], ma["nf"], {"g": "IN", "d": "OUT", "s": "VSS", "b": "VSS"}, name="Ma")
-    pfet = transistor(mb["device"], mb["w"], mb["l"], mb["nf"], {"g": "IN", "d": "OUT", "s": "VDD", "b": "VDD"}, name="Mb")
+    nfet = transistor(ma["device"], ma["w"], ma["l"], ma["nf"], {"g": "IN", "d": "OUT", "s": "VSS", "b": "VSS"}, gate="bottom", name="Ma")
+    pfet = transistor(mb["device"], mb["w"], mb["l"], mb["nf"], {"g": "IN", "d": "OUT", "s": "VDD", "b": "VDD"}, gate="bottom", name="Mb")
     if rf["device"] != "res_high_po":
         raise ValueError(f"device {rf['device']!r} is not a resistor that we draw in sky130A (res_high_po)")
-    string = resistor_string(resistance, rf["w"], rf["segments"], ("OUT", "FB"), dummy_net="VSS", body_net="VSS", name="Rf")
+    string = resistor_string(resistance, rf["w"], rf["segments"], ("FB", "OUT"), dummy_net="VSS", body_net="VSS", name="Rf")
 
-    # bottom row: Ma, then Rf with its OUT end at the top
-    ma_x, ma_y = shifted(nfet, 0, 0)
-    placed_ma = cell.place(nfet, ma_x, ma_y)
-    ma_box = placed_ma.bbox()
-    rf_x, rf_y = shifted(string, ma_box.right + 2 * CLEAR, 0, mirror=True)
-    rf_height = string.bbox().height()
-    rf_y += ma_box.top - rf_height
-    placed_rf = cell.place(string, rf_x, rf_y, mirror=True)
-    low_inside = (ma_box + placed_rf.bbox()).enlarged(CLEAR, CLEAR)
-
-    # top row: Mb upside down, drains and gate pads facing Ma
-    mb_bottom = low_inside.top + 2 * TAP + GAP + CLEAR
-    mb_x, mb_y = shifted(pfet, 0, mb_bottom, mirror=True)
-    placed_mb = cell.place(pfet, mb_x, mb_y, mirror=True)
+    # Turning the string puts its first segment at the bottom, with the FB end there and the OUT end on the top segment.
+    turn = db.Trans.R90 if rf["segments"] % 2 == 0 else db.Trans.M45
+    placed_rf = cell.place_at(string, 0, 0, turn)
+    placed_ma = cell.place_at(nfet, placed_rf.bbox().right + 2 * CLEAR, 0)
+    low_inside = (placed_rf.bbox() + placed_ma.bbox()).enlarged(CLEAR, CLEAR)
+    placed_mb = cell.place_at(pfet, low_inside.right + 2 * TAP + GAP + CLEAR, 0)
     high_inside = placed_mb.bbox().enlarged(CLEAR, CLEAR)
 
-    left = min(low_inside.left, high_inside.left)
-    right = max(low_inside.right, high_inside.right)
-    low_inside = box(left, low_inside.bottom, right, low_inside.top)
-    high_inside = box(left, high_inside.bottom, right, high_inside.top)
+    # rings of one height
+    bottom = min(low_inside.bottom, high_inside.bottom)
+    top = max(low_inside.top, high_inside.top)
+    low_inside = box(low_inside.left, bottom, low_inside.right, top)
+    high_inside = box(high_inside.left, bottom, high_inside.right, top)
     cell.place(guard_ring("p", low_inside, "VSS", name="ring_p"))
     cell.place(guard_ring("n", high_inside, "VDD", name="ring_n"))
 
-    # ports: IN and OUT at the two ends of the channel between the rings, FB at the resistor's end
-    channel = (low_inside.top + TAP + GAP // 2) // tech.GRID * tech.GRID
-    outer_left, outer_right = left - TAP, right + TAP
-    cell.port("IN", "met2", box(outer_left, channel - PORT // 2, outer_left + PORT, channel + PORT // 2))
-    cell.port("OUT", "met2", box(outer_right - PORT, channel - PORT // 2, outer_right, channel + PORT // 2))
-    fb_pin = next(pin for pin in placed_rf.pins if pin.net == "FB")
-    fb_y = fb_pin.box.center().y // tech.GRID * tech.GRID
-    cell.port("FB", "met2", box(outer_right - PORT, fb_y - PORT // 2, outer_right, fb_y + PORT // 2))
-    cell.label("VSS", "met1", box(outer_left, low_inside.bottom - TAP, outer_left + TAP, low_inside.bottom + PORT))
-    cell.label("VDD", "met1", box(outer_left, high_inside.top - PORT, outer_left + TAP, high_inside.top + TAP))
+    # ports on the cell's edges
+    edge_bottom, edge_top = bottom - TAP, top + TAP
+    gate_left = min(pin.box.left for pin in placed_ma.pins_of("IN"))
+    cell.port("IN", "met2", box(gate_left, edge_bottom, gate_left + PORT, edge_bottom + PORT))
+    fb_right = gate_left - PORT_SPACE
+    cell.port("FB", "met2", box(fb_right - PORT, edge_bottom, fb_right, edge_bottom + PORT))
+    middle = (low_inside.right + TAP + GAP // 2 - PORT // 2) // tech.GRID * tech.GRID
+    cell.port("OUT", "met2", box(middle, edge_top - PORT, middle + PORT, edge_top))
+    cell.label("VSS", "met1", box(low_inside.left - TAP, edge_bottom, low_inside.left, edge_bottom + PORT))
+    cell.label("VDD", "met1", box(high_inside.right, edge_bottom, high_inside.right + TAP, edge_bottom + PORT))
 
-    cell.route(["IN", "OUT", "FB", "VDD", "VSS"], keep_apart=[("IN", "OUT"), ("IN", "FB")])
+    cell.route(["IN", "FB", "OUT", "VDD", "VSS"], keep_apart=[("IN", "OUT"), ("FB", "OUT")])
     return cell

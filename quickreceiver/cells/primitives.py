@@ -6,6 +6,8 @@
 import argparse
 import sys
 
+import klayout.db as db
+
 from quickreceiver import tech
 from quickreceiver.cell import Cell, box
 from quickreceiver.guard_ring import TAP, guard_ring
@@ -16,10 +18,10 @@ CLEAR = 1200
 PORT = 800
 
 
-def ringed(name, part, kind, ring_net, ports, mirror=False):
+def ringed(name, part, kind, ring_net, ports, orientation=db.Trans.R0):
     """The part inside a ring of kind, with a port pad for every other net along the left side."""
     cell = Cell(name, ports)
-    placed = cell.place(part, 0, 0, mirror=mirror)
+    placed = cell.place(part, 0, 0, orientation)
     inside = placed.bbox().enlarged(CLEAR, CLEAR)
     inside = box(inside.left - (len(ports) + 1) * 2 * PORT, inside.bottom, inside.right, inside.top)
     cell.place(guard_ring(kind, inside, ring_net, name=f"ring_{kind}"))
@@ -47,7 +49,7 @@ def cells():
     made.append(ringed("prim_pfet_both", transistor("pfet_01v8", 2.1, 0.15, 5, pfet, gate="both", name="M1"),
                        "n", "VDD", ["G", "D", "VDD"]))
     made.append(ringed("prim_pfet_single", transistor("pfet_01v8", 0.42, 0.15, 1, pfet, gate="top", name="M1"),
-                       "n", "VDD", ["G", "D", "VDD"], mirror=True))
+                       "n", "VDD", ["G", "D", "VDD"], orientation=db.Trans.M0))
     made.append(ringed("prim_res_narrow", resistor_string(2500.0, 0.35, 1, ("A", "B"), dummy_net="VSS", name="R1"),
                        "p", "VSS", ["A", "B", "VSS"]))
     made.append(ringed("prim_res_wide", resistor_string(600.0, 5.73, 4, ("A", "B"), dummy_net="VSS", name="R1"),
