@@ -53,7 +53,7 @@ def relation(first, second):
 
 
 def gap_filler(square, shape_box):
-    """Metal that closes a gap under SPACE between a square and a shape facing it, or None."""
+    """Metal that closes a gap under SPACE between a wire and a shape facing it, or None."""
     overlap_x = min(square.right, shape_box.right) - max(square.left, shape_box.left)
     overlap_y = min(square.top, shape_box.top) - max(square.bottom, shape_box.bottom)
     if overlap_x >= MIN_WIDTH and -SPACE < overlap_y < 0:
@@ -82,6 +82,7 @@ class Grid:
         self.fill = {layer: defaultdict(list) for layer in LAYERS}
         self.edge_touch = {layer: defaultdict(set) for layer in LAYERS}
         self.edge_clash = {layer: set() for layer in LAYERS}
+        self.edge_fill = {layer: defaultdict(list) for layer in LAYERS}
         self.no_via = set()
 
     def x(self, column):
@@ -123,9 +124,13 @@ class Grid:
             elif found == "clash":
                 self.clash[layer].add(node)
             for direction in (0, 1):
-                found = relation(self.segment(node, direction), shape_box)
+                segment = self.segment(node, direction)
+                found = relation(segment, shape_box)
+                filler = gap_filler(segment, shape_box) if found == "clash" else None
                 if found == "touch":
                     self.edge_touch[layer][(node, direction)].add(net)
+                elif filler is not None:
+                    self.edge_fill[layer][(node, direction)].append((net, filler))
                 elif found == "clash":
                     self.edge_clash[layer].add((node, direction))
 
@@ -150,7 +155,9 @@ class Grid:
 
     def open_edge(self, layer, node, direction, net):
         key = (node, direction)
-        return key not in self.edge_clash[layer] and self.edge_touch[layer].get(key, set()) <= {net}
+        if key in self.edge_clash[layer] or not self.edge_touch[layer].get(key, set()) <= {net}:
+            return False
+        return all(owner == net for owner, _ in self.edge_fill[layer].get(key, ()))
 
     def inside(self, node):
         return 0 <= node[0] < self.columns and 0 <= node[1] < self.rows
@@ -221,6 +228,7 @@ def wires_of(grid, net, used_nodes, used_edges, vias):
         wires += [(layer, filler, net) for _, filler in grid.fill[layer].get(node, ())]
     for layer, node, direction in sorted(used_edges):
         wires.append((layer, grid.segment(node, direction), net))
+        wires += [(layer, filler, net) for _, filler in grid.edge_fill[layer].get((node, direction), ())]
     for node in sorted(vias):
         x, y = grid.x(node[0]), grid.y(node[1])
         half = tech.VIA_1A // 2
