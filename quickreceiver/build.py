@@ -9,7 +9,6 @@ import sys
 import time
 from pathlib import Path
 
-from quickreceiver import tech
 from quickreceiver.cells import box_tia
 
 GENERATOR = "quickreceiver.sizing"

@@ -18,6 +18,24 @@ def box(left, bottom, right, top):
     return db.Box(int(left), int(bottom), int(right), int(top))
 
 
+def grid_nm(parameter, value_um):
+    exact = value_um * 1000
+    value_nm = round(exact)
+    if abs(exact - value_nm) > 1e-6 or value_nm % tech.GRID:
+        raise ValueError(f"{parameter} = {value_um} um is off the {tech.GRID} nm manufacturing grid (x.1b)")
+    return value_nm
+
+
+def spread(low, high, size, space):
+    """Cuts of one size placed evenly between low and high, on the grid."""
+    count = (high - low + space) // (size + space)
+    if count < 1:
+        return []
+    span = count * size + (count - 1) * space
+    start = low + (high - low - span) // 2 // tech.GRID * tech.GRID
+    return [start + index * (size + space) for index in range(count)]
+
+
 @dataclass(frozen=True)
 class Shape:
     layer: str
@@ -57,8 +75,8 @@ class Part:
                 total += shape.box
         return total
 
-    def transformed(self, trans, name=None):
-        moved = Part(name or self.name)
+    def transformed(self, trans):
+        moved = Part(self.name)
         moved.shapes = [replace(shape, box=shape.box.transformed(trans)) for shape in self.shapes]
         moved.pins = [replace(pin, box=pin.box.transformed(trans)) for pin in self.pins]
         moved.devices = list(self.devices)

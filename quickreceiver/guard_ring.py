@@ -1,8 +1,7 @@
 """Closed tap rings: p+ on the substrate and n+ in an n-well, contacted all round to met1."""
 
 from quickreceiver import tech
-from quickreceiver.cell import Part, box
-from quickreceiver.mosfet import spread
+from quickreceiver.cell import Part, box, spread
 
 TAP = tech.LICON_1 + 2 * tech.LICON_7
 KINDS = {"p": "psdm", "n": "nsdm"}
@@ -36,7 +35,8 @@ def guard_ring(kind, inside, net, name="ring"):
         for bar in bars.values():
             part.add(layer, bar, net if layer != "tap" else None)
     implant = KINDS[kind]
-    for bar in sides(inside.enlarged(-tech.PSD_5B, -tech.PSD_5B), TAP + 2 * tech.PSD_5B).values():
+    enclosure = tech.PSD_5B if kind == "p" else tech.NSD_5B
+    for bar in sides(inside.enlarged(-enclosure, -enclosure), TAP + 2 * enclosure).values():
         part.add(implant, bar)
     if kind == "n":
         outer = inside.enlarged(TAP + tech.DIFFTAP_10, TAP + tech.DIFFTAP_10)

@@ -9,7 +9,7 @@ pads beyond both ends, while the bottom gate bar, below the source bus, is met1 
 import itertools
 
 from quickreceiver import tech
-from quickreceiver.cell import Part, box
+from quickreceiver.cell import Part, box, grid_nm, spread
 from quickreceiver.netlist import transistor_lines
 
 # Buses, bars and pads are at least one router pitch tall, so that a track always lands on them.
@@ -21,14 +21,6 @@ MARGIN = 20
 SIDES = ("top", "bottom", "both")
 INNER = tech.LICON_1 + 2 * tech.LICON_11
 OUTER = max(tech.POLY_7, tech.LICON_11 + tech.LICON_1 + tech.LICON_5A)
-
-
-def grid_nm(parameter, value_um):
-    exact = value_um * 1000
-    value_nm = round(exact)
-    if abs(exact - value_nm) > 1e-6 or value_nm % tech.GRID:
-        raise ValueError(f"{parameter} = {value_um} um is off the {tech.GRID} nm manufacturing grid (x.1b)")
-    return value_nm
 
 
 def check_transistor(device, w, l, nf, gate="top"):
@@ -48,16 +40,6 @@ def check_transistor(device, w, l, nf, gate="top"):
     if finger_nm < tech.DIFFTAP_2:
         raise ValueError(f"w / nf = {finger_nm / 1000} um is under the minimum transistor width of {tech.DIFFTAP_2 / 1000} um (difftap.2)")
     return finger_nm, length_nm
-
-
-def spread(low, high, size, space):
-    """Cuts of one size placed evenly between low and high, on the grid."""
-    count = (high - low + space) // (size + space)
-    if count < 1:
-        return []
-    span = count * size + (count - 1) * space
-    start = low + (high - low - span) // 2 // tech.GRID * tech.GRID
-    return [start + index * (size + space) for index in range(count)]
 
 
 def middle_on_grid(low, high):
@@ -146,7 +128,8 @@ def transistor(device, w, l, nf, nets, dummies=True, gate="top", name="M"):
     for island in islands:
         part.add("diff", box(island[0]["left"], 0, island[-1]["right"], finger))
     implant = tech.TRANSISTORS[device]
-    part.add(implant, box(left, 0, right, finger).enlarged(tech.NSD_5A, tech.NSD_5A))
+    enclosure = tech.NSD_5A if implant == "nsdm" else tech.PSD_5A
+    part.add(implant, box(left, 0, right, finger).enlarged(enclosure, enclosure))
     if device == "pfet_01v8":
         well = box(left, 0, right, finger).enlarged(tech.DIFFTAP_8, tech.DIFFTAP_8)
         grow_x = max(0, tech.NWELL_1 - well.width())

@@ -10,8 +10,7 @@ import functools
 import re
 
 from quickreceiver import tech
-from quickreceiver.cell import Part, box
-from quickreceiver.mosfet import grid_nm, spread
+from quickreceiver.cell import Part, box, grid_nm, spread
 from quickreceiver.netlist import resistor_line
 
 HEAD = tech.LICON_1C + tech.LICON_8A
@@ -163,9 +162,8 @@ def resistor_string(ohms, w, segments, nets, dummy_net="VSS", body_net="VSS", na
     for (index, low, high), (_, next_low, next_high) in zip(heads, heads[1:]):
         first, second = (high, next_high) if index % 2 == 0 else (low, next_low)
         part.add("met1", first + second, chain[index + 1])
-    first_low, first_high = heads[0][1], heads[0][2]
     last_index, last_low, last_high = heads[-1]
-    part.pin(end_a, "met1", first_low, f"{name}.{end_a}")
+    part.pin(end_a, "met1", heads[0][1], f"{name}.{end_a}")
     part.pin(end_b, "met1", last_high if last_index % 2 == 0 else last_low, f"{name}.{end_b}")
 
     # implants and markers over the whole string

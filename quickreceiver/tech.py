@@ -78,14 +78,6 @@ def layer(key):
     return kit_layers()[LAYER_NAMES[key]]
 
 
-def on_grid(value_nm):
-    return value_nm % GRID == 0
-
-
-def to_nm(value_um):
-    return round(value_um * 1000)
-
-
 # devices of the kit that we draw
 TRANSISTORS = {"nfet_01v8": "nsdm", "pfet_01v8": "psdm"}
 TRANSISTOR_MIN_L = 150
@@ -93,47 +85,27 @@ RES_HIGH_PO_WIDTHS = (350, 690, 1410, 2850, 5730)
 
 # nwell
 NWELL_1 = 840
-NWELL_2A = 1270
 
 # diff and tap
-DIFFTAP_1 = 150
 DIFFTAP_2 = 420
 DIFFTAP_3 = 270
 DIFFTAP_8 = 180
-DIFFTAP_9 = 340
 DIFFTAP_10 = 180
-DIFFTAP_11 = 130
 
 # poly
 POLY_1A = 150
-POLY_2 = 210
-POLY_3 = 330
-POLY_4 = 75
-POLY_5 = 55
-POLY_6 = 300
 POLY_7 = 250
 POLY_8 = 130
 POLY_9 = 480
 
 # rpm and npc
 RPM_1A = 1270
-RPM_2 = 840
 RPM_3 = 200
-RPM_4 = 110
-RPM_5 = 95
-RPM_6 = 200
-RPM_7 = 200
-NPC_1 = 270
 NPC_2 = 270
-NPC_4 = 90
 
 # implants
-NSD_1 = 380
-NSD_2 = 380
 NSD_5A = 125
 NSD_5B = 125
-PSD_1 = 380
-PSD_2 = 380
 PSD_5A = 125
 PSD_5B = 125
 
@@ -150,7 +122,6 @@ LICON_8 = 50
 LICON_8A = 80
 LICON_9 = 110
 LICON_11 = 55
-LICON_13 = 90
 LICON_14 = 190
 LICON_15 = 100
 
@@ -158,7 +129,6 @@ LICON_15 = 100
 LI_1 = 170
 LI_3 = 170
 LI_5 = 80
-LI_6_NM2 = 56100
 
 # mcon
 CT_1 = 170
@@ -171,13 +141,10 @@ M1_3B = 280
 M1_3_WIDE = 3000
 M1_4 = 30
 M1_5 = 60
-M1_6_NM2 = 83000
-M1_11 = 4000
 
 # via
 VIA_1A = 150
 VIA_2 = 170
-VIA_4A = 55
 VIA_5A = 85
 
 # met2
@@ -185,7 +152,3 @@ M2_1 = 140
 M2_2 = 140
 M2_3B = 280
 M2_3_WIDE = 3000
-M2_4 = 55
-M2_5 = 85
-M2_6_NM2 = 67600
-M2_11 = 4000
