@@ -45,18 +45,15 @@ def guard_ring(kind, inside, net, name="ring"):
     # contacts: licon and mcon rows along each bar
     for side, bar in bars.items():
         along_x = side in ("bottom", "top")
-        for cut_size, cut_space, layer, end_space in ((tech.LICON_1, tech.LICON_2, "licon", tech.LICON_2),
-                                                     (tech.CT_1, tech.CT_2, "mcon", tech.CT_2)):
-            inset = (TAP - cut_size) // 2
+        for layer, size, space in (("licon", tech.LICON_1, tech.LICON_2), ("mcon", tech.CT_1, tech.CT_2)):
+            inset = (TAP - size) // 2
             if along_x:
-                low, high = bar.left + inset, bar.right - inset
-                for cut in spread(low, high, cut_size, cut_space):
-                    part.add(layer, box(cut, bar.bottom + inset, cut + cut_size, bar.bottom + inset + cut_size))
+                for cut in spread(bar.left + inset, bar.right - inset, size, space):
+                    part.add(layer, box(cut, bar.bottom + inset, cut + size, bar.bottom + inset + size))
             else:
-                low = bar.bottom - inset + end_space
-                high = bar.top + inset - end_space
-                for cut in spread(low, high, cut_size, cut_space):
-                    part.add(layer, box(bar.left + inset, cut, bar.left + inset + cut_size, cut + cut_size))
+                # Side rows keep their spacing to the corner cuts of the top and bottom rows.
+                for cut in spread(bar.bottom - inset + space, bar.top + inset - space, size, space):
+                    part.add(layer, box(bar.left + inset, cut, bar.left + inset + size, cut + size))
 
     for bar in bars.values():
         part.pin(net, "met1", bar, f"{name}.{net}")
