@@ -1,9 +1,10 @@
-"""Shared helpers: read a written GDS back into merged regions per layer."""
+"""Shared helpers: write one part as a cell, and read a written GDS back per layer."""
 
 import klayout.db as db
 import pytest
 
 from quickreceiver import tech
+from quickreceiver.cell import Cell
 
 
 class Drawn:
@@ -41,3 +42,15 @@ class Drawn:
 @pytest.fixture
 def drawn():
     return Drawn
+
+
+@pytest.fixture
+def write_part(tmp_path):
+    """Write one part as cell dut, with each port labelled on its first pin."""
+    def write(part, ports):
+        cell = Cell("dut", ports)
+        placed = cell.place(part)
+        for net in ports:
+            cell.label(net, "met1", placed.pins_of(net)[0].box)
+        return cell.write(tmp_path)
+    return write

@@ -1,21 +1,13 @@
 import pytest
 
 from quickreceiver import tech
-from quickreceiver.cell import Cell
 from quickreceiver.mosfet import transistor
 
 NETS = {"g": "G", "d": "D", "s": "S", "b": "S"}
+PORTS = ["G", "D", "S"]
 
 
-def write(tmp_path, part):
-    cell = Cell("dut", ["G", "D", "S"])
-    placed = cell.place(part)
-    for net in ("G", "D", "S"):
-        cell.label(net, "met1", placed.pins_of(net)[0].box)
-    return cell.write(tmp_path)
-
-
-def gates(drawn, gds, device):
+def gates(drawn, gds):
     layout = drawn(gds)
     channel = layout.region("poly") & layout.region("diff")
     return sorted(channel.each(), key=lambda polygon: polygon.bbox().left)
@@ -38,9 +30,9 @@ def finger_lines(spice):
     ("pfet_01v8", 2.1, 0.3, 5, "bottom"),
     ("nfet_01v8", 0.42, 0.15, 1, "top"),
 ])
-def test_netlist_lines_match_drawn_gates(tmp_path, drawn, device, w, l, nf, gate):
-    gds, spice = write(tmp_path, transistor(device, w, l, nf, NETS, dummies=False, gate=gate))
-    found = gates(drawn, gds, device)
+def test_netlist_lines_match_drawn_gates(write_part, drawn, device, w, l, nf, gate):
+    gds, spice = write_part(transistor(device, w, l, nf, NETS, dummies=False, gate=gate), PORTS)
+    found = gates(drawn, gds)
     lines = finger_lines(spice)
 
     assert len(found) == nf == len(lines)
@@ -54,8 +46,8 @@ def test_netlist_lines_match_drawn_gates(tmp_path, drawn, device, w, l, nf, gate
     assert sum(params["w"] for _, _, params in lines) == pytest.approx(w)
 
 
-def test_diffusion_areas_add_up_to_the_drawn_diffusion(tmp_path, drawn):
-    gds, spice = write(tmp_path, transistor("nfet_01v8", 6.0, 0.15, 4, NETS, dummies=False))
+def test_diffusion_areas_add_up_to_the_drawn_diffusion(write_part, drawn):
+    gds, spice = write_part(transistor("nfet_01v8", 6.0, 0.15, 4, NETS, dummies=False), PORTS)
     layout = drawn(gds)
     bare = (layout.region("diff") - layout.region("poly")).area() / 1e6
     lines = finger_lines(spice)
@@ -63,9 +55,9 @@ def test_diffusion_areas_add_up_to_the_drawn_diffusion(tmp_path, drawn):
 
 
 @pytest.mark.parametrize("nf", [4, 5])
-def test_dummies_sit_outside_the_fingers(tmp_path, drawn, nf):
-    gds, spice = write(tmp_path, transistor("nfet_01v8", 0.5 * nf, 0.15, nf, NETS))
-    found = gates(drawn, gds, "nfet_01v8")
+def test_dummies_sit_outside_the_fingers(write_part, drawn, nf):
+    gds, spice = write_part(transistor("nfet_01v8", 0.5 * nf, 0.15, nf, NETS), PORTS)
+    found = gates(drawn, gds)
     islands = list(drawn(gds).region("diff").each())
 
     assert len(found) == nf + 2
@@ -73,15 +65,15 @@ def test_dummies_sit_outside_the_fingers(tmp_path, drawn, nf):
     assert len(islands) == (1 if nf % 2 == 0 else 2)
 
 
-def test_pfet_sits_in_nwell(tmp_path, drawn):
-    gds, _ = write(tmp_path, transistor("pfet_01v8", 2.0, 0.15, 2, NETS))
+def test_pfet_sits_in_nwell(write_part, drawn):
+    gds, _ = write_part(transistor("pfet_01v8", 2.0, 0.15, 2, NETS), PORTS)
     layout = drawn(gds)
     assert (layout.region("diff") - layout.region("nwell")).is_empty()
     assert (layout.region("diff") - layout.region("psdm")).is_empty()
 
 
-def test_geometry_on_grid(tmp_path, drawn):
-    gds, _ = write(tmp_path, transistor("pfet_01v8", 7.35, 0.255, 3, NETS, gate="both"))
+def test_geometry_on_grid(write_part, drawn):
+    gds, _ = write_part(transistor("pfet_01v8", 7.35, 0.255, 3, NETS, gate="both"), PORTS)
     assert all(point.x % tech.GRID == 0 and point.y % tech.GRID == 0 for point in drawn(gds).points())
 
 

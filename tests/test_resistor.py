@@ -5,16 +5,9 @@ import subprocess
 import pytest
 
 from quickreceiver import resistor, tech
-from quickreceiver.cell import Cell
 from quickreceiver.resistor import resistor_string
 
-
-def write(tmp_path, part):
-    cell = Cell("dut", ["A", "B", "VSS"])
-    placed = cell.place(part)
-    for net in ("A", "B", "VSS"):
-        cell.label(net, "met1", placed.pins_of(net)[0].box)
-    return cell.write(tmp_path)
+PORTS = ["A", "B", "VSS"]
 
 
 def test_model_facts_come_from_the_kit():
@@ -37,8 +30,8 @@ def test_missing_model_file_is_refused(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("ohms, w, segments", [(1300.0, 1.41, 2), (2000.0, 1.41, 3), (2500.0, 0.35, 1), (600.0, 5.73, 4)])
-def test_lines_match_drawn_bodies(tmp_path, drawn, ohms, w, segments):
-    gds, spice = write(tmp_path, resistor_string(ohms, w, segments, ("A", "B"), dummy_net="VSS"))
+def test_lines_match_drawn_bodies(write_part, drawn, ohms, w, segments):
+    gds, spice = write_part(resistor_string(ohms, w, segments, ("A", "B"), dummy_net="VSS"), PORTS)
     bodies = sorted(drawn(gds).region("poly_res").each(), key=lambda polygon: polygon.bbox().left)
     lines = [line.split() for line in spice.read_text().splitlines() if line.startswith("X")]
 
@@ -56,10 +49,10 @@ def test_solved_length_gives_the_target():
     assert resistor.segment_ohms(1.41, length / 1000) == pytest.approx(650.0, rel=2e-3)
 
 
-def test_string_simulates_at_the_target(tmp_path):
+def test_string_simulates_at_the_target(tmp_path, write_part):
     """An ngspice operating point at tt and 27 C of the string's own netlist lines."""
     ohms = 1300.0
-    _, spice = write(tmp_path, resistor_string(ohms, 1.41, 2, ("A", "B"), dummy_net="VSS"))
+    _, spice = write_part(resistor_string(ohms, 1.41, 2, ("A", "B"), dummy_net="VSS"), PORTS)
     library = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
     deck = tmp_path / "string.sp"
     deck.write_text(f"""* res_high_po string at tt
