@@ -1,0 +1,56 @@
+"""Shared helpers: write one part as a cell, and read a written GDS back per layer."""
+
+import klayout.db as db
+import pytest
+
+from quickreceiver import tech
+from quickreceiver.cell import Cell
+
+
+class Drawn:
+    def __init__(self, path):
+        self.layout = db.Layout()
+        self.layout.read(str(path))
+        self.top = self.layout.top_cell()
+
+    def region(self, key):
+        index = self.layout.find_layer(*tech.layer(key))
+        if index is None:
+            return db.Region()
+        return db.Region(self.top.begin_shapes_rec(index)).merged()
+
+    def points(self):
+        for index in self.layout.layer_indexes():
+            for shape in self.top.begin_shapes_rec(index).each():
+                if shape.shape().is_text():
+                    continue
+                polygon = shape.shape().polygon.transformed(shape.trans())
+                yield from polygon.each_point_hull()
+
+    def texts(self, key):
+        index = self.layout.find_layer(*tech.layer(key))
+        if index is None:
+            return []
+        found = []
+        for shape in self.top.begin_shapes_rec(index).each():
+            if shape.shape().is_text():
+                text = shape.shape().text.transformed(shape.trans())
+                found.append((text.string, text.x, text.y))
+        return found
+
+
+@pytest.fixture
+def drawn():
+    return Drawn
+
+
+@pytest.fixture
+def write_part(tmp_path):
+    """Write one part as cell dut, with each port labelled on its first pin."""
+    def write(part, ports):
+        cell = Cell("dut", ports)
+        placed = cell.place(part)
+        for net in ports:
+            cell.label(net, "met1", placed.pins_of(net)[0].box)
+        return cell.write(tmp_path)
+    return write
