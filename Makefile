@@ -12,7 +12,7 @@ SOURCES := $(wildcard quickreceiver/*.py quickreceiver/cells/*.py)
 all: build signoff
 
 build: build/sizes.json
-	$(PYTHON) -m quickreceiver.build --sizes build/sizes.json --out build $(CELLS)
+	$(PYTHON) -m quickreceiver.build --sizes build/sizes.json --out build --cells $(CELLS)
 
 build/sizes.json: quickreceiver/sizing.py quickreceiver/spice.py
 	mkdir -p build

@@ -15,8 +15,12 @@ GENERATOR = "quickreceiver.sizing"
 FIELDS = {
     "Ma": {"device": str, "w": float, "l": float, "nf": int},
     "Mb": {"device": str, "w": float, "l": float, "nf": int},
+    "Mdn": {"device": str, "w": float, "l": float, "nf": int},
+    "Mdp": {"device": str, "w": float, "l": float, "nf": int},
     "Rf": {"device": str, "ohms": float, "w": float, "segments": int},
 }
+# what the sizing writes beside the devices
+EXTRA = {"generator", "figures"}
 CELLS = {"box_tia": box_tia.build}
 
 
@@ -36,6 +40,9 @@ def read_sizes(path):
         raise SizesError(f"sizes file {path} must hold one JSON object")
     if sizes.get("generator") != GENERATOR:
         raise SizesError(f"sizes file {path} was not written by {GENERATOR} (generator = {sizes.get('generator')!r})")
+    unknown = sorted(set(sizes) - set(FIELDS) - EXTRA)
+    if unknown:
+        raise SizesError(f"sizes file {path} names {', '.join(unknown)}, which no cell draws")
     for device, fields in FIELDS.items():
         entry = sizes.get(device)
         if not isinstance(entry, dict):

@@ -781,32 +781,11 @@ def check_runs(runs, budgets=BUDGETS):
 
 def sizes(candidate, measured):
     typical = measured["tt"]
-    entry = {"generator": "python -m quickreceiver.sizing; generated, not edited"}
+    entry = {"generator": "quickreceiver.sizing"}
     for name, (model, width, nf) in candidate.devices().items():
         entry[name] = {"device": model, "w": width, "l": candidate.length, "nf": nf}
     entry["Rf"] = {"device": "res_high_po", "ohms": candidate.rf, "w": RF_WIDTH, "segments": candidate.segments,
                    "segment_length": segment_length(candidate.rf, candidate.segments, typical)}
-    return entry
-
-
-def read_sizes(path):
-    """The sizes a build uses; a missing, garbled or incomplete file is refused."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"sizes file missing: {path} (make build writes it)")
-    try:
-        entry = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ValueError(f"sizes file {path} is not JSON: {error}") from error
-    for name in ("Ma", "Mb", "Rf"):
-        if not isinstance(entry.get(name), dict):
-            raise ValueError(f"sizes file {path} has no entry {name}")
-    for name in ("Ma", "Mb", "Mdn", "Mdp"):
-        for key in ("w", "l", "nf"):
-            if name in entry and not isinstance(entry[name].get(key), (int, float)):
-                raise ValueError(f"sizes file {path}: {name}.{key} is not a number")
-    if not isinstance(entry["Rf"].get("ohms"), (int, float)) or entry["Rf"]["ohms"] <= 0:
-        raise ValueError(f"sizes file {path}: Rf.ohms is not a positive number")
     return entry
 
 

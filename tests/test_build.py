@@ -62,7 +62,9 @@ def broken(tmp_path, text):
     ("[1, 2]", "one JSON object"),
     ('{"generator": "someone", "Ma": {}, "Mb": {}, "Rf": {}}', "was not written by quickreceiver.sizing"),
     (json.dumps({key: value for key, value in json.loads(EXAMPLE.read_text()).items() if key != "Rf"}), "no entry for Rf"),
-    (EXAMPLE.read_text().replace('"nf": 6', '"nf": "six"'), "Ma.nf must be a int"),
+    (EXAMPLE.read_text().replace('"nf": 6', '"nf": "six"', 1), "Ma.nf must be a int"),
+    (json.dumps({key: value for key, value in json.loads(EXAMPLE.read_text()).items() if key != "Mdp"}), "no entry for Mdp"),
+    (json.dumps({**json.loads(EXAMPLE.read_text()), "Mc": {"device": "nfet_01v8", "w": 10.0, "l": 0.15, "nf": 2}}), "names Mc, which no cell draws"),
 ])
 def test_garbled_sizes_are_refused(tmp_path, capsys, text, words):
     out = tmp_path / "out"
@@ -79,7 +81,7 @@ def test_missing_sizes_are_refused(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ('"l": 0.15, "nf": 6', '"l": 0.1, "nf": 6', ("l = 0.1", "poly.1a")),
+    ('"l": 0.15, "nf": 6}', '"l": 0.1, "nf": 6}', ("l = 0.1", "poly.1a")),
     ('"w": 30.0', '"w": 2.4', ("w / nf", "difftap.2")),
     ('"w": 30.0', '"w": 30.002', ("w = 30.002", "x.1b")),
     ('"nf": 6', '"nf": 0', ("nf = 0",)),
@@ -109,6 +111,8 @@ def test_box_tia_routes_across_the_sizing_range(tmp_path, ma, mb, rf):
     sizes = {"generator": "quickreceiver.sizing",
              "Ma": {"device": "nfet_01v8", "w": ma[0], "l": ma[1], "nf": ma[2]},
              "Mb": {"device": "pfet_01v8", "w": mb[0], "l": mb[1], "nf": mb[2]},
+             "Mdn": {"device": "nfet_01v8", "w": 5.0, "l": ma[1], "nf": 2},
+             "Mdp": {"device": "pfet_01v8", "w": 15.0, "l": mb[1], "nf": 6},
              "Rf": {"device": "res_high_po", "ohms": rf[0], "w": rf[1], "segments": rf[2]}}
     path = tmp_path / "sizes.json"
     path.write_text(json.dumps(sizes))

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from quickreceiver import sizing, spice
+from quickreceiver.build import read_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 BUDGETS = sizing.BUDGETS
@@ -187,21 +188,6 @@ def test_missing_poles_fail(tmp_path):
         sizing.read_poles(path)
 
 
-def test_sizes_file_refused_when_missing_or_garbled(tmp_path):
-    with pytest.raises(ValueError, match="missing"):
-        sizing.read_sizes(tmp_path / "sizes.json")
-    path = tmp_path / "sizes.json"
-    path.write_text("{\"Ma\": ")
-    with pytest.raises(ValueError, match="not JSON"):
-        sizing.read_sizes(path)
-    path.write_text(json.dumps({"Ma": {"w": 10, "l": 0.15, "nf": 2}, "Mb": {"w": "wide", "l": 0.15, "nf": 2}, "Rf": {"ohms": 1600}}))
-    with pytest.raises(ValueError, match="Mb.w"):
-        sizing.read_sizes(path)
-    path.write_text(json.dumps({"Ma": {"w": 10, "l": 0.15, "nf": 2}, "Mb": {"w": 10, "l": 0.15, "nf": 2}}))
-    with pytest.raises(ValueError, match="no entry Rf"):
-        sizing.read_sizes(path)
-
-
 def test_unknown_process_is_refused():
     with pytest.raises(ValueError, match="nokit"):
         spice.Corner("odd", "nokit", 27)
@@ -220,7 +206,7 @@ def sized(tmp_path_factory):
     path = ROOT / "build" / "sizes.json"
     if not path.is_file():
         pytest.fail("build/sizes.json is missing: run make build first")
-    candidate = sizing.candidate_from_sizes(sizing.read_sizes(path))
+    candidate = sizing.candidate_from_sizes(read_sizes(path))
     folder = tmp_path_factory.mktemp("sizing")
     corners = [spice.corner(name) for name in ("tt", "ss_cold", "ff_hot")]
     measured = sizing.measure(folder, corners, (candidate.length,))

@@ -1,9 +1,10 @@
-"""The box TIA's main loop: Ma and Mb as an inverter on IN, with Rf from OUT to FB.
+"""The box TIA's main loop: Ma and Mb as an inverter on IN, a diode-connected load on OUT, and Rf from OUT to FB.
 
-Rf and Ma share a p+ ring and Mb sits in its n+ ring to their right. Both transistors
-have their gate bars at the bottom and their drain buses at the top, so the IN wiring
-stays in the bottom band and the OUT wiring in the top band. IN and FB leave the cell
-side by side on the bottom edge, where the level above joins them, and OUT on the top edge.
+Rf, Ma and Mdn share a p+ ring, and Mb and Mdp sit in an n+ ring to their right. Ma and Mb
+have their gate bars at the bottom and their drain buses at the top, so the IN wiring stays
+in the bottom band and the OUT wiring in the top band. Mdn and Mdp have their gate bars at
+the top, next to the OUT band. IN and FB leave the cell side by side on the bottom edge,
+where the level above joins them, and OUT on the top edge.
 """
 
 import klayout.db as db
@@ -21,6 +22,14 @@ PORT = 800
 PORT_SPACE = 600
 
 
+def diode(name, entry, supply):
+    """One side of the diode-connected load on OUT, or None where the sizes give it no fingers."""
+    if entry is None or entry["nf"] == 0:
+        return None
+    nets = {"g": "OUT", "d": "OUT", "s": supply, "b": supply}
+    return transistor(entry["device"], entry["w"], entry["l"], entry["nf"], nets, gate="top", name=name)
+
+
 def build(sizes):
     ma, mb, rf = sizes["Ma"], sizes["Mb"], sizes["Rf"]
     resistance = sizes["Rf"]["ohms"]
@@ -28,6 +37,8 @@ def build(sizes):
 
     nfet = transistor(ma["device"], ma["w"], ma["l"], ma["nf"], {"g": "IN", "d": "OUT", "s": "VSS", "b": "VSS"}, gate="bottom", name="Ma")
     pfet = transistor(mb["device"], mb["w"], mb["l"], mb["nf"], {"g": "IN", "d": "OUT", "s": "VDD", "b": "VDD"}, gate="bottom", name="Mb")
+    load_n = diode("Mdn", sizes.get("Mdn"), "VSS")
+    load_p = diode("Mdp", sizes.get("Mdp"), "VDD")
     if rf["device"] != "res_high_po":
         raise ValueError(f"device {rf['device']!r} is not a resistor that we draw in sky130A (res_high_po)")
     string = resistor_string(resistance, rf["w"], rf["segments"], ("FB", "OUT"), dummy_net="VSS", body_net="VSS", name="Rf")
@@ -36,9 +47,15 @@ def build(sizes):
     turn = db.Trans.R90 if rf["segments"] % 2 == 0 else db.Trans.M45
     placed_rf = cell.place_at(string, 0, 0, turn)
     placed_ma = cell.place_at(nfet, placed_rf.bbox().right + 2 * CLEAR, 0)
-    low_inside = (placed_rf.bbox() + placed_ma.bbox()).enlarged(CLEAR, CLEAR)
+    low = placed_rf.bbox() + placed_ma.bbox()
+    if load_n:
+        low += cell.place_at(load_n, low.right + 2 * CLEAR, 0).bbox()
+    low_inside = low.enlarged(CLEAR, CLEAR)
     placed_mb = cell.place_at(pfet, low_inside.right + 2 * TAP + GAP + CLEAR, 0)
-    high_inside = placed_mb.bbox().enlarged(CLEAR, CLEAR)
+    high = placed_mb.bbox()
+    if load_p:
+        high += cell.place_at(load_p, high.right + 2 * CLEAR, 0).bbox()
+    high_inside = high.enlarged(CLEAR, CLEAR)
 
     # rings of one height
     bottom = min(low_inside.bottom, high_inside.bottom)

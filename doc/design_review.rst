@@ -1,0 +1,84 @@
+Design review of the box TIA
+============================
+
+The plan was reviewed before design work by readers who had no part in it, and who were asked to break it with concrete cases (findings DR1 to DR9). The sizing work then found by simulation that the plan's main loop could not hold the real-pole rule of DR2 (DR10), and the change made for it was reviewed the same way (R1 to R3). A second reading of the plan and the specification gave the photocurrent case (P1). Each row below gives the failing case, its severity, the fix, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - item
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - DR1
+     - The Cgs split of (32) and (33), Cgs,Ma + Cgs,Mb = Cd = 300 fF, needs Ma of about 155 um and Mb of about 167 um at L = 0.15 um, which draw 7.0 mA at ff, 125 C against a 3.5 mA share.
+     - high
+     - W and L of Ma and Mb are searched together against all seven corners, and the inverter's current at ff, 125 C is held to 3.5 mA. The largest Cgs that holds every budget is built (110 fF or less), and the sizing report prints the noise cost against the optimum.
+     - ``test_ff_hot_current_under_its_budget`` (schematic operating point), the sizing's own schematic runs, and the supply_current row at ff_hot in the whole sign-off run.
+   * - DR2
+     - The input pole (1 + A)/(Rf Cin) leaves out about 47 fF of Cgd across Rf, so it reads 1.4 to 1.7 times too high and a zero placed on it misses.
+     - medium
+     - p = (1 + A)/(Rf (Cin + (1 + A) Cf)), with Cf from the device runs. A sizing whose main-loop poles are complex is refused. The fallback is held at ss, -40 C with high resistance.
+     - ``test_input_pole_within_25_percent``, ``test_complex_poles_are_refused``, and the budget tests of the sizing.
+   * - DR3
+     - (28) and (34) take the paper's B close to -1, and the plan fed them a positive stage gain. Rg's noise is left out of the budget.
+     - medium
+     - The paper's functions keep its sign and refuse B >= 0. The built circuit has its own noise model (Rf and the channel noise of every device on X). Rg, Mc and M1 join it with the compensation stage.
+     - ``tests/test_paper.py`` and ``test_noise_within_30_percent``. The Rg, Mc and M1 terms are not covered yet.
+   * - DR4
+     - The res_high_po low corner takes about 1.35 dB off a transimpedance that was budgeted at 61 dBOhm.
+     - medium
+     - The main loop alone is held at 62 dBOhm at the lowest of the seven corners with typical passives.
+     - The sizing's transimpedance budget and its tests. The crossing study is not run yet, so the low-resistance corners are not covered yet.
+   * - DR5
+     - A CI script that looks only for FAIL or ERROR passes when pytest fails, an install fails, or ``signoff`` is missing.
+     - high
+     - ``.ci/run`` runs with errexit and pipefail, and any non-zero exit fails it. ``make signoff`` fails when ``signoff`` is not on PATH.
+     - ``tests/test_make.py`` and ``.ci/run`` itself.
+   * - DR6
+     - A fault built with ``make`` runs the whole sign-off again inside its copy, about 103 minutes in all.
+     - medium
+     - ``make build`` builds sizes, GDS and netlists only, and it is every fault's build.
+     - The faults check of the whole sign-off run.
+   * - DR7
+     - A loop bench on separately extracted subcells leaves out the X and IN routes.
+     - medium
+     - The IN-side end of Rf is its own pin, FB. The ac, noise and op benches join FB to IN with a 0 V source.
+     - LVS of box_tia, which keeps FB and IN apart. The loop bench is not built yet.
+   * - DR8
+     - The single-stage reference draws 13 to 67 % less current than the box.
+     - low
+     - The same sizing code is to solve tia_single for the box's current at tt.
+     - Not covered yet (tia_single and the tzbw bench are not built).
+   * - DR9
+     - Ma 60 um and Mb 120 um at L = 0.3 um draw only 0.1 mA at ss, -40 C, where the main loop gives 59.2 dBOhm and 0.92 GHz.
+     - high
+     - Every candidate is checked at all seven corners in the model and then in schematic runs. The search keeps L = 0.15 um.
+     - ``test_main_loop_holds_at_ss_cold`` and the spec rows at ss_cold in the whole sign-off run.
+   * - DR10
+     - With the plan's main loop (Ma, Mb and Rf only), every sizing inside 3.5 mA at ff, 125 C has complex poles at ss, -40 C once X carries more than about 15 fF (Q of 0.52 to 0.72 for 15 to 40 fF, simulated). The inverter runs near weak inversion there, with A of 7 to 9, so the refusal of DR2 refuses every sizing.
+     - high
+     - A diode-connected inverter (Mdn and Mdp, gate and drain on X) sets A to about 4 at every corner and keeps the poles real. X stays at the input level at DC. The change halves the first form's bandwidth (2.1 GHz without the pair, about 1 GHz with it, simulated by the review of R1 to R3).
+     - The sizing's pz runs at every corner, and ``test_input_pole_within_25_percent``, which also asks for real poles at tt.
+   * - R1
+     - The 20 % margin on the discriminant held only at typical passives. At ss, -40 C with low resistance it was 0.12 with 40 fF on X, and the poles went complex at 58 fF (simulated).
+     - medium
+     - The margin is held at ss, -40 C with low resistance as well. The compensation stage's input, with its routing, is budgeted at 40 fF on X. The review's estimate of Mc alone is about 40 fF, so this budget is tight.
+     - The sizing's budget check. The compensation stage's input is not covered yet.
+   * - R2
+     - The one-pole formula for the input pole sat 17 to 29 % under the loop's lower pole, and the model's root 7 to 12 % under it, partly because the model's Cf took the pfet's intrinsic cgd as a coupling. A zero placed on the formula would spend about 1 dB of peaking.
+     - medium
+     - The model's Cf now counts the overlap capacitance only, which brings its lower root within 4 % of pz. The zero is to be placed on the lower root, not on the formula.
+     - ``test_model_lower_root_within_10_percent_of_pz``. Placement of the zero is not covered yet.
+   * - R3
+     - The layout read only Ma, Mb and Rf, so the cell would be drawn without Mdn and Mdp and still match its own netlist.
+     - medium
+     - The cell draws Mdn and Mdp, and the build refuses a sizes file that names a device it does not draw.
+     - The build's tests of the sizes file.
+   * - P1
+     - A photodiode's current has one sign, so a received signal has an average. With 100 uA into IN, X falls by about 170 mV, and every bench ran in the dark.
+     - medium
+     - The ports table gives the sign (into IN) and the largest average (100 uA). Own rows hold the ac and noise figures at that current against the same limits. Mc's gate sits on X, so its bias under that current is part of the compensation stage's design.
+     - The rows transimpedance_lit, bandwidth_lit, peaking_lit and input_noise_lit of the whole sign-off run. Mc is not built yet.
