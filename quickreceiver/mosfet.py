@@ -201,8 +201,9 @@ def transistor(device, w, l, nf, nets, dummies=True, gate="top", name="M"):
         part.add("mcon", box(cut, source_li_bottom, cut + tech.CT_1, source_li_top))
     source_bus = part.add("met1", box(source_x[0], source_m1_bottom, source_x[1], source_m1_top), net["s"])
     drain_bus = part.add("met1", box(drain_x[0], drain_m1_bottom, drain_x[1], drain_m1_bottom + BUS), net["d"])
-    part.pin(net["s"], "met1", source_bus)
-    part.pin(net["d"], "met1", drain_bus)
+    # one pin group a terminal, so that a diode-connected device still gets its drain joined to its gate
+    part.pin(net["s"], "met1", source_bus, group=f"{name}.s")
+    part.pin(net["d"], "met1", drain_bus, group=f"{name}.d")
 
     # gates
     poly_bottom = -tech.POLY_8
@@ -246,14 +247,14 @@ def transistor(device, w, l, nf, nets, dummies=True, gate="top", name="M"):
         for cut in pad_cuts:
             part.add("mcon", box(cut, top_cut_bottom, cut + tech.CT_1, top_cut_top))
             pad = part.add("met1", box(cut + tech.CT_1 // 2 - PAD // 2, middle - PAD // 2, cut + tech.CT_1 // 2 + PAD // 2, middle + PAD // 2), net["g"])
-            part.pin(net["g"], "met1", pad)
+            part.pin(net["g"], "met1", pad, group=f"{name}.g")
     if gate in ("bottom", "both"):
         gate_bar(gate_cut_bottom)
         part.add("li", box(gate_cuts[0] - tech.LI_5, gate_cut_bottom, gate_cuts[-1] + tech.LICON_1 + tech.LI_5, gate_cut_top), net["g"])
         for cut in gate_cuts:
             part.add("mcon", box(cut, gate_cut_bottom, cut + tech.CT_1, gate_cut_top))
         bar = part.add("met1", box(pad_left, gate_m1_bottom, pad_right, gate_m1_top), net["g"])
-        part.pin(net["g"], "met1", bar)
+        part.pin(net["g"], "met1", bar, group=f"{name}.g")
     if gate == "both":
         top_pad = middle + PAD // 2
         for column in (pad_left, pad_right - PAD):
