@@ -1,7 +1,7 @@
 Design review of the box TIA
 ============================
 
-The plan was reviewed before design work by readers who had no part in it, and who were asked to break it with concrete cases (findings DR1 to DR9). The sizing work then found by simulation that the plan's main loop could not hold the real-pole rule of DR2 (DR10), and the change made for it was reviewed the same way (R1 to R3). A second reading of the plan and the specification gave the photocurrent case (P1). Each row below gives the failing case, its severity, the fix, and the test or run that covers it.
+Findings DR1 to DR9 came from the review of the plan before design work, which worked concrete cases through it. Simulating the sizing then showed that the plan's main loop could not hold the real-pole rule of DR2 (DR10). The change made for DR10 was put through the same kind of review, which gave R1 to R3. A second reading of the plan and the specification gave the photocurrent case (P1). Each row gives the failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The plan was reviewed before design work by readers who had no part in it, and w
    * - DR1
      - The Cgs split of (32) and (33), Cgs,Ma + Cgs,Mb = Cd = 300 fF, needs Ma of about 155 um and Mb of about 167 um at L = 0.15 um, which draw 7.0 mA at ff, 125 C against a 3.5 mA share.
      - high
-     - W and L of Ma and Mb are searched together against all seven corners, and the inverter's current at ff, 125 C is held to 3.5 mA. The largest Cgs that holds every budget is built (110 fF or less), and the sizing report prints the noise cost against the optimum.
+     - W and L of Ma and Mb are searched together against all seven corners, and the inverter's current at ff, 125 C is held to 3.5 mA. The largest Cgs that holds every budget is built (79 fF in the sizing run of ``make build``, where the input-pole and real-pole budgets bound it), and the sizing report prints the noise cost against the optimum.
      - ``test_ff_hot_current_under_its_budget`` (schematic operating point), the sizing's own schematic runs, and the supply_current row at ff_hot in the whole sign-off run.
    * - DR2
      - The input pole (1 + A)/(Rf Cin) leaves out about 47 fF of Cgd across Rf, so it reads 1.4 to 1.7 times too high and a zero placed on it misses.
@@ -60,7 +60,7 @@ The plan was reviewed before design work by readers who had no part in it, and w
    * - DR10
      - With the plan's main loop (Ma, Mb and Rf only), every sizing inside 3.5 mA at ff, 125 C has complex poles at ss, -40 C once X carries more than about 15 fF (Q of 0.52 to 0.72 for 15 to 40 fF, simulated). The inverter runs near weak inversion there, with A of 7 to 9, so the refusal of DR2 refuses every sizing.
      - high
-     - A diode-connected inverter (Mdn and Mdp, gate and drain on X) sets A to about 4 at every corner and keeps the poles real. X stays at the input level at DC. The change halves the first form's bandwidth (2.1 GHz without the pair, about 1 GHz with it, simulated by the review of R1 to R3).
+     - A diode-connected inverter (Mdn and Mdp, gate and drain on X) sets A to 3.0 to 3.6 and keeps the poles real. X stays at the input level at DC. The change costs about half of the first form's bandwidth (2.1 GHz without the pair and 1.07 GHz with it at tt, for the sizing of that review).
      - The sizing's pz runs at every corner, and ``test_input_pole_within_25_percent``, which also asks for real poles at tt.
    * - R1
      - The 20 % margin on the discriminant held only at typical passives. At ss, -40 C with low resistance it was 0.12 with 40 fF on X, and the poles went complex at 58 fF (simulated).
@@ -70,7 +70,7 @@ The plan was reviewed before design work by readers who had no part in it, and w
    * - R2
      - The one-pole formula for the input pole sat 17 to 29 % under the loop's lower pole, and the model's root 7 to 12 % under it, partly because the model's Cf took the pfet's intrinsic cgd as a coupling. A zero placed on the formula would spend about 1 dB of peaking.
      - medium
-     - The model's Cf now counts the overlap capacitance only, which brings its lower root within 4 % of pz. The zero is to be placed on the lower root, not on the formula.
+     - The model's Cf now counts the overlap capacitance only, which brings its lower root within 5 % of pz at every corner in the sizing run. The zero is to be placed on the lower root, not on the formula.
      - ``test_model_lower_root_within_10_percent_of_pz``. Placement of the zero is not covered yet.
    * - R3
      - The layout read only Ma, Mb and Rf, so the cell would be drawn without Mdn and Mdp and still match its own netlist.
@@ -78,7 +78,7 @@ The plan was reviewed before design work by readers who had no part in it, and w
      - The cell draws Mdn and Mdp, and the build refuses a sizes file that names a device it does not draw.
      - The build's tests of the sizes file.
    * - P1
-     - A photodiode's current has one sign, so a received signal has an average. With 100 uA into IN, X falls by about 170 mV, and every bench ran in the dark.
+     - A photodiode's current has one sign, so a received signal has an average. With 100 uA into IN, X falls by about 180 mV, and every bench ran in the dark.
      - medium
      - The ports table gives the sign (into IN) and the largest average (100 uA). Own rows hold the ac and noise figures at that current against the same limits. Mc's gate sits on X, so its bias under that current is part of the compensation stage's design.
      - The rows transimpedance_lit, bandwidth_lit, peaking_lit and input_noise_lit of the whole sign-off run. Mc is not built yet.

@@ -616,8 +616,11 @@ def least_rf(measured, shape, budgets=BUDGETS):
 
 
 def search(measured, budgets=BUDGETS, lengths=LENGTHS):
-    """Candidates that hold every budget in the model, the largest Cgs at tt first, and how many broke each budget."""
-    passing, refused = [], {}
+    """Candidates that hold every budget in the model, the largest Cgs at tt first, and how many broke each budget.
+
+    The third list holds (Cgs, budget) for every budget broken, so the report can say what held the split down.
+    """
+    passing, refused, bounds = [], {}, []
     hot = measured["ff_hot"]
     for shape in shapes(lengths):
         length, units_n, units_p, load_n, load_p = shape
@@ -636,13 +639,14 @@ def search(measured, budgets=BUDGETS, lengths=LENGTHS):
             continue
         evaluation = evaluate(measured, candidate, budgets)
         failures = check_budgets(evaluation, budgets, quick=True)
+        typical = evaluation.box["tt"]
         for name, _corner, _figure in failures:
             refused[name] = refused.get(name, 0) + 1
+            bounds.append((typical.cgs_n + typical.cgs_p, name))
         if not failures:
-            typical = evaluation.box["tt"]
             passing.append((typical.cgs_n + typical.cgs_p, evaluation.box["ff_hot"].current, candidate))
     passing.sort(key=lambda item: (-round(item[0] * 1e15), item[1]))
-    return [candidate for _cgs, _current, candidate in passing], refused
+    return [candidate for _cgs, _current, candidate in passing], refused, bounds
 
 
 # Schematic runs of a sized main loop
@@ -845,7 +849,7 @@ def noise_cost(measured, candidate, runs, budgets=BUDGETS):
     return built.input_noise(stop), optimum.input_noise(stop), optimum.current
 
 
-def report(candidate, evaluation, runs, refused, cost, seconds):
+def report(candidate, evaluation, runs, refused, bounds, cost, seconds):
     lines = ["Sizing of the box TIA main loop", "",
              f"Written by python -m quickreceiver.sizing in {seconds:.0f} s; generated, not edited.", ""]
     lines += ["Sizes", ""]
@@ -870,9 +874,14 @@ def report(candidate, evaluation, runs, refused, cost, seconds):
                      f"   {model.input_noise(run.bandwidth[1]) * 1e6:5.3f} {run.noise[1] * 1e6:5.3f}")
     built, optimum, current = cost
     lines += ["", f"Input pole at ss_cold with high resistance: {evaluation.pole_check.input_pole() / 2e6 / math.pi:.0f} MHz", ""]
+    built_cgs = evaluation.box["tt"].cgs_n + evaluation.box["tt"].cgs_p
+    above = {}
+    for cgs, name in bounds:
+        if cgs > built_cgs:
+            above[name] = above.get(name, 0) + 1
     lines += ["Cgs split", "",
-              f"  Built: Cgs,Ma + Cgs,Mb = {(evaluation.box['tt'].cgs_n + evaluation.box['tt'].cgs_p) * 1e15:.0f} fF, under the "
-              f"noise optimum of {CD * 1e15:.0f} fF (Cd), because the inverter current at ff_hot and the real poles bound it.",
+              f"  Built: Cgs,Ma + Cgs,Mb = {built_cgs * 1e15:.0f} fF, under the noise optimum of {CD * 1e15:.0f} fF (Cd).",
+              "  Budgets broken by candidates of larger Cgs: " + ", ".join(f"{name} {count}" for name, count in sorted(above.items())),
               f"  Noise to 700 MHz at tt: {built * 1e6:.3f} uA built, {optimum * 1e6:.3f} uA at the optimum split "
               f"(cost {100 * (built / optimum - 1):+.0f} %), where the inverter would draw {current * 1e3:.2f} mA at tt.", ""]
     lines += ["The paper's figures beside ours (tt)", ""]
@@ -889,7 +898,7 @@ def main(argv=None):
     start = time.time()
     try:
         measured = measure(out / "sizing")
-        passing, refused = search(measured)
+        passing, refused, bounds = search(measured)
         if not passing:
             raise ValueError("no candidate holds every budget in the model: " + ", ".join(f"{k} {v}" for k, v in refused.items()))
         for candidate in passing[:VERIFY_COUNT]:
@@ -907,7 +916,7 @@ def main(argv=None):
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     (out / "sizes.json").write_text(json.dumps(sizes(candidate, measured), indent=2) + "\n")
-    text = report(candidate, evaluation, runs, refused, cost, time.time() - start)
+    text = report(candidate, evaluation, runs, refused, bounds, cost, time.time() - start)
     (out / "sizing.txt").write_text(text)
     print(text, end="")
     return 0

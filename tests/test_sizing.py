@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from quickreceiver import sizing, spice
+from quickreceiver import resistor, sizing, spice
 from quickreceiver.build import read_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -251,3 +251,11 @@ def test_model_lower_root_within_10_percent_of_pz(sized):
     _candidate, model, runs = sized
     for corner in ("tt", "ss_cold", "ff_hot"):
         assert abs(model.box[corner].poles()[0]) == pytest.approx(abs(runs[corner].poles[0][0]), rel=0.10)
+
+
+def test_rf_length_from_the_kit_formula_matches_simulation(sized, tmp_path):
+    candidate, _model, _runs = sized
+    typical = sizing.measure_corner(spice.corner("tt"), tmp_path, (candidate.length,))
+    simulated = sizing.segment_length(candidate.rf, candidate.segments, typical)
+    formula = resistor.segment_length(candidate.rf / candidate.segments, sizing.RF_WIDTH) / 1000
+    assert formula == pytest.approx(simulated, rel=0.01)
