@@ -289,9 +289,8 @@ def route(area, shapes, pins, nets, keep_apart=()):
                 if first[0] != second[0]:
                     vias.add(first[1])
                     continue
-                (column, row), (other_column, other_row) = first[1], second[1]
                 low = min(first[1], second[1])
-                direction = 0 if row == other_row else 1
+                direction = 0 if first[1][1] == second[1][1] else 1
                 used_edges.add((first[0], low, direction))
             used_nodes |= set(path)
             tree |= set(path)

@@ -1,4 +1,3 @@
-import json
 import math
 from dataclasses import dataclass
 from pathlib import Path
