@@ -42,10 +42,14 @@ def transistor_lines(name, device, nets, finger_nm, length_nm, diffusions):
     return lines
 
 
+def resistor_model(width_nm):
+    """The kit's res_high_po subcircuit for one of its widths, such as sky130_fd_pr__res_high_po_1p41."""
+    return f"sky130_fd_pr__res_high_po_{um(width_nm).replace('.', 'p')}"
+
+
 def resistor_line(name, width_nm, length_nm, end_a, end_b, body):
     """A res_high_po segment under the kit's name for its width, with l between the contact edges."""
-    model = f"sky130_fd_pr__res_high_po_{um(width_nm).replace('.', 'p')}"
-    return Device(name, model, (end_a, end_b, body), {"l": um(length_nm)})
+    return Device(name, resistor_model(width_nm), (end_a, end_b, body), {"l": um(length_nm)})
 
 
 def box_tia_ports():

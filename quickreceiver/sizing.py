@@ -20,7 +20,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from quickreceiver import spice
+from quickreceiver import netlist, spice
+from quickreceiver.cells import box_tia
 from quickreceiver.spice import CORNERS, Corner, SimulationError
 
 BOLTZMANN = 1.380649e-23
@@ -154,12 +155,13 @@ RF_STEP = 10.0
 RF_RANGE = (600.0, 4000.0)
 SWEEP = (0.3, 1.5, 0.005)
 VERIFY_COUNT = 6
+RF_RETRIES = 3
 # Drawn length of a contacted source or drain strip, for the device areas of the sweeps
 DIFFUSION = 0.29
 
 
 def resistor_model(width):
-    return "sky130_fd_pr__res_high_po_" + f"{width:.2f}".replace(".", "p")
+    return netlist.resistor_model(round(width * 1000))
 
 
 def diffusion_geometry(width, nf):
@@ -473,7 +475,7 @@ def segment_length(rf, segments, typical):
     length = (rf / segments - typical.resistor[0]) / typical.resistor[1]
     if length < 0.5:
         raise ValueError(f"Rf of {rf:g} ohm in {segments} segments needs {length:.2f} um each, under 0.5 um")
-    return round(length / 0.005) * 0.005
+    return round(round(length / 0.005) * 0.005, 3)
 
 
 def loop(data, candidate, typical, load, resistor=None):
@@ -651,25 +653,11 @@ def search(measured, budgets=BUDGETS, lengths=LENGTHS):
 
 # Schematic runs of a sized main loop
 
-def schematic_lines(candidate, typical):
-    """Ma, Mb, the diode-connected load and the Rf string from OUT to FB, as the kit's devices."""
-    nets = {"Ma": ("out", "in", "vss", "vss"), "Mb": ("out", "in", "vdd", "vdd"),
-            "Mdn": ("out", "out", "vss", "vss"), "Mdp": ("out", "out", "vdd", "vdd")}
-    lines = []
-    for name, (model, width, nf) in candidate.devices().items():
-        if nf:
-            lines.append(device_line(name, *nets[name], model, width, candidate.length, nf))
-    length = segment_length(candidate.rf, candidate.segments, typical)
-    nodes = ["out"] + [f"rf{index}" for index in range(1, candidate.segments)] + ["fb"]
-    for index in range(candidate.segments):
-        lines.append(f"XRf{index + 1} {nodes[index]} {nodes[index + 1]} vss {resistor_model(RF_WIDTH)} l={length:g}")
-    return lines
-
-
-def verify_deck(entry, candidate, typical, trip, loads):
+def verify_deck(entry, candidate, measured, trip, loads):
+    """The cell's own netlist, drawn from the candidate's sizes, with the bench's sources and loads."""
     unit = 2 * FINGER
     lines = [f"* main loop at {entry.name}", spice.header(entry).rstrip(), ".param cload=15f"]
-    lines += schematic_lines(candidate, typical)
+    lines += [box_tia.build(sizes(candidate, measured)).spice(), "Xdut in fb out vdd vss box_tia"]
     lines += ["Vfb fb in 0", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Cd in 0 300f", "Cload out 0 {cload}", "Iin 0 in dc 0 ac 1",
               # lone finger pairs for the channel noise at the trip point, on a supply of their own
               f"Vgn gn 0 {trip:.4f} ac 1", f"Vdn sn 0 {trip:.4f}", "Rn dn sn 1 noisy=0",
@@ -718,8 +706,8 @@ class Run:
     unit_noise_p: list = field(default_factory=list)
 
 
-def verify_corner(entry, candidate, typical, trip, folder, loads):
-    output = spice.run(verify_deck(entry, candidate, typical, trip, loads), folder)
+def verify_corner(entry, candidate, measured, trip, folder, loads):
+    output = spice.run(verify_deck(entry, candidate, measured, trip, loads), folder)
     folder = Path(folder)
     run = Run(entry.name, spice.value(output, "idd"), spice.value(output, "v(in)"), list(loads))
     run.unit_noise_n = [(f, value * value) for f, value in read_pairs(folder / "unitn.txt")]
@@ -737,14 +725,13 @@ def verify_corner(entry, candidate, typical, trip, folder, loads):
 
 
 def verify(candidate, measured, folder, corners=CORNERS, budgets=BUDGETS):
-    """Schematic runs of the candidate at each corner, with X loaded as in the box and as in the first form."""
-    typical = measured["tt"]
+    """Runs of the cell's netlist for the candidate at each corner, with X loaded as in the box and as in the first form."""
     loads = (budgets.compensation_input, budgets.output_load)
 
     def one(entry):
         data = measured[entry.name]
         trip = data.trip(candidate.length, candidate.units_n + candidate.load_n, candidate.units_p + candidate.load_p)
-        return verify_corner(entry, candidate, typical, trip, Path(folder) / "verify" / entry.name, loads)
+        return verify_corner(entry, candidate, measured, trip, Path(folder) / "verify" / entry.name, loads)
 
     return {run.corner: run for run in parallel(one, list(corners))}
 
@@ -890,6 +877,24 @@ def report(candidate, evaluation, runs, refused, bounds, cost, seconds):
     return "\n".join(lines) + "\n"
 
 
+def settle(candidate, measured, folder, budgets=BUDGETS):
+    """Runs of the candidate; where only the transimpedance falls short on the drawn netlist, Rf grows a step at a time.
+
+    The model's devices have estimated diffusions, so the drawn cell can land a few hundredths of a dB under the model.
+    Each larger Rf must still hold every budget in the model, and at most RF_RETRIES steps are taken.
+    """
+    for _ in range(RF_RETRIES + 1):
+        runs = verify(candidate, measured, folder, budgets=budgets)
+        failures = check_runs(runs, budgets)
+        if not failures or {name for name, _corner, _figure in failures} != {"transimpedance"}:
+            return candidate, runs, failures
+        larger = replace(candidate, rf=candidate.rf + RF_STEP)
+        if check_budgets(evaluate(measured, larger, budgets), budgets):
+            return candidate, runs, failures
+        candidate = larger
+    return candidate, runs, failures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m quickreceiver.sizing", description="Size the box TIA's main loop")
     parser.add_argument("--out", default="build", help="build folder (default build)")
@@ -902,8 +907,7 @@ def main(argv=None):
         if not passing:
             raise ValueError("no candidate holds every budget in the model: " + ", ".join(f"{k} {v}" for k, v in refused.items()))
         for candidate in passing[:VERIFY_COUNT]:
-            runs = verify(candidate, measured, out / "sizing")
-            failures = check_runs(runs)
+            candidate, runs, failures = settle(candidate, measured, out / "sizing")
             if not failures:
                 break
             print(f"sizing: {candidate} breaks in simulation: {failures}", file=sys.stderr)
@@ -912,7 +916,7 @@ def main(argv=None):
         evaluation = with_noise(evaluate(measured, candidate), runs)
         refuse_complex(evaluation.box)
         cost = noise_cost(measured, candidate, runs)
-    except (ValueError, SimulationError) as error:
+    except (ValueError, RuntimeError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     (out / "sizes.json").write_text(json.dumps(sizes(candidate, measured), indent=2) + "\n")

@@ -6,6 +6,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from quickreceiver import tech
+
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("nom", "low", "high")
 
@@ -48,11 +50,12 @@ def corner(name):
     raise ValueError(f"unknown corner {name!r}")
 
 
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT is not set, so the sky130A models can't be found")
-    library = Path(root, "sky130A/libs.tech/combined/sky130.lib.spice")
+def model_library():
+    try:
+        root = tech.pdk_root()
+    except tech.TechError as error:
+        raise SimulationError(str(error)) from None
+    library = root / "sky130A/libs.tech/combined/sky130.lib.spice"
     if not library.is_file():
         raise SimulationError(f"the sky130A model library is missing: {library}")
     return library
@@ -60,7 +63,7 @@ def pdk_root():
 
 def model_lines(entry):
     """The cards of the kit's section for the corner's process, with its passive corner swapped in."""
-    library = pdk_root()
+    library = model_library()
     text = library.read_text()
     section = re.search(rf"^\.lib {entry.process}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
     if not section:
