@@ -21,7 +21,7 @@ and its transimpedance is close to Rf A / (1 + A). This formula reads 9 to 20 % 
 Sizing
 ------
 
-``python -m quickreceiver.sizing`` (run by ``make build``) sweeps one finger pair of each device in ngspice at every corner, models the loop on two nodes, and searches L, the widths of all four devices and Rf. It keeps the largest Cgs,Ma + Cgs,Mb that holds every budget below, then runs the sized schematic at every corner and refuses it if a run breaks a budget. It writes ``build/sizes.json``, which the cell reads, and ``build/sizing.txt``, which puts the recomputed figures beside the paper's by section and equation.
+``python -m quickreceiver.sizing`` (run by ``make build``) sweeps one finger pair of each device in ngspice at every corner, models the loop on two nodes, and searches L, the widths of all four devices and Rf. It keeps the largest Cgs,Ma + Cgs,Mb that holds every budget below, then runs the netlist of the cell drawn from those sizes at every corner and refuses it if a run breaks a budget. Where only the transimpedance falls a few hundredths of a dB short there, Rf grows by 10 ohm steps, at most three, each of which must still hold every budget in the model. It writes ``build/sizes.json``, which the cell reads, and ``build/sizing.txt``, which puts the recomputed figures beside the paper's by section and equation.
 
 .. list-table:: Budgets of the main loop
    :header-rows: 1
@@ -45,7 +45,7 @@ Sizing
 
 The 40 fF stands for the compensation stage's input and its routing. It is a budget that Mc must meet.
 
-.. list-table:: Sizes from the sizing run of ``make build`` at commit 81be336
+.. list-table:: Sizes from the sizing run of ``make build`` at commit 3d87d9f
    :header-rows: 1
 
    * - device
@@ -69,11 +69,11 @@ The 40 fF stands for the compensation stage's input and its routing. It is a bud
      - 0.15 um
      - 6
    * - Rf (res_high_po, 1.41 um wide)
-     - 1760 ohm
-     - 2 segments of 2.615 um
+     - 1770 ohm
+     - 2 segments of 2.635 um
      -
 
-The split holds 79 fF of Cgs, well under the 300 fF that (32) and (33) ask for. In the same run the candidates with more Cgs broke the input-pole budget or the real-pole budget, not the current. The noise cost is small, because Rf's noise dominates: the model gives 0.099 uA to 700 MHz at tt as built and 0.092 uA at the optimum split.
+The split holds 79 fF of Cgs, well under the 300 fF that (32) and (33) ask for. In the same run the candidates with more Cgs broke the input-pole budget or the real-pole budget, and nine of them the first form's bandwidth, but none the current. The noise cost is small, because Rf's noise dominates: the model gives 0.099 uA to 700 MHz at tt as built and 0.092 uA at the optimum split.
 
 Layout
 ------
@@ -110,7 +110,7 @@ With 100 uA into IN, OUT falls by about 180 mV. Mc's gate will sit on this node,
 Results
 -------
 
-The figures below come from the whole sign-off run, ``signoff run signoff/box_tia.toml``, of commit 81be336 on a clean clone by ``.ci/run`` on 2 cores. They are measured on the extracted netlist (82.6 fF of wiring) at the seven corners, with 300 fF at IN and 100 fF at OUT. The mismatch rows hold 20 fixed-seed samples at tt. The last four rows are the project's own and hold the locked limits with 100 uA of average photocurrent into IN.
+The figures below come from the whole sign-off run, ``signoff run signoff/box_tia.toml``, of commit 3d87d9f on a clean clone by ``.ci/run`` on 2 cores. They are measured on the extracted netlist (82.6 fF of wiring) at the seven corners, with 300 fF at IN and 100 fF at OUT. The mismatch rows hold 20 fixed-seed samples at tt. The last four rows are the project's own and hold the locked limits with 100 uA of average photocurrent into IN.
 
 .. list-table::
    :header-rows: 1
@@ -121,11 +121,11 @@ The figures below come from the whole sign-off run, ``signoff run signoff/box_ti
      - where
    * - transimpedance
      - at least 60 dBOhm
-     - 61.98 dBOhm
+     - 62.03 dBOhm
      - ss_cold
    * - bandwidth
      - at least 700 MHz
-     - 860 MHz
+     - 856 MHz
      - ff_hot
    * - peaking
      - at most 1.5 dB
@@ -133,7 +133,7 @@ The figures below come from the whole sign-off run, ``signoff run signoff/box_ti
      - every corner
    * - input noise
      - at most 1.0 uA
-     - 0.141 uA
+     - 0.140 uA
      - ss_hot
    * - supply current
      - at most 6 mA
@@ -142,10 +142,10 @@ The figures below come from the whole sign-off run, ``signoff run signoff/box_ti
    * - transimpedance, mismatch
      - at least 60 dBOhm
      - 62.42 dBOhm
-     - tt, sample 9
+     - tt, sample 19
    * - bandwidth, mismatch
      - at least 700 MHz
-     - 927 MHz
+     - 910 MHz
      - tt, sample 7
    * - peaking, mismatch
      - at most 1.5 dB
@@ -157,11 +157,11 @@ The figures below come from the whole sign-off run, ``signoff run signoff/box_ti
      - tt, sample 8
    * - transimpedance, 100 uA
      - at least 60 dBOhm
-     - 62.14 dBOhm
+     - 62.19 dBOhm
      - ss_cold
    * - bandwidth, 100 uA
      - at least 700 MHz
-     - 948 MHz
+     - 943 MHz
      - ff_hot
    * - peaking, 100 uA
      - at most 1.5 dB
@@ -172,7 +172,7 @@ The figures below come from the whole sign-off run, ``signoff run signoff/box_ti
      - 0.149 uA
      - ss_hot
 
-The same run found the layout clean in the kit's KLayout deck and in Magic's full rules, matched it to its schematic in LVS (50 devices and 5 ports), and caught the planted fault rf_halved in the transimpedance row (55.2 dBOhm at ss_cold).
+The same run found the layout clean in the kit's KLayout deck and in Magic's full rules, matched it to its schematic in LVS (50 devices and 5 ports), and caught the planted fault rf_halved in the transimpedance row (55.3 dBOhm at ss_cold).
 
 Not met or not run
 ------------------
