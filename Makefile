@@ -14,7 +14,7 @@ all: build signoff
 build: build/sizes.json
 	$(PYTHON) -m quickreceiver.build --sizes build/sizes.json --out build --cells $(CELLS)
 
-build/sizes.json: quickreceiver/sizing.py quickreceiver/spice.py
+build/sizes.json: $(wildcard quickreceiver/sizing/*.py) quickreceiver/spice.py
 	mkdir -p build
 	$(PYTHON) -m quickreceiver.sizing --out build
 

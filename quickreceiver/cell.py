@@ -1,10 +1,4 @@
-"""Cell descriptions: drawn parts, their pins and devices, and the GDS and SPICE views.
-
-A Part holds the shapes of one primitive in its own coordinates, the met1 pins it
-offers to the router and the devices it adds to the netlist. A Cell places parts,
-routes their nets and writes build/gds/CELL.gds and build/spice/CELL.spice from the
-same list, so the two views cannot drift apart.
-"""
+"""Drawn parts, their pins and devices, and the cells that place and route them."""
 
 from dataclasses import dataclass, replace
 from pathlib import Path

@@ -2,8 +2,6 @@
 
 from dataclasses import dataclass, field
 
-BOX_TIA_PORTS = ("IN", "FB", "OUT", "VDD", "VSS")
-
 
 def um(value_nm):
     """A length in nm as Magic prints it in um: 5000 is 5, 1615 is 1.615."""
@@ -50,10 +48,6 @@ def resistor_model(width_nm):
 def resistor_line(name, width_nm, length_nm, end_a, end_b, body):
     """A res_high_po segment under the kit's name for its width, with l between the contact edges."""
     return Device(name, resistor_model(width_nm), (end_a, end_b, body), {"l": um(length_nm)})
-
-
-def box_tia_ports():
-    return list(BOX_TIA_PORTS)
 
 
 def subcircuit(name, ports, devices):

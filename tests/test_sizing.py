@@ -4,11 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from quickreceiver import resistor, sizing, spice
+from quickreceiver import resistor, spice
+from quickreceiver.sizing import devices, model, runs, search
 from quickreceiver.build import read_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
-BUDGETS = sizing.BUDGETS
+BUDGETS = model.BUDGETS
 
 
 # Budget checks on stand-in loops
@@ -41,11 +42,11 @@ def evaluation(**changed):
     for key, value in changed.items():
         corner, field = key.split("__")
         setattr(check if corner == "check" else loops[corner], field, value)
-    return sizing.Evaluation(loops, loops, check, loops["ss_cold"])
+    return model.Evaluation(loops, loops, check, loops["ss_cold"])
 
 
 def broken(**changed):
-    return [row[0] for row in sizing.check_budgets(evaluation(**changed))]
+    return [row[0] for row in search.check_budgets(evaluation(**changed))]
 
 
 def test_a_good_candidate_holds():
@@ -66,23 +67,23 @@ def test_each_budget_just_inside_and_just_past(key, inside, outside, budget):
 
 
 def test_worst_in_both_orders():
-    assert sizing.worst({"a": 1.0, "b": 2.0}, largest=True) == ("b", 2.0)
-    assert sizing.worst({"b": 2.0, "a": 1.0}, largest=True) == ("b", 2.0)
-    assert sizing.worst({"a": 1.0, "b": 2.0}, largest=False) == ("a", 1.0)
-    assert sizing.worst({"b": 2.0, "a": 1.0}, largest=False) == ("a", 1.0)
+    assert search.worst({"a": 1.0, "b": 2.0}, largest=True) == ("b", 2.0)
+    assert search.worst({"b": 2.0, "a": 1.0}, largest=True) == ("b", 2.0)
+    assert search.worst({"a": 1.0, "b": 2.0}, largest=False) == ("a", 1.0)
+    assert search.worst({"b": 2.0, "a": 1.0}, largest=False) == ("a", 1.0)
     with pytest.raises(ValueError):
-        sizing.worst({}, largest=True)
+        search.worst({}, largest=True)
 
 
-def runs(**changed):
+def run_failures(**changed):
     made = {}
     for name in ("tt", "ss_cold", "ff_hot"):
-        made[name] = sizing.Run(name, 1e-3, 0.85, [40e-15, 100e-15], tz=[63.0, 63.0], bandwidth=[1e9, 1e9],
+        made[name] = runs.Run(name, 1e-3, 0.85, [40e-15, 100e-15], tz=[63.0, 63.0], bandwidth=[1e9, 1e9],
                                 peaking=[0.0, 0.0], poles=[[complex(-6e9, 0), complex(-2e10, 0)]] * 2, noise=[0.2e-6, 0.2e-6])
     for key, value in changed.items():
         corner, field = key.split("__")
         setattr(made[corner], field, value)
-    return [row[0] for row in sizing.check_runs(made)]
+    return [row[0] for row in runs.check_runs(made)]
 
 
 @pytest.mark.parametrize("key, inside, outside, budget", [
@@ -94,8 +95,8 @@ def runs(**changed):
     ("ss_cold__poles", [[complex(-6e9, 0)]] * 2, [[complex(-6e9, 1e8), complex(-6e9, -1e8)]] * 2, "real main-loop poles"),
 ])
 def test_each_run_budget_just_inside_and_just_past(key, inside, outside, budget):
-    assert budget not in runs(**{key: inside})
-    assert budget in runs(**{key: outside})
+    assert budget not in run_failures(**{key: inside})
+    assert budget in run_failures(**{key: outside})
 
 
 # The model against hand calculations
@@ -104,7 +105,7 @@ def hand_loop(**changed):
     values = dict(corner="tt", temp=27.0, trip=0.85, current=1e-3, gm=10e-3, go=2e-3, rf=1600.0, cin=400e-15, cf=20e-15,
                   cx=80e-15, cgs_n=50e-15, cgs_p=50e-15, gm_n=5e-3, gm_p=5e-3, noise_units=(1, 1))
     values.update(changed)
-    return sizing.Loop(**values)
+    return model.Loop(**values)
 
 
 def test_transimpedance_against_its_closed_form():
@@ -135,30 +136,30 @@ def test_complex_poles_are_refused():
     heavy = hand_loop(go=0.3e-3, cx=150e-15, cf=2e-15)
     assert not heavy.real_poles()
     with pytest.raises(ValueError, match="complex at ss_cold"):
-        sizing.refuse_complex({"tt": hand_loop(), "ss_cold": heavy})
-    sizing.refuse_complex({"tt": hand_loop()})
+        search.refuse_complex({"tt": hand_loop(), "ss_cold": heavy})
+    search.refuse_complex({"tt": hand_loop()})
 
 
 def test_crossing_of_a_single_pole():
-    grid = sizing.log_grid(1e6, 1e11, 80)
+    grid = model.log_grid(1e6, 1e11, 80)
     magnitude = [1 / math.sqrt(1 + (f / 2e9) ** 2) for f in grid]
-    assert sizing.crossing(grid, magnitude) == pytest.approx(2e9, rel=0.01)
+    assert model.crossing(grid, magnitude) == pytest.approx(2e9, rel=0.01)
     with pytest.raises(ValueError):
-        sizing.crossing(grid, [1.0] * len(grid))
+        model.crossing(grid, [1.0] * len(grid))
 
 
 def test_integrate_a_flat_density():
     points = [(1e6, 1e-12), (51e6, 1e-12), (101e6, 1e-12)]
-    assert sizing.integrate(points, 101e6) == pytest.approx(1e-8)
-    assert sizing.integrate(points, 51e6) == pytest.approx(1e-12 * math.sqrt(50e6))
+    assert model.integrate(points, 101e6) == pytest.approx(1e-8)
+    assert model.integrate(points, 51e6) == pytest.approx(1e-12 * math.sqrt(50e6))
     with pytest.raises(ValueError):
-        sizing.integrate(points, 1e5)
+        model.integrate(points, 1e5)
 
 
 def test_flat_channel_and_resistor_noise_against_hand():
     # at low frequency the input noise is Rf's 4kT/Rf and the channel's through Gf/gm
     entry = hand_loop(noise_n=[(1e6, 1e-22), (1e10, 1e-22)], noise_p=[(1e6, 1e-22), (1e10, 1e-22)])
-    thermal = 4 * sizing.BOLTZMANN * 300.15 / 1600
+    thermal = 4 * model.BOLTZMANN * 300.15 / 1600
     channel = 2e-22 * ((1 / 1600) / (10e-3 - 1 / 1600)) ** 2
     assert entry.input_noise_density(1e6) == pytest.approx(thermal + channel, rel=0.01)
 
@@ -167,24 +168,24 @@ def test_flat_channel_and_resistor_noise_against_hand():
 
 def test_missing_simulation_output_fails(tmp_path):
     with pytest.raises(spice.SimulationError, match="missing"):
-        sizing.read_columns(tmp_path / "none.txt", 1)
+        devices.read_columns(tmp_path / "none.txt", 1)
 
 
 def test_garbled_simulation_output_fails(tmp_path):
     path = tmp_path / "sweep.txt"
     path.write_text(" v-sweep   value\n 1.0  2.0\n 1.1  two\n 1.2  3.0\n")
     with pytest.raises(spice.SimulationError, match="could not convert"):
-        sizing.read_columns(path, 1)
+        devices.read_columns(path, 1)
     path.write_text(" v-sweep   value\n 1.0  2.0\n 1.1\n 1.2  3.0\n")
     with pytest.raises(spice.SimulationError, match="expected 2 numbers"):
-        sizing.read_columns(path, 1)
+        devices.read_columns(path, 1)
 
 
 def test_missing_poles_fail(tmp_path):
     path = tmp_path / "poles.txt"
     path.write_text("pole(1) = 0.000000e+00,0.000000e+00\n")
     with pytest.raises(spice.SimulationError, match="no poles"):
-        sizing.read_poles(path)
+        runs.read_poles(path)
 
 
 def test_unknown_process_is_refused():
@@ -205,56 +206,56 @@ def sized(tmp_path_factory):
     path = ROOT / "build" / "sizes.json"
     if not path.is_file():
         pytest.fail("build/sizes.json is missing: run make build first")
-    candidate = sizing.candidate_from_sizes(read_sizes(path))
+    candidate = model.candidate_from_sizes(read_sizes(path))
     folder = tmp_path_factory.mktemp("sizing")
     corners = [spice.corner(name) for name in ("tt", "ss_cold", "ff_hot")]
-    measured = sizing.measure(folder, corners, (candidate.length,))
-    runs = sizing.verify(candidate, measured, folder, corners)
-    model = sizing.with_noise(sizing.evaluate(measured, candidate), runs)
-    return candidate, model, runs
+    measured = devices.measure(folder, corners, (candidate.length,))
+    simulated = runs.verify(candidate, measured, folder, corners)
+    predicted = runs.with_noise(model.evaluate(measured, candidate), simulated)
+    return candidate, predicted, simulated
 
 
 def test_input_pole_within_25_percent(sized):
-    _candidate, model, runs = sized
-    simulated = abs(runs["tt"].poles[0][0])
-    assert not any(pole.imag for pole in runs["tt"].poles[0])
-    assert model.box["tt"].input_pole() == pytest.approx(simulated, rel=0.25)
+    _candidate, predicted, simulated = sized
+    lower = abs(simulated["tt"].poles[0][0])
+    assert not any(pole.imag for pole in simulated["tt"].poles[0])
+    assert predicted.box["tt"].input_pole() == pytest.approx(lower, rel=0.25)
 
 
 def test_noise_within_30_percent(sized):
-    _candidate, model, runs = sized
-    run = runs["tt"]
-    assert model.first_form["tt"].input_noise(run.bandwidth[1]) == pytest.approx(run.noise[1], rel=0.30)
+    _candidate, predicted, simulated = sized
+    run = simulated["tt"]
+    assert predicted.first_form["tt"].input_noise(run.bandwidth[1]) == pytest.approx(run.noise[1], rel=0.30)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ff_hot"])
 def test_supply_current_within_15_percent(sized, corner):
-    _candidate, model, runs = sized
-    assert model.box[corner].current == pytest.approx(runs[corner].idd, rel=0.15)
+    _candidate, predicted, simulated = sized
+    assert predicted.box[corner].current == pytest.approx(simulated[corner].idd, rel=0.15)
 
 
 def test_ff_hot_current_under_its_budget(sized):
-    _candidate, _model, runs = sized
-    assert runs["ff_hot"].idd * 1e3 <= BUDGETS.inverter_ma_ff_hot
+    _candidate, _predicted, simulated = sized
+    assert simulated["ff_hot"].idd * 1e3 <= BUDGETS.inverter_ma_ff_hot
 
 
 def test_main_loop_holds_at_ss_cold(sized):
-    _candidate, _model, runs = sized
-    run = runs["ss_cold"]
+    _candidate, _predicted, simulated = sized
+    run = simulated["ss_cold"]
     assert run.tz[0] >= BUDGETS.tz_dbohm
     assert run.bandwidth[0] >= BUDGETS.input_pole_hz
     assert run.bandwidth[1] >= BUDGETS.first_form_bandwidth_hz
 
 
 def test_model_lower_root_within_10_percent_of_pz(sized):
-    _candidate, model, runs = sized
+    _candidate, predicted, simulated = sized
     for corner in ("tt", "ss_cold", "ff_hot"):
-        assert abs(model.box[corner].poles()[0]) == pytest.approx(abs(runs[corner].poles[0][0]), rel=0.10)
+        assert abs(predicted.box[corner].poles()[0]) == pytest.approx(abs(simulated[corner].poles[0][0]), rel=0.10)
 
 
 def test_rf_length_from_the_kit_formula_matches_simulation(sized, tmp_path):
-    candidate, _model, _runs = sized
-    typical = sizing.measure_corner(spice.corner("tt"), tmp_path, (candidate.length,))
-    simulated = sizing.segment_length(candidate.rf, candidate.segments, typical)
-    formula = resistor.segment_length(candidate.rf / candidate.segments, sizing.RF_WIDTH) / 1000
-    assert formula == pytest.approx(simulated, rel=0.01)
+    candidate, _predicted, _simulated = sized
+    typical = devices.measure_corner(spice.corner("tt"), tmp_path, (candidate.length,))
+    from_sweep = model.segment_length(candidate.rf, candidate.segments, typical)
+    formula = resistor.segment_length(candidate.rf / candidate.segments, devices.RF_WIDTH) / 1000
+    assert formula == pytest.approx(from_sweep, rel=0.01)

@@ -1,11 +1,4 @@
-"""The box TIA's main loop: Ma and Mb as an inverter on IN, a diode-connected load on OUT, and Rf from OUT to FB.
-
-Rf, Ma and Mdn share a p+ ring, and Mb and Mdp sit in an n+ ring to their right. Ma and Mb
-have their gate bars at the bottom and their drain buses at the top, so the IN wiring stays
-in the bottom band and the OUT wiring in the top band. Mdn and Mdp have their gate bars at
-the top, next to the OUT band. IN and FB leave the cell side by side on the bottom edge,
-where the level above joins them, and OUT on the top edge.
-"""
+"""Layout and netlist of the box TIA's main loop."""
 
 import klayout.db as db
 
@@ -13,13 +6,13 @@ from quickreceiver import tech
 from quickreceiver.cell import Cell, box
 from quickreceiver.guard_ring import TAP, guard_ring
 from quickreceiver.mosfet import transistor
-from quickreceiver.netlist import box_tia_ports
 from quickreceiver.resistor import resistor_string
 
 CLEAR = 1200
 GAP = 2000
 PORT = 800
 PORT_SPACE = 600
+PORTS = ("IN", "FB", "OUT", "VDD", "VSS")
 
 
 def diode(name, entry, supply):
@@ -33,7 +26,7 @@ def diode(name, entry, supply):
 def build(sizes):
     ma, mb, rf = sizes["Ma"], sizes["Mb"], sizes["Rf"]
     resistance = sizes["Rf"]["ohms"]
-    cell = Cell("box_tia", box_tia_ports())
+    cell = Cell("box_tia", PORTS)
 
     nfet = transistor(ma["device"], ma["w"], ma["l"], ma["nf"], {"g": "IN", "d": "OUT", "s": "VSS", "b": "VSS"}, gate="bottom", name="Ma")
     pfet = transistor(mb["device"], mb["w"], mb["l"], mb["nf"], {"g": "IN", "d": "OUT", "s": "VDD", "b": "VDD"}, gate="bottom", name="Mb")

@@ -1,0 +1,179 @@
+"""Figures of one finger pair of each device and of the Rf segment, from ngspice sweeps at every corner."""
+
+import bisect
+import os
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from quickreceiver import netlist, spice
+from quickreceiver.spice import CORNERS, Corner, SimulationError
+
+LENGTHS = (0.15, 0.18, 0.2, 0.25, 0.3)
+FINGER = 2.5
+RF_WIDTH = 1.41
+SWEEP = (0.3, 1.5, 0.005)
+# Drawn length of a contacted source or drain strip, for the device areas of the sweeps
+DIFFUSION = 0.29
+
+
+def resistor_model(width):
+    return netlist.resistor_model(round(width * 1000))
+
+
+def diffusion_geometry(width, nf):
+    """ad, as, pd, ps of a multi-finger device with sources outside, as drawn."""
+    finger = width / nf
+    drains = nf // 2 + nf % 2
+    sources = nf + 1 - drains
+    area = finger * DIFFUSION
+    perimeter = 2 * (finger + DIFFUSION)
+    return drains * area, sources * area, drains * perimeter, sources * perimeter
+
+
+def device_line(name, drain, gate, source, body, model, width, length, nf):
+    ad, as_, pd, ps = diffusion_geometry(width, nf)
+    return (f"X{name} {drain} {gate} {source} {body} sky130_fd_pr__{model} w={width:g} l={length:g} nf={nf} "
+            f"ad={ad:.4g} as={as_:.4g} pd={pd:.4g} ps={ps:.4g}")
+
+
+@dataclass
+class Table:
+    """Figures of one finger pair against V, the gate and the drain voltage, which are equal at the trip point."""
+    volts: list
+    nfet: dict
+    pfet: dict
+
+    def at(self, kind, name, volts):
+        column = getattr(self, kind)[name]
+        index = min(max(bisect.bisect_left(self.volts, volts), 1), len(self.volts) - 1)
+        low, high = self.volts[index - 1], self.volts[index]
+        return column[index - 1] + (volts - low) / (high - low) * (column[index] - column[index - 1])
+
+
+@dataclass
+class CornerData:
+    corner: Corner
+    tables: dict
+    resistor: tuple  # one segment's ohms = resistor[0] + resistor[1] * l
+
+    trips: dict = field(default_factory=dict)
+
+    def segment_ohms(self, length):
+        return self.resistor[0] + self.resistor[1] * length
+
+    def trip(self, length, units_n, units_p):
+        key = (length, units_n, units_p)
+        if key not in self.trips:
+            self.trips[key] = trip_point(self.tables[length], units_n, units_p)
+        return self.trips[key]
+
+
+PARAMETERS = ("id", "gm", "gds", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo", "capbd", "cdb")
+
+
+def sweep_deck(entry, lengths):
+    unit = 2 * FINGER
+    start, stop, step = SWEEP
+    lines = [f"* device sweep at {entry.name}", spice.header(entry).rstrip(), "Vsweep v 0 0.9", "Vsupply vdd 0 {vdd}"]
+    saves = []
+    for index, length in enumerate(lengths):
+        lines.append(device_line(f"N{index}", "v", "v", "0", "0", "nfet_01v8", unit, length, 2))
+        lines.append(device_line(f"P{index}", "v", "v", "vdd", "vdd", "pfet_01v8", unit, length, 2))
+        for kind, letter in (("nfet", "n"), ("pfet", "p")):
+            saves += [f"@m.x{letter}{index}.msky130_fd_pr__{kind}_01v8[{name}]" for name in PARAMETERS]
+    for tag in ("2", "8"):
+        lines += [f"Vr{tag} r{tag} 0 1", f"XR{tag} r{tag} 0 0 {resistor_model(RF_WIDTH)} l={tag}"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "op",
+              *[f"let segment{tag} = -1/i(vr{tag})" for tag in ("2", "8")], "print segment2", "print segment8",
+              "save " + " ".join(saves), f"dc Vsweep {start} {stop} {step}", "wrdata sweep.txt " + " ".join(saves),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", saves
+
+
+def read_columns(path, count):
+    """The columns of a wrdata file with one scale and count vectors; a short, ragged or unparsable file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"simulation output missing: {path}")
+    rows = path.read_text().splitlines()
+    if len(rows) < 3:
+        raise SimulationError(f"simulation output too short: {path}")
+    if len(rows[0].split()) != count + 1:
+        raise SimulationError(f"{path} has {len(rows[0].split())} columns, expected {count + 1}")
+    columns = [[] for _ in range(count + 1)]
+    for number, row in enumerate(rows[1:], 2):
+        words = row.split()
+        if len(words) != count + 1:
+            raise SimulationError(f"{path}:{number}: expected {count + 1} numbers")
+        try:
+            for column, word in zip(columns, words):
+                column.append(float(word))
+        except ValueError as error:
+            raise SimulationError(f"{path}:{number}: {error}") from error
+    return columns
+
+
+def trip_point(table, units_n, units_p):
+    """The voltage at which the nfets' current equals the pfets', by bisection on the tables."""
+    low, high = table.volts[0], table.volts[-1]
+    imbalance = lambda volts: units_n * table.at("nfet", "id", volts) - units_p * table.at("pfet", "id", volts)
+    if imbalance(low) > 0 or imbalance(high) < 0:
+        raise ValueError(f"{units_n}:{units_p} has no trip point inside the sweep from {low} to {high} V")
+    for _ in range(40):
+        middle = (low + high) / 2
+        if imbalance(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def measure_corner(entry, folder, lengths=LENGTHS):
+    deck, saves = sweep_deck(entry, lengths)
+    output = spice.run(deck, folder)
+    short, long = (spice.value(output, f"segment{tag}") for tag in ("2", "8"))
+    slope = (long - short) / 6.0
+    columns = read_columns(Path(folder) / "sweep.txt", len(saves))
+    named = dict(zip(saves, columns[1:]))
+    tables = {}
+    for index, length in enumerate(lengths):
+        sides = {}
+        for kind, letter in (("nfet", "n"), ("pfet", "p")):
+            get = lambda name: named[f"@m.x{letter}{index}.msky130_fd_pr__{kind}_01v8[{name}]"]
+            # intrinsic parts are signed transcapacitances, so their size is taken
+            sides[kind] = {
+                "id": [abs(value) for value in get("id")],
+                "gm": get("gm"),
+                "gds": get("gds"),
+                "cgs": [abs(a) + b for a, b in zip(get("cgs"), get("cgso"))],
+                # in saturation the intrinsic gate-drain part is near zero in an AC run, so the overlap alone couples X to IN
+                "cgd": list(get("cgdo")),
+                "cgb": [abs(a) + b for a, b in zip(get("cgb"), get("cgbo"))],
+                "cx": [a + abs(b) for a, b in zip(get("capbd"), get("cdb"))],
+            }
+        tables[length] = Table(columns[0], sides["nfet"], sides["pfet"])
+    return CornerData(entry, tables, (short - 2.0 * slope, slope))
+
+
+def parallel(work, items):
+    jobs = int(os.environ.get("SIZING_JOBS", "2"))
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(items)))) as pool:
+        return list(pool.map(work, items))
+
+
+HIGH_RESISTANCE = Corner("ss_cold_high", "ss", -40, passives="high")
+
+
+LOW_RESISTANCE = Corner("ss_cold_low", "ss", -40, passives="low")
+
+
+PASSIVE_CORNERS = (HIGH_RESISTANCE.name, LOW_RESISTANCE.name)
+
+
+def measure(folder, corners=CORNERS, lengths=LENGTHS):
+    """Device tables at every corner, and the resistor at ss, -40 C with the high and the low passive corners."""
+    folder = Path(folder) / "sweep"
+    tasks = [(entry, lengths) for entry in corners] + [(extra, lengths[:1]) for extra in (HIGH_RESISTANCE, LOW_RESISTANCE)]
+    found = parallel(lambda task: measure_corner(task[0], folder / task[0].name, task[1]), tasks)
+    return {data.corner.name: data for data in found}

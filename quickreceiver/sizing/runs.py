@@ -1,0 +1,148 @@
+"""Schematic runs of the cell drawn from a candidate, at every corner."""
+
+import math
+import re
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+from quickreceiver import spice
+from quickreceiver.cells import box_tia
+from quickreceiver.sizing.devices import FINGER, device_line, parallel, read_columns
+from quickreceiver.sizing.model import BUDGETS, crossing, evaluate, integrate, sizes
+from quickreceiver.sizing.search import RF_STEP, check_budgets, worst
+from quickreceiver.spice import CORNERS, SimulationError
+
+RF_RETRIES = 3
+
+
+def verify_deck(entry, candidate, measured, trip, loads):
+    """The cell's own netlist, drawn from the candidate's sizes, with the bench's sources and loads."""
+    unit = 2 * FINGER
+    lines = [f"* main loop at {entry.name}", spice.header(entry).rstrip(), ".param cload=15f"]
+    lines += [box_tia.build(sizes(candidate, measured)).spice(), "Xdut in fb out vdd vss box_tia"]
+    lines += ["Vfb fb in 0", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Cd in 0 300f", "Cload out 0 {cload}", "Iin 0 in dc 0 ac 1",
+              # lone finger pairs for the channel noise at the trip point, on a supply of their own
+              f"Vgn gn 0 {trip:.4f} ac 1", f"Vdn sn 0 {trip:.4f}", "Rn dn sn 1 noisy=0",
+              device_line("Nunit", "dn", "gn", "0", "0", "nfet_01v8", unit, candidate.length, 2),
+              "Vunit vu 0 {vdd}", f"Vgp gp 0 {trip:.4f} ac 1", f"Vdp sp 0 {trip:.4f}", "Rp dp sp 1 noisy=0",
+              device_line("Punit", "dp", "gp", "vu", "vu", "pfet_01v8", unit, candidate.length, 2),
+              ".control", "set wr_singlescale", "set wr_vecnames", "op", "let idd = -i(vdd)", "print idd", "print v(in)"]
+    for index, load in enumerate(loads):
+        lines += [f"alterparam cload={load * 1e15:g}f", "reset",
+                  "ac dec 80 1e6 30e9", f"wrdata ac{index}.txt mag(v(out))",
+                  "pz in 0 out 0 cur pol", f"print all > poles{index}.txt",
+                  "noise v(out) Iin dec 40 1e6 30e9", "setplot previous", f"wrdata noise{index}.txt inoise_spectrum"]
+    lines += ["noise v(dn) Vgn dec 10 1e6 30e9", "setplot previous", "wrdata unitn.txt onoise_spectrum",
+              "noise v(dp) Vgp dec 10 1e6 30e9", "setplot previous", "wrdata unitp.txt onoise_spectrum", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_pairs(path):
+    columns = read_columns(path, 1)
+    return list(zip(columns[0], columns[1]))
+
+
+def read_poles(path):
+    path = Path(path)
+    text = path.read_text() if path.is_file() else ""
+    found = re.findall(r"^pole\(\d+\)\s*=\s*([-+0-9.eE]+),\s*([-+0-9.eE]+)", text, re.M)
+    # pz gives the nodes of the lone noise devices, which no capacitor holds, as poles at exactly zero
+    poles = [pole for pole in (complex(float(real), float(imaginary)) for real, imaginary in found) if pole != 0]
+    if not poles:
+        raise SimulationError(f"no poles in {path}")
+    return sorted(poles, key=abs)
+
+
+@dataclass
+class Run:
+    corner: str
+    idd: float
+    trip: float
+    loads: list
+    tz: list = field(default_factory=list)
+    bandwidth: list = field(default_factory=list)
+    peaking: list = field(default_factory=list)
+    poles: list = field(default_factory=list)
+    noise: list = field(default_factory=list)
+    unit_noise_n: list = field(default_factory=list)
+    unit_noise_p: list = field(default_factory=list)
+
+
+def verify_corner(entry, candidate, measured, trip, folder, loads):
+    output = spice.run(verify_deck(entry, candidate, measured, trip, loads), folder)
+    folder = Path(folder)
+    run = Run(entry.name, spice.value(output, "idd"), spice.value(output, "v(in)"), list(loads))
+    run.unit_noise_n = [(f, value * value) for f, value in read_pairs(folder / "unitn.txt")]
+    run.unit_noise_p = [(f, value * value) for f, value in read_pairs(folder / "unitp.txt")]
+    for index in range(len(loads)):
+        response = read_pairs(folder / f"ac{index}.txt")
+        grid, magnitude = [f for f, _ in response], [value for _, value in response]
+        bandwidth = crossing(grid, magnitude)
+        run.tz.append(20 * math.log10(magnitude[0]))
+        run.bandwidth.append(bandwidth)
+        run.peaking.append(20 * math.log10(max(magnitude) / magnitude[0]))
+        run.poles.append(read_poles(folder / f"poles{index}.txt")[:2])
+        run.noise.append(integrate(read_pairs(folder / f"noise{index}.txt"), bandwidth))
+    return run
+
+
+def verify(candidate, measured, folder, corners=CORNERS, budgets=BUDGETS):
+    """Runs of the cell's netlist for the candidate at each corner, with X loaded as in the box and as in the first form."""
+    loads = (budgets.compensation_input, budgets.output_load)
+
+    def one(entry):
+        data = measured[entry.name]
+        trip = data.trip(candidate.length, candidate.units_n + candidate.load_n, candidate.units_p + candidate.load_p)
+        return verify_corner(entry, candidate, measured, trip, Path(folder) / "verify" / entry.name, loads)
+
+    return {run.corner: run for run in parallel(one, list(corners))}
+
+
+def with_noise(evaluation, runs):
+    """Put each run's device noise into the model's loops, so the model can predict the input noise."""
+    for name, run in runs.items():
+        for entry in (evaluation.box[name], evaluation.first_form[name]):
+            entry.noise_n, entry.noise_p = run.unit_noise_n, run.unit_noise_p
+    return evaluation
+
+
+def check_runs(runs, budgets=BUDGETS):
+    """The budgets that the schematic runs break, as (budget, corner, figure) rows."""
+    failures = []
+    current = runs["ff_hot"].idd * 1e3
+    if current > budgets.inverter_ma_ff_hot:
+        failures.append(("inverter current", "ff_hot", f"{current:.3f} mA over {budgets.inverter_ma_ff_hot} mA"))
+    corner, tz = worst({name: run.tz[0] for name, run in runs.items()}, largest=False)
+    if tz < budgets.tz_dbohm:
+        failures.append(("transimpedance", corner, f"{tz:.2f} dBOhm under {budgets.tz_dbohm}"))
+    complex_at = [name for name, run in runs.items() if any(pole.imag for pole in run.poles[0])]
+    if complex_at:
+        failures.append(("real main-loop poles", ",".join(complex_at), "complex in pz"))
+    corner, bandwidth = worst({name: run.bandwidth[1] for name, run in runs.items()}, largest=False)
+    if bandwidth < budgets.first_form_bandwidth_hz:
+        failures.append(("first-form bandwidth", corner, f"{bandwidth / 1e6:.0f} MHz under {budgets.first_form_bandwidth_hz / 1e6:.0f}"))
+    corner, peaking = worst({name: run.peaking[1] for name, run in runs.items()}, largest=True)
+    if peaking > budgets.first_form_peaking_db:
+        failures.append(("first-form peaking", corner, f"{peaking:.2f} dB over {budgets.first_form_peaking_db}"))
+    corner, noise = worst({name: run.noise[1] * 1e6 for name, run in runs.items()}, largest=True)
+    if noise > budgets.noise_ua:
+        failures.append(("input noise", corner, f"{noise:.3f} uA over {budgets.noise_ua}"))
+    return failures
+
+
+def settle(candidate, measured, folder, budgets=BUDGETS):
+    """Runs of the candidate; where only the transimpedance falls short on the drawn netlist, Rf grows a step at a time.
+
+    The model's devices have estimated diffusions, so the drawn cell can land a few hundredths of a dB under the model.
+    Each larger Rf must still hold every budget in the model, and at most RF_RETRIES steps are taken.
+    """
+    for _ in range(RF_RETRIES + 1):
+        runs = verify(candidate, measured, folder, budgets=budgets)
+        failures = check_runs(runs, budgets)
+        if not failures or {name for name, _corner, _figure in failures} != {"transimpedance"}:
+            return candidate, runs, failures
+        larger = replace(candidate, rf=candidate.rf + RF_STEP)
+        if check_budgets(evaluate(measured, larger, budgets), budgets):
+            return candidate, runs, failures
+        candidate = larger
+    return candidate, runs, failures
