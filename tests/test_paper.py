@@ -17,17 +17,49 @@ def test_alpha_at_b_minus_two():
 
 
 def test_split_at_alpha_one_and_two():
-    assert paper.optimum_split(300e-15, 1.0) == pytest.approx((150e-15, 150e-15))
-    assert paper.optimum_split(300e-15, 2.0) == pytest.approx((100e-15, 200e-15))
+    assert paper.optimum_split(300e-15, 1.0) == pytest.approx((150e-15, 150e-15), rel=1e-9, abs=0)
+    assert paper.optimum_split(300e-15, 2.0) == pytest.approx((100e-15, 200e-15), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("wrong", [(300e-15, 0.0), (200e-15, 100e-15), (200e-15, 400e-15), (50e-15, 100e-15)])
+def test_split_comparison_refuses_a_wrong_split(wrong):
+    # zero, swapped, doubled and halved
+    assert paper.optimum_split(300e-15, 2.0) != pytest.approx(wrong, rel=1e-9, abs=0)
 
 
 def test_zero_of_24_with_and_without_the_direct_path():
     # paper's sum: z (B + 1) / B = p, so z = 2 p at B = -2
     assert paper.zero_for_pole(1e9, -2.0) == pytest.approx(2e9)
     assert paper.pole_for_zero(2e9, -2.0) == pytest.approx(1e9)
-    # our stage has no direct path: z = p whatever B is
+    # with no direct path, z = p whatever B is
     for B in (-0.5, -1.0, -3.0):
         assert paper.zero_for_pole(1e9, B, unity=0.0) == pytest.approx(1e9)
+
+
+def test_zero_of_our_stage():
+    assert paper.stage_zero(1e9, 1.5) == pytest.approx(1e9)
+    assert paper.stage_zero(1e9, 0.2) == pytest.approx(1e9)
+    for Kc in (0.0, -1.5, float("nan")):
+        with pytest.raises(ValueError, match="Kc"):
+            paper.stage_zero(1e9, Kc)
+
+
+@pytest.mark.parametrize("B", [2.0, 0.5, 0.0])
+def test_24_keeps_the_paper_sign(B):
+    with pytest.raises(ValueError, match="B < 0"):
+        paper.zero_for_pole(1e9, B)
+    with pytest.raises(ValueError, match="B < 0"):
+        paper.pole_for_zero(1e9, B)
+    with pytest.raises(ValueError, match="B < 0"):
+        paper.zero_for_pole(1e9, B, unity=0.0)
+
+
+def test_24_refuses_a_right_half_plane_answer():
+    # at B = -0.5 the paper's sum (1 + B) stays positive, so the zero would sit in the right half plane
+    with pytest.raises(ValueError, match="right half plane"):
+        paper.zero_for_pole(1e9, -0.5)
+    with pytest.raises(ValueError, match="left-half-plane pole"):
+        paper.pole_for_zero(1e9, -0.5)
 
 
 def test_zero_of_24_refuses_a_cancelled_sum():
@@ -50,13 +82,13 @@ def test_28_becomes_31_under_29_and_30():
     gm = lambda c: 3 * product * c / (2 * L**2)
     value_28 = paper.noise_conductance_28(OMEGA, Gf, 300e-15, cgs, alpha * cgs, gm(cgs), gm(alpha * cgs), B)
     value_31 = paper.noise_conductance_31(OMEGA, Gf, L, product, 1.0, cgs, alpha, 300e-15, B)
-    assert value_28 == pytest.approx(value_31, rel=1e-9)
+    assert value_28 == pytest.approx(value_31, rel=1e-9, abs=0)
 
 
 def test_34_is_31_at_the_split():
     L, product, alpha, B, Gf, Cd = 0.15e-6, 0.02, 0.8, -1.3, 1 / 1600, 300e-15
     at_split = paper.noise_conductance_31(OMEGA, Gf, L, product, 1.0, Cd / (alpha + 1), alpha, Cd, B)
-    assert paper.minimum_noise_conductance(OMEGA, Gf, Cd, L, product, 1.0, alpha, B) == pytest.approx(at_split, rel=1e-9)
+    assert paper.minimum_noise_conductance(OMEGA, Gf, Cd, L, product, 1.0, alpha, B) == pytest.approx(at_split, rel=1e-9, abs=0)
 
 
 def test_split_of_32_is_least_in_31():

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from quickreceiver import resistor, spice
-from quickreceiver.sizing import devices, model, runs, search
+from quickreceiver.sizing import devices, model, report, runs, search
 from quickreceiver.build import read_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -128,7 +128,7 @@ def test_poles_against_the_quadratic_worked_by_hand():
 def test_input_pole_against_its_formula():
     entry = hand_loop()
     gain = 10e-3 / (2e-3 + 1 / 1600)
-    assert entry.input_pole() == pytest.approx((1 + gain) / (1600 * (400e-15 + (1 + gain) * 20e-15)))
+    assert entry.input_pole() == pytest.approx((1 + gain) / (1600 * (400e-15 + (1 + gain) * 20e-15)), rel=1e-9, abs=0)
 
 
 def test_complex_poles_are_refused():
@@ -150,18 +150,30 @@ def test_crossing_of_a_single_pole():
 
 def test_integrate_a_flat_density():
     points = [(1e6, 1e-12), (51e6, 1e-12), (101e6, 1e-12)]
-    assert model.integrate(points, 101e6) == pytest.approx(1e-8)
-    assert model.integrate(points, 51e6) == pytest.approx(1e-12 * math.sqrt(50e6))
+    assert model.integrate(points, 101e6) == pytest.approx(1e-8, rel=1e-9, abs=0)
+    assert model.integrate(points, 51e6) == pytest.approx(1e-12 * math.sqrt(50e6), rel=1e-9, abs=0)
+    assert model.integrate(points, 101e6) != pytest.approx(2e-8, rel=1e-9, abs=0)
+    assert model.integrate(points, 51e6) != pytest.approx(1e-12 * math.sqrt(100e6), rel=1e-9, abs=0)
     with pytest.raises(ValueError):
         model.integrate(points, 1e5)
 
 
+def flat_noise_by_hand(rf_density, channel_density, gm=10e-3, rf=1600.0):
+    """Input noise at low frequency: Rf's noise grows by gm / (gm - Gf) and the channel's comes through Gf / (gm - Gf)."""
+    gf = 1 / rf
+    return rf_density * (gm / (gm - gf)) ** 2 + channel_density * (gf / (gm - gf)) ** 2
+
+
 def test_flat_channel_and_resistor_noise_against_hand():
-    # at low frequency the input noise is Rf's 4kT/Rf and the channel's through Gf/gm
     entry = hand_loop(noise_n=[(1e6, 1e-22), (1e10, 1e-22)], noise_p=[(1e6, 1e-22), (1e10, 1e-22)])
     thermal = 4 * model.BOLTZMANN * 300.15 / 1600
-    channel = 2e-22 * ((1 / 1600) / (10e-3 - 1 / 1600)) ** 2
-    assert entry.input_noise_density(1e6) == pytest.approx(thermal + channel, rel=0.01)
+    expected = flat_noise_by_hand(thermal, 2e-22)
+    found = entry.input_noise_density(1e6)
+    assert found == pytest.approx(expected, rel=0.01, abs=0)
+
+    # the comparison refuses a factor of 2, the channel and Rf terms swapped, and Rf's noise without its gain
+    for wrong in (2 * expected, expected / 2, flat_noise_by_hand(2e-22, thermal), thermal + flat_noise_by_hand(0.0, 2e-22)):
+        assert found != pytest.approx(wrong, rel=0.01, abs=0)
 
 
 # Missing and garbled inputs
@@ -202,15 +214,19 @@ def test_models_need_the_kit(monkeypatch, tmp_path):
 # Predictions against ngspice on the schematic
 
 @pytest.fixture(scope="module")
-def sized(tmp_path_factory):
+def built(tmp_path_factory):
     path = ROOT / "build" / "sizes.json"
     if not path.is_file():
         pytest.fail("build/sizes.json is missing: run make build first")
     candidate = model.candidate_from_sizes(read_sizes(path))
-    folder = tmp_path_factory.mktemp("sizing")
     corners = [spice.corner(name) for name in ("tt", "ss_cold", "ff_hot")]
-    measured = devices.measure(folder, corners, (candidate.length,))
-    simulated = runs.verify(candidate, measured, folder, corners)
+    return candidate, corners, devices.measure(tmp_path_factory.mktemp("sweep"), corners, (candidate.length,))
+
+
+@pytest.fixture(scope="module")
+def sized(built, tmp_path_factory):
+    candidate, corners, measured = built
+    simulated = runs.verify(candidate, measured, tmp_path_factory.mktemp("sizing"), corners)
     predicted = runs.with_noise(model.evaluate(measured, candidate), simulated)
     return candidate, predicted, simulated
 
@@ -225,13 +241,13 @@ def test_input_pole_within_25_percent(sized):
 def test_noise_within_30_percent(sized):
     _candidate, predicted, simulated = sized
     run = simulated["tt"]
-    assert predicted.first_form["tt"].input_noise(run.bandwidth[1]) == pytest.approx(run.noise[1], rel=0.30)
+    assert predicted.first_form["tt"].input_noise(run.bandwidth[1]) == pytest.approx(run.noise[1], rel=0.30, abs=0)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ff_hot"])
 def test_supply_current_within_15_percent(sized, corner):
     _candidate, predicted, simulated = sized
-    assert predicted.box[corner].current == pytest.approx(simulated[corner].idd, rel=0.15)
+    assert predicted.box[corner].current == pytest.approx(simulated[corner].idd, rel=0.15, abs=0)
 
 
 def test_ff_hot_current_under_its_budget(sized):
@@ -253,9 +269,96 @@ def test_model_lower_root_within_10_percent_of_pz(sized):
         assert abs(predicted.box[corner].poles()[0]) == pytest.approx(abs(simulated[corner].poles[0][0]), rel=0.10)
 
 
+def test_trip_point_and_gain_against_the_schematic(sized):
+    _candidate, predicted, simulated = sized
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        assert predicted.box[corner].trip == pytest.approx(simulated[corner].trip, abs=0.01)
+        assert predicted.box[corner].gain == pytest.approx(simulated[corner].gain, rel=0.10, abs=0)
+        assert predicted.box[corner].gain != pytest.approx(2 * simulated[corner].gain, rel=0.10, abs=0)
+
+
+@pytest.fixture(scope="module")
+def optimum_split(built, sized, tmp_path_factory):
+    candidate, _corners, measured = built
+    _candidate, _predicted, simulated = sized
+    _built, noise, current, larger = report.noise_cost(measured, candidate, simulated)
+    idd, inoise = runs.simulate_split(larger, measured, tmp_path_factory.mktemp("split"))
+    return noise, current, inoise, idd
+
+
+def test_noise_at_the_optimum_split_against_ngspice(optimum_split):
+    noise, _current, inoise, _idd = optimum_split
+    assert noise == pytest.approx(inoise, rel=0.25, abs=0)
+    for wrong in (2 * inoise, inoise / 2):
+        assert noise != pytest.approx(wrong, rel=0.25, abs=0)
+
+
+def test_current_at_the_optimum_split_against_ngspice(optimum_split):
+    _noise, current, _inoise, idd = optimum_split
+    assert current == pytest.approx(idd, rel=0.15, abs=0)
+    for wrong in (2 * idd, idd / 2):
+        assert current != pytest.approx(wrong, rel=0.15, abs=0)
+
+
 def test_rf_length_from_the_kit_formula_matches_simulation(sized, tmp_path):
     candidate, _predicted, _simulated = sized
     typical = devices.measure_corner(spice.corner("tt"), tmp_path, (candidate.length,))
     from_sweep = model.segment_length(candidate.rf, candidate.segments, typical)
     formula = resistor.segment_length(candidate.rf / candidate.segments, devices.RF_WIDTH) / 1000
     assert formula == pytest.approx(from_sweep, rel=0.01)
+
+
+# Refusals of the sizing, just past each limit and at it
+
+def test_segment_under_half_a_micron_is_refused():
+    typical = devices.CornerData(spice.corner("tt"), {}, (100.0, 200.0))
+    assert model.segment_length(400.0, 2, typical) == pytest.approx(0.5, rel=1e-9, abs=0)
+    with pytest.raises(ValueError, match="under 0.5 um"):
+        model.segment_length(399.9, 2, typical)
+
+
+def test_trip_point_just_inside_and_just_past_the_sweep():
+    # nfet current V and pfet current 1.6 - V, so n V = p (1.6 - V) worked by hand
+    volts = [0.3 + 0.1 * step for step in range(13)]
+    table = devices.Table(volts, {"id": list(volts)}, {"id": [1.6 - v for v in volts]})
+    assert devices.trip_point(table, 1, 1) == pytest.approx(0.8, rel=1e-6, abs=0)
+    assert devices.trip_point(table, 1299, 300) == pytest.approx(480 / 1599, rel=1e-6, abs=0)
+    assert devices.trip_point(table, 100, 1499) == pytest.approx(2398.4 / 1599, rel=1e-6, abs=0)
+    for units_n, units_p in ((1301, 300), (100, 1501)):
+        with pytest.raises(ValueError, match="no trip point"):
+            devices.trip_point(table, units_n, units_p)
+
+
+@pytest.mark.parametrize("w, nf, words", [
+    (7.5, 2, "not a whole number"),
+    (10.0, 2, "not a whole number"),
+    (10.0, 6, "not a whole number"),
+    (10.005, 4, "not a whole number"),
+])
+def test_sizes_off_the_finger_pair_are_refused(w, nf, words):
+    entry = {"Ma": {"w": 10.0, "l": 0.15, "nf": 4}, "Mb": {"w": 20.0, "nf": 8}, "Mdn": {"w": 5.0, "nf": 2},
+             "Mdp": {"w": 15.0, "nf": 6}, "Rf": {"ohms": 1770.0, "segments": 2}}
+    assert model.candidate_from_sizes(entry) == model.Candidate(0.15, 2, 4, 1, 3, 1770.0, 2)
+    entry["Mb"] = {"w": w, "nf": nf}
+    with pytest.raises(ValueError, match=words):
+        model.candidate_from_sizes(entry)
+
+
+# What held the split down
+
+@pytest.mark.parametrize("refusals", [
+    [(90e-15, "inverter current"), (86e-15, "inverter current"), (79e-15, "inverter current"), (None, "trip point"), (95e-15, "input pole")],
+    [(None, "trip point"), (95e-15, "input pole"), (79e-15, "inverter current"), (86e-15, "inverter current"), (90e-15, "inverter current")],
+])
+def test_refusals_above_the_built_split_in_both_orders(refusals):
+    assert search.refusals_above(refusals, 80e-15) == {"inverter current": (2, 86e-15), "input pole": (1, 95e-15)}
+    assert search.refusals_above(refusals, 100e-15) == {}
+
+
+def test_search_records_the_current_with_its_split(built):
+    _candidate, _corners, measured = built
+    passing, refusals = search.search(measured, lengths=(0.15,))
+    assert passing
+    current = [cgs for cgs, name in refusals if name == "inverter current"]
+    assert current and all(cgs is not None and cgs > 0 for cgs in current)
+    assert {"inverter current", "input pole, high resistance", "real main-loop poles"} <= set(search.refusal_counts(refusals))

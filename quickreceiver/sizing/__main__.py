@@ -9,8 +9,8 @@ from pathlib import Path
 from quickreceiver.sizing.devices import measure
 from quickreceiver.sizing.model import evaluate, sizes
 from quickreceiver.sizing.report import noise_cost, report
-from quickreceiver.sizing.runs import settle, with_noise
-from quickreceiver.sizing.search import refuse_complex, search
+from quickreceiver.sizing.runs import settle, simulate_split, with_noise
+from quickreceiver.sizing.search import refusal_counts, refuse_complex, search
 
 VERIFY_COUNT = 6
 
@@ -23,9 +23,10 @@ def main(argv=None):
     start = time.time()
     try:
         measured = measure(out / "sizing")
-        passing, refused, bounds = search(measured)
+        passing, refusals = search(measured)
         if not passing:
-            raise ValueError("no candidate holds every budget in the model: " + ", ".join(f"{k} {v}" for k, v in refused.items()))
+            counts = refusal_counts(refusals)
+            raise ValueError("no candidate holds every budget in the model: " + ", ".join(f"{k} {v}" for k, v in counts.items()))
         for candidate in passing[:VERIFY_COUNT]:
             candidate, runs, failures = settle(candidate, measured, out / "sizing")
             if not failures:
@@ -36,11 +37,12 @@ def main(argv=None):
         evaluation = with_noise(evaluate(measured, candidate), runs)
         refuse_complex(evaluation.box)
         cost = noise_cost(measured, candidate, runs)
+        split = simulate_split(cost[3], measured, out / "sizing" / "split")
     except (ValueError, RuntimeError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     (out / "sizes.json").write_text(json.dumps(sizes(candidate, measured), indent=2) + "\n")
-    text = report(candidate, evaluation, runs, refused, bounds, cost, time.time() - start)
+    text = report(candidate, evaluation, runs, refusals, cost, split, time.time() - start)
     (out / "sizing.txt").write_text(text)
     print(text, end="")
     return 0

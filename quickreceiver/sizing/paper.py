@@ -16,25 +16,36 @@ def _positive(**named):
             raise ValueError(f"{name} must be a positive number, got {number!r}")
 
 
-def zero_for_pole(p, B, unity=1.0):
-    """Equation (24), z (B + unity) / B = p, solved for z. unity is the weight of the direct path: 1 in the paper, 0 in our stage."""
-    _positive(p=p)
-    if B == 0:
-        raise ValueError("B = 0 leaves no compensation path to place a zero with")
-    if B + unity == 0:
-        raise ValueError(f"B = {B} with a direct path of weight {unity} cancels the sum, so (24) places no zero")
-    zero = p * B / (B + unity)
+def _weighted_zero(p, gain, unity):
+    if gain + unity == 0:
+        raise ValueError(f"gain {gain} with a direct path of weight {unity} cancels the sum, so (24) places no zero")
+    zero = p * gain / (gain + unity)
     if zero <= 0:
-        raise ValueError(f"B = {B} with a direct path of weight {unity} puts the zero in the right half plane")
+        raise ValueError(f"gain {gain} with a direct path of weight {unity} puts the zero in the right half plane")
     return zero
+
+
+def zero_for_pole(p, B, unity=1.0):
+    """Equation (24), z (B + unity) / B = p, solved for z. unity is the weight of the direct path, 1 in the paper."""
+    _paper_sign(B)
+    _positive(p=p)
+    return _weighted_zero(p, B, unity)
 
 
 def pole_for_zero(z, B, unity=1.0):
     """Equation (24) as written: the pole that a zero z cancels."""
+    _paper_sign(B)
     _positive(z=z)
-    if B == 0:
-        raise ValueError("B = 0 leaves no compensation path")
-    return z * (B + unity) / B
+    pole = z * (B + unity) / B
+    if pole <= 0:
+        raise ValueError(f"B = {B} with a direct path of weight {unity} gives no left-half-plane pole for z = {z:g}")
+    return pole
+
+
+def stage_zero(p, Kc):
+    """(24) for our compensation stage, which has no direct path and a positive gain Kc = gm,c / gm,1, so z = p."""
+    _positive(p=p, Kc=Kc)
+    return _weighted_zero(p, Kc, 0.0)
 
 
 def active_inductor_zero(Rg, Cgs1):

@@ -7,6 +7,7 @@ from quickreceiver.sizing.devices import RF_WIDTH
 from quickreceiver.sizing.model import BOLTZMANN, BUDGETS, CD, evaluate, loop
 from quickreceiver.sizing.paper import dominant_pole, minimum_noise_conductance, mobility_overdrive, noise_conductance_28, optimum_alpha, optimum_split
 from quickreceiver.sizing.runs import with_noise
+from quickreceiver.sizing.search import refusal_counts, refusals_above
 
 
 def paper_rows(evaluation, runs, candidate):
@@ -48,17 +49,18 @@ def noise_cost(measured, candidate, runs, budgets=BUDGETS):
     optimum = loop(measured["tt"], larger, measured["tt"], budgets.output_load)
     optimum.noise_n, optimum.noise_p = built.noise_n, built.noise_p
     stop = budgets.input_pole_hz
-    return built.input_noise(stop), optimum.input_noise(stop), optimum.current
+    return built.input_noise(stop), optimum.input_noise(stop), optimum.current, larger
 
 
-def report(candidate, evaluation, runs, refused, bounds, cost, seconds):
+def report(candidate, evaluation, runs, refusals, cost, split, seconds):
     lines = ["Sizing of the box TIA main loop", "",
              f"Written by python -m quickreceiver.sizing in {seconds:.0f} s; generated, not edited.", ""]
     lines += ["Sizes", ""]
     for name, (model, width, nf) in candidate.devices().items():
         lines.append(f"  {name:4} {model:10} W {width:6.1f} um  L {candidate.length:.2f} um  nf {nf}")
     lines.append(f"  Rf   res_high_po {RF_WIDTH} um wide, {candidate.rf:.0f} ohm at tt in {candidate.segments} segments")
-    lines += ["", "Refused in the model, by budget: " + ", ".join(f"{name} {count}" for name, count in sorted(refused.items())), ""]
+    counts = refusal_counts(refusals)
+    lines += ["", "Refused in the model, by budget: " + ", ".join(f"{name} {count}" for name, count in sorted(counts.items())), ""]
     lines += ["Model against the schematic run at each corner (X loaded by the compensation input, 40 fF)", "",
               "  corner     idd mA        tz dBOhm       first pole MHz   input pole MHz   poles"]
     for name, run in runs.items():
@@ -67,6 +69,11 @@ def report(candidate, evaluation, runs, refused, bounds, cost, seconds):
         lines.append(f"  {name:9} {model.current * 1e3:5.3f} {run.idd * 1e3:5.3f}  {model.transimpedance_dbohm():5.2f} {run.tz[0]:5.2f}"
                      f"    {abs(model.poles()[0]) / 2e6 / math.pi:5.0f} {abs(run.poles[0][0]) / 2e6 / math.pi:5.0f}"
                      f"       {model.input_pole() / 2e6 / math.pi:5.0f}          {poles}")
+    lines += ["", "Trip point and the amplifier's gain A, loaded by Rf, at each corner (model, then schematic)", "",
+              "  corner     trip V        A"]
+    for name, run in runs.items():
+        model = evaluation.box[name]
+        lines.append(f"  {name:9} {model.trip:5.3f} {run.trip:5.3f}  {model.gain:4.2f} {run.gain:4.2f}")
     lines += ["", "First form, OUT = X with the bench's 100 fF (model, then schematic)", "",
               "  corner     bandwidth MHz   peaking dB    noise uA"]
     for name, run in runs.items():
@@ -74,18 +81,22 @@ def report(candidate, evaluation, runs, refused, bounds, cost, seconds):
         bandwidth, peaking = model.bandwidth_peaking()
         lines.append(f"  {name:9} {bandwidth / 1e6:5.0f} {run.bandwidth[1] / 1e6:5.0f}     {peaking:4.2f} {run.peaking[1]:4.2f}"
                      f"   {model.input_noise(run.bandwidth[1]) * 1e6:5.3f} {run.noise[1] * 1e6:5.3f}")
-    built, optimum, current = cost
+    built, optimum, current, _larger = cost
+    split_current, split_noise = split
     lines += ["", f"Input pole at ss_cold with high resistance: {evaluation.pole_check.input_pole() / 2e6 / math.pi:.0f} MHz", ""]
     built_cgs = evaluation.box["tt"].cgs_n + evaluation.box["tt"].cgs_p
-    above = {}
-    for cgs, name in bounds:
-        if cgs > built_cgs:
-            above[name] = above.get(name, 0) + 1
     lines += ["Cgs split", "",
-              f"  Built: Cgs,Ma + Cgs,Mb = {built_cgs * 1e15:.0f} fF, under the noise optimum of {CD * 1e15:.0f} fF (Cd).",
-              "  Budgets broken by candidates of larger Cgs: " + ", ".join(f"{name} {count}" for name, count in sorted(above.items())),
+              f"  Built: Cgs,Ma + Cgs,Mb = {built_cgs * 1e15:.1f} fF, under the noise optimum of {CD * 1e15:.0f} fF (Cd).",
+              "  Candidates of larger Cgs, by the budget that refused them (a candidate can break more than one):", ""]
+    for name, (count, least) in sorted(refusals_above(refusals, built_cgs).items()):
+        lines.append(f"    {name:30} {count:5} refused, the smallest at {least * 1e15:.1f} fF")
+    unknown = sum(1 for cgs, _name in refusals if cgs is None)
+    if unknown:
+        lines.append(f"    {unknown} refusals of shapes with no trip point at tt, whose Cgs is not known")
+    lines += ["",
               f"  Noise to 700 MHz at tt: {built * 1e6:.3f} uA built, {optimum * 1e6:.3f} uA at the optimum split "
-              f"(cost {100 * (built / optimum - 1):+.0f} %), where the inverter would draw {current * 1e3:.2f} mA at tt.", ""]
+              f"(cost {100 * (built / optimum - 1):+.0f} %), where the inverter would draw {current * 1e3:.2f} mA at tt.",
+              f"  The optimum split in ngspice at tt: {split_noise * 1e6:.3f} uA to 700 MHz and {split_current * 1e3:.2f} mA.", ""]
     lines += ["The paper's figures beside ours (tt)", ""]
     for source, figure, paper, ours in paper_rows(evaluation, runs, candidate):
         lines.append(f"  {source:30} {figure:36} {paper:28} {ours}")

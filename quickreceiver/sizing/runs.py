@@ -7,8 +7,8 @@ from pathlib import Path
 
 from quickreceiver import spice
 from quickreceiver.cells import box_tia
-from quickreceiver.sizing.devices import FINGER, device_line, parallel, read_columns
-from quickreceiver.sizing.model import BUDGETS, crossing, evaluate, integrate, sizes
+from quickreceiver.sizing.devices import FINGER, RF_WIDTH, device_line, parallel, read_columns, resistor_model
+from quickreceiver.sizing.model import BUDGETS, crossing, evaluate, integrate, segment_length, sizes
 from quickreceiver.sizing.search import RF_STEP, check_budgets, worst
 from quickreceiver.spice import CORNERS, SimulationError
 
@@ -37,6 +37,42 @@ def verify_deck(entry, candidate, measured, trip, loads):
     return "\n".join(lines) + "\n"
 
 
+def gain_deck(entry, candidate, measured):
+    """The drawn cell with Rf's FB end joined to IN at DC only and held at AC ground, for the loaded gain A."""
+    lines = [f"* open main loop at {entry.name}", spice.header(entry).rstrip()]
+    lines += [box_tia.build(sizes(candidate, measured)).spice(), "Xdut in fb out vdd vss box_tia",
+              # 1 H is 6 MOhm at 1 MHz, so FB sees only the 1 F capacitor there
+              "Lfb fb in 1", "Cfb fb 0 1", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Cd in 0 300f", "Iin 0 in dc 0 ac 1",
+              ".control", "ac lin 1 1e6 1e6", "let gain = mag(v(out)) / mag(v(in))", "print gain", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def split_deck(entry, candidate, measured, load):
+    """The main loop of a candidate with fractional finger pairs, as plain device lines, with the bench's loads."""
+    typical = measured["tt"]
+    nets = {"Ma": ("out", "in", "0", "0"), "Mb": ("out", "in", "vdd", "vdd"),
+            "Mdn": ("out", "out", "0", "0"), "Mdp": ("out", "out", "vdd", "vdd")}
+    lines = [f"* main loop of scaled devices at {entry.name}", spice.header(entry).rstrip(), "Vdd vdd 0 {vdd}"]
+    for name, (model_name, width, _nf) in candidate.devices().items():
+        if width > 0:
+            fingers = 2 * max(1, round(width / (2 * FINGER)))
+            lines.append(device_line(name, *nets[name], model_name, round(width, 3), candidate.length, fingers))
+    length = segment_length(candidate.rf, candidate.segments, typical)
+    ends = ["out"] + [f"r{index}" for index in range(1, candidate.segments)] + ["in"]
+    for index in range(candidate.segments):
+        lines.append(f"XRf{index} {ends[index]} {ends[index + 1]} 0 {resistor_model(RF_WIDTH)} l={length:g}")
+    lines += ["Cd in 0 300f", f"Cload out 0 {load * 1e15:g}f", "Iin 0 in dc 0 ac 1",
+              ".control", "op", "let idd = -i(vdd)", "print idd",
+              f"noise v(out) Iin dec 40 1e6 {BUDGETS.input_pole_hz:g}", "print inoise_total", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate_split(candidate, measured, folder, load=BUDGETS.output_load):
+    """Supply current and input noise to 700 MHz at tt, from ngspice, as (A, A rms)."""
+    output = spice.run(split_deck(spice.corner("tt"), candidate, measured, load), folder)
+    return spice.value(output, "idd"), spice.value(output, "inoise_total")
+
+
 def read_pairs(path):
     columns = read_columns(path, 1)
     return list(zip(columns[0], columns[1]))
@@ -59,6 +95,7 @@ class Run:
     idd: float
     trip: float
     loads: list
+    gain: float = math.nan
     tz: list = field(default_factory=list)
     bandwidth: list = field(default_factory=list)
     peaking: list = field(default_factory=list)
@@ -72,6 +109,7 @@ def verify_corner(entry, candidate, measured, trip, folder, loads):
     output = spice.run(verify_deck(entry, candidate, measured, trip, loads), folder)
     folder = Path(folder)
     run = Run(entry.name, spice.value(output, "idd"), spice.value(output, "v(in)"), list(loads))
+    run.gain = spice.value(spice.run(gain_deck(entry, candidate, measured), folder / "gain"), "gain")
     run.unit_noise_n = [(f, value * value) for f, value in read_pairs(folder / "unitn.txt")]
     run.unit_noise_p = [(f, value * value) for f, value in read_pairs(folder / "unitp.txt")]
     for index in range(len(loads)):

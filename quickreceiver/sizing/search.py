@@ -100,35 +100,63 @@ def least_rf(measured, shape, budgets=BUDGETS):
     return Candidate(*shape, high)
 
 
-def search(measured, budgets=BUDGETS, lengths=LENGTHS):
-    """Candidates that hold every budget in the model, the largest Cgs at tt first, and how many broke each budget.
+def shape_cgs(measured, shape):
+    """Cgs,Ma + Cgs,Mb of a shape at tt, or None where it has no trip point there."""
+    length, units_n, units_p, load_n, load_p = shape
+    typical = measured["tt"]
+    try:
+        trip = typical.trip(length, units_n + load_n, units_p + load_p)
+    except ValueError:
+        return None
+    table = typical.tables[length]
+    return units_n * table.at("nfet", "cgs", trip) + units_p * table.at("pfet", "cgs", trip)
 
-    The third list holds (Cgs, budget) for every budget broken, so the report can say what held the split down.
+
+def refusal_counts(refusals):
+    counts = {}
+    for _cgs, name in refusals:
+        counts[name] = counts.get(name, 0) + 1
+    return counts
+
+
+def refusals_above(refusals, cgs):
+    """For every budget that refused a candidate of more Cgs than cgs, how many it refused and the least Cgs of those."""
+    found = {}
+    for other, name in refusals:
+        if other is not None and other > cgs:
+            count, least = found.get(name, (0, other))
+            found[name] = (count + 1, min(least, other))
+    return found
+
+
+def search(measured, budgets=BUDGETS, lengths=LENGTHS):
+    """Candidates that hold every budget in the model, the largest Cgs at tt first, and the refusals.
+
+    Each refusal is a (Cgs at tt, budget) pair, one for every budget that refused a candidate, so the report
+    can say what held the split down. Cgs is None where the shape has no trip point at tt.
     """
-    passing, refused, bounds = [], {}, []
+    passing, refusals = [], []
     hot = measured["ff_hot"]
     for shape in shapes(lengths):
         length, units_n, units_p, load_n, load_p = shape
+        cgs = shape_cgs(measured, shape)
         try:
             trip = hot.trip(length, units_n + load_n, units_p + load_p)
         except ValueError:
-            refused["trip point"] = refused.get("trip point", 0) + 1
+            refusals.append((cgs, "trip point"))
             continue
         # the current does not depend on Rf, so it is checked before Rf is solved
         if (units_n + load_n) * hot.tables[length].at("nfet", "id", trip) * 1e3 > budgets.inverter_ma_ff_hot:
-            refused["inverter current"] = refused.get("inverter current", 0) + 1
+            refusals.append((cgs, "inverter current"))
             continue
         candidate = least_rf(measured, shape, budgets)
         if candidate is None:
-            refused["transimpedance"] = refused.get("transimpedance", 0) + 1
+            refusals.append((cgs, "transimpedance"))
             continue
         evaluation = evaluate(measured, candidate, budgets)
         failures = check_budgets(evaluation, budgets, quick=True)
-        typical = evaluation.box["tt"]
-        for name, _corner, _figure in failures:
-            refused[name] = refused.get(name, 0) + 1
-            bounds.append((typical.cgs_n + typical.cgs_p, name))
+        refusals += [(cgs, name) for name, _corner, _figure in failures]
         if not failures:
-            passing.append((typical.cgs_n + typical.cgs_p, evaluation.box["ff_hot"].current, candidate))
+            passing.append((cgs, evaluation.box["ff_hot"].current, candidate))
     passing.sort(key=lambda item: (-round(item[0] * 1e15), item[1]))
-    return [candidate for _cgs, _current, candidate in passing], refused, bounds
+    return [candidate for _cgs, _current, candidate in passing], refusals
