@@ -38,7 +38,7 @@ def ringed(name, part, kind, ring_net, ports, orientation=db.Trans.R0):
 
 
 def cells():
-    """Variants that the box TIA does not draw: odd fingers, both gate bars, no dummies, other widths."""
+    """Variants that the box TIA does not draw: odd fingers, both gate bars, no dummies, other widths and lengths."""
     made = []
     nfet = {"g": "G", "d": "D", "s": "VSS", "b": "VSS"}
     pfet = {"g": "G", "d": "D", "s": "VDD", "b": "VDD"}
@@ -50,6 +50,19 @@ def cells():
                        "n", "VDD", ["G", "D", "VDD"]))
     made.append(ringed("prim_pfet_single", transistor("pfet_01v8", 0.42, 0.15, 1, pfet, gate="top", name="M1"),
                        "n", "VDD", ["G", "D", "VDD"], orientation=db.Trans.M0))
+    made.append(ringed("prim_nfet_single", transistor("nfet_01v8", 0.42, 0.15, 1, nfet, gate="top", dummies=False, name="M1"),
+                       "p", "VSS", ["G", "D", "VSS"]))
+    made.append(ringed("prim_nfet_long", transistor("nfet_01v8", 3.0, 0.5, 3, nfet, gate="both", dummies=False, name="M1"),
+                       "p", "VSS", ["G", "D", "VSS"]))
+    made.append(ringed("prim_nfet_wide", transistor("nfet_01v8", 30.0, 0.15, 6, nfet, gate="top", dummies=False, name="M1"),
+                       "p", "VSS", ["G", "D", "VSS"]))
+    made.append(ringed("prim_pfet_bottom", transistor("pfet_01v8", 2.1, 0.3, 5, pfet, gate="bottom", dummies=False, name="M1"),
+                       "n", "VDD", ["G", "D", "VDD"]))
+    made.append(ringed("prim_pfet_wide", transistor("pfet_01v8", 60.0, 0.15, 12, pfet, gate="top", dummies=False, name="M1"),
+                       "n", "VDD", ["G", "D", "VDD"]))
+    # 2.45 um fingers and L = 0.255 um, off the usual sizes but on the grid
+    made.append(ringed("prim_pfet_odd", transistor("pfet_01v8", 7.35, 0.255, 3, pfet, gate="both", name="M1"),
+                       "n", "VDD", ["G", "D", "VDD"]))
     made.append(ringed("prim_res_narrow", resistor_string(2500.0, 0.35, 1, ("A", "B"), dummy_net="VSS", name="R1"),
                        "p", "VSS", ["A", "B", "VSS"]))
     made.append(ringed("prim_res_wide", resistor_string(600.0, 5.73, 4, ("A", "B"), dummy_net="VSS", name="R1"),
