@@ -5,6 +5,8 @@ SIZING_JOBS ?= 2
 export SIZING_JOBS
 
 CELLS := box_tia
+CONFIGS := primitives box_tia
+
 SOURCES := $(wildcard quickreceiver/*.py quickreceiver/cells/*.py)
 
 .PHONY: all build signoff test clean
@@ -13,14 +15,21 @@ all: build signoff
 
 build: build/sizes.json
 	$(PYTHON) -m quickreceiver.build --sizes build/sizes.json --out build --cells $(CELLS)
+	$(PYTHON) -m quickreceiver.cells.primitives --out build
 
 build/sizes.json: quickreceiver/sizing.py quickreceiver/spice.py
 	mkdir -p build
 	$(PYTHON) -m quickreceiver.sizing --out build
 
+# Every configuration runs even after one fails, and the target fails at the end if any did.
 signoff:
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH; it is the project's sign-off command" >&2; exit 127; }
-	signoff run signoff/box_tia.toml
+	@status=0; \
+	for config in $(CONFIGS); do \
+		echo "signoff run signoff/$$config.toml"; \
+		signoff run signoff/$$config.toml || status=1; \
+	done; \
+	exit $$status
 
 test: build
 	$(PYTHON) -m pytest -q tests

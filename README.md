@@ -31,8 +31,8 @@ The sky130A kit must be under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` fr
 
 | target | what it does |
 |---|---|
-| `make build` | sizing (`build/sizes.json`, `build/sizing.txt`), then every GDS (`build/gds/`) and netlist (`build/spice/`) |
-| `make signoff` | `signoff run signoff/box_tia.toml` |
+| `make build` | sizing (`build/sizes.json`, `build/sizing.txt`), then the GDS (`build/gds/`) and netlist (`build/spice/`) of the box TIA and of every primitive test cell (`prim_*`) |
+| `make signoff` | `signoff run signoff/primitives.toml`, then `signoff run signoff/box_tia.toml` even when the first fails, and fails if either did |
 | `make test` | build, pytest, then sign-off |
 | `make` | build, then sign-off |
 
