@@ -7,7 +7,9 @@ export SIZING_JOBS
 CELLS := box_tia
 CONFIGS := primitives box_tia
 
-SOURCES := $(wildcard quickreceiver/*.py quickreceiver/cells/*.py)
+# The sizing simulates the netlist of the box TIA as drawn, so it depends on the drawing code too.
+SIZING_SOURCES := $(filter-out quickreceiver/build.py quickreceiver/cells/primitives.py,\
+	$(wildcard quickreceiver/*.py quickreceiver/*/*.py))
 
 .PHONY: all build signoff test clean
 
@@ -17,7 +19,7 @@ build: build/sizes.json
 	$(PYTHON) -m quickreceiver.build --sizes build/sizes.json --out build --cells $(CELLS)
 	$(PYTHON) -m quickreceiver.cells.primitives --out build
 
-build/sizes.json: quickreceiver/sizing.py quickreceiver/spice.py
+build/sizes.json: $(SIZING_SOURCES)
 	mkdir -p build
 	$(PYTHON) -m quickreceiver.sizing --out build
 

@@ -1,11 +1,15 @@
 import os
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+# what the box TIA's drawn netlist is written by, which the sizing simulates
+DRAWN = ["quickreceiver/cells/box_tia.py", "quickreceiver/cell.py", "quickreceiver/mosfet.py", "quickreceiver/netlist.py",
+         "quickreceiver/resistor.py", "quickreceiver/router.py", "quickreceiver/guard_ring.py", "quickreceiver/tech.py"]
 
 
 def test_signoff_missing_from_path_fails(tmp_path):
@@ -31,3 +35,36 @@ def test_signoff_runs_every_configuration(tmp_path, failing, code):
     assert done.returncode == code, done.stderr
     assert (tmp_path / "calls").read_text().splitlines() == ["run signoff/primitives.toml", "run signoff/box_tia.toml"]
 
+
+@pytest.fixture
+def copied(tmp_path):
+    """The Makefile and the sources in tmp_path, with build/sizes.json newer than every source."""
+    shutil.copy(ROOT / "Makefile", tmp_path)
+    shutil.copytree(ROOT / "quickreceiver", tmp_path / "quickreceiver", ignore=shutil.ignore_patterns("__pycache__"))
+    past = time.time() - 3600
+    for path in (tmp_path / "quickreceiver").rglob("*.py"):
+        os.utime(path, (past, past))
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "sizes.json").write_text("{}\n")
+    return tmp_path
+
+
+def dry_run(folder, *arguments):
+    done = subprocess.run(["make", "-n", *arguments, "build/sizes.json"], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return done.stdout
+
+
+def test_sizes_are_kept_while_no_source_changed(copied):
+    assert "quickreceiver.sizing" not in dry_run(copied)
+
+
+def sizing_sources():
+    found = [path for path in ("quickreceiver/sizing.py", "quickreceiver/spice.py") if (ROOT / path).is_file()]
+    found += [str(path.relative_to(ROOT)) for path in sorted((ROOT / "quickreceiver" / "sizing").glob("*.py"))]
+    return found
+
+
+@pytest.mark.parametrize("source", DRAWN + sizing_sources())
+def test_sizes_are_redone_after_a_source_changes(copied, source):
+    assert "quickreceiver.sizing" in dry_run(copied, "-W", source)

@@ -37,3 +37,5 @@ The sky130A kit must be under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` fr
 | `make` | build, then sign-off |
 
 `SIZING_JOBS` (default 2) sets how many ngspice runs the sizing starts at once, each on one thread.
+
+The sizing simulates the netlist of the box TIA as it is drawn, so `make build` redoes it whenever any code that it runs changes, the drawing code included.
