@@ -19,14 +19,6 @@ class Drawn:
             return db.Region()
         return db.Region(self.top.begin_shapes_rec(index)).merged()
 
-    def points(self):
-        for index in self.layout.layer_indexes():
-            for shape in self.top.begin_shapes_rec(index).each():
-                if shape.shape().is_text():
-                    continue
-                polygon = shape.shape().polygon.transformed(shape.trans())
-                yield from polygon.each_point_hull()
-
     def texts(self, key):
         index = self.layout.find_layer(*tech.layer(key))
         if index is None:

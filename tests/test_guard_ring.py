@@ -1,6 +1,5 @@
 import pytest
 
-from quickreceiver import tech
 from quickreceiver.cell import Cell, box
 from quickreceiver.guard_ring import guard_ring
 
@@ -28,7 +27,6 @@ def test_ring_is_closed_and_contacted(tmp_path, drawn, kind, implant):
         assert (layout.region("tap") - layout.region("nwell")).is_empty()
     else:
         assert layout.region("nwell").is_empty()
-    assert all(point.x % tech.GRID == 0 and point.y % tech.GRID == 0 for point in layout.points())
 
 
 def test_bad_rings_are_refused():

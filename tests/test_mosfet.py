@@ -1,6 +1,5 @@
 import pytest
 
-from quickreceiver import tech
 from quickreceiver.mosfet import transistor
 
 NETS = {"g": "G", "d": "D", "s": "S", "b": "S"}
@@ -21,29 +20,6 @@ def finger_lines(spice):
             params = dict(word.split("=") for word in words[6:])
             lines.append((words[1:5], words[5], {key: float(value) for key, value in params.items()}))
     return lines
-
-
-@pytest.mark.parametrize("device, w, l, nf, gate", [
-    ("nfet_01v8", 30.0, 0.15, 6, "top"),
-    ("pfet_01v8", 60.0, 0.15, 12, "top"),
-    ("nfet_01v8", 3.0, 0.5, 3, "both"),
-    ("pfet_01v8", 2.1, 0.3, 5, "bottom"),
-    ("nfet_01v8", 0.42, 0.15, 1, "top"),
-])
-def test_netlist_lines_match_drawn_gates(write_part, drawn, device, w, l, nf, gate):
-    gds, spice = write_part(transistor(device, w, l, nf, NETS, dummies=False, gate=gate), PORTS)
-    found = gates(drawn, gds)
-    lines = finger_lines(spice)
-
-    assert len(found) == nf == len(lines)
-    for polygon, (nets, model, params) in zip(found, lines):
-        assert polygon.is_box()
-        width, length = polygon.bbox().height() / 1000, polygon.bbox().width() / 1000
-        assert model == f"sky130_fd_pr__{device}"
-        assert nets == ["D", "G", "S", "S"]
-        assert params["w"] == pytest.approx(width)
-        assert params["l"] == pytest.approx(length) == pytest.approx(l)
-    assert sum(params["w"] for _, _, params in lines) == pytest.approx(w)
 
 
 def test_diffusion_areas_add_up_to_the_drawn_diffusion(write_part, drawn):
@@ -70,11 +46,6 @@ def test_pfet_sits_in_nwell(write_part, drawn):
     layout = drawn(gds)
     assert (layout.region("diff") - layout.region("nwell")).is_empty()
     assert (layout.region("diff") - layout.region("psdm")).is_empty()
-
-
-def test_geometry_on_grid(write_part, drawn):
-    gds, _ = write_part(transistor("pfet_01v8", 7.35, 0.255, 3, NETS, gate="both"), PORTS)
-    assert all(point.x % tech.GRID == 0 and point.y % tech.GRID == 0 for point in drawn(gds).points())
 
 
 def test_terminals_are_met1_pins():

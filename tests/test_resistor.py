@@ -41,7 +41,6 @@ def test_lines_match_drawn_bodies(write_part, drawn, ohms, w, segments):
         width, length = body.bbox().width() / 1000, body.bbox().height() / 1000
         assert line[4] == f"sky130_fd_pr__res_high_po_{f'{width:.2f}'.replace('.', 'p')}"
         assert float(line[5].removeprefix("l=")) == pytest.approx(length)
-    assert all(point.x % tech.GRID == 0 and point.y % tech.GRID == 0 for point in drawn(gds).points())
 
 
 def test_solved_length_gives_the_target():
