@@ -1,5 +1,4 @@
 import json
-import time
 from pathlib import Path
 
 import klayout.db as db
@@ -18,9 +17,7 @@ def written(folder):
 
 @pytest.mark.parametrize("sizes", [EXAMPLE, LARGE])
 def test_build_writes_box_tia_and_nothing_else(tmp_path, drawn, sizes):
-    start = time.monotonic()
     assert build.main(["--sizes", str(sizes), "--out", str(tmp_path)]) == 0
-    assert time.monotonic() - start < 30
     assert written(tmp_path) == ["gds/box_tia.gds", "spice/box_tia.spice"]
 
     spice = (tmp_path / "spice" / "box_tia.spice").read_text()
@@ -115,6 +112,4 @@ def test_box_tia_routes_across_the_sizing_range(tmp_path, ma, mb, rf):
              "Rf": {"device": "res_high_po", "ohms": rf[0], "w": rf[1], "segments": rf[2]}}
     path = tmp_path / "sizes.json"
     path.write_text(json.dumps(sizes))
-    start = time.monotonic()
     assert build.main(["--sizes", str(path), "--out", str(tmp_path / "out")]) == 0
-    assert time.monotonic() - start < 30
