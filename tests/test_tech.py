@@ -30,4 +30,4 @@ def test_missing_kit_root_is_refused(monkeypatch):
 def test_rules_are_on_the_grid():
     rules = {name: value for name, value in vars(tech).items() if name.isupper() and isinstance(value, int)}
     assert rules["POLY_1A"] == 150 and rules["LICON_1"] == 170 and rules["M1_2"] == 140
-    assert all(value % tech.GRID == 0 for name, value in rules.items() if not name.endswith("_NM2"))
+    assert all(value % tech.GRID == 0 for value in rules.values())
