@@ -320,7 +320,8 @@ def check_spacing(shapes, wires):
                 regions[net].insert(wire_box)
         nets = sorted(regions)
         for index, net in enumerate(nets):
-            grown = regions[net].merged().sized(SPACE - 1)
+            # Metal exactly SPACE away only touches the grown region, so the AND stays empty.
+            grown = regions[net].merged().sized(SPACE)
             for other in nets[index + 1:]:
                 if not (grown & regions[other]).is_empty():
                     raise RoutingError(f"{layer}: nets {net} and {other} come closer than {SPACE} nm")

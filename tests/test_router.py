@@ -1,7 +1,7 @@
 import pytest
 
 from quickreceiver.cell import Pin, Shape, box
-from quickreceiver.router import RoutingError, route
+from quickreceiver.router import SPACE, RoutingError, check_spacing, route
 
 AREA = box(-2000, -2000, 12000, 8000)
 
@@ -81,3 +81,20 @@ def test_crossing_nets_stay_apart():
     wires = route(AREA, shapes, pins, ["A", "B"])
     assert len(joined(shapes, wires, "A")) == 1
     assert len(joined(shapes, wires, "B")) == 1
+
+
+
+def facing(layer, gap):
+    """Net A's pad and net B's wire side by side, gap nm apart."""
+    return [Shape(layer, box(0, 0, 1000, 600), "A")], [(layer, box(1000 + gap, 0, 2000 + gap, 600), "B")]
+
+
+@pytest.mark.parametrize("layer", ["met1", "met2"])
+def test_metal_closer_than_the_spacing_is_refused(layer):
+    with pytest.raises(RoutingError, match=f"{layer}: nets A and B come closer than {SPACE} nm"):
+        check_spacing(*facing(layer, SPACE - 1))
+
+
+@pytest.mark.parametrize("layer", ["met1", "met2"])
+def test_metal_at_the_spacing_is_accepted(layer):
+    check_spacing(*facing(layer, SPACE))
