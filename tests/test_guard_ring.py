@@ -1,7 +1,11 @@
 import pytest
 
+from quickreceiver import tech
 from quickreceiver.cell import Cell, box
-from quickreceiver.guard_ring import guard_ring
+from quickreceiver.guard_ring import TAP, guard_ring, sides
+
+# two contacts and their space across the inside
+SMALLEST = 2 * tech.LICON_1 + tech.LICON_2
 
 
 def write(tmp_path, kind):
@@ -36,3 +40,20 @@ def test_bad_rings_are_refused():
         guard_ring("p", box(0, 0, 5002, 3000), "R")
     with pytest.raises(ValueError, match="too small"):
         guard_ring("p", box(0, 0, 400, 3000), "R")
+
+
+@pytest.mark.parametrize("width, height", [(SMALLEST - tech.GRID, 3000), (3000, SMALLEST - tech.GRID)])
+def test_ring_just_under_the_smallest_is_refused(width, height):
+    assert SMALLEST == 510
+    with pytest.raises(ValueError, match="too small to hold contacts on every side"):
+        guard_ring("p", box(0, 0, width, height), "R")
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_ring_at_the_smallest_is_contacted_on_every_side(kind):
+    inside = box(0, 0, SMALLEST, SMALLEST)
+    part = guard_ring(kind, inside, "R")
+    for layer in ("licon", "mcon"):
+        cuts = [shape.box for shape in part.shapes if shape.layer == layer]
+        for side, bar in sides(inside, TAP).items():
+            assert any(cut.inside(bar) for cut in cuts), (layer, side)
