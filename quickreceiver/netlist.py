@@ -51,7 +51,8 @@ def resistor_line(name, width_nm, length_nm, end_a, end_b, body):
 
 
 def subcircuit(name, ports, devices):
-    if len(set(ports)) != len(ports):
+    # ngspice folds case, so A and a would be one net
+    if len({port.lower() for port in ports}) != len(ports):
         raise ValueError(f"{name}: ports {' '.join(ports)} name a net twice")
     lines = [f"* {name}, written by quickreceiver from its layout description", f".subckt {name} {' '.join(ports)}"]
     lines += [device.line() for device in devices]

@@ -60,9 +60,8 @@ def test_sizes_are_kept_while_no_source_changed(copied):
 
 
 def sizing_sources():
-    found = [path for path in ("quickreceiver/sizing.py", "quickreceiver/spice.py") if (ROOT / path).is_file()]
-    found += [str(path.relative_to(ROOT)) for path in sorted((ROOT / "quickreceiver" / "sizing").glob("*.py"))]
-    return found
+    package = sorted((ROOT / "quickreceiver" / "sizing").glob("*.py"))
+    return ["quickreceiver/spice.py"] + [str(path.relative_to(ROOT)) for path in package]
 
 
 @pytest.mark.parametrize("source", DRAWN + sizing_sources())

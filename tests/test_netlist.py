@@ -12,7 +12,6 @@ def test_ports_of_distinct_nets_are_written():
     assert ".subckt dut A B" in netlist.subcircuit("dut", ["A", "B"], []).splitlines()
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: ports are compared by case, while ngspice reads A and a as one net")
 def test_ports_differing_only_in_case_are_refused():
     with pytest.raises(ValueError, match="name a net twice"):
         netlist.subcircuit("dut", ["A", "a"], [])
