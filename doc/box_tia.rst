@@ -8,15 +8,15 @@ This first form of the cell holds the main loop only, and OUT is the main loop's
 Main loop
 ---------
 
-Ma (nfet_01v8) and Mb (pfet_01v8) form an inverter with both gates on IN and both drains on OUT. Rf is a res_high_po string from OUT back to FB, the IN-side end of the loop, which the level above joins to IN. Rf carries no DC current in the dark, so IN and OUT sit at the inverter's trip point, 0.79 to 0.86 V over the corners in the sizing model.
+Ma (nfet_01v8) and Mb (pfet_01v8) form an inverter with both gates on IN and both drains on OUT. Rf is a res_high_po string from OUT back to FB, the IN-side end of the loop, which the level above joins to IN. Rf carries no DC current in the dark, so IN and OUT sit at the inverter's trip point, 0.795 to 0.858 V over the corners in the schematic runs of the sizing. These runs, and every sizing figure below, come from ``build/sizing.txt`` as ``make build`` wrote it at commit 0699b6b.
 
-A diode-connected inverter, Mdn and Mdp with gates and drains on OUT, loads the output. It sets the amplifier's gain A to 3.0 to 3.6 over the corners. Without it, A reaches 7 to 9 at ss, -40 C, where the inverter runs near weak inversion, and the loop's two poles turn complex once X carries the compensation stage's input. A real lower pole is what the compensation zero will cancel, so the sizing refuses any loop whose poles are complex. Because the load is an inverter of its own, it sits at the same DC level and draws no DC current through Rf.
+A diode-connected inverter, Mdn and Mdp with gates and drains on OUT, loads the output. It sets the amplifier's gain A, loaded by Rf, to 3.02 to 3.63 over the corners in the schematic runs (the drawn cell with Rf's FB end held at AC ground). Without it, the inverter runs near weak inversion at ss, -40 C, where A reached 7 to 9 in ngspice runs made while the change was designed, and the loop's two poles turn complex once X carries the compensation stage's input. Those runs are not kept in the project. A real lower pole is what the compensation zero will cancel, so the sizing refuses any loop whose poles are complex. Because the load is an inverter of its own, it sits at the same DC level and draws no DC current through Rf.
 
 The closed loop then has its lower pole at about
 
     p = (1 + A) / (Rf (Cin + (1 + A) Cf)),  Cin = Cd + Cgs,Ma + Cgs,Mb,  Cf = Cgd,Ma + Cgd,Mb + C(OUT to IN)
 
-and its transimpedance is close to Rf A / (1 + A). This formula reads 9 to 20 % under the lower pole that pz gives, so the zero will be placed on the two-node model's lower root, which lies within 5 % of pz.
+and its transimpedance is close to Rf A / (1 + A). In the sizing run this formula reads 10 to 18 % under the lower pole that pz gives, while the two-node model's lower root lies within 5 % of pz at every corner, so the zero will be placed on the model's root.
 
 Sizing
 ------
@@ -45,7 +45,7 @@ Sizing
 
 The 40 fF stands for the compensation stage's input and its routing. It is a budget that Mc must meet.
 
-.. list-table:: Sizes from the sizing run of ``make build`` at commit 3d87d9f
+.. list-table:: Sizes from the sizing run of ``make build`` at commit 0699b6b (the same as at 3d87d9f)
    :header-rows: 1
 
    * - device
@@ -73,12 +73,14 @@ The 40 fF stands for the compensation stage's input and its routing. It is a bud
      - 2 segments of 2.635 um
      -
 
-The split holds 79 fF of Cgs, well under the 300 fF that (32) and (33) ask for. In the same run the candidates with more Cgs broke the input-pole budget or the real-pole budget, and nine of them the first form's bandwidth, but none the current. The noise cost is small, because Rf's noise dominates: the model gives 0.099 uA to 700 MHz at tt as built and 0.092 uA at the optimum split.
+The split holds 78.6 fF of Cgs, well under the 300 fF that (32) and (33) ask for. The sizing records every budget that refused a candidate, and of the candidates with more Cgs than the built one it refused 1930 for complex poles and 1812 for the input pole at high resistance, the smallest of both at 78.7 fF, 9 for the first form's bandwidth (the smallest at 78.9 fF) and 458 for the inverter current (the smallest at 86.6 fF). A candidate can break more than one. The real-pole and input-pole budgets therefore bound the split, and the current budget would bound it about 8 fF higher.
+
+The noise cost is small, because Rf's noise dominates. The model gives 0.099 uA to 700 MHz at tt as built and 0.092 uA at the optimum split, where the inverter would draw 4.29 mA at tt. An ngspice run of the main loop with every device scaled to the optimum split gives 0.090 uA and 4.28 mA at tt (``test_noise_at_the_optimum_split_against_ngspice`` holds the model to it within 25 %).
 
 Layout
 ------
 
-Rf, Ma and Mdn sit in one p+ guard ring on VSS, and Mb and Mdp in an n+ ring in n-well on VDD. Each transistor has one dummy gate at each end, tied to its source. Each resistor string has a dummy segment at each end, shorted to VSS. Ma and Mb have their gate bars at the bottom and their drain buses at the top, so the IN wiring stays in the bottom band and the OUT wiring in the top band, which keeps the capacitance across Rf small. The router joins the pins on met1 and met2. The cell is 616 um² in the sign-off run below.
+Rf, Ma and Mdn sit in one p+ guard ring on VSS, and Mb and Mdp in an n+ ring in n-well on VDD. Each transistor has one dummy gate at each end, tied to its source. Each resistor string has a dummy segment at each end, shorted to VSS. Rf, Ma and Mdn sit side by side in the p+ ring, and Mb and Mdp in the n+ ring to their right. Ma and Mb have their gate bars at the bottom and their drain buses at the top, so the IN wiring stays in the bottom band and the OUT wiring in the top band, which keeps the capacitance across Rf small. Mdn and Mdp have their gate bars at the top, next to the OUT band. IN and FB leave the cell side by side on the bottom edge, where the level above joins them, and OUT leaves on the top edge. The router joins the pins on met1 and met2. The cell is 616 um² in the sign-off run below.
 
 Ports
 -----
@@ -110,7 +112,7 @@ With 100 uA into IN, OUT falls by about 180 mV. Mc's gate will sit on this node,
 Results
 -------
 
-The figures below come from the whole sign-off run, ``signoff run signoff/box_tia.toml``, of commit 3d87d9f on a clean clone by ``.ci/run`` on 2 cores. They are measured on the extracted netlist (82.6 fF of wiring) at the seven corners, with 300 fF at IN and 100 fF at OUT. The mismatch rows hold 20 fixed-seed samples at tt. The last four rows are the project's own and hold the locked limits with 100 uA of average photocurrent into IN.
+The figures below come from the whole sign-off run, ``signoff run signoff/box_tia.toml`` by ``make signoff``, of commit 70e147d. They are the same as those of the run of commit 3d87d9f on a clean clone by ``.ci/run``. They are measured on the extracted netlist (82.6 fF of wiring) at the seven corners, with 300 fF at IN and 100 fF at OUT. The mismatch rows hold 20 fixed-seed samples at tt. The last four rows are the project's own and hold the locked limits with 100 uA of average photocurrent into IN.
 
 .. list-table::
    :header-rows: 1
@@ -177,4 +179,4 @@ The same run found the layout clean in the kit's KLayout deck and in Magic's ful
 Not met or not run
 ------------------
 
-The loop's phase margin (the project's row loop_phase_margin, at least 45 degrees) has no bench yet, so it stands in ``signoff/pending``. The stretch row on the transimpedance-bandwidth product is not measured, because tia_single and its bench are not built. Every passive corner was typical in the run above, and the crossing study at low and high passives has not been run. Without the compensation stage the bandwidth is the main loop's own, about 0.9 to 1.0 GHz.
+The loop's phase margin (the project's row loop_phase_margin, at least 45 degrees) has no bench yet, so it stands in ``signoff/pending``. The stretch row on the transimpedance-bandwidth product is not measured, because tia_single and its bench are not built. Every passive corner was typical in the run above, and the crossing study at low and high passives has not been run. Without the compensation stage the bandwidth is the main loop's own, 856 to 943 MHz over the corners in the dark and 943 to 1041 MHz with 100 uA in the run above.

@@ -15,8 +15,8 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
    * - DR1
      - The Cgs split of (32) and (33), Cgs,Ma + Cgs,Mb = Cd = 300 fF, needs Ma of about 155 um and Mb of about 167 um at L = 0.15 um, which draw 7.0 mA at ff, 125 C against a 3.5 mA share.
      - high
-     - W and L of Ma and Mb are searched together against all seven corners, and the inverter's current at ff, 125 C is held to 3.5 mA. The largest Cgs that holds every budget is built (79 fF in the sizing run of ``make build``, where the input-pole and real-pole budgets bound it), and the sizing report prints the noise cost against the optimum.
-     - ``test_ff_hot_current_under_its_budget`` (schematic operating point), the sizing's own schematic runs, and the supply_current row at ff_hot in the whole sign-off run.
+     - W and L of Ma and Mb are searched together against all seven corners, and the inverter's current at ff, 125 C is held to 3.5 mA. The largest Cgs that holds every budget is built, 78.6 fF in the sizing run of ``make build`` at commit 0699b6b. The sizing records every budget that refuses a candidate. In that run the real-pole and input-pole budgets refused candidates from 78.7 fF up and the current budget from 86.6 fF up, so the poles bound the split. The report prints the noise cost against the optimum, and ngspice checks the model at the optimum split.
+     - ``test_ff_hot_current_under_its_budget`` (schematic operating point), ``test_search_records_the_current_with_its_split``, ``test_noise_at_the_optimum_split_against_ngspice``, the sizing's own schematic runs, and the supply_current row at ff_hot in the whole sign-off run.
    * - DR2
      - The input pole (1 + A)/(Rf Cin) leaves out about 47 fF of Cgd across Rf, so it reads 1.4 to 1.7 times too high and a zero placed on it misses.
      - medium
@@ -25,8 +25,8 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
    * - DR3
      - (28) and (34) take the paper's B close to -1, and the plan fed them a positive stage gain. Rg's noise is left out of the budget.
      - medium
-     - The paper's functions keep its sign and refuse B >= 0. The built circuit has its own noise model (Rf and the channel noise of every device on X). Rg, Mc and M1 join it with the compensation stage.
-     - ``tests/test_paper.py`` and ``test_noise_within_30_percent``. The Rg, Mc and M1 terms are not covered yet.
+     - The paper's functions, (24) among them, keep its sign and refuse B >= 0. Our stage's zero takes its positive Kc through a function of its own. The built circuit has its own noise model (Rf and the channel noise of every device on X). Rg, Mc and M1 join it with the compensation stage.
+     - ``tests/test_paper.py``, ``test_noise_within_30_percent`` and ``test_flat_channel_and_resistor_noise_against_hand``. The Rg, Mc and M1 terms are not covered yet.
    * - DR4
      - The res_high_po low corner takes about 1.35 dB off a transimpedance that was budgeted at 61 dBOhm.
      - medium
@@ -58,19 +58,19 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
      - Every candidate is checked at all seven corners in the model and then in schematic runs. The search keeps L = 0.15 um.
      - ``test_main_loop_holds_at_ss_cold`` and the spec rows at ss_cold in the whole sign-off run.
    * - DR10
-     - With the plan's main loop (Ma, Mb and Rf only), every sizing inside 3.5 mA at ff, 125 C has complex poles at ss, -40 C once X carries more than about 15 fF (Q of 0.52 to 0.72 for 15 to 40 fF, simulated). The inverter runs near weak inversion there, with A of 7 to 9, so the refusal of DR2 refuses every sizing.
+     - With the plan's main loop (Ma, Mb and Rf only), every sizing inside 3.5 mA at ff, 125 C has complex poles at ss, -40 C once X carries more than about 15 fF (Q of 0.52 to 0.72 for 15 to 40 fF). The inverter runs near weak inversion there, with A of 7 to 9, so the refusal of DR2 refuses every sizing. These figures come from ngspice runs made while the change was designed, which are not kept in the project.
      - high
-     - A diode-connected inverter (Mdn and Mdp, gate and drain on X) sets A to 3.0 to 3.6 and keeps the poles real. X stays at the input level at DC. The change costs about half of the first form's bandwidth (2.1 GHz without the pair and 1.07 GHz with it at tt, for the sizing of that review).
+     - A diode-connected inverter (Mdn and Mdp, gate and drain on X) keeps the poles real. It sets A, loaded by Rf, to 3.02 to 3.63 over the corners in the schematic runs of the sizing at commit 0699b6b. X stays at the input level at DC. The change costs about half of the first form's bandwidth. The design-time runs gave 2.1 GHz without the pair and 1.07 GHz with it at tt for the sizing of that time, and the built loop gives 974 MHz at tt in the sizing's schematic run.
      - The sizing's pz runs at every corner, and ``test_input_pole_within_25_percent``, which also asks for real poles at tt.
    * - R1
-     - The 20 % margin on the discriminant held only at typical passives. At ss, -40 C with low resistance it was 0.12 with 40 fF on X, and the poles went complex at 58 fF (simulated).
+     - The 20 % margin on the discriminant held only at typical passives. At ss, -40 C with low resistance it was 0.12 with 40 fF on X, and the poles went complex at 58 fF, in model runs of the sizing of that time, which are not kept.
      - medium
      - The margin is held at ss, -40 C with low resistance as well. The compensation stage's input, with its routing, is budgeted at 40 fF on X. The review's estimate of Mc alone is about 40 fF, so this budget is tight.
      - The sizing's budget check. The compensation stage's input is not covered yet.
    * - R2
      - The one-pole formula for the input pole sat 17 to 29 % under the loop's lower pole, and the model's root 7 to 12 % under it, partly because the model's Cf took the pfet's intrinsic cgd as a coupling. A zero placed on the formula would spend about 1 dB of peaking.
      - medium
-     - The model's Cf now counts the overlap capacitance only, which brings its lower root within 5 % of pz at every corner in the sizing run. The zero is to be placed on the lower root, not on the formula.
+     - The model's Cf now counts the overlap capacitance only, which brings its lower root within 5 % of pz at every corner in the sizing run at commit 0699b6b. The zero is to be placed on the lower root, not on the formula.
      - ``test_model_lower_root_within_10_percent_of_pz``. Placement of the zero is not covered yet.
    * - R3
      - The layout read only Ma, Mb and Rf, so the cell would be drawn without Mdn and Mdp and still match its own netlist.
