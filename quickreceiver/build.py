@@ -1,7 +1,4 @@
-"""Write every cell's GDS and SPICE netlist from the sizes that quickreceiver.sizing wrote.
-
-    python -m quickreceiver.build --sizes build/sizes.json --out build
-"""
+"""Write every cell's GDS and SPICE netlist from the sizes that quickreceiver.sizing wrote."""
 
 import argparse
 import json

@@ -1,7 +1,4 @@
-"""Test cells of one primitive each, inside its guard ring, for DRC and LVS on their own.
-
-    python -m quickreceiver.cells.primitives --out build
-"""
+"""Test cells of one primitive each, inside its guard ring, for DRC and LVS on their own."""
 
 import argparse
 import sys
