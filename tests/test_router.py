@@ -83,7 +83,6 @@ def test_crossing_nets_stay_apart():
     assert len(joined(shapes, wires, "B")) == 1
 
 
-
 def facing(layer, gap):
     """Net A's pad and net B's wire side by side, gap nm apart."""
     return [Shape(layer, box(0, 0, 1000, 600), "A")], [(layer, box(1000 + gap, 0, 2000 + gap, 600), "B")]
