@@ -15,11 +15,11 @@ from quickreceiver.spice import CORNERS, SimulationError
 RF_RETRIES = 3
 
 
-def verify_deck(entry, candidate, measured, trip, loads):
-    """The cell's own netlist, drawn from the candidate's sizes, with the bench's sources and loads."""
+def verify_deck(entry, cell, candidate, trip, loads):
+    """The netlist of the cell drawn from the candidate's sizes, with the bench's sources and loads."""
     unit = 2 * FINGER
     lines = [f"* main loop at {entry.name}", spice.header(entry).rstrip(), ".param cload=15f"]
-    lines += [box_tia.build(sizes(candidate, measured)).spice(), "Xdut in fb out vdd vss box_tia"]
+    lines += [cell, "Xdut in fb out vdd vss box_tia"]
     lines += ["Vfb fb in 0", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Cd in 0 300f", "Cload out 0 {cload}", "Iin 0 in dc 0 ac 1",
               # lone finger pairs for the channel noise at the trip point, on a supply of their own
               f"Vgn gn 0 {trip:.4f} ac 1", f"Vdn sn 0 {trip:.4f}", "Rn dn sn 1 noisy=0",
@@ -37,10 +37,10 @@ def verify_deck(entry, candidate, measured, trip, loads):
     return "\n".join(lines) + "\n"
 
 
-def gain_deck(entry, candidate, measured):
+def gain_deck(entry, cell):
     """The drawn cell with Rf's FB end joined to IN at DC only and held at AC ground, for the loaded gain A."""
     lines = [f"* open main loop at {entry.name}", spice.header(entry).rstrip()]
-    lines += [box_tia.build(sizes(candidate, measured)).spice(), "Xdut in fb out vdd vss box_tia",
+    lines += [cell, "Xdut in fb out vdd vss box_tia",
               # 1 H is 6 MOhm at 1 MHz, so FB sees only the 1 F capacitor there
               "Lfb fb in 1", "Cfb fb 0 1", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Cd in 0 300f", "Iin 0 in dc 0 ac 1",
               ".control", "ac lin 1 1e6 1e6", "let gain = mag(v(out)) / mag(v(in))", "print gain", ".endc", ".end"]
@@ -105,11 +105,11 @@ class Run:
     unit_noise_p: list = field(default_factory=list)
 
 
-def verify_corner(entry, candidate, measured, trip, folder, loads):
-    output = spice.run(verify_deck(entry, candidate, measured, trip, loads), folder)
+def verify_corner(entry, cell, candidate, trip, folder, loads):
+    output = spice.run(verify_deck(entry, cell, candidate, trip, loads), folder)
     folder = Path(folder)
     run = Run(entry.name, spice.value(output, "idd"), spice.value(output, "v(in)"), list(loads))
-    run.gain = spice.value(spice.run(gain_deck(entry, candidate, measured), folder / "gain"), "gain")
+    run.gain = spice.value(spice.run(gain_deck(entry, cell), folder / "gain"), "gain")
     run.unit_noise_n = [(f, value * value) for f, value in read_pairs(folder / "unitn.txt")]
     run.unit_noise_p = [(f, value * value) for f, value in read_pairs(folder / "unitp.txt")]
     for index in range(len(loads)):
@@ -127,11 +127,12 @@ def verify_corner(entry, candidate, measured, trip, folder, loads):
 def verify(candidate, measured, folder, corners=CORNERS, budgets=BUDGETS):
     """Runs of the cell's netlist for the candidate at each corner, with X loaded as in the box and as in the first form."""
     loads = (budgets.compensation_input, budgets.output_load)
+    cell = box_tia.build(sizes(candidate, measured)).spice()
 
     def one(entry):
         data = measured[entry.name]
         trip = data.trip(candidate.length, candidate.units_n + candidate.load_n, candidate.units_p + candidate.load_p)
-        return verify_corner(entry, candidate, measured, trip, Path(folder) / "verify" / entry.name, loads)
+        return verify_corner(entry, cell, candidate, trip, Path(folder) / "verify" / entry.name, loads)
 
     return {run.corner: run for run in parallel(one, list(corners))}
 
