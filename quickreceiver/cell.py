@@ -43,6 +43,8 @@ class Pin:
     layer: str
     box: db.Box
     group: str
+    # False where the group's pins are joined only through li1 or poly, which must carry no routed current
+    through: bool = True
 
 
 class Part:
@@ -59,8 +61,8 @@ class Part:
         self.shapes.append(Shape(layer, shape_box, net))
         return shape_box
 
-    def pin(self, net, layer, pin_box, group=None):
-        self.pins.append(Pin(net, layer, pin_box, group or f"{self.name}.{net}"))
+    def pin(self, net, layer, pin_box, group=None, through=True):
+        self.pins.append(Pin(net, layer, pin_box, group or f"{self.name}.{net}", through))
 
     def bbox(self, layers=None):
         total = db.Box()
@@ -128,6 +130,13 @@ class Cell:
 
     def devices(self):
         return [device for placement in self.placements for device in placement.part.devices]
+
+    def wire(self, layer, wire_box, net=None):
+        """Drawn metal or a cut in the top cell, which the router keeps clear of and joins to where it can."""
+        if wire_box.width() <= 0 or wire_box.height() <= 0:
+            raise ValueError(f"{self.name}: empty {layer} wire {wire_box}")
+        self.wires.append(Shape(layer, wire_box, net))
+        return wire_box
 
     def port(self, net, layer, port_box):
         """A port pad that the router joins to its net, labelled in the top cell."""

@@ -4,6 +4,7 @@ Fingers are vertical poly stripes, and every contact column carries an li1 and a
 strip. The drain comb rises to a met1 bus above the device and the source comb falls to
 a met1 bus below it. The top gate bar is li1 under the drain comb and reaches met1 at
 pads beyond both ends, while the bottom gate bar, below the source bus, is met1 throughout.
+On a diode-connected device the top bar has no pads and is joined to every drain strip.
 """
 
 import itertools
@@ -90,8 +91,24 @@ def merged_npc(boxes):
     return boxes
 
 
-def transistor(device, w, l, nf, nets, dummies=True, gate="top", name="M"):
-    """A transistor of total width w and length l (um) in nf fingers; nets maps g, d, s, b."""
+def via_row(add, bus, net):
+    """met2 over a met1 bus, joined to it by a row of via1 kept 85 nm inside both; add is a Part's or a Cell's drawing call."""
+    inset = max(tech.VIA_5A, tech.M2_5)
+    middle = middle_on_grid(bus.bottom, bus.top)
+    low = middle - tech.VIA_1A // 2
+    cuts = spread(bus.left + inset, bus.right - inset, tech.VIA_1A, tech.VIA_2)
+    if not cuts or bus.height() < tech.VIA_1A + 2 * inset:
+        raise ValueError(f"the {net} bus {bus} is too small for a via1 inside met1 and met2 (via.5a, m2.5)")
+    for cut in cuts:
+        add("via", box(cut, low, cut + tech.VIA_1A, low + tech.VIA_1A))
+    return add("met2", bus, net)
+
+
+def transistor(device, w, l, nf, nets, dummies=True, gate="top", name="M", straps=False):
+    """A transistor of total width w and length l (um) in nf fingers; nets maps g, d, s, b.
+
+    With straps, met2 doubles the source and drain buses, joined to them by a row of via1.
+    """
     finger, length = check_transistor(device, w, l, nf, gate)
     missing = [terminal for terminal in "gdsb" if terminal not in nets]
     if missing:
@@ -195,7 +212,8 @@ def transistor(device, w, l, nf, nets, dummies=True, gate="top", name="M"):
     source_contacts = [region["contact"] for region in regions if region["terminal"] == "s"]
     drain_contacts = [region["contact"] for region in regions if region["terminal"] == "d"]
     source_x = (source_contacts[0] - tech.M1_4, source_contacts[-1] + tech.LICON_1 + tech.M1_4)
-    drain_x = (drain_contacts[0] - tech.M1_4, drain_contacts[-1] + tech.LICON_1 + tech.M1_4)
+    # The drain bus spans the source bus too, so that even one drain strip has room for its vias.
+    drain_x = (min(drain_contacts[0] - tech.M1_4, source_x[0]), max(drain_contacts[-1] + tech.LICON_1 + tech.M1_4, source_x[1]))
     part.add("li", box(source_contacts[0], source_li_bottom, source_contacts[-1] + tech.LICON_1, source_li_top), net["s"])
     for cut in spread(source_contacts[0], source_contacts[-1] + tech.LICON_1, tech.CT_1, tech.CT_2):
         part.add("mcon", box(cut, source_li_bottom, cut + tech.CT_1, source_li_top))
@@ -204,6 +222,9 @@ def transistor(device, w, l, nf, nets, dummies=True, gate="top", name="M"):
     # one pin group a terminal, so that a diode-connected device still gets its drain joined to its gate
     part.pin(net["s"], "met1", source_bus, group=f"{name}.s")
     part.pin(net["d"], "met1", drain_bus, group=f"{name}.d")
+    if straps:
+        part.pin(net["s"], "met2", via_row(part.add, source_bus, net["s"]), group=f"{name}.s")
+        part.pin(net["d"], "met2", via_row(part.add, drain_bus, net["d"]), group=f"{name}.d")
 
     # gates
     poly_bottom = -tech.POLY_8
@@ -239,7 +260,14 @@ def transistor(device, w, l, nf, nets, dummies=True, gate="top", name="M"):
             part.add("licon", box(cut, cut_bottom, cut + tech.LICON_1, cut_top))
         npc.append(box(gate_cuts[0], cut_bottom, gate_cuts[-1] + tech.LICON_1, cut_top).enlarged(tech.LICON_15, tech.LICON_15))
 
-    if gate in ("top", "both"):
+    diode = net["g"] == net["d"]
+    if gate in ("top", "both") and diode:
+        # The top bar joins each drain strip above it through an mcon, so the diode closes on metal at every finger.
+        gate_bar(top_cut_bottom)
+        part.add("li", box(gate_cuts[0] - tech.LI_5, top_cut_bottom, gate_cuts[-1] + tech.LICON_1 + tech.LI_5, top_cut_top), net["g"])
+        for contact in drain_contacts:
+            part.add("mcon", box(contact, top_cut_bottom, contact + tech.CT_1, top_cut_top))
+    elif gate in ("top", "both"):
         gate_bar(top_cut_bottom)
         middle = (top_cut_bottom + top_cut_top) // 2
         pad_cuts = (pad_left + PAD // 2 - tech.CT_1 // 2, pad_right - PAD // 2 - tech.CT_1 // 2)
@@ -247,7 +275,7 @@ def transistor(device, w, l, nf, nets, dummies=True, gate="top", name="M"):
         for cut in pad_cuts:
             part.add("mcon", box(cut, top_cut_bottom, cut + tech.CT_1, top_cut_top))
             pad = part.add("met1", box(cut + tech.CT_1 // 2 - PAD // 2, middle - PAD // 2, cut + tech.CT_1 // 2 + PAD // 2, middle + PAD // 2), net["g"])
-            part.pin(net["g"], "met1", pad, group=f"{name}.g")
+            part.pin(net["g"], "met1", pad, group=f"{name}.g", through=gate == "both")
     if gate in ("bottom", "both"):
         gate_bar(gate_cut_bottom)
         part.add("li", box(gate_cuts[0] - tech.LI_5, gate_cut_bottom, gate_cuts[-1] + tech.LICON_1 + tech.LI_5, gate_cut_top), net["g"])
@@ -255,7 +283,7 @@ def transistor(device, w, l, nf, nets, dummies=True, gate="top", name="M"):
             part.add("mcon", box(cut, gate_cut_bottom, cut + tech.CT_1, gate_cut_top))
         bar = part.add("met1", box(pad_left, gate_m1_bottom, pad_right, gate_m1_top), net["g"])
         part.pin(net["g"], "met1", bar, group=f"{name}.g")
-    if gate == "both":
+    if gate == "both" and not diode:
         top_pad = middle + PAD // 2
         for column in (pad_left, pad_right - PAD):
             part.add("met1", box(column, gate_m1_bottom, column + PAD, top_pad), net["g"])

@@ -4,10 +4,13 @@ Nodes sit on a square grid of PITCH on both layers. A node, or the segment to it
 neighbour, is open to a net when a square wire there overlaps nothing of another net and
 keeps the metal spacing to every shape it does not join. Each net grows a tree from its
 first pin group to the nearest group left by Dijkstra's search, with via1 between layers,
-and raises RoutingError naming the net when a group cannot be reached.
+and raises RoutingError naming the net when a group cannot be reached. A group whose pins
+are joined only through li1 or poly (through = False) is reached at one pin, and the tree
+grows on from that pin alone.
 """
 
 import heapq
+import itertools
 from collections import defaultdict
 
 import klayout.db as db
@@ -236,6 +239,40 @@ def wires_of(grid, net, used_nodes, used_edges, vias):
     return wires
 
 
+def drawn_groups(shapes, pins, net):
+    """Each pin group of net mapped to one name for all the groups that drawn met1, met2 and via1 already join."""
+    pieces = [shape for shape in shapes if shape.net == net and shape.layer in LAYERS]
+    cuts = [shape.box for shape in shapes if shape.layer == "via"]
+    parent = list(range(len(pieces)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    for first, second in itertools.combinations(range(len(pieces)), 2):
+        a, b = pieces[first], pieces[second]
+        if a.layer == b.layer:
+            joined = relation(a.box, b.box) == "touch"
+        else:
+            common = a.box & b.box
+            joined = not common.empty() and any(cut.inside(common) for cut in cuts)
+        if joined:
+            parent[root(first)] = root(second)
+
+    names = {}
+    for pin in pins:
+        if pin.net != net or not pin.through:
+            continue
+        owners = {root(index) for index, piece in enumerate(pieces) if piece.layer == pin.layer and pin.box.inside(piece.box)}
+        names[pin.group] = min(owners) if owners else pin.group
+    merged = defaultdict(list)
+    for group, owner in names.items():
+        merged[owner].append(group)
+    return {group: min(groups) for groups in merged.values() for group in groups}
+
+
 def route(area, shapes, pins, nets, keep_apart=()):
     """Wires (layer, box, net) that join the pins of each net in nets, in that order."""
     grid = Grid(area)
@@ -253,16 +290,24 @@ def route(area, shapes, pins, nets, keep_apart=()):
     wires = []
     for net in nets:
         groups = defaultdict(list)
+        rename = drawn_groups(shapes, pins, net)
         for pin in pins:
             if pin.net == net:
-                groups[pin.group].append(pin)
+                groups[rename.get(pin.group, pin.group)].append(pin)
         if not groups:
             raise RoutingError(f"net {net} has no pins")
         names = sorted(groups)
-        states = {name: pin_states(grid, net, groups[name]) for name in names}
+        pin_sets = {name: [pin_states(grid, net, [pin]) for pin in groups[name]] for name in names}
+        through = {name: all(pin.through for pin in groups[name]) for name in names}
         for name in names:
-            if not states[name]:
+            if not any(pin_sets[name]):
                 raise RoutingError(f"net {net}: no routing track can land on pin group {name}")
+
+        def reached(name, touched):
+            # A group joined only by li1 or poly must not pass routed current, so only its pins touched join the tree.
+            if through[name]:
+                return set().union(*pin_sets[name])
+            return set().union(*(states for states in pin_sets[name] if states & touched))
 
         penalty = {}
         for other in apart[net]:
@@ -272,30 +317,34 @@ def route(area, shapes, pins, nets, keep_apart=()):
                         node = (column + dx, row + dy)
                         penalty[node] = max(penalty.get(node, 0), APART_COST * (APART_REACH + 1 - max(abs(dx), abs(dy))))
 
-        tree = set(states[names[0]])
-        left = {name: states[name] for name in names[1:]}
+        first = names[0]
+        tree = reached(first, next(states for states in pin_sets[first] if states))
+        left = {name: set().union(*pin_sets[name]) for name in names[1:]}
         used_nodes, used_edges, vias = set(), set(), set()
         while left:
             targets = set().union(*left.values())
             joined = [name for name in left if tree & left[name]]
             if joined:
+                touched = set(tree)
                 for name in joined:
-                    tree |= left.pop(name)
+                    left.pop(name)
+                    tree |= reached(name, touched)
                 continue
             path = search(grid, net, tree, targets, penalty)
             if path is None:
                 raise RoutingError(f"net {net}: cannot reach pin groups {', '.join(sorted(left))}")
-            for first, second in zip(path, path[1:]):
-                if first[0] != second[0]:
-                    vias.add(first[1])
+            for first_state, second_state in zip(path, path[1:]):
+                if first_state[0] != second_state[0]:
+                    vias.add(first_state[1])
                     continue
-                low = min(first[1], second[1])
-                direction = 0 if first[1][1] == second[1][1] else 1
-                used_edges.add((first[0], low, direction))
+                low = min(first_state[1], second_state[1])
+                direction = 0 if first_state[1][1] == second_state[1][1] else 1
+                used_edges.add((first_state[0], low, direction))
             used_nodes |= set(path)
             tree |= set(path)
             for name in [name for name in left if left[name] & set(path)]:
-                tree |= left.pop(name)
+                left.pop(name)
+                tree |= reached(name, set(path))
 
         for layer, node in used_nodes:
             grid.touch[layer][node].add(net)

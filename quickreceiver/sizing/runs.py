@@ -1,4 +1,8 @@
-"""Schematic runs of the cell drawn from a candidate, at every corner."""
+"""Runs of the cell drawn from a candidate, at every corner, on its netlist extracted with R and C.
+
+ngspice's pole-zero search gives up on the extracted netlist, whose wiring adds hundreds of
+nodes, so the poles come from the schematic netlist of the same drawing.
+"""
 
 import math
 import re
@@ -7,6 +11,7 @@ from pathlib import Path
 
 from quickreceiver import spice
 from quickreceiver.cells import box_tia
+from quickreceiver.extract import ExtractError, extract
 from quickreceiver.sizing.devices import FINGER, RF_WIDTH, device_line, parallel, read_columns, resistor_model
 from quickreceiver.sizing.model import BUDGETS, crossing, evaluate, integrate, segment_length, sizes
 from quickreceiver.sizing.search import RF_STEP, check_budgets, worst
@@ -30,10 +35,21 @@ def verify_deck(entry, cell, candidate, trip, loads):
     for index, load in enumerate(loads):
         lines += [f"alterparam cload={load * 1e15:g}f", "reset",
                   "ac dec 80 1e6 30e9", f"wrdata ac{index}.txt mag(v(out))",
-                  "pz in 0 out 0 cur pol", f"print all > poles{index}.txt",
                   "noise v(out) Iin dec 40 1e6 30e9", "setplot previous", f"wrdata noise{index}.txt inoise_spectrum"]
     lines += ["noise v(dn) Vgn dec 10 1e6 30e9", "setplot previous", "wrdata unitn.txt onoise_spectrum",
               "noise v(dp) Vgp dec 10 1e6 30e9", "setplot previous", "wrdata unitp.txt onoise_spectrum", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def poles_deck(entry, cell, loads):
+    """The main loop's poles from the schematic netlist, with X loaded by each of loads."""
+    lines = [f"* main loop poles at {entry.name}", spice.header(entry).rstrip(), ".param cload=15f"]
+    lines += [cell, "Xdut in fb out vdd vss box_tia",
+              "Vfb fb in 0", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Cd in 0 300f", "Cload out 0 {cload}", "Iin 0 in dc 0 ac 1",
+              ".control", "op"]
+    for index, load in enumerate(loads):
+        lines += [f"alterparam cload={load * 1e15:g}f", "reset", "pz in 0 out 0 cur pol", f"print all > poles{index}.txt"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -105,11 +121,14 @@ class Run:
     unit_noise_p: list = field(default_factory=list)
 
 
-def verify_corner(entry, cell, candidate, trip, folder, loads):
-    output = spice.run(verify_deck(entry, cell, candidate, trip, loads), folder)
+def verify_corner(entry, cells, candidate, trip, folder, loads):
+    """One corner's run; cells holds the subcircuit text of the extracted and of the schematic netlist."""
+    extracted, schematic = cells
+    output = spice.run(verify_deck(entry, extracted, candidate, trip, loads), folder)
     folder = Path(folder)
     run = Run(entry.name, spice.value(output, "idd"), spice.value(output, "v(in)"), list(loads))
-    run.gain = spice.value(spice.run(gain_deck(entry, cell), folder / "gain"), "gain")
+    run.gain = spice.value(spice.run(gain_deck(entry, extracted), folder / "gain"), "gain")
+    spice.run(poles_deck(entry, schematic, loads), folder / "poles")
     run.unit_noise_n = [(f, value * value) for f, value in read_pairs(folder / "unitn.txt")]
     run.unit_noise_p = [(f, value * value) for f, value in read_pairs(folder / "unitp.txt")]
     for index in range(len(loads)):
@@ -119,20 +138,26 @@ def verify_corner(entry, cell, candidate, trip, folder, loads):
         run.tz.append(20 * math.log10(magnitude[0]))
         run.bandwidth.append(bandwidth)
         run.peaking.append(20 * math.log10(max(magnitude) / magnitude[0]))
-        run.poles.append(read_poles(folder / f"poles{index}.txt")[:2])
+        run.poles.append(read_poles(folder / "poles" / f"poles{index}.txt")[:2])
         run.noise.append(integrate(read_pairs(folder / f"noise{index}.txt"), bandwidth))
     return run
 
 
 def verify(candidate, measured, folder, corners=CORNERS, budgets=BUDGETS):
-    """Runs of the cell's netlist for the candidate at each corner, with X loaded as in the box and as in the first form."""
+    """Runs of the drawn cell for the candidate at each corner, with X loaded as in the box and as in the first form."""
     loads = (budgets.compensation_input, budgets.output_load)
-    cell = box_tia.build(sizes(candidate, measured)).spice()
+    cell = box_tia.build(sizes(candidate, measured))
+    schematic = cell.spice()
+    try:
+        path = extract([cell], Path(folder) / "verify" / "cell", parasitics="rc")[cell.name]
+    except ExtractError as error:
+        raise SimulationError(str(error)) from None
+    cells = (path.read_text(), schematic)
 
     def one(entry):
         data = measured[entry.name]
         trip = data.trip(candidate.length, candidate.units_n + candidate.load_n, candidate.units_p + candidate.load_p)
-        return verify_corner(entry, cell, candidate, trip, Path(folder) / "verify" / entry.name, loads)
+        return verify_corner(entry, cells, candidate, trip, Path(folder) / "verify" / entry.name, loads)
 
     return {run.corner: run for run in parallel(one, list(corners))}
 

@@ -6,7 +6,8 @@ from quickreceiver.sizing.devices import LENGTHS, LOW_RESISTANCE, PASSIVE_CORNER
 from quickreceiver.sizing.model import BUDGETS, RF_SEGMENTS, Candidate, evaluate, loop
 
 UNITS = range(2, 17)
-RATIOS = (1.0, 1.5, 2.0, 2.5, 3.0)
+# Mb to Ma in finger pairs; below 1 too, because the drawn pfet pair keeps more of its gm than the nfet pair
+RATIOS = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0)
 LOAD_UNITS = range(0, 4)
 LOAD_RATIOS = (1.0, 2.0, 3.0)
 RF_STEP = 10.0
@@ -64,12 +65,16 @@ def quality(pole):
 
 
 def shapes(lengths=LENGTHS):
+    seen = set()
     for length in lengths:
         for units_n in UNITS:
             for ratio in RATIOS:
                 for load_n in LOAD_UNITS:
                     for load_ratio in LOAD_RATIOS if load_n else (1.0,):
-                        yield length, units_n, round(units_n * ratio), load_n, round(load_n * load_ratio)
+                        shape = (length, units_n, round(units_n * ratio), load_n, round(load_n * load_ratio))
+                        if shape not in seen:
+                            seen.add(shape)
+                            yield shape
 
 
 def least_rf(measured, shape, budgets=BUDGETS):
