@@ -8,10 +8,10 @@ CELLS := box_tia
 CONFIGS := primitives box_tia
 
 # The sizing simulates the netlist of the box TIA as drawn, so it depends on the drawing code too.
-SIZING_SOURCES := $(filter-out quickreceiver/build.py quickreceiver/cells/primitives.py,\
+SIZING_SOURCES := $(filter-out quickreceiver/build.py quickreceiver/cells/primitives.py quickreceiver/studies/%,\
 	$(wildcard quickreceiver/*.py quickreceiver/*/*.py))
 
-.PHONY: all build signoff test clean
+.PHONY: all build signoff prediction resistance test clean
 
 all: build signoff
 
@@ -33,9 +33,19 @@ signoff:
 	done; \
 	exit $$status
 
+# The sizing's predictions at every corner against the box TIA's last sign-off run
+prediction:
+	$(PYTHON) -m quickreceiver.sizing.prediction build/sizes.json build/signoff/box_tia/spec/values.csv
+
+# Wiring resistance from each pin of the box TIA to its device terminals, on the netlist extracted with R and C
+resistance: build
+	signoff extract signoff/box_tia.toml box_tia
+	$(PYTHON) -m quickreceiver.studies.resistance build/extracted/box_tia.spice --schematic build/spice/box_tia.spice | tee build/resistance.md
+
 test: build
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
+	$(MAKE) prediction
 
 clean:
 	rm -rf build

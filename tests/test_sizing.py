@@ -211,7 +211,7 @@ def test_models_need_the_kit(monkeypatch, tmp_path):
         spice.header(spice.corner("tt"))
 
 
-# Predictions against ngspice on the schematic
+# Predictions against ngspice on the extracted cell
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
@@ -269,7 +269,7 @@ def test_model_lower_root_within_10_percent_of_pz(sized):
         assert abs(predicted.box[corner].poles()[0]) == pytest.approx(abs(simulated[corner].poles[0][0]), rel=0.10)
 
 
-def test_trip_point_and_gain_against_the_schematic(sized):
+def test_trip_point_and_gain_against_the_extracted_cell(sized):
     _candidate, predicted, simulated = sized
     for corner in ("tt", "ss_cold", "ff_hot"):
         assert predicted.box[corner].trip == pytest.approx(simulated[corner].trip, abs=0.01)

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from quickreceiver.sizing.devices import measure
 from quickreceiver.sizing.model import evaluate, sizes
+from quickreceiver.sizing.prediction import predicted
 from quickreceiver.sizing.report import noise_cost, report
 from quickreceiver.sizing.runs import settle, simulate_split, with_noise
 from quickreceiver.sizing.search import refusal_counts, refuse_complex, search
@@ -41,7 +42,9 @@ def main(argv=None):
     except (ValueError, RuntimeError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
-    (out / "sizes.json").write_text(json.dumps(sizes(candidate, measured), indent=2) + "\n")
+    written = sizes(candidate, measured)
+    written["figures"] = predicted(evaluation)
+    (out / "sizes.json").write_text(json.dumps(written, indent=2) + "\n")
     text = report(candidate, evaluation, runs, refusals, cost, split, time.time() - start)
     (out / "sizing.txt").write_text(text)
     print(text, end="")

@@ -81,7 +81,7 @@ class CornerData:
         return self.trips[key]
 
 
-PARAMETERS = ("id", "gm", "gds", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo", "capbd", "cdb")
+PARAMETERS = ("cgs", "cgb", "cgso", "cgdo", "cgbo", "capbd", "cdb")
 
 
 def draw_pairs(folder, lengths=LENGTHS):
@@ -198,8 +198,6 @@ def measure_corner(entry, folder, lengths=LENGTHS, pairs=None):
                 "cgd": list(get("cgdo")),
                 "cgb": [abs(a) + b for a, b in zip(get("cgb"), get("cgbo"))],
                 "cx": [a + abs(b) for a, b in zip(get("capbd"), get("cdb"))],
-                "bare_id": [abs(value) for value in get("id")],
-                "bare_gm": list(get("gm")),
             }
         tables[length] = Table(columns[0], sides["nfet"], sides["pfet"])
     return CornerData(entry, tables, (short - 2.0 * slope, slope))

@@ -61,20 +61,21 @@ def report(candidate, evaluation, runs, refusals, cost, split, seconds):
     lines.append(f"  Rf   res_high_po {RF_WIDTH} um wide, {candidate.rf:.0f} ohm at tt in {candidate.segments} segments")
     counts = refusal_counts(refusals)
     lines += ["", "Refused in the model, by budget: " + ", ".join(f"{name} {count}" for name, count in sorted(counts.items())), ""]
-    lines += ["Model against the schematic run at each corner (X loaded by the compensation input, 40 fF)", "",
-              "  corner     idd mA        tz dBOhm       first pole MHz   input pole MHz   poles"]
+    lines += ["Model against the run of the drawn cell, extracted with R and C, at each corner (X loaded by the compensation input, 40 fF)", "",
+              "  corner     idd mA        tz dBOhm       first pole MHz   input pole MHz   poles",
+              "                                            (pz of the schematic)"]
     for name, run in runs.items():
         model = evaluation.box[name]
         poles = "real" if not any(pole.imag for pole in run.poles[0]) else "complex"
         lines.append(f"  {name:9} {model.current * 1e3:5.3f} {run.idd * 1e3:5.3f}  {model.transimpedance_dbohm():5.2f} {run.tz[0]:5.2f}"
                      f"    {abs(model.poles()[0]) / 2e6 / math.pi:5.0f} {abs(run.poles[0][0]) / 2e6 / math.pi:5.0f}"
                      f"       {model.input_pole() / 2e6 / math.pi:5.0f}          {poles}")
-    lines += ["", "Trip point and the amplifier's gain A, loaded by Rf, at each corner (model, then schematic)", "",
+    lines += ["", "Trip point and the amplifier's gain A, loaded by Rf, at each corner (model, then extracted)", "",
               "  corner     trip V        A"]
     for name, run in runs.items():
         model = evaluation.box[name]
         lines.append(f"  {name:9} {model.trip:5.3f} {run.trip:5.3f}  {model.gain:4.2f} {run.gain:4.2f}")
-    lines += ["", "First form, OUT = X with the bench's 100 fF (model, then schematic)", "",
+    lines += ["", "First form, OUT = X with the bench's 100 fF (model, then extracted)", "",
               "  corner     bandwidth MHz   peaking dB    noise uA"]
     for name, run in runs.items():
         model = evaluation.first_form[name]

@@ -171,7 +171,7 @@ def with_noise(evaluation, runs):
 
 
 def check_runs(runs, budgets=BUDGETS):
-    """The budgets that the schematic runs break, as (budget, corner, figure) rows."""
+    """The budgets that the runs of the drawn cell break, as (budget, corner, figure) rows."""
     failures = []
     current = runs["ff_hot"].idd * 1e3
     if current > budgets.inverter_ma_ff_hot:
@@ -195,9 +195,9 @@ def check_runs(runs, budgets=BUDGETS):
 
 
 def settle(candidate, measured, folder, budgets=BUDGETS):
-    """Runs of the candidate; where only the transimpedance falls short on the drawn netlist, Rf grows a step at a time.
+    """Runs of the candidate; where only the transimpedance falls short on the extracted cell, Rf grows a step at a time.
 
-    The model's devices have estimated diffusions, so the drawn cell can land a few hundredths of a dB under the model.
+    The model knows the finger pair's own wiring but not the cell's, so the extracted cell can land a little under it.
     Each larger Rf must still hold every budget in the model, and at most RF_RETRIES steps are taken.
     """
     for _ in range(RF_RETRIES + 1):
