@@ -152,6 +152,14 @@ def pin_of(nodes, ports):
 
 def effective(resistors, pin, targets):
     """Resistance between pin and each target node, every other node left open."""
+    # We fail on a target cut off from the pin and drop wiring that holds none, because a floating piece
+    # leaves the matrix singular, and that can solve to a finite 1e16 ohm instead of an error.
+    everything = {node for entry in resistors for node in entry[:2]} | {pin} | set(targets)
+    wired = next(members for members in components(resistors, everything) if pin in members)
+    cut = sorted(set(targets) - wired)
+    if cut:
+        raise NetlistError(f"{', '.join(cut)} not wired to {pin}")
+    resistors = [entry for entry in resistors if entry[0] in wired]
     nodes = sorted({node for first, second, _ in resistors for node in (first, second)} | {pin} | set(targets))
     index = {node: position for position, node in enumerate(nodes)}
     laplacian = numpy.zeros((len(nodes), len(nodes)))
@@ -232,7 +240,9 @@ def load(path):
     for members in components(resistors, nodes):
         pin = pin_of(members, ports)
         name = pin if pin is not None else sorted(members)[0].split("__")[0]
-        pins[name] = pin
+        # a piece cut off from a port's wiring keeps the port's name but must not take away its pin
+        if pin is not None or name not in pins:
+            pins[name] = pin
         for node in members:
             net_of[node] = name
     return Extraction(ports, resistors, devices, net_of, pins)

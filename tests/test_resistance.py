@@ -1,0 +1,208 @@
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from quickreceiver import build, extract
+from quickreceiver.cells import box_tia
+from quickreceiver.studies import resistance
+
+CASES = Path(__file__).parent / "cases"
+PAIR = CASES / "resistance_pair.spice"
+SWAPPED = CASES / "resistance_pair_swapped.spice"
+SCHEMATIC = CASES / "resistance_pair_schematic.spice"
+C_ONLY = CASES / "resistance_c_only.spice"
+
+
+def parallel(*ohms):
+    return 1 / sum(1 / value for value in ohms)
+
+
+# hand figures of the pair, 10 ohm of strap and then 20 and 60 ohm branches bridged by 30 ohm
+NEAR = 10 + parallel(20, 60 + 30)
+FAR = 10 + parallel(60, 20 + 30)
+JOINED = 10 + parallel(20, 60)
+ACROSS = parallel(30, 20 + 60)
+
+
+def broken(tmp_path, old, new, source=PAIR):
+    text = source.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "broken.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def diffusions(path, schematic=None):
+    terminals, joined = resistance.study(path, schematic)["OUT"]["diffusion"]
+    return {terminal.device: terminal.ohms for terminal in terminals}, joined
+
+
+# hand figures
+
+def test_pair_solves_to_the_hand_figures():
+    ohms, joined = diffusions(PAIR)
+    assert ohms == {"X1": pytest.approx(NEAR, rel=1e-9), "X2": pytest.approx(FAR, rel=1e-9)}
+    assert joined == pytest.approx(JOINED, rel=1e-9)
+
+
+def test_between_the_two_fingers_is_the_hand_figure():
+    _, resistors, _ = resistance.read(PAIR)
+    assert resistance.between(resistors, ["OUT__a"], ["OUT__b"]) == pytest.approx(ACROSS, rel=1e-9)
+    assert resistance.paths(PAIR, SCHEMATIC) == [("OUT", "Ma", "Mb", pytest.approx(ACROSS, rel=1e-9))]
+
+
+def test_only_the_wired_nets_are_reported():
+    results = resistance.study(PAIR)
+    assert list(results) == ["OUT"]
+    assert list(results["OUT"]) == ["diffusion"]
+
+
+# largest and smallest in both orders
+
+@pytest.mark.parametrize("path, largest, smallest", [(PAIR, "X2", "X1"), (SWAPPED, "X1", "X2")])
+def test_largest_and_smallest_name_the_right_finger(path, largest, smallest):
+    terminals, _ = resistance.study(path)["OUT"]["diffusion"]
+    far, median, near = resistance.summary(terminals)
+    assert (far.device, far.ohms) == (largest, pytest.approx(FAR, rel=1e-9))
+    assert (near.device, near.ohms) == (smallest, pytest.approx(NEAR, rel=1e-9))
+    assert median == pytest.approx((NEAR + FAR) / 2, rel=1e-9)
+
+
+def test_printed_table_names_the_far_finger_by_group(capsys):
+    assert resistance.main([str(SWAPPED), "--schematic", str(SCHEMATIC)]) == 0
+    printed = capsys.readouterr().out
+    assert f"| OUT | diffusion | 2 | {FAR:.1f} | X1 (Ma) | {(NEAR + FAR) / 2:.1f} | {NEAR:.1f} | X2 (Mb) | {JOINED:.2f} |" in printed
+    assert f"| OUT | Ma | Mb | {ACROSS:.2f} |" in printed
+
+
+# values
+
+@pytest.mark.parametrize("text, number", [
+    ("20", 20.0), ("1k", 1e3), ("1meg", 1e6), ("1MEG", 1e6), ("2.5m", 2.5e-3), ("3u", 3e-6), ("4n", 4e-9),
+    ("5p", 5e-12), ("1.5f", 1.5e-15), ("2g", 2e9), ("1t", 1e12), ("1.5e3", 1500.0), ("2e-3k", 2.0), ("10ohm", 10.0),
+])
+def test_spice_suffixes(text, number):
+    assert resistance.value(text, "here") == pytest.approx(number, rel=1e-12)
+
+
+def test_suffixed_resistor_gives_the_same_figures(tmp_path):
+    path = broken(tmp_path, "Rw0 OUT OUT__n1 10", "Rw0 OUT OUT__n1 0.01k")
+    assert diffusions(path) == diffusions(PAIR)
+
+
+# schematic groups
+
+def test_devices_are_named_by_schematic_group():
+    groups = {terminal.device: terminal.group for _, terminal in
+              resistance.terminals(resistance.load(PAIR), SCHEMATIC)}
+    assert groups == {"X1": "Ma", "X2": "Mb", "X3": "dummy"}
+
+
+def test_device_missing_from_the_schematic_is_said_so(tmp_path):
+    schematic = broken(tmp_path, "XMb_0 OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15\n", "", SCHEMATIC)
+    groups = {terminal.device: terminal.group for _, terminal in
+              resistance.terminals(resistance.load(PAIR), schematic)}
+    assert groups == {"X1": "Ma", "X2": "not in the schematic", "X3": "dummy"}
+
+
+def test_dummy_is_found_without_a_schematic():
+    groups = {terminal.device: terminal.group for _, terminal in resistance.terminals(resistance.load(PAIR))}
+    assert groups == {"X1": "", "X2": "", "X3": "dummy"}
+
+
+# refused netlists
+
+def refused(path, words, capsys, schematic=None):
+    with pytest.raises(resistance.NetlistError, match=words):
+        resistance.study(path, schematic)
+    arguments = [str(path)] + (["--schematic", str(schematic)] if schematic else [])
+    assert resistance.main(arguments) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "resistance:" in captured.err and re.search(words, captured.err)
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    refused(tmp_path / "absent.spice", "no such netlist", capsys)
+
+
+def test_missing_schematic_fails(tmp_path, capsys):
+    refused(PAIR, "no such netlist", capsys, schematic=tmp_path / "absent.spice")
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("OUT__a 20", "OUT__a twenty", "is not a number"),
+    ("OUT__b 30", "OUT__b 3x0", "is not a number"),
+    ("VSS 1.5f", "VSS much", "is not a number"),
+    (".ends pair", "V1 IN 0 1\n.ends pair", "does not read 'V1'"),
+    (".ends pair", ".param w=1\n.ends pair", "does not read"),
+    ("Rw3 OUT__a OUT__b 30", "Rw3 OUT__a OUT__b", "needs two nodes and a value"),
+    ("Rw3 OUT__a OUT__b 30", "Rw3 OUT__a OUT__b 0", "of 0.0 ohm"),
+    ("Rw3 OUT__a OUT__b 30", "Rw3 OUT__a OUT__b -30", "of -30.0 ohm"),
+    (".ends pair\n", "", "has no .ends"),
+    (".subckt pair OUT IN VDD VSS\n", "", "outside the subcircuit"),
+    (".subckt", "+ l=0.15\n.subckt", "continuation with no line before it"),
+    (".ends pair", ".ends pair\n.subckt other A B\nRw0 A B 1\n.ends other", "a second subcircuit"),
+    (".ends pair", ".ends pair\nRw9 OUT VSS 1", "outside the subcircuit"),
+])
+def test_garbled_netlist_fails(tmp_path, capsys, old, new, words):
+    refused(broken(tmp_path, old, new), words, capsys)
+
+
+def test_netlist_of_comments_only_fails(tmp_path, capsys):
+    path = tmp_path / "comments.spice"
+    path.write_text("* nothing extracted\n")
+    refused(path, "no .subckt line", capsys)
+
+
+def test_wiring_without_a_pin_fails(tmp_path, capsys):
+    refused(broken(tmp_path, "Rw0 OUT OUT__n1", "Rw0 OUT__p OUT__n1"), "net OUT has wiring but no pin node", capsys)
+
+
+def test_ports_joined_by_wiring_fail(tmp_path, capsys):
+    refused(broken(tmp_path, "Rw3 OUT__a OUT__b 30", "Rw3 OUT__a OUT__b 30\nRw4 OUT__b IN 5"),
+            "ports IN, OUT are joined by wiring", capsys)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Rw2 OUT__n1 OUT__b 60\nRw3 OUT__a OUT__b 30", "Rw2 OUT__c OUT__b 0.7\nRw3 OUT__b OUT__d 0.3\nRw4 OUT__c OUT__d 1.1"),
+    ("Rw2 OUT__n1 OUT__b 60\nRw3 OUT__a OUT__b 30\n", ""),
+])
+def test_finger_cut_off_from_the_pin_fails(tmp_path, capsys, old, new):
+    refused(broken(tmp_path, old, new), r"OUT__b not wired to OUT", capsys)
+
+
+def test_capacitance_only_extraction_fails(capsys):
+    assert resistance.study(C_ONLY) == {}
+    assert resistance.main([str(C_ONLY)]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "holds no wiring resistance" in captured.err
+
+
+# box TIA as drawn
+
+@pytest.fixture(scope="module")
+def box(tmp_path_factory):
+    sizes = build.read_sizes(CASES / "sizes_example.json")
+    folder = tmp_path_factory.mktemp("box_tia")
+    extracted = extract.extract([box_tia.build(sizes)], folder)["box_tia"]
+    return sizes, extracted, folder / "spice" / "box_tia.spice"
+
+
+def test_box_tia_inverter_current_path_is_short(box):
+    _, extracted, schematic = box
+    across = {(net, first, second): ohms for net, first, second, ohms in resistance.paths(extracted, schematic)}
+    assert 0 < across[("OUT", "Ma", "Mb")] < 50
+
+
+def test_box_tia_finds_every_gate_on_in(box):
+    sizes, extracted, schematic = box
+    results = resistance.study(extracted, schematic)
+    gates, joined = results["IN"]["gate"]
+    groups = [terminal.group for terminal in gates]
+    assert sorted(set(groups)) == ["Ma", "Mb"]
+    assert groups.count("Ma") == sizes["Ma"]["nf"] and groups.count("Mb") == sizes["Mb"]["nf"]
+    assert all(math.isfinite(terminal.ohms) and terminal.ohms > joined > 0 for terminal in gates)
