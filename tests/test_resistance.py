@@ -82,9 +82,22 @@ def test_printed_table_names_the_far_finger_by_group(capsys):
 @pytest.mark.parametrize("text, number", [
     ("20", 20.0), ("1k", 1e3), ("1meg", 1e6), ("1MEG", 1e6), ("2.5m", 2.5e-3), ("3u", 3e-6), ("4n", 4e-9),
     ("5p", 5e-12), ("1.5f", 1.5e-15), ("2g", 2e9), ("1t", 1e12), ("1.5e3", 1500.0), ("2e-3k", 2.0), ("10ohm", 10.0),
+    ("3a", 3e-18), ("2mil", 50.8e-6), ("10pF", 1e-11),
 ])
 def test_spice_suffixes(text, number):
     assert resistance.value(text, "here") == pytest.approx(number, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["1e", "1x", "k", "1kk", "1.2.3"])
+def test_garbled_values_are_refused(text):
+    with pytest.raises(resistance.NetlistError, match="is not a number"):
+        resistance.value(text, "here")
+
+
+def test_one_node_instance_is_named_without_a_crash(tmp_path):
+    path = broken(tmp_path, "X3 ", "Xlone OUT__a stray\nX3 ")
+    groups = {terminal.device: terminal.group for _, terminal in resistance.terminals(resistance.load(path), SCHEMATIC)}
+    assert groups["Xlone"] == "dummy"
 
 
 def test_suffixed_resistor_gives_the_same_figures(tmp_path):

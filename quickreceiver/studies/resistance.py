@@ -14,8 +14,10 @@ from pathlib import Path
 
 import numpy
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.I)
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+            "f": 1e-15, "a": 1e-18}
+# a scale factor, then at most a unit name
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa])?(ohms?|f|h)?", re.I)
 # terminal kinds in the order of each kit subcircuit's nodes
 TERMINALS = {"nfet": ("diffusion", "gate", "diffusion", "body"), "pfet": ("diffusion", "gate", "diffusion", "body"),
              "res": ("end", "end", "body")}
@@ -214,7 +216,7 @@ def schematic_groups(path, ports):
 def signature(device, net_of, ports):
     """What a device joins, alike in the schematic and the extraction: nets that are not ports count only by kind."""
     nets = [net_of(node) if net_of(node) in ports else "" for node in device.nodes]
-    if terminal_names(device)[1] == "gate":
+    if terminal_names(device)[1:2] == ["gate"]:
         return device.model, nets[1], nets[3], frozenset(nets[0:3:2])
     return device.model, frozenset(nets)
 
