@@ -9,7 +9,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 # what the box TIA's drawn netlist is written by, which the sizing simulates
 DRAWN = ["quickreceiver/cells/box_tia.py", "quickreceiver/cell.py", "quickreceiver/mosfet.py", "quickreceiver/netlist.py",
-         "quickreceiver/resistor.py", "quickreceiver/router.py", "quickreceiver/guard_ring.py", "quickreceiver/tech.py"]
+         "quickreceiver/resistor.py", "quickreceiver/router.py", "quickreceiver/guard_ring.py", "quickreceiver/tech.py",
+         "quickreceiver/cells/pair.py", "quickreceiver/extract.py"]
 
 
 def test_signoff_missing_from_path_fails(tmp_path):
@@ -67,3 +68,8 @@ def sizing_sources():
 @pytest.mark.parametrize("source", DRAWN + sizing_sources())
 def test_sizes_are_redone_after_a_source_changes(copied, source):
     assert "quickreceiver.sizing" in dry_run(copied, "-W", source)
+
+
+@pytest.mark.parametrize("source", ["quickreceiver/studies/resistance.py", "quickreceiver/cells/primitives.py"])
+def test_sizes_are_kept_after_a_study_or_test_cell_changes(copied, source):
+    assert "quickreceiver.sizing" not in dry_run(copied, "-W", source)

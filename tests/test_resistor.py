@@ -1,10 +1,12 @@
 import os
 import re
 import subprocess
+from pathlib import Path
 
 import pytest
 
 from quickreceiver import resistor, tech
+from quickreceiver.studies import resistance
 from quickreceiver.resistor import resistor_string
 
 PORTS = ["A", "B", "VSS"]
@@ -92,3 +94,39 @@ def test_shortest_body_at_the_limit():
     assert resistor_string(2 * least + 1.0, 1.41, 2, ("A", "B")).facts["length_nm"] >= resistor.MIN_LENGTH
     with pytest.raises(ValueError, match="minimum length"):
         resistor_string(2 * least - 10.0, 1.41, 2, ("A", "B"))
+
+
+@pytest.fixture(scope="module")
+def extracted_strings(tmp_path_factory):
+    """The built resistor test cells, extracted with R and C by signoff extract."""
+    root = Path(__file__).resolve().parents[1]
+    folder = tmp_path_factory.mktemp("strings")
+    cells = ["prim_res_narrow", "prim_res_wide"]
+    missing = [cell for cell in cells if not (root / "build" / "gds" / f"{cell}.gds").is_file()]
+    if missing:
+        pytest.fail(f"{', '.join(missing)} not built: run make build first")
+    done = subprocess.run(["signoff", "extract", "signoff/primitives.toml", *cells, "--to", str(folder), "--out", str(folder / "logs")],
+                          cwd=root, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return {cell: folder / f"{cell}.spice" for cell in cells}
+
+
+def body_ohms(path):
+    """The kit model's value of the extracted bodies from A to B at 27 C, the dummies on VSS left out."""
+    extraction = resistance.load(path)
+    lengths = dict(re.findall(r"^(X\S+) .*\bl=([0-9.]+)", path.read_text(), re.M))
+    total = 0.0
+    for device in extraction.devices:
+        if {extraction.net_of[node] for node in device.nodes} == {"VSS"}:
+            continue
+        width = float(re.search(r"res_high_po_(\d+p\d+)$", device.model).group(1).replace("p", "."))
+        total += resistor.segment_ohms(width, float(lengths[device.name]))
+    return total
+
+
+# Magic's resistance extraction adds the head contacts to a model that already holds them, so the
+# rc netlist reads the strings high. The drawn bodies are held to their value here instead.
+@pytest.mark.parametrize("cell, ohms", [("prim_res_narrow", 2500.0), ("prim_res_wide", 600.0)])
+def test_extracted_bodies_hold_the_drawn_value(extracted_strings, cell, ohms):
+    assert body_ohms(extracted_strings[cell]) == pytest.approx(ohms, rel=0.01, abs=0)
+    assert body_ohms(extracted_strings[cell]) != pytest.approx(2 * ohms, rel=0.01, abs=0)
