@@ -261,12 +261,16 @@ def drawn_groups(shapes, pins, net):
         if joined:
             parent[root(first)] = root(second)
 
-    names = {}
+    # A group's pins are joined already, so every piece that holds one of them counts as one piece.
+    held = defaultdict(set)
     for pin in pins:
-        if pin.net != net or not pin.through:
-            continue
-        owners = {root(index) for index, piece in enumerate(pieces) if piece.layer == pin.layer and pin.box.inside(piece.box)}
-        names[pin.group] = min(owners) if owners else pin.group
+        if pin.net == net and pin.through:
+            held[pin.group] |= {index for index, piece in enumerate(pieces) if piece.layer == pin.layer and pin.box.inside(piece.box)}
+    for indices in held.values():
+        for index in indices:
+            parent[root(index)] = root(min(indices))
+
+    names = {group: root(min(indices)) if indices else group for group, indices in held.items()}
     merged = defaultdict(list)
     for group, owner in names.items():
         merged[owner].append(group)

@@ -1,7 +1,10 @@
+from collections import defaultdict
+
 import pytest
 
+from quickreceiver import tech
 from quickreceiver.cell import Pin, Shape, box
-from quickreceiver.router import SPACE, RoutingError, check_spacing, route
+from quickreceiver.router import SPACE, RoutingError, check_spacing, drawn_groups, route
 
 AREA = box(-2000, -2000, 12000, 8000)
 
@@ -12,7 +15,7 @@ def pad(net, x, y, group, layer="met1"):
 
 
 def joined(shapes, wires, net):
-    """Groups of one net's metal that touch, with via1 joining the layers."""
+    """Pieces of one net's metal that touch, with via1 joining the layers, each a list of (layer, box)."""
     pieces = [(shape.layer, shape.box) for shape in shapes if shape.net == net]
     pieces += [(layer, wire_box) for layer, wire_box, wire_net in wires if wire_net == net]
     parent = list(range(len(pieces)))
@@ -29,7 +32,11 @@ def joined(shapes, wires, net):
             via = "via" in (layer, other_layer) and first_box.overlaps(second_box)
             if same or via:
                 parent[find(first)] = find(second)
-    return {find(index) for index, piece in enumerate(pieces) if piece[0] != "via"}
+    found = defaultdict(list)
+    for index, piece in enumerate(pieces):
+        if piece[0] != "via":
+            found[find(index)].append(piece)
+    return list(found.values())
 
 
 def test_route_crosses_a_wall_on_met2_without_a_short():
@@ -97,3 +104,80 @@ def test_metal_closer_than_the_spacing_is_refused(layer):
 @pytest.mark.parametrize("layer", ["met1", "met2"])
 def test_metal_at_the_spacing_is_accepted(layer):
     check_spacing(*facing(layer, SPACE))
+
+
+def gate_pads(group, through):
+    """Pin X near pad A1 and pin Y near pad A2, where A1 and A2 are one group joined off the routing layers."""
+    x, x_pin = pad("A", 0, 0, "x")
+    y, y_pin = pad("A", 10000, 6000, "y")
+    a1, a1_pin = pad("A", 2000, 0, group)
+    a2, a2_pin = pad("A", 8000, 6000, group)
+    pins = [x_pin, y_pin, Pin("A", "met1", a1.box, group, through), Pin("A", "met1", a2.box, group, through)]
+    return [x, y, a1, a2], pins
+
+
+def piece_with(found, shape):
+    return next(piece for piece in found if (shape.layer, shape.box) in piece)
+
+
+@pytest.mark.parametrize("group", ["a", "z"])
+def test_group_joined_through_li1_carries_no_routed_current(group):
+    shapes, pins = gate_pads(group, through=True)
+    x, y, a1, a2 = shapes
+    found = joined(shapes, route(AREA, shapes, pins, ["A"]), "A")
+    assert (y.layer, y.box) not in piece_with(found, x)
+
+    shapes, pins = gate_pads(group, through=False)
+    found = joined(shapes, route(AREA, shapes, pins, ["A"]), "A")
+    piece = piece_with(found, x)
+    assert (y.layer, y.box) in piece
+    assert (a1.layer, a1.box) in piece or (a2.layer, a2.box) in piece
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pads_on_one_drawn_strip_are_one_group(order):
+    first, first_pin = pad("A", 0, 0, "p1")
+    second, second_pin = pad("A", 4000, 0, "p2")
+    strip = Shape("met1", box(600, 100, 4000, 500), "A")
+    shapes, pins = [first, second, strip], [first_pin, second_pin][::order]
+
+    assert drawn_groups(shapes, pins, "A") == {"p1": "p1", "p2": "p1"}
+    assert route(AREA, shapes, pins, ["A"]) == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_group_on_two_drawn_pieces_joins_both(order):
+    left, left_pin = pad("A", 0, 0, "g")
+    right, right_pin = pad("A", 6000, 0, "g")
+    above_left, above_left_pin = pad("A", 0, 3000, "q")
+    above_right, above_right_pin = pad("A", 6000, 3000, "w")
+    strips = [Shape("met1", box(100, 600, 500, 3000), "A"), Shape("met1", box(6100, 600, 6500, 3000), "A")]
+    shapes = [left, right, above_left, above_right] + strips
+    pins = [left_pin, right_pin][::order] + [above_left_pin, above_right_pin]
+
+    assert drawn_groups(shapes, pins, "A") == {"g": "g", "q": "g", "w": "g"}
+    assert route(AREA, shapes, pins, ["A"]) == []
+
+
+def test_pads_short_of_a_drawn_strip_stay_apart():
+    first, first_pin = pad("A", 0, 0, "p1")
+    second, second_pin = pad("A", 4000, 0, "p2")
+    strip = Shape("met1", box(600, 100, 4000 - tech.GRID, 500), "A")
+    assert len(set(drawn_groups([first, second, strip], [first_pin, second_pin], "A").values())) == 2
+
+
+def stacked(cut):
+    """A met1 pad and a met2 pad of net A that overlap on x 300 to 600, with a via1 cut if given."""
+    low, low_pin = pad("A", 0, 0, "low", layer="met1")
+    high, high_pin = pad("A", 300, 0, "high", layer="met2")
+    shapes = [low, high] + ([Shape("via", cut)] if cut else [])
+    return drawn_groups(shapes, [low_pin, high_pin], "A")
+
+
+def test_via1_inside_both_pads_joins_them():
+    assert len(set(stacked(box(375, 225, 525, 375)).values())) == 1
+
+
+@pytest.mark.parametrize("cut", [None, box(455, 225, 605, 375), box(295, 225, 445, 375)])
+def test_pads_without_a_via1_inside_both_stay_apart(cut):
+    assert len(set(stacked(cut).values())) == 2
