@@ -1,6 +1,9 @@
+import klayout.db as db
 import pytest
 
-from quickreceiver.mosfet import transistor
+from quickreceiver import tech
+from quickreceiver.cell import Part, box
+from quickreceiver.mosfet import transistor, via_row
 
 NETS = {"g": "G", "d": "D", "s": "S", "b": "S"}
 PORTS = ["G", "D", "S"]
@@ -81,3 +84,59 @@ def test_sizes_at_the_limits_are_drawn(device, w, l, nf):
 def test_unknown_gate_side_is_refused():
     with pytest.raises(ValueError, match="gate = 'left'"):
         transistor("nfet_01v8", 1.0, 0.15, 1, NETS, gate="left")
+
+
+def boxes(part, layer, net=None):
+    return [shape.box for shape in part.shapes if shape.layer == layer and (net is None or shape.net == net)]
+
+
+@pytest.mark.parametrize("nf", [2, 4])
+def test_diode_closes_on_every_drain_strip(nf):
+    part = transistor("nfet_01v8", 2.5 * nf, 0.15, nf, {"g": "D", "d": "D", "s": "S", "b": "S"}, gate="top")
+    bus = next(pin.box for pin in part.pins if pin.net == "D")
+    strips = [strip for strip in boxes(part, "met1", "D") if strip != bus]
+    poly = db.Region(boxes(part, "poly", "D"))
+    bar = db.Region([li for li in boxes(part, "li", "D") if not (db.Region(li) & poly).is_empty()])
+    on_bar = [cut for cut in boxes(part, "mcon") if (db.Region(cut) - bar).is_empty()]
+
+    assert len(strips) == nf // 2
+    for strip in strips:
+        assert any(cut.inside(strip) for cut in on_bar)
+    assert {pin.group for pin in part.pins if pin.net == "D"} == {"M.d"}
+
+
+def test_top_gate_pads_are_joined_off_the_routing_layers():
+    part = transistor("nfet_01v8", 4.0, 0.15, 4, NETS, gate="top")
+    pads = [pin for pin in part.pins if pin.net == "G"]
+    assert len(pads) == 2
+    assert not any(pin.through for pin in pads)
+
+
+def test_gate_pads_of_both_bars_are_joined_on_met1():
+    part = transistor("nfet_01v8", 4.0, 0.15, 4, NETS, gate="both")
+    assert all(pin.through for pin in part.pins if pin.net == "G")
+
+
+def test_straps_double_the_buses_in_met2():
+    part = transistor("pfet_01v8", 5.0, 0.15, 2, NETS, gate="bottom", straps=True)
+    assert {pin.net for pin in part.pins if pin.layer == "met2"} == {"S", "D"}
+
+    cuts = boxes(part, "via")
+    assert cuts
+    for cut in cuts:
+        grown = cut.enlarged(tech.VIA_5A, tech.VIA_5A)
+        for layer in ("met1", "met2"):
+            assert any(grown.inside(metal) for metal in boxes(part, layer))
+
+
+@pytest.mark.parametrize("width, height", [(320 - tech.GRID, 320), (320, 320 - tech.GRID)])
+def test_bus_too_small_for_a_via_is_refused(width, height):
+    with pytest.raises(ValueError, match="the S bus .* is too small for a via1"):
+        via_row(Part("bus").add, box(0, 0, width, height), "S")
+
+
+def test_bus_at_the_via_limit_takes_one_via():
+    part = Part("bus")
+    strap = via_row(part.add, box(0, 0, 320, 320), "S")
+    assert strap == box(0, 0, 320, 320)
+    assert boxes(part, "via") == [box(85, 85, 235, 235)]
