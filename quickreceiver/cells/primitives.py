@@ -35,10 +35,11 @@ def ringed(name, part, kind, ring_net, ports, orientation=db.Trans.R0):
 
 
 def cells():
-    """Variants that the box TIA does not draw: odd fingers, both gate bars, no dummies, other widths and lengths."""
+    """Variants that the box TIA does not draw: odd fingers, both gate bars, no dummies, other sizes, a diode and straps."""
     made = []
     nfet = {"g": "G", "d": "D", "s": "VSS", "b": "VSS"}
     pfet = {"g": "G", "d": "D", "s": "VDD", "b": "VDD"}
+    diode = {"g": "D", "d": "D", "s": "VSS", "b": "VSS"}
     made.append(ringed("prim_nfet_odd", transistor("nfet_01v8", 3.0, 0.15, 3, nfet, gate="both", name="M1"),
                        "p", "VSS", ["G", "D", "VSS"]))
     made.append(ringed("prim_nfet_bottom", transistor("nfet_01v8", 2.0, 0.355, 4, nfet, gate="bottom", dummies=False, name="M1"),
@@ -59,6 +60,10 @@ def cells():
                        "n", "VDD", ["G", "D", "VDD"]))
     # 2.45 um fingers and L = 0.255 um, off the usual sizes but on the grid
     made.append(ringed("prim_pfet_odd", transistor("pfet_01v8", 7.35, 0.255, 3, pfet, gate="both", name="M1"),
+                       "n", "VDD", ["G", "D", "VDD"]))
+    made.append(ringed("prim_nfet_diode", transistor("nfet_01v8", 5.0, 0.15, 2, diode, gate="top", name="M1"),
+                       "p", "VSS", ["D", "VSS"]))
+    made.append(ringed("prim_pfet_strap", transistor("pfet_01v8", 5.0, 0.15, 2, pfet, gate="bottom", straps=True, name="M1"),
                        "n", "VDD", ["G", "D", "VDD"]))
     made.append(ringed("prim_res_narrow", resistor_string(2500.0, 0.35, 1, ("A", "B"), dummy_net="VSS", name="R1"),
                        "p", "VSS", ["A", "B", "VSS"]))
