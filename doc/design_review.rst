@@ -1,7 +1,7 @@
 Design review of the box TIA
 ============================
 
-Findings DR1 to DR9 came from the review of the plan before design work, which worked concrete cases through it. Simulating the sizing then showed that the plan's main loop could not hold the real-pole rule of DR2 (DR10). The change made for DR10 was put through the same kind of review, which gave R1 to R3. A second reading of the plan and the specification gave the photocurrent case (P1). Each row gives the failing case, its severity, the fix, and the test or run that covers it.
+Findings DR1 to DR9 came from the review of the plan before design work, which worked concrete cases through it. Simulating the sizing then showed that the plan's main loop could not hold the real-pole rule of DR2 (DR10). The change made for DR10 was put through the same kind of review, which gave R1 to R3. A second reading of the plan and the specification gave the photocurrent case (P1). Signing off with the wiring's resistance extracted gave X1. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
    * - DR1
      - The Cgs split of (32) and (33), Cgs,Ma + Cgs,Mb = Cd = 300 fF, needs Ma of about 155 um and Mb of about 167 um at L = 0.15 um, which draw 7.0 mA at ff, 125 C against a 3.5 mA share.
      - high
-     - W and L of Ma and Mb are searched together against all seven corners, and the inverter's current at ff, 125 C is held to 3.5 mA. The largest Cgs that holds every budget is built, 78.6 fF in the sizing run of ``make build`` at commit 0699b6b. The sizing records every budget that refuses a candidate. In that run the real-pole and input-pole budgets refused candidates from 78.7 fF up and the current budget from 86.6 fF up, so the poles bound the split. The report prints the noise cost against the optimum, and ngspice checks the model at the optimum split.
-     - ``test_ff_hot_current_under_its_budget`` (schematic operating point), ``test_search_records_the_current_with_its_split``, ``test_noise_at_the_optimum_split_against_ngspice``, the sizing's own schematic runs, and the supply_current row at ff_hot in the whole sign-off run.
+     - W and L of Ma and Mb are searched together against all seven corners, and the inverter's current at ff, 125 C is held to 3.5 mA. The largest Cgs that holds every budget is built, 77.9 fF in the sizing run of ``make build`` at commit e0de913. The sizing records every budget that refuses a candidate. In that run the input-pole and real-pole budgets refused candidates from 77.9 and 78.1 fF up and the current budget from 86.7 fF up, so the poles bound the split. The report prints the noise cost against the optimum, and ngspice checks the model at the optimum split.
+     - ``test_ff_hot_current_under_its_budget`` (operating point of the extracted cell), ``test_search_records_the_current_with_its_split``, ``test_noise_at_the_optimum_split_against_ngspice``, the sizing's own runs of the extracted cell, and the supply_current row at ff_hot in the whole sign-off run.
    * - DR2
      - The input pole (1 + A)/(Rf Cin) leaves out about 47 fF of Cgd across Rf, so it reads 1.4 to 1.7 times too high and a zero placed on it misses.
      - medium
@@ -55,13 +55,13 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
    * - DR9
      - Ma 60 um and Mb 120 um at L = 0.3 um draw only 0.1 mA at ss, -40 C, where the main loop gives 59.2 dBOhm and 0.92 GHz.
      - high
-     - Every candidate is checked at all seven corners in the model and then in schematic runs. The search keeps L = 0.15 um.
+     - Every candidate is checked at all seven corners in the model and then in runs of the drawn cell, extracted with R and C. The search keeps L = 0.15 um.
      - ``test_main_loop_holds_at_ss_cold`` and the spec rows at ss_cold in the whole sign-off run.
    * - DR10
      - With the plan's main loop (Ma, Mb and Rf only), every sizing inside 3.5 mA at ff, 125 C has complex poles at ss, -40 C once X carries more than about 15 fF (Q of 0.52 to 0.72 for 15 to 40 fF). The inverter runs near weak inversion there, with A of 7 to 9, so the refusal of DR2 refuses every sizing. These figures come from ngspice runs made while the change was designed, which are not kept in the project.
      - high
-     - A diode-connected inverter (Mdn and Mdp, gate and drain on X) keeps the poles real. It sets A, loaded by Rf, to 3.02 to 3.63 over the corners in the schematic runs of the sizing at commit 0699b6b. X stays at the input level at DC. The change costs about half of the first form's bandwidth. The design-time runs gave 2.1 GHz without the pair and 1.07 GHz with it at tt for the sizing of that time, and the built loop gives 974 MHz at tt in the sizing's schematic run.
-     - The sizing's pz runs at every corner, and ``test_input_pole_within_25_percent``, which also asks for real poles at tt.
+     - A diode-connected inverter (Mdn and Mdp, gate and drain on X) keeps the poles real. It sets A, loaded by Rf, to 2.96 to 3.67 over the corners in the extracted runs of the sizing at commit e0de913. X stays at the input level at DC. The change costs about half of the first form's bandwidth. The design-time runs gave 2.1 GHz without the pair and 1.07 GHz with it at tt for the sizing of that time, and the built loop gives 904 MHz at tt in the sizing's extracted run.
+     - The sizing's pz runs at every corner (on the schematic netlist, because pz gives up on the extracted one), and ``test_input_pole_within_25_percent``, which also asks for real poles at tt.
    * - R1
      - The 20 % margin on the discriminant held only at typical passives. At ss, -40 C with low resistance it was 0.12 with 40 fF on X, and the poles went complex at 58 fF, in model runs of the sizing of that time, which are not kept.
      - medium
@@ -70,7 +70,7 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
    * - R2
      - The one-pole formula for the input pole sat 17 to 29 % under the loop's lower pole, and the model's root 7 to 12 % under it, partly because the model's Cf took the pfet's intrinsic cgd as a coupling. A zero placed on the formula would spend about 1 dB of peaking.
      - medium
-     - The model's Cf now counts the overlap capacitance only, which brings its lower root within 5 % of pz at every corner in the sizing run at commit 0699b6b. The zero is to be placed on the lower root, not on the formula.
+     - The model's Cf now counts the overlap capacitance only, which brings its lower root within 4 % of pz at every corner in the sizing run at commit e0de913. The zero is to be placed on the lower root, not on the formula.
      - ``test_model_lower_root_within_10_percent_of_pz``. Placement of the zero is not covered yet.
    * - R3
      - The layout read only Ma, Mb and Rf, so the cell would be drawn without Mdn and Mdp and still match its own netlist.
@@ -82,3 +82,8 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
      - medium
      - The ports table gives the sign (into IN) and the largest average (100 uA). Own rows hold the ac and noise figures at that current against the same limits. Mc's gate sits on X, so its bias under that current is part of the compensation stage's design.
      - The rows transimpedance_lit, bandwidth_lit, peaking_lit and input_noise_lit of the whole sign-off run. Mc is not built yet.
+   * - X1
+     - The sign-off extracted capacitance only. With R and C extracted, the main loop of commit eb3deb0 lost 104 MHz at ff, 125 C (752 against 856 MHz) and a third of its current there (1.70 against 2.51 mA). The router had reached the two gate pads of the diode load Mdn as one pin group and gone on from the far pad, so the inverter's current ran through the pads' li1 bar, about 285 ohm between the drains of Ma and Mb. The sizing, which used the bare kit device, did not see the contacts either.
+     - high
+     - Both configurations sign off with ``parasitics = "rc"``. The router reaches pins joined only through li1 or poly one at a time, and the diode loads join gate to drain on metal at every finger. Ma and Mb face each other, with met2 straps on their buses, a met2 bridge between their drains and met2 straps from their sources to the supply rings. The path between the drains of Ma and Mb is 16.3 ohm in ``make resistance`` at commit e0de913. The sizing characterises the drawn finger pair extracted with R and C, and runs the drawn cell extracted the same way. Its current, transimpedance and bandwidth land within 4.1 % of the sign-off at every corner in the run of commit e0de913. The RC extraction adds the res_high_po head contacts, which the kit model already holds, so the two resistor test rows stand in ``signoff/pending`` with a tool reason.
+     - ``tests/test_resistance.py`` (networks solved by hand), the router's tests of pins joined through li1 and of groups joined by drawn metal, the diode's test in ``tests/test_mosfet.py``, ``test_swept_gm_against_an_ac_run``, ``test_sizing_within_10_percent_of_the_extracted_cell_at_tt``, ``make prediction`` at every corner in ``make test``, ``test_extracted_bodies_hold_the_drawn_value``, and the whole sign-off run with R and C.

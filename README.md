@@ -20,10 +20,10 @@ The tests, which build, run pytest and sign off:
 
 | tool | used for |
 |---|---|
-| `signoff` | the project's sign-off: DRC, LVS, extraction, corners, mismatch and the specification table |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, corners, mismatch and the specification table. The sizing also calls `signoff extract` for the drawn finger pairs and the drawn cell |
 | ngspice | sizing runs and the benches |
 | Magic, netgen, KLayout | called by `signoff` for extraction, LVS and DRC |
-| Python 3.11 with `klayout` and `pytest` from PyPI | the library, its build and its tests |
+| Python 3.11 with `klayout`, `numpy` and `pytest` from PyPI | the library, its build, the resistance study and the tests |
 
 The sky130A kit must be under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every unmet row and every part of the brief not built yet.
 
@@ -33,11 +33,13 @@ The sky130A kit must be under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` fr
 |---|---|
 | `make build` | sizing (`build/sizes.json`, `build/sizing.txt`), then the GDS (`build/gds/`) and netlist (`build/spice/`) of the box TIA and of every primitive test cell (`prim_*`) |
 | `make signoff` | `signoff run signoff/primitives.toml`, then `signoff run signoff/box_tia.toml` even when the first fails, and fails if either did |
-| `make test` | build, pytest, then sign-off |
+| `make test` | build, pytest, sign-off, then `make prediction` |
+| `make prediction` | the sizing's current, transimpedance and bandwidth at every corner against the last box TIA sign-off run; fails beyond 10 % |
+| `make resistance` | extracts the box TIA with R and C and writes the wiring resistance from each pin to every device terminal (`build/resistance.md`) |
 | `make` | build, then sign-off |
 
-`signoff/primitives.toml` signs off twelve test cells, one primitive each inside its guard ring, in DRC and LVS. LVS does not compare resistor bodies, so the bench `benches/res_string.sp` holds the two res_high_po test cells to the values they are drawn for, within 1 % at tt after extraction (2500.5 ohm for 2500 and 600.3 ohm for 600 in the run of commit 70e147d).
+Both configurations are signed off on netlists extracted with wiring resistance and capacitance (`parasitics = "rc"`). `signoff/primitives.toml` signs off fourteen test cells, one primitive each inside its guard ring, in DRC and LVS. LVS does not compare resistor bodies, so the bench `benches/res_string.sp` holds the two res_high_po test cells to the values they are drawn for, within 1 % at tt after extraction. With R extracted, Magic adds the head contacts that the kit's model already holds, and the strings read 2567.2 ohm for 2500 and 631.6 ohm for 600 in the run of commit e0de913, so both rows stand in `signoff/pending` with a tool reason. `test_extracted_bodies_hold_the_drawn_value` stands in: the kit model gives 2500.5 and 600.3 ohm for the extracted bodies.
 
 `SIZING_JOBS` (default 2) sets how many ngspice runs the sizing starts at once, each on one thread.
 
-The sizing simulates the netlist of the box TIA as it is drawn, so `make build` redoes it whenever any code that it runs changes, the drawing code included.
+The sizing simulates the box TIA as it is drawn and extracted, so `make build` redoes it whenever any code that it runs changes, the drawing code included. The studies and the primitive test cells are left out of that.
