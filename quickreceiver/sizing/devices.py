@@ -103,7 +103,7 @@ def sweep_deck(entry, lengths, pairs):
              ".option reltol=1e-6 abstol=1e-15 vntol=1e-9",
              "Vsweep v 0 0.9", f"Vplus vp v {STEP:g}", f"Vminus vm v {-STEP:g}", "Vsupply vdd 0 {vdd}"]
     lines += [f".include {path}" for path in sorted({str(path) for path in pairs.values()})]
-    saves, currents = [], []
+    saves, sources = [], []
     for index, length in enumerate(lengths):
         lines.append(device_line(f"N{index}", "v", "v", "0", "0", "nfet_01v8", unit, length, 2))
         lines.append(device_line(f"P{index}", "v", "v", "vdd", "vdd", "pfet_01v8", unit, length, 2))
@@ -114,15 +114,15 @@ def sweep_deck(entry, lengths, pairs):
                 source = f"s{letter}{index}{tag}"
                 lines.append(f"V{source} {source} 0 0" if kind == "nfet" else f"V{source} vdd {source} 0")
                 lines.append(f"X{letter}{index}{tag} {drain} {gate} {source} {name}")
-                currents.append(f"i(v{source})")
+                sources.append(f"v{source}")
     for tag in ("2", "8"):
         lines += [f"Vr{tag} r{tag} 0 1", f"XR{tag} r{tag} 0 0 {resistor_model(RF_WIDTH)} l={tag}"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "op",
               *[f"let segment{tag} = -1/i(vr{tag})" for tag in ("2", "8")], "print segment2", "print segment8",
-              "save " + " ".join(saves + [current.replace("i(", "").replace(")", "#branch") for current in currents]),
-              f"dc Vsweep {start} {stop} {step}", "wrdata sweep.txt " + " ".join(saves + currents),
+              "save " + " ".join(saves + [f"{source}#branch" for source in sources]),
+              f"dc Vsweep {start} {stop} {step}", "wrdata sweep.txt " + " ".join(saves + [f"i({source})" for source in sources]),
               ".endc", ".end"]
-    return "\n".join(lines) + "\n", saves + currents
+    return "\n".join(lines) + "\n", saves + [f"i({source})" for source in sources]
 
 
 def read_columns(path, count):
