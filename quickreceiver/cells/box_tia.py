@@ -26,11 +26,11 @@ def diode(name, entry, supply):
     return transistor(entry["device"], entry["w"], entry["l"], entry["nf"], nets, gate="top", name=name)
 
 
-def bus(placed, net, layer="met2"):
+def bus(placed, net):
     """The met2 strap of a placed transistor's bus on net."""
-    found = [pin.box for pin in placed.pins_of(net) if pin.layer == layer]
+    found = [pin.box for pin in placed.pins_of(net) if pin.layer == "met2"]
     if len(found) != 1:
-        raise ValueError(f"{placed.name} has {len(found)} {layer} buses on {net}")
+        raise ValueError(f"{placed.name} has {len(found)} met2 buses on {net}")
     return found[0]
 
 

@@ -6,7 +6,8 @@ from quickreceiver.sizing.devices import LENGTHS, LOW_RESISTANCE, PASSIVE_CORNER
 from quickreceiver.sizing.model import BUDGETS, RF_SEGMENTS, Candidate, evaluate, loop
 
 UNITS = range(2, 17)
-# Mb to Ma in finger pairs; below 1 too, because the drawn pfet pair keeps more of its gm than the nfet pair
+# Mb to Ma in finger pairs. Below 1 too, because with the drawn pair's figures the largest split that holds
+# every budget has Mb narrower than Ma.
 RATIOS = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0)
 LOAD_UNITS = range(0, 4)
 LOAD_RATIOS = (1.0, 2.0, 3.0)
