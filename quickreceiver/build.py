@@ -15,7 +15,14 @@ FIELDS = {
     "Mdn": {"device": str, "w": float, "l": float, "nf": int},
     "Mdp": {"device": str, "w": float, "l": float, "nf": int},
     "Rf": {"device": str, "ohms": float, "w": float, "segments": int},
+    "Mc": {"device": "pfet_01v8", "w": float, "l": float, "nf": int},
+    "M1": {"device": "nfet_01v8", "w": float, "l": float, "nf": int},
+    "Rg": {"device": "res_high_po", "ohms": float, "w": float, "segments": int},
+    "Cz": {"device": "cap_mim_m3_1", "w": float, "l": float},
 }
+# The compensation stage comes whole or not at all. Without it the box TIA is drawn as the main loop alone,
+# which is what the sizing simulates.
+COMPENSATION = ("Mc", "M1", "Rg", "Cz")
 # what the sizing writes beside the devices
 EXTRA = {"generator", "figures"}
 CELLS = {"box_tia": box_tia.build}
@@ -40,12 +47,20 @@ def read_sizes(path):
     unknown = sorted(set(sizes) - set(FIELDS) - EXTRA)
     if unknown:
         raise SizesError(f"sizes file {path} names {', '.join(unknown)}, which no cell draws")
+    given = [device for device in COMPENSATION if device in sizes]
     for device, fields in FIELDS.items():
+        if device in COMPENSATION and not given:
+            continue
         entry = sizes.get(device)
         if not isinstance(entry, dict):
-            raise SizesError(f"sizes file {path} has no entry for {device}")
+            beside = f", which the compensation stage needs beside {', '.join(given)}" if device in COMPENSATION else ""
+            raise SizesError(f"sizes file {path} has no entry for {device}{beside}")
         for field, kind in fields.items():
             value = entry.get(field)
+            if isinstance(kind, str):
+                if value != kind:
+                    raise SizesError(f"sizes file {path}: {device}.{field} must be {kind!r}, not {value!r}")
+                continue
             if kind is float and isinstance(value, int) and not isinstance(value, bool):
                 value = float(value)
                 entry[field] = value

@@ -9,13 +9,14 @@ from quickreceiver import build, resistor
 CASES = Path(__file__).parent / "cases"
 EXAMPLE = CASES / "sizes_example.json"
 LARGE = CASES / "sizes_large.json"
+WHOLE = CASES / "sizes_whole.json"
 
 
 def written(folder):
     return sorted(str(path.relative_to(folder)) for path in Path(folder).rglob("*") if path.is_file())
 
 
-@pytest.mark.parametrize("sizes", [EXAMPLE, LARGE])
+@pytest.mark.parametrize("sizes", [EXAMPLE, LARGE, WHOLE])
 def test_build_writes_box_tia_and_nothing_else(tmp_path, drawn, sizes):
     assert build.main(["--sizes", str(sizes), "--out", str(tmp_path)]) == 0
     assert written(tmp_path) == ["gds/box_tia.gds", "spice/box_tia.spice"]
@@ -60,13 +61,115 @@ def broken(tmp_path, text):
     (json.dumps({key: value for key, value in json.loads(EXAMPLE.read_text()).items() if key != "Rf"}), "no entry for Rf"),
     (EXAMPLE.read_text().replace('"nf": 6', '"nf": "six"', 1), "Ma.nf must be a int"),
     (json.dumps({key: value for key, value in json.loads(EXAMPLE.read_text()).items() if key != "Mdp"}), "no entry for Mdp"),
-    (json.dumps({**json.loads(EXAMPLE.read_text()), "Mc": {"device": "nfet_01v8", "w": 10.0, "l": 0.15, "nf": 2}}), "names Mc, which no cell draws"),
+    (json.dumps({**json.loads(EXAMPLE.read_text()), "Mx": {"device": "nfet_01v8", "w": 10.0, "l": 0.15, "nf": 2}}), "names Mx, which no cell draws"),
 ])
 def test_garbled_sizes_are_refused(tmp_path, capsys, text, words):
     out = tmp_path / "out"
     assert build.main(["--sizes", str(broken(tmp_path, text)), "--out", str(out)]) == 2
     assert words in capsys.readouterr().err
     assert not out.exists()
+
+
+def without(device):
+    return json.dumps({key: value for key, value in json.loads(WHOLE.read_text()).items() if key != device})
+
+
+def changed(device, field, value):
+    sizes = json.loads(WHOLE.read_text())
+    if value is None:
+        del sizes[device][field]
+    else:
+        sizes[device][field] = value
+    return json.dumps(sizes)
+
+
+@pytest.mark.parametrize("text, words", [
+    (without("Mc"), "no entry for Mc, which the compensation stage needs beside M1, Rg, Cz"),
+    (without("M1"), "no entry for M1"),
+    (without("Rg"), "no entry for Rg"),
+    (without("Cz"), "no entry for Cz"),
+    (json.dumps({**json.loads(EXAMPLE.read_text()), "Mc": json.loads(WHOLE.read_text())["Mc"]}), "no entry for M1"),
+    (changed("Mc", "nf", "16"), "Mc.nf must be a int"),
+    (changed("Mc", "device", "nfet_01v8"), "Mc.device must be 'pfet_01v8', not 'nfet_01v8'"),
+    (changed("M1", "device", "pfet_01v8"), "M1.device must be 'nfet_01v8'"),
+    (changed("M1", "w", None), "M1.w must be a float, not None"),
+    (changed("Rg", "segments", 2.0), "Rg.segments must be a int"),
+    (changed("Rg", "ohms", "2k8"), "Rg.ohms must be a float"),
+    (changed("Cz", "device", "cap_mim_m4_2"), "Cz.device must be 'cap_mim_m3_1'"),
+    (changed("Cz", "w", True), "Cz.w must be a float"),
+    (changed("Cz", "l", None), "Cz.l must be a float"),
+])
+def test_compensation_sizes_come_whole_and_typed(tmp_path, capsys, text, words):
+    out = tmp_path / "out"
+    assert build.main(["--sizes", str(broken(tmp_path, text)), "--out", str(out)]) == 2
+    assert words in capsys.readouterr().err
+    assert not out.exists()
+
+
+def subcircuit(path):
+    """The ports and the device lines of a written netlist, each line as (name, nets, model)."""
+    lines = [line.split() for line in Path(path).read_text().splitlines()]
+    ports = next(line[2:] for line in lines if line[:1] == [".subckt"])
+    devices = []
+    for line in lines:
+        if line[:1] and line[0].startswith("X"):
+            model = next(index for index, word in enumerate(line) if word.startswith("sky130_"))
+            devices.append((line[0], line[1:model], line[model]))
+    return ports, devices
+
+
+def parameter(line, key):
+    return float(next(word for word in line.split() if word.startswith(f"{key}=")).removeprefix(f"{key}="))
+
+
+def test_whole_block_puts_the_compensation_stage_on_its_nets(tmp_path, drawn):
+    sizes = json.loads(WHOLE.read_text())
+    assert build.main(["--sizes", str(WHOLE), "--out", str(tmp_path)]) == 0
+    spice = tmp_path / "spice" / "box_tia.spice"
+    ports, devices = subcircuit(spice)
+    assert ports == ["IN", "FB", "OUT", "VDD", "VSS"]
+
+    nets = {}
+    for name, terminals, model in devices:
+        nets.setdefault(name.rsplit("_", 1)[0], set()).add((tuple(terminals), model))
+    # drain, gate, source, body
+    assert nets["XMc"] == {(("OUT", "X", "VDD", "VDD"), "sky130_fd_pr__pfet_01v8")}
+    assert nets["XM1"] == {(("OUT", "G1", "VSS", "VSS"), "sky130_fd_pr__nfet_01v8")}
+    assert nets["XMa"] == {(("X", "IN", "VSS", "VSS"), "sky130_fd_pr__nfet_01v8")}
+    assert nets["XMb"] == {(("X", "IN", "VDD", "VDD"), "sky130_fd_pr__pfet_01v8")}
+    assert nets["XMdn"] == {(("X", "X", "VSS", "VSS"), "sky130_fd_pr__nfet_01v8")}
+    assert nets["XMdp"] == {(("X", "X", "VDD", "VDD"), "sky130_fd_pr__pfet_01v8")}
+
+    lines = spice.read_text().splitlines()
+    for name in ("Mc", "M1"):
+        fingers = [line for line in lines if line.startswith(f"X{name}_")]
+        assert len(fingers) == sizes[name]["nf"]
+        assert sum(parameter(line, "w") for line in fingers) == pytest.approx(sizes[name]["w"])
+
+    # Rg runs from OUT to G1 through its inner nodes, with its body on VSS as Rf's is.
+    segments = [(terminals, model) for name, terminals, model in devices if name.startswith("XRg_")]
+    assert len(segments) == sizes["Rg"]["segments"]
+    assert {model for _, model in segments} == {"sky130_fd_pr__res_high_po_1p41"}
+    assert {terminals[2] for terminals, _ in segments} == {"VSS"}
+    ends = [net for terminals, _ in segments for net in terminals[:2]]
+    assert ends.count("OUT") == 1 and ends.count("G1") == 1
+    assert not {"IN", "FB", "X", "VDD"} & set(ends)
+    total = sum(resistor.segment_ohms(sizes["Rg"]["w"], parameter(line, "l")) for line in lines if line.startswith("XRg_"))
+    assert total == pytest.approx(sizes["Rg"]["ohms"], rel=0.01)
+    feedback = [net for name, terminals, _ in devices if name.startswith("XRf_") for net in terminals[:2]]
+    assert "X" in feedback and "FB" in feedback and "OUT" not in feedback
+
+    layout = drawn(tmp_path / "gds" / "box_tia.gds")
+    texts = {name for metal in ("met1", "met2") for name, _, _ in layout.texts(f"{metal}_label")}
+    assert texts == {"IN", "FB", "OUT", "VDD", "VSS"}
+
+
+def test_main_loop_alone_drives_out_itself(tmp_path):
+    assert build.main(["--sizes", str(EXAMPLE), "--out", str(tmp_path)]) == 0
+    _, devices = subcircuit(tmp_path / "spice" / "box_tia.spice")
+    nets = {net for _, terminals, _ in devices for net in terminals}
+    assert nets == {"IN", "FB", "OUT", "VDD", "VSS", "Rf_1"}
+    assert not any(name.startswith(("XMc", "XM1", "XRg")) for name, _, _ in devices)
 
 
 def test_missing_sizes_are_refused(tmp_path, capsys):
@@ -110,6 +213,25 @@ def test_box_tia_routes_across_the_sizing_range(tmp_path, ma, mb, rf):
              "Mdn": {"device": "nfet_01v8", "w": 5.0, "l": ma[1], "nf": 2},
              "Mdp": {"device": "pfet_01v8", "w": 15.0, "l": mb[1], "nf": 6},
              "Rf": {"device": "res_high_po", "ohms": rf[0], "w": rf[1], "segments": rf[2]}}
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps(sizes))
+    assert build.main(["--sizes", str(path), "--out", str(tmp_path / "out")]) == 0
+
+
+@pytest.mark.parametrize("mc, m1, rg, cz", [
+    ((20.0, 8), (5.0, 2), (1500.0, 1.41, 2), 3.0),
+    ((80.0, 32), (30.0, 12), (6000.0, 1.41, 2), 10.0),
+    ((80.0, 16), (30.0, 6), (6000.0, 1.41, 3), 10.0),
+    ((20.0, 4), (5.0, 1), (1500.0, 1.41, 1), 3.0),
+    ((60.0, 24), (10.0, 4), (4000.0, 0.69, 2), 7.0),
+    ((30.0, 12), (20.0, 8), (5000.0, 2.85, 4), 8.0),
+])
+def test_whole_box_tia_routes_across_the_compensation_range(tmp_path, mc, m1, rg, cz):
+    sizes = json.loads(WHOLE.read_text())
+    sizes["Mc"].update(w=mc[0], nf=mc[1])
+    sizes["M1"].update(w=m1[0], nf=m1[1])
+    sizes["Rg"].update(ohms=rg[0], w=rg[1], segments=rg[2])
+    sizes["Cz"].update(w=cz, l=cz)
     path = tmp_path / "sizes.json"
     path.write_text(json.dumps(sizes))
     assert build.main(["--sizes", str(path), "--out", str(tmp_path / "out")]) == 0

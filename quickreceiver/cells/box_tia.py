@@ -1,4 +1,4 @@
-"""Layout and netlist of the box TIA's main loop."""
+"""Layout and netlist of the box TIA: the main loop, and the compensation stage when the sizes give it."""
 
 import klayout.db as db
 
@@ -7,6 +7,7 @@ from quickreceiver.cell import Cell, box
 from quickreceiver.guard_ring import TAP, guard_ring
 from quickreceiver.mosfet import transistor, via_row
 from quickreceiver.resistor import resistor_string
+from quickreceiver.router import SPACE
 
 CLEAR = 1200
 GAP = 2000
@@ -16,14 +17,28 @@ PORTS = ("IN", "FB", "OUT", "VDD", "VSS")
 STRAP = 1000
 STRAP_PITCH = 3000
 BRIDGE = 1000
+# Kept under 3 um with the ring bar it joins, so the merged met1 is never wide metal (m1.3b).
+RAIL = 1500
 
 
-def diode(name, entry, supply):
-    """One side of the diode-connected load on OUT, or None where the sizes give it no fingers."""
+def expect(name, entry, device):
+    if entry["device"] != device:
+        raise ValueError(f"{name}: device {entry['device']!r} is not the {device} that the box TIA draws for it")
+    return entry
+
+
+def diode(name, entry, supply, output):
+    """One side of the diode-connected load on the main loop's output, or None where the sizes give it no fingers."""
     if entry is None or entry["nf"] == 0:
         return None
-    nets = {"g": "OUT", "d": "OUT", "s": supply, "b": supply}
+    nets = {"g": output, "d": output, "s": supply, "b": supply}
     return transistor(entry["device"], entry["w"], entry["l"], entry["nf"], nets, gate="top", name=name)
+
+
+def string(name, entry, nets):
+    if entry["device"] != "res_high_po":
+        raise ValueError(f"device {entry['device']!r} is not a resistor that we draw in sky130A (res_high_po)")
+    return resistor_string(entry["ohms"], entry["w"], entry["segments"], nets, dummy_net="VSS", body_net="VSS", name=name)
 
 
 def bus(placed, net):
@@ -34,8 +49,8 @@ def bus(placed, net):
     return found[0]
 
 
-def supply_straps(cell, placed, net, ring_bottom):
-    """met2 straps from a transistor's source bus down across its gate bar to the ring's bottom bar, which they join by via1."""
+def supply_straps(cell, placed, net, landing):
+    """met2 straps from a transistor's source bus down to the met1 under them (landing), which they join by via1."""
     source = bus(placed, net)
     left, right = source.left + STRAP // 2, source.right - STRAP // 2
     count = max(1, (right - left) // STRAP_PITCH + 1)
@@ -43,29 +58,29 @@ def supply_straps(cell, placed, net, ring_bottom):
     straps = []
     for index in range(count):
         strap_left = left + index * step if count > 1 else (source.left + source.right - STRAP) // 2 // tech.GRID * tech.GRID
-        cell.wire("met2", box(strap_left, ring_bottom.bottom, strap_left + STRAP, source.top), net)
-        via_row(cell.wire, box(strap_left, ring_bottom.bottom, strap_left + STRAP, ring_bottom.top), net)
+        cell.wire("met2", box(strap_left, landing.bottom, strap_left + STRAP, source.top), net)
+        via_row(cell.wire, box(strap_left, landing.bottom, strap_left + STRAP, landing.top), net)
         straps.append(strap_left)
     return straps
 
 
 def build(sizes):
+    # The main loop alone labels X as OUT, because the sizing simulates it so as the first form.
+    whole = "Mc" in sizes
+    x = "X" if whole else "OUT"
     ma, mb, rf = sizes["Ma"], sizes["Mb"], sizes["Rf"]
-    resistance = sizes["Rf"]["ohms"]
     cell = Cell("box_tia", PORTS)
 
-    nfet = transistor(ma["device"], ma["w"], ma["l"], ma["nf"], {"g": "IN", "d": "OUT", "s": "VSS", "b": "VSS"}, gate="bottom", name="Ma", straps=True)
-    pfet = transistor(mb["device"], mb["w"], mb["l"], mb["nf"], {"g": "IN", "d": "OUT", "s": "VDD", "b": "VDD"}, gate="bottom", name="Mb", straps=True)
-    load_n = diode("Mdn", sizes.get("Mdn"), "VSS")
-    load_p = diode("Mdp", sizes.get("Mdp"), "VDD")
-    if rf["device"] != "res_high_po":
-        raise ValueError(f"device {rf['device']!r} is not a resistor that we draw in sky130A (res_high_po)")
-    string = resistor_string(resistance, rf["w"], rf["segments"], ("FB", "OUT"), dummy_net="VSS", body_net="VSS", name="Rf")
+    nfet = transistor(ma["device"], ma["w"], ma["l"], ma["nf"], {"g": "IN", "d": x, "s": "VSS", "b": "VSS"}, gate="bottom", name="Ma", straps=True)
+    pfet = transistor(mb["device"], mb["w"], mb["l"], mb["nf"], {"g": "IN", "d": x, "s": "VDD", "b": "VDD"}, gate="bottom", name="Mb", straps=True)
+    load_n = diode("Mdn", sizes.get("Mdn"), "VSS", x)
+    load_p = diode("Mdp", sizes.get("Mdp"), "VDD", x)
+    feedback = string("Rf", rf, ("FB", x))
 
-    # Turning the string puts its first segment at the bottom, with the FB end there and the OUT end on the top segment.
+    # Turning the string puts its first segment at the bottom, with the FB end there and the X end on the top segment.
     turn = db.Trans.R90 if rf["segments"] % 2 == 0 else db.Trans.M45
     # Ma and Mb face each other across the gap between the rings, so the inverter's current takes the shortest path.
-    placed_rf = cell.place_at(string, 0, 0, turn)
+    placed_rf = cell.place_at(feedback, 0, 0, turn)
     low = placed_rf.bbox()
     if load_n:
         low += cell.place_at(load_n, low.right + 2 * CLEAR, 0).bbox()
@@ -76,35 +91,101 @@ def build(sizes):
     high = placed_mb.bbox()
     if load_p:
         high += cell.place_at(load_p, high.right + 2 * CLEAR, 0).bbox()
-    high_inside = high.enlarged(CLEAR, CLEAR)
+
+    # compensation stage
+    insides = [low_inside]
+    if whole:
+        mc, m1 = expect("Mc", sizes["Mc"], "pfet_01v8"), expect("M1", sizes["M1"], "nfet_01v8")
+        rg = expect("Rg", sizes["Rg"], "res_high_po")
+        amplifier = transistor(mc["device"], mc["w"], mc["l"], mc["nf"], {"g": "X", "d": "OUT", "s": "VDD", "b": "VDD"},
+                               gate="top", name="Mc", straps=True)
+        inductor = transistor(m1["device"], m1["w"], m1["l"], m1["nf"], {"g": "G1", "d": "OUT", "s": "VSS", "b": "VSS"},
+                              gate="bottom", name="M1", straps=True)
+        # Rg's OUT end faces M1's drain and its G1 end the gate bar below, on the left of the string.
+        if rg["segments"] % 2 == 0:
+            gate_string, gate_turn = string("Rg", rg, ("OUT", "G1")), db.Trans.R270
+        else:
+            gate_string, gate_turn = string("Rg", rg, ("G1", "OUT")), db.Trans.R90
+
+        # Mc's gate pad faces Mdp, so X takes one short hop to it.
+        placed_mc = cell.place_at(amplifier, high.right + 2 * CLEAR, 0)
+        high += placed_mc.bbox()
+        high_inside = high.enlarged(CLEAR, CLEAR)
+        insides.append(high_inside)
+
+        # M1's drain bus is level with Mc's, so OUT crosses between the rings on one straight bridge.
+        third_left = high_inside.right + 2 * TAP + GAP + CLEAR
+        drain_level = bus(placed_mc, "OUT").bottom - bus(inductor, "OUT").bottom
+        placed_m1 = cell.place(inductor, third_left - inductor.bbox().left, drain_level)
+        third = placed_m1.bbox()
+        placed_rg = cell.place_at(gate_string, third.right + 2 * CLEAR, min(third.bottom, 0), gate_turn)
+        third += placed_rg.bbox()
+        insides.append(third.enlarged(CLEAR, CLEAR))
+    else:
+        high_inside = high.enlarged(CLEAR, CLEAR)
+        insides.append(high_inside)
 
     # rings of one height
-    bottom = min(low_inside.bottom, high_inside.bottom)
-    top = max(low_inside.top, high_inside.top)
-    low_inside = box(low_inside.left, bottom, low_inside.right, top)
-    high_inside = box(high_inside.left, bottom, high_inside.right, top)
+    bottom = min(inside.bottom for inside in insides)
+    top = max(inside.top for inside in insides)
+    insides = [box(inside.left, bottom, inside.right, top) for inside in insides]
+    low_inside, high_inside = insides[:2]
     cell.place(guard_ring("p", low_inside, "VSS", name="ring_p"))
     cell.place(guard_ring("n", high_inside, "VDD", name="ring_n"))
+    if whole:
+        third_inside = insides[2]
+        cell.place(guard_ring("p", third_inside, "VSS", name="ring_load"))
 
     # ports on the cell's edges
     edge_bottom, edge_top = bottom - TAP, top + TAP
+    if whole:
+        edge_bottom -= SPACE + RAIL
     gate_left = min(pin.box.left for pin in placed_ma.pins_of("IN"))
     cell.port("IN", "met2", box(gate_left, edge_bottom, gate_left + PORT, edge_bottom + PORT))
     fb_right = gate_left - PORT_SPACE
     cell.port("FB", "met2", box(fb_right - PORT, edge_bottom, fb_right, edge_bottom + PORT))
-    middle = (low_inside.right + TAP + GAP // 2 - PORT // 2) // tech.GRID * tech.GRID
+    output_gap = insides[-2].right + TAP
+    middle = (output_gap + GAP // 2 - PORT // 2) // tech.GRID * tech.GRID
     cell.port("OUT", "met2", box(middle, edge_top - PORT, middle + PORT, edge_top))
 
-    # The supplies enter under Ma and Mb, and the inverter's current crosses between the rings on one met2 bridge.
-    ring_p_bottom = box(low_inside.left, bottom - TAP, low_inside.right, bottom)
-    ring_n_bottom = box(high_inside.left, bottom - TAP, high_inside.right, bottom)
-    for placed, net, ring_bottom in ((placed_ma, "VSS", ring_p_bottom), (placed_mb, "VDD", ring_n_bottom)):
-        straps = supply_straps(cell, placed, net, ring_bottom)
-        middle_strap = straps[len(straps) // 2]
-        cell.label(net, "met2", box(middle_strap, edge_bottom, middle_strap + STRAP, bottom))
-    drain_a, drain_b = bus(placed_ma, "OUT"), bus(placed_mb, "OUT")
-    bridge_bottom = max(drain_a.bottom, drain_b.bottom)
-    cell.wire("met2", box(drain_a.right - BRIDGE, bridge_bottom, drain_b.left + BRIDGE, bridge_bottom + BRIDGE), "OUT")
+    # The VSS rail runs under every ring and joins the p rings' bottom bars, with a gap below the n ring.
+    ring_bottoms = [box(inside.left, bottom - TAP, inside.right, bottom) for inside in insides]
+    landings = list(ring_bottoms)
+    if whole:
+        rail = cell.wire("met1", box(low_inside.left - TAP, edge_bottom, third_inside.right + TAP, edge_bottom + RAIL), "VSS")
+        for index in (0, 2):
+            ring = ring_bottoms[index]
+            cell.wire("met1", box(ring.left - TAP, rail.top, ring.right + TAP, ring.bottom), "VSS")
+            landings[index] = box(ring.left, edge_bottom, ring.right, bottom)
 
-    cell.route(["IN", "FB", "OUT", "VDD", "VSS"], keep_apart=[("IN", "OUT"), ("FB", "OUT")])
+    # The supplies enter under Ma and Mb, and the inverter's current crosses between the rings on one met2 bridge.
+    supplies = [(placed_ma, "VSS", landings[0]), (placed_mb, "VDD", landings[1])]
+    if whole:
+        supplies += [(placed_mc, "VDD", landings[1]), (placed_m1, "VSS", landings[2])]
+    straps = {}
+    for placed, net, landing in supplies:
+        straps[placed.name] = supply_straps(cell, placed, net, landing)
+    for name, net in (("Ma", "VSS"), ("Mb", "VDD")):
+        middle_strap = straps[name][len(straps[name]) // 2]
+        pad = box(middle_strap, edge_bottom, middle_strap + STRAP, bottom)
+        if whole:
+            cell.wire("met2", pad, net)
+        cell.label(net, "met2", pad)
+    drain_a, drain_b = bus(placed_ma, x), bus(placed_mb, x)
+    bridge_bottom = max(drain_a.bottom, drain_b.bottom)
+    cell.wire("met2", box(drain_a.right - BRIDGE, bridge_bottom, drain_b.left + BRIDGE, bridge_bottom + BRIDGE), x)
+
+    nets = ["IN", "FB", "OUT", "VDD", "VSS"]
+    keep_apart = [("IN", "OUT"), ("FB", "OUT")]
+    if whole:
+        # Mc's current joins Mb's straps on a met2 rail along the n ring's bottom bar, on its way to the VDD pad.
+        ring = landings[1]
+        first, last = straps["Mb"][0], straps["Mc"][-1] + STRAP
+        cell.wire("met2", box(first, ring.bottom, last, bottom + CLEAR // 2), "VDD")
+        drain_c, drain_1 = bus(placed_mc, "OUT"), bus(placed_m1, "OUT")
+        cell.wire("met2", box(drain_c.right - BRIDGE, drain_c.bottom, drain_1.left + BRIDGE, drain_c.bottom + BRIDGE), "OUT")
+        nets = ["IN", "FB", "X", "OUT", "G1", "VDD", "VSS"]
+        keep_apart += [("IN", "X"), ("FB", "X")]
+
+    cell.route(nets, keep_apart=keep_apart)
     return cell
