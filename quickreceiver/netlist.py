@@ -50,6 +50,11 @@ def resistor_line(name, width_nm, length_nm, end_a, end_b, body):
     return Device(name, resistor_model(width_nm), (end_a, end_b, body), {"l": um(length_nm)})
 
 
+def capacitor_line(name, width_nm, length_nm, top, bottom):
+    """One cap_mim_m3_1 plate, top plate first, with w across x and l along y as Magic measures them."""
+    return Device(name, "sky130_fd_pr__cap_mim_m3_1", (top, bottom), {"l": um(length_nm), "w": um(width_nm)})
+
+
 def subcircuit(name, ports, devices):
     # ngspice folds case, so A and a would be one net
     if len({port.lower() for port in ports}) != len(ports):

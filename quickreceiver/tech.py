@@ -41,6 +41,11 @@ LAYER_NAMES = {
     "met2": "met2.drawing",
     "met2_pin": "met2.pin",
     "met2_label": "met2.label",
+    "via2": "via2.drawing",
+    "met3": "met3.drawing",
+    "capm": "capm.drawing",
+    "via3": "via3.drawing",
+    "met4": "met4.drawing",
     "boundary": "prBoundary.boundary",
 }
 
@@ -82,6 +87,9 @@ def layer(key):
 TRANSISTORS = {"nfet_01v8": "nsdm", "pfet_01v8": "psdm"}
 TRANSISTOR_MIN_L = 150
 RES_HIGH_PO_WIDTHS = (350, 690, 1410, 2850, 5730)
+# plate sides that the kit's own cap_mim_m3_1 generators accept
+CAP_MIM_MIN = 2000
+CAP_MIM_MAX = 30000
 
 # nwell
 NWELL_1 = 840
@@ -155,3 +163,36 @@ M2_3B = 280
 M2_3_WIDE = 3000
 M2_4 = 55
 M2_5 = 85
+
+# via2
+VIA2_1A = 200
+VIA2_2 = 200
+VIA2_4 = 40
+VIA2_5 = 85
+
+# met3
+M3_1 = 300
+M3_2 = 300
+M3_3D = 400
+M3_4 = 65
+
+# via3
+VIA3_1 = 200
+VIA3_2 = 200
+VIA3_4 = 60
+VIA3_5 = 90
+
+# met4
+M4_1 = 300
+M4_2 = 300
+M4_3 = 65
+
+# capm
+CAPM_1 = 1000
+CAPM_2A = 840
+CAPM_2B = 1200
+CAPM_3 = 140
+CAPM_4 = 140
+CAPM_5 = 140
+CAPM_8 = 140
+CAPM_11 = 500

@@ -6,6 +6,7 @@ import sys
 import klayout.db as db
 
 from quickreceiver import tech
+from quickreceiver.capacitor import capacitor
 from quickreceiver.cell import Cell, box
 from quickreceiver.guard_ring import TAP, guard_ring
 from quickreceiver.mosfet import transistor
@@ -35,7 +36,7 @@ def ringed(name, part, kind, ring_net, ports, orientation=db.Trans.R0):
 
 
 def cells():
-    """Variants that the box TIA does not draw: odd fingers, both gate bars, no dummies, other sizes, a diode and straps."""
+    """Variants that the box TIA does not draw: odd fingers, both gate bars, no dummies, other sizes, a diode, straps and MIM capacitors."""
     made = []
     nfet = {"g": "G", "d": "D", "s": "VSS", "b": "VSS"}
     pfet = {"g": "G", "d": "D", "s": "VDD", "b": "VDD"}
@@ -68,6 +69,9 @@ def cells():
     made.append(ringed("prim_res_narrow", resistor_string(2500.0, 0.35, 1, ("A", "B"), dummy_net="VSS", name="R1"),
                        "p", "VSS", ["A", "B", "VSS"]))
     made.append(ringed("prim_res_wide", resistor_string(600.0, 5.73, 4, ("A", "B"), dummy_net="VSS", name="R1"),
+                       "p", "VSS", ["A", "B", "VSS"]))
+    made.append(ringed("prim_cap_single", capacitor(6.0, 4.0, ("A", "B"), name="C1"), "p", "VSS", ["A", "B", "VSS"]))
+    made.append(ringed("prim_cap_array", capacitor(3.0, 3.0, ("A", "B"), units=(2, 2), name="C1"),
                        "p", "VSS", ["A", "B", "VSS"]))
     return made
 
