@@ -3,7 +3,7 @@ Box TIA
 
 The box TIA is the multi-path transimpedance amplifier of "High Bandwidth Transimpedance Amplifier Design Using Active Transmission Lines" (Bae and Shanbhag), redrawn for nfet_01v8 and pfet_01v8 at 1.8 V on sky130A. It takes the current of a photodiode at IN and gives a voltage at OUT. Its main loop is a single-stage shunt-feedback TIA. A common-source compensation amplifier with an active-inductor load follows it outside the loop and places a zero on the loop's input pole.
 
-This first form of the cell holds the main loop only, and OUT is the main loop's output node (the paper's X). The compensation amplifier and the MIM decoupling join in the next step.
+The same code draws the cell in two forms. When the sizes hold no compensation stage, as the sizing's own sizes do, the cell is the main loop alone and OUT is the main loop's output node (the paper's X). This first form is what the sizing simulates and what ``make build`` draws. When the sizes also hold Mc, M1, Rg and Cz, the main loop's output becomes the internal net X, and OUT moves to the output of the compensation stage. The sizing does not size that stage yet, so the whole cell is drawn only from sizes written by hand (see Compensation stage below).
 
 Main loop
 ---------
@@ -96,6 +96,31 @@ The layout keeps the devices' current off resistive paths:
 - VSS and VDD enter on the ring under Ma and Mb, and met2 straps, 1 um wide every 3 um, run from each source strap across the gate bar to the ring.
 - Mdn and Mdp close their diodes on metal. Their li1 gate bar is joined to every drain strip that crosses it by an mcon, and it has no pads.
 - The router never uses a part's li1 or poly as a wire. Pins joined only through li1 (the pads of a top gate bar) are reached one at a time, and groups that drawn metal already joins are merged before routing.
+
+Compensation stage
+~~~~~~~~~~~~~~~~~~
+
+Mc (pfet_01v8) takes X at its gate and drives OUT from its drain. M1 (nfet_01v8) loads OUT, and Rg from OUT to G1 with Cz from G1 to VSS makes it an active inductor. X and G1 are internal and have no pins.
+
+Mc sits in the n ring to the right of Mdp. Its gate bar is at the top, so its left gate pad lies next to Mdp's drain bus and X takes one short hop to it. M1 and Rg sit in a third p+ ring on VSS to the right of the n ring. M1's drain bus is placed level with Mc's, so the stage's current crosses between the rings on one met2 bridge, and OUT leaves on the top edge just above it. Rg is turned so that its OUT end faces M1's drain and its G1 end lies lower, near M1's gate bar. Its dummies and body are on VSS, as Rf's are. Cz sits over Rg on met3 and met4. It is turned so that its VSS pad lies on the ring's top bar and its G1 pad faces M1's gate bar, and both pads land where no other net has drawn met2. A Cz taller than the ring makes all three rings taller.
+
+Mc and M1 carry up to 2.5 mA, so they are strapped as Ma and Mb are. A met2 rail along the n ring's bottom bar joins Mc's supply straps to Mb's and so to the VDD pad. M1's ring is apart from Ma's, so a met1 VSS rail 1.5 um tall runs under all three rings. It joins the bottom bars of both p rings and keeps 0.14 um from the n ring's bar. The IN, FB, VDD and VSS pads sit on the rail's lower edge, and the VDD pad crosses it on met2.
+
+.. list-table:: The whole cell from hand sizes, with the main loop of commit e0de913
+   :header-rows: 1
+
+   * - device
+     - size
+   * - Mc (pfet_01v8)
+     - 40 um, L 0.15 um, 16 fingers
+   * - M1 (nfet_01v8)
+     - 15 um, L 0.15 um, 6 fingers
+   * - Rg (res_high_po, 1.41 um wide)
+     - 2800 ohm, 2 segments of 4.87 um
+   * - Cz (cap_mim_m3_1)
+     - 5 by 5 um
+
+Drawn from these sizes, the cell is 87.1 by 13.2 um (1149.7 um²). It is clean in DRC and matches its schematic in LVS (75 devices and 5 ports) with ``signoff run signoff/box_tia.toml --only drc,lvs``. Magic's extraction with R and C (``signoff extract``) puts 35.9 fF of wiring capacitance on X, of which 16.4 fF is to VDD, 16.0 fF to VSS, 1.8 fF to IN and 1.4 fF to OUT. That is 3.9 fF more than on the same node of the main loop alone, which also carries the output pad and its wire. At 0.8 V on the gate and 0.9 V on the drain at tt, the kit's model gives Mc at 40 um a Cgg of 38.7 fF, so Mc's input and its routing come to at least 42.6 fF, over the 40 fF budget. Mc must be sized at about 37 um or less to hold it. ``test_whole_box_tia_routes_across_the_compensation_range`` draws Mc from 20 to 80 um, M1 from 5 to 30 um, Rg from 1500 to 6000 ohm and Cz from 3 to 10 um square.
 
 Resistance study
 ~~~~~~~~~~~~~~~~

@@ -156,6 +156,11 @@ def test_whole_block_puts_the_compensation_stage_on_its_nets(tmp_path, drawn):
     assert not {"IN", "FB", "X", "VDD"} & set(ends)
     total = sum(resistor.segment_ohms(sizes["Rg"]["w"], parameter(line, "l")) for line in lines if line.startswith("XRg_"))
     assert total == pytest.approx(sizes["Rg"]["ohms"], rel=0.01)
+    # Cz's top plate is G1 and its bottom plate VSS.
+    plates = [line for line in lines if line.startswith("XCz_")]
+    assert [line.split()[1:4] for line in plates] == [["G1", "VSS", "sky130_fd_pr__cap_mim_m3_1"]]
+    assert (parameter(plates[0], "w"), parameter(plates[0], "l")) == (sizes["Cz"]["w"], sizes["Cz"]["l"])
+
     feedback = [net for name, terminals, _ in devices if name.startswith("XRf_") for net in terminals[:2]]
     assert "X" in feedback and "FB" in feedback and "OUT" not in feedback
 
@@ -169,7 +174,7 @@ def test_main_loop_alone_drives_out_itself(tmp_path):
     _, devices = subcircuit(tmp_path / "spice" / "box_tia.spice")
     nets = {net for _, terminals, _ in devices for net in terminals}
     assert nets == {"IN", "FB", "OUT", "VDD", "VSS", "Rf_1"}
-    assert not any(name.startswith(("XMc", "XM1", "XRg")) for name, _, _ in devices)
+    assert not any(name.startswith(("XMc", "XM1", "XRg", "XCz")) for name, _, _ in devices)
 
 
 def test_missing_sizes_are_refused(tmp_path, capsys):

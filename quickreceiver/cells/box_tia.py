@@ -1,9 +1,12 @@
 """Layout and netlist of the box TIA: the main loop, and the compensation stage when the sizes give it."""
 
+from dataclasses import dataclass
+
 import klayout.db as db
 
 from quickreceiver import tech
-from quickreceiver.cell import Cell, box
+from quickreceiver.capacitor import capacitor
+from quickreceiver.cell import Cell, Part, box
 from quickreceiver.guard_ring import TAP, guard_ring
 from quickreceiver.mosfet import transistor, via_row
 from quickreceiver.resistor import resistor_string
@@ -19,6 +22,15 @@ STRAP_PITCH = 3000
 BRIDGE = 1000
 # Kept under 3 um with the ring bar it joins, so the merged met1 is never wide metal (m1.3b).
 RAIL = 1500
+
+
+@dataclass
+class Stage:
+    """The compensation stage as placed: Mc in the n ring, and M1 and Rg in a p ring of their own."""
+    mc: Part
+    m1: Part
+    rg: Part
+    contents: db.Box
 
 
 def expect(name, entry, device):
@@ -64,6 +76,40 @@ def supply_straps(cell, placed, net, landing):
     return straps
 
 
+def compensation(cell, sizes, high):
+    """Place Mc to the right of the n ring's contents (high), and M1 and Rg to the right of the n ring."""
+    mc, m1 = expect("Mc", sizes["Mc"], "pfet_01v8"), expect("M1", sizes["M1"], "nfet_01v8")
+    rg = expect("Rg", sizes["Rg"], "res_high_po")
+    amplifier = transistor(mc["device"], mc["w"], mc["l"], mc["nf"], {"g": "X", "d": "OUT", "s": "VDD", "b": "VDD"},
+                           gate="top", name="Mc", straps=True)
+    inductor = transistor(m1["device"], m1["w"], m1["l"], m1["nf"], {"g": "G1", "d": "OUT", "s": "VSS", "b": "VSS"},
+                          gate="bottom", name="M1", straps=True)
+    # Rg's OUT end faces M1's drain, and its G1 end lies below it, near M1's gate bar.
+    if rg["segments"] % 2 == 0:
+        gate_string, turn = string("Rg", rg, ("OUT", "G1")), db.Trans.R270
+    else:
+        gate_string, turn = string("Rg", rg, ("G1", "OUT")), db.Trans.R90
+
+    # Mc's gate pad faces Mdp, so X takes one short hop to it.
+    placed_mc = cell.place_at(amplifier, high.right + 2 * CLEAR, 0)
+    high += placed_mc.bbox()
+
+    # M1's drain bus is level with Mc's, so OUT crosses between the rings on one straight bridge.
+    left = high.right + CLEAR + 2 * TAP + GAP + CLEAR
+    level = bus(placed_mc, "OUT").bottom - bus(inductor, "OUT").bottom
+    placed_m1 = cell.place(inductor, left - inductor.bbox().left, level)
+    placed_rg = cell.place_at(gate_string, placed_m1.bbox().right + 2 * CLEAR, min(placed_m1.bbox().bottom, 0), turn)
+    return Stage(placed_mc, placed_m1, placed_rg, placed_m1.bbox() + placed_rg.bbox()), high
+
+
+def place_zero(cell, sizes, stage, top):
+    """Cz over Rg, turned so that its VSS pad lies on the ring's top bar and its G1 pad faces M1's gate bar below."""
+    cz = expect("Cz", sizes["Cz"], "cap_mim_m3_1")
+    zero = capacitor(cz["w"], cz["l"], ("G1", "VSS"), name="Cz")
+    height = zero.bbox().height()
+    return cell.place_at(zero, stage.rg.bbox().left, top + TAP - height, db.Trans.R180)
+
+
 def build(sizes):
     # The main loop alone labels X as OUT, because the sizing simulates it so as the first form.
     whole = "Mc" in sizes
@@ -93,82 +139,55 @@ def build(sizes):
         high += cell.place_at(load_p, high.right + 2 * CLEAR, 0).bbox()
 
     # compensation stage
-    insides = [low_inside]
+    stage = None
     if whole:
-        mc, m1 = expect("Mc", sizes["Mc"], "pfet_01v8"), expect("M1", sizes["M1"], "nfet_01v8")
-        rg = expect("Rg", sizes["Rg"], "res_high_po")
-        amplifier = transistor(mc["device"], mc["w"], mc["l"], mc["nf"], {"g": "X", "d": "OUT", "s": "VDD", "b": "VDD"},
-                               gate="top", name="Mc", straps=True)
-        inductor = transistor(m1["device"], m1["w"], m1["l"], m1["nf"], {"g": "G1", "d": "OUT", "s": "VSS", "b": "VSS"},
-                              gate="bottom", name="M1", straps=True)
-        # Rg's OUT end faces M1's drain and its G1 end the gate bar below, on the left of the string.
-        if rg["segments"] % 2 == 0:
-            gate_string, gate_turn = string("Rg", rg, ("OUT", "G1")), db.Trans.R270
-        else:
-            gate_string, gate_turn = string("Rg", rg, ("G1", "OUT")), db.Trans.R90
-
-        # Mc's gate pad faces Mdp, so X takes one short hop to it.
-        placed_mc = cell.place_at(amplifier, high.right + 2 * CLEAR, 0)
-        high += placed_mc.bbox()
-        high_inside = high.enlarged(CLEAR, CLEAR)
-        insides.append(high_inside)
-
-        # M1's drain bus is level with Mc's, so OUT crosses between the rings on one straight bridge.
-        third_left = high_inside.right + 2 * TAP + GAP + CLEAR
-        drain_level = bus(placed_mc, "OUT").bottom - bus(inductor, "OUT").bottom
-        placed_m1 = cell.place(inductor, third_left - inductor.bbox().left, drain_level)
-        third = placed_m1.bbox()
-        placed_rg = cell.place_at(gate_string, third.right + 2 * CLEAR, min(third.bottom, 0), gate_turn)
-        third += placed_rg.bbox()
-        insides.append(third.enlarged(CLEAR, CLEAR))
-    else:
-        high_inside = high.enlarged(CLEAR, CLEAR)
-        insides.append(high_inside)
+        stage, high = compensation(cell, sizes, high)
+    insides = [low_inside, high.enlarged(CLEAR, CLEAR)]
+    if stage:
+        insides.append(stage.contents.enlarged(CLEAR, CLEAR))
 
     # rings of one height
     bottom = min(inside.bottom for inside in insides)
     top = max(inside.top for inside in insides)
+    if stage:
+        zero = place_zero(cell, sizes, stage, top).bbox()
+        bottom = min(bottom, zero.bottom)
+        insides[2] += zero
     insides = [box(inside.left, bottom, inside.right, top) for inside in insides]
-    low_inside, high_inside = insides[:2]
-    cell.place(guard_ring("p", low_inside, "VSS", name="ring_p"))
-    cell.place(guard_ring("n", high_inside, "VDD", name="ring_n"))
-    if whole:
-        third_inside = insides[2]
-        cell.place(guard_ring("p", third_inside, "VSS", name="ring_load"))
+    for inside, kind, net, name in zip(insides, "pnp", ("VSS", "VDD", "VSS"), ("ring_p", "ring_n", "ring_load")):
+        cell.place(guard_ring(kind, inside, net, name=name))
 
     # ports on the cell's edges
     edge_bottom, edge_top = bottom - TAP, top + TAP
-    if whole:
+    if stage:
         edge_bottom -= SPACE + RAIL
     gate_left = min(pin.box.left for pin in placed_ma.pins_of("IN"))
     cell.port("IN", "met2", box(gate_left, edge_bottom, gate_left + PORT, edge_bottom + PORT))
     fb_right = gate_left - PORT_SPACE
     cell.port("FB", "met2", box(fb_right - PORT, edge_bottom, fb_right, edge_bottom + PORT))
-    output_gap = insides[-2].right + TAP
-    middle = (output_gap + GAP // 2 - PORT // 2) // tech.GRID * tech.GRID
+    # OUT leaves between the last two rings: the main loop's rings, or Mc's and M1's.
+    middle = (insides[-2].right + TAP + GAP // 2 - PORT // 2) // tech.GRID * tech.GRID
     cell.port("OUT", "met2", box(middle, edge_top - PORT, middle + PORT, edge_top))
 
-    # The VSS rail runs under every ring and joins the p rings' bottom bars, with a gap below the n ring.
-    ring_bottoms = [box(inside.left, bottom - TAP, inside.right, bottom) for inside in insides]
-    landings = list(ring_bottoms)
-    if whole:
-        rail = cell.wire("met1", box(low_inside.left - TAP, edge_bottom, third_inside.right + TAP, edge_bottom + RAIL), "VSS")
+    # The VSS rail runs under all three rings and joins the p rings' bottom bars, clear of the n ring's.
+    landings = [box(inside.left, bottom - TAP, inside.right, bottom) for inside in insides]
+    if stage:
+        rail = cell.wire("met1", box(insides[0].left - TAP, edge_bottom, insides[2].right + TAP, edge_bottom + RAIL), "VSS")
         for index in (0, 2):
-            ring = ring_bottoms[index]
+            ring = landings[index]
             cell.wire("met1", box(ring.left - TAP, rail.top, ring.right + TAP, ring.bottom), "VSS")
             landings[index] = box(ring.left, edge_bottom, ring.right, bottom)
 
     # The supplies enter under Ma and Mb, and the inverter's current crosses between the rings on one met2 bridge.
     supplies = [(placed_ma, "VSS", landings[0]), (placed_mb, "VDD", landings[1])]
-    if whole:
-        supplies += [(placed_mc, "VDD", landings[1]), (placed_m1, "VSS", landings[2])]
-    straps = {}
-    for placed, net, landing in supplies:
-        straps[placed.name] = supply_straps(cell, placed, net, landing)
+    if stage:
+        supplies += [(stage.mc, "VDD", landings[1]), (stage.m1, "VSS", landings[2])]
+    straps = {placed.name: supply_straps(cell, placed, net, landing) for placed, net, landing in supplies}
     for name, net in (("Ma", "VSS"), ("Mb", "VDD")):
         middle_strap = straps[name][len(straps[name]) // 2]
         pad = box(middle_strap, edge_bottom, middle_strap + STRAP, bottom)
-        if whole:
+        # Below the n ring the VDD pad crosses the VSS rail on met2, which the router must keep clear of.
+        if stage:
             cell.wire("met2", pad, net)
         cell.label(net, "met2", pad)
     drain_a, drain_b = bus(placed_ma, x), bus(placed_mb, x)
@@ -177,12 +196,10 @@ def build(sizes):
 
     nets = ["IN", "FB", "OUT", "VDD", "VSS"]
     keep_apart = [("IN", "OUT"), ("FB", "OUT")]
-    if whole:
-        # Mc's current joins Mb's straps on a met2 rail along the n ring's bottom bar, on its way to the VDD pad.
-        ring = landings[1]
-        first, last = straps["Mb"][0], straps["Mc"][-1] + STRAP
-        cell.wire("met2", box(first, ring.bottom, last, bottom + CLEAR // 2), "VDD")
-        drain_c, drain_1 = bus(placed_mc, "OUT"), bus(placed_m1, "OUT")
+    if stage:
+        # Mc's current reaches the VDD pad on a met2 rail that joins its straps to Mb's along the n ring's bottom bar.
+        cell.wire("met2", box(straps["Mb"][0], landings[1].bottom, straps["Mc"][-1] + STRAP, bottom + CLEAR // 2), "VDD")
+        drain_c, drain_1 = bus(stage.mc, "OUT"), bus(stage.m1, "OUT")
         cell.wire("met2", box(drain_c.right - BRIDGE, drain_c.bottom, drain_1.left + BRIDGE, drain_c.bottom + BRIDGE), "OUT")
         nets = ["IN", "FB", "X", "OUT", "G1", "VDD", "VSS"]
         keep_apart += [("IN", "X"), ("FB", "X")]
