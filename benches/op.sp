@@ -1,11 +1,12 @@
-* box TIA supply current with no photocurrent
+* box TIA supply current, with the photocurrent's average as a parameter
+.param iavg=0
 Xdut in fb out vdd vss box_tia
 Vfb fb in 0
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Cd in 0 300f
 Cload out 0 100f
-Iin 0 in dc 0
+Iin 0 in dc {iavg}
 
 .control
 op

@@ -4,48 +4,50 @@ import argparse
 import json
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
+from quickreceiver.sizing.compensation import best_placement, block_figures, size_together, stage_report, stage_sizes
 from quickreceiver.sizing.devices import measure
-from quickreceiver.sizing.model import evaluate, sizes
+from quickreceiver.sizing.model import BUDGETS, evaluate, sizes
 from quickreceiver.sizing.prediction import predicted
 from quickreceiver.sizing.report import noise_cost, report
 from quickreceiver.sizing.runs import settle, simulate_split, with_noise
-from quickreceiver.sizing.search import refusal_counts, refuse_complex, search
-
-VERIFY_COUNT = 6
+from quickreceiver.sizing.search import refuse_complex, search
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m quickreceiver.sizing", description="Size the box TIA's main loop")
+    parser = argparse.ArgumentParser(prog="python -m quickreceiver.sizing", description="Size the box TIA")
     parser.add_argument("--out", default="build", help="build folder (default build)")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
     start = time.time()
     try:
         measured = measure(out / "sizing")
-        passing, refusals = search(measured)
-        if not passing:
-            counts = refusal_counts(refusals)
-            raise ValueError("no candidate holds every budget in the model: " + ", ".join(f"{k} {v}" for k, v in counts.items()))
-        for candidate in passing[:VERIFY_COUNT]:
-            candidate, runs, failures = settle(candidate, measured, out / "sizing")
-            if not failures:
-                break
-            print(f"sizing: {candidate} breaks in simulation: {failures}", file=sys.stderr)
-        else:
-            raise ValueError(f"none of the best {VERIFY_COUNT} candidates holds every budget in simulation")
-        evaluation = with_noise(evaluate(measured, candidate), runs)
+        main_loop, choice, joint, history = size_together(measured, out / "sizing" / "together", BUDGETS, search)
+        candidate, runs, failures = settle(main_loop, measured, out / "sizing", joint)
+        if failures:
+            raise ValueError(f"{candidate} breaks in simulation: {failures}")
+        if candidate != main_loop:
+            # Rf grew on the extracted main loop, so the zero follows the new pole
+            choice, _screens, _tried = best_placement(measured, candidate, out / "sizing" / "settled")
+            if choice is None:
+                raise ValueError(f"no compensation stage holds the peaking budgets on {candidate}")
+        evaluation = with_noise(evaluate(measured, candidate, joint), runs)
         refuse_complex(evaluation.box)
-        cost = noise_cost(measured, candidate, runs)
+        # the noise is compared over the spec's 700 MHz, which the joint budgets no longer hold as a refusal
+        cost = noise_cost(measured, candidate, runs, replace(joint, input_pole_hz=BUDGETS.input_pole_hz))
         split = simulate_split(cost[3], measured, out / "sizing" / "split")
+        block = block_figures(measured, candidate, choice, evaluation)
     except (ValueError, RuntimeError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     written = sizes(candidate, measured)
-    written["figures"] = predicted(evaluation)
+    written.update(stage_sizes(choice.placement.stage))
+    written["figures"] = predicted(block)
     (out / "sizes.json").write_text(json.dumps(written, indent=2) + "\n")
-    text = report(candidate, evaluation, runs, refusals, cost, split, time.time() - start)
+    text = report(candidate, evaluation, runs, [], cost, split, time.time() - start)
+    text += stage_report(choice, history, block)
     (out / "sizing.txt").write_text(text)
     print(text, end="")
     return 0

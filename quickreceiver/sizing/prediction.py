@@ -19,12 +19,12 @@ class PredictionError(ValueError):
     pass
 
 
-def predicted(evaluation):
-    """The model's figures at each corner: the first form, with the sign-off bench's 100 fF on OUT."""
+def predicted(blocks):
+    """The whole block's model at each corner, with the sign-off bench's 100 fF on OUT."""
     figures = {}
-    for corner, loop in evaluation.first_form.items():
-        bandwidth, _peaking = loop.bandwidth_peaking()
-        figures[corner] = {"supply_current": loop.current * 1e3, "transimpedance": loop.transimpedance_dbohm(),
+    for corner, block in blocks.items():
+        bandwidth, _peaking = block.bandwidth_peaking()
+        figures[corner] = {"supply_current": block.current * 1e3, "transimpedance": block.transimpedance_dbohm(),
                            "bandwidth": bandwidth / 1e6}
     return figures
 

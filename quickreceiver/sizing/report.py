@@ -60,8 +60,10 @@ def report(candidate, evaluation, runs, refusals, cost, split, seconds):
         lines.append(f"  {name:4} {model:10} W {width:6.1f} um  L {candidate.length:.2f} um  nf {nf}")
     lines.append(f"  Rf   res_high_po {RF_WIDTH} um wide, {candidate.rf:.0f} ohm at tt in {candidate.segments} segments")
     counts = refusal_counts(refusals)
-    lines += ["", "Refused in the model, by budget: " + ", ".join(f"{name} {count}" for name, count in sorted(counts.items())), ""]
-    lines += ["Model against the run of the drawn cell, extracted with R and C, at each corner (X loaded by the compensation input, 40 fF)", "",
+    if counts:
+        lines += ["", "Refused in the model, by budget: " + ", ".join(f"{name} {count}" for name, count in sorted(counts.items()))]
+    load = runs["tt"].loads[0] * 1e15
+    lines += ["", f"Model against the run of the main loop drawn alone, extracted with R and C, at each corner (X loaded by Mc's input, {load:.1f} fF)", "",
               "  corner     idd mA        tz dBOhm       first pole MHz   input pole MHz   poles",
               "                                            (pz of the schematic)"]
     for name, run in runs.items():
@@ -75,7 +77,7 @@ def report(candidate, evaluation, runs, refusals, cost, split, seconds):
     for name, run in runs.items():
         model = evaluation.box[name]
         lines.append(f"  {name:9} {model.trip:5.3f} {run.trip:5.3f}  {model.gain:4.2f} {run.gain:4.2f}")
-    lines += ["", "First form, OUT = X with the bench's 100 fF (model, then extracted)", "",
+    lines += ["", f"Main loop alone with X loaded by Mc's input, {runs['tt'].loads[1] * 1e15:.1f} fF (model, then extracted)", "",
               "  corner     bandwidth MHz   peaking dB    noise uA"]
     for name, run in runs.items():
         model = evaluation.first_form[name]
