@@ -1,0 +1,278 @@
+import math
+import re
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from quickreceiver import capacitor, spice
+from quickreceiver.build import read_sizes
+from quickreceiver.sizing import compensation, devices, model
+from quickreceiver.spice import SimulationError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+# Bias and AC budgets on stand-in figures
+
+def device(vds=0.5, vdsat=0.3, gm=5e-3, gds=0.5e-3, current=1e-3):
+    figures = {name: 0.0 for name in compensation.PARAMETERS}
+    figures.update(vds=vds, vdsat=vdsat, gm=gm, gds=gds, id=current)
+    return figures
+
+
+def bias(idd=3e-3, mc_margin=0.2, m1_margin=0.2, kc=0.8):
+    return compensation.Bias(idd, 0.8, 1.0, kc, 62.0, device(vds=-(0.3 + mc_margin), vdsat=-0.3), device(vds=0.3 + m1_margin, vdsat=0.3))
+
+
+def rules(**changed):
+    points = {(corner, light): bias() for corner in ("tt", "ss_cold", "ff_hot") for light in compensation.LIGHTS}
+    for key, value in changed.items():
+        corner, light, field = key.split("__")
+        points[(corner, float(light))] = replace(points[(corner, float(light))], **{field: value}) if field == "idd" else \
+            bias(**{field: value})
+    return [row[0] for row in compensation.bias_failures(points)]
+
+
+@pytest.mark.parametrize("key, inside, outside, rule", [
+    ("ff_hot__0.0001__mc_margin", 0.051, 0.049, "Mc saturation"),
+    ("tt__0.0__m1_margin", 0.051, 0.049, "M1 saturation"),
+    ("ff_hot__0.0001__idd", 5.49e-3, 5.51e-3, "block current"),
+    ("ff_hot__0.0__idd", 5.49e-3, 5.51e-3, "block current"),
+])
+def test_each_bias_rule_just_inside_and_just_past(key, inside, outside, rule):
+    assert rule not in rules(**{key: inside})
+    assert rule in rules(**{key: outside})
+
+
+def test_current_is_held_at_ff_hot_only():
+    assert rules(**{"tt__0.0001__idd": 5.6e-3}) == []
+
+
+def shapes(**changed):
+    made = {(corner, light): compensation.Shape(63.0, 1e9, 0.2)
+            for corner in ("tt", "ss_cold", "ss_cold_high") for light in compensation.LIGHTS}
+    for key, value in changed.items():
+        corner, light, field = key.split("__")
+        made[(corner, float(light))] = replace(made[(corner, float(light))], **{field: value})
+    return [row[0] for row in compensation.peaking_failures(made)]
+
+
+@pytest.mark.parametrize("key, inside, outside, budget", [
+    ("tt__0.0001__peaking", 0.69, 0.71, "peaking"),
+    ("ss_cold_high__0.0__peaking", 1.19, 1.21, "peaking"),
+    ("ss_cold__0.0__tz", 62.01, 61.99, "transimpedance"),
+])
+def test_each_ac_budget_just_inside_and_just_past(key, inside, outside, budget):
+    assert budget not in shapes(**{key: inside})
+    assert budget in shapes(**{key: outside})
+
+
+def test_transimpedance_is_not_held_at_the_passive_corners():
+    assert shapes(**{"ss_cold_high__0.0__tz": 61.0}) == []
+
+
+class Fixed(compensation.Screen):
+    """A screened stage whose worst-case Kc and load are given rather than taken from its points."""
+
+    def __init__(self, stage, kc, load, failures=()):
+        super().__init__(stage, {("tt", 0.0): bias(kc=kc)}, list(failures))
+        self._kc, self._load = kc, load
+
+    @property
+    def kc(self):
+        return self._kc
+
+    @property
+    def load(self):
+        return self._load
+
+
+def test_choice_in_both_orders():
+    small = Fixed(compensation.Stage(8, 2), 0.74, 30e-15)
+    large = Fixed(compensation.Stage(16, 4), 0.75, 60e-15)
+    weak = Fixed(compensation.Stage(6, 8), 0.50, 20e-15)
+    broken = Fixed(compensation.Stage(26, 2), 0.90, 100e-15, [("Mc saturation", "ff_hot", "")])
+    for order in ([small, large, weak, broken], [broken, weak, large, small]):
+        assert compensation.choose(order).stage == small.stage
+        assert [entry.stage for entry in compensation.options(order)] == [large.stage, small.stage]
+    with pytest.raises(ValueError, match="no compensation stage"):
+        compensation.choose([broken])
+
+
+def test_shortfall_takes_the_least_where_only_the_transimpedance_fails():
+    low = {("tt", 0.0): compensation.Shape(61.7, 1e9, 0.0)}
+    lower = {("tt", 0.0): compensation.Shape(61.5, 1e9, 0.0)}
+    peaked = {("tt", 0.0): compensation.Shape(61.9, 1e9, 2.0)}
+
+    def choice(*rows):
+        return compensation.Choice(None, 1.0, compensation.Placement(None, None, {}, {}, list(rows)), 1500.0)
+
+    for first, second in ((low, lower), (lower, low)):
+        tried = [choice((1.0, first, compensation.peaking_failures(first))), choice((1.0, second, compensation.peaking_failures(second)))]
+        assert compensation.shortfall(tried) == pytest.approx(0.3)
+    assert compensation.shortfall([choice((1.0, peaked, compensation.peaking_failures(peaked)))]) is None
+
+
+def test_zero_lands_on_the_ratio_times_the_pole():
+    pole = 2 * math.pi * 700e6
+    entry = bias(kc=0.8)
+    for ratio in (1.0, 1.3):
+        stage, c1 = compensation.place_zero(pole, compensation.Stage(10, 3, ratio=ratio), entry, 2000.0)
+        assert 1 / (stage.rg * c1) == pytest.approx(ratio * pole, rel=1e-3)
+        assert c1 == pytest.approx(capacitor.unit_farads(stage.cz, stage.cz))
+
+
+def test_plate_never_goes_under_the_kit_least():
+    assert compensation.plate(1e-18) == 2.0
+    assert compensation.plate(capacitor.unit_farads(6.0, 6.0)) == pytest.approx(6.0)
+
+
+def test_sizes_round_trip_and_off_finger_widths_fail():
+    stage = compensation.Stage(18, 4, 1150.0, 9.4)
+    entry = compensation.stage_sizes(stage)
+    assert compensation.stage_from_sizes(entry) == stage
+    entry["Mc"]["w"] = 44.0
+    with pytest.raises(ValueError, match="fingers"):
+        compensation.stage_from_sizes(entry)
+
+
+def test_garbled_bias_output_fails():
+    with pytest.raises(SimulationError, match="mc0_id"):
+        compensation.read_bias("idd = 1e-3\nv(x) = 0.8\nidd0 = 1e-3\nv(out0) = 1.0\n", 0)
+
+
+# The block model against hand calculations
+
+def hand_block(**changed):
+    main = model.Loop(corner="tt", temp=27.0, trip=0.85, current=1e-3, gm=10e-3, go=2e-3, rf=2000.0, cin=400e-15, cf=20e-15,
+                      cx=80e-15, cgs_n=50e-15, cgs_p=50e-15, gm_n=5e-3, gm_p=5e-3, noise_units=(1, 1))
+    values = dict(main=main, bias=bias(kc=0.8), rg=1500.0, cz=150e-15, mc_units=4)
+    values["bias"].mc.update(gm=4e-3, gds=0.2e-3, id=0.8e-3)
+    values["bias"].m1.update(gm=5e-3, gds=0.3e-3)
+    values.update(changed)
+    return compensation.Block(**values)
+
+
+def test_block_at_low_frequency_is_the_loop_times_kc():
+    block = hand_block()
+    loop = abs(block.main.responses(1e3)[0])
+    assert block.kc == pytest.approx(4e-3 / (5e-3 + 0.2e-3 + 0.3e-3))
+    assert block.transimpedance(1e3) == pytest.approx(loop * block.kc, rel=1e-4)
+
+
+def test_block_current_and_zero_by_hand():
+    block = hand_block()
+    assert block.current == pytest.approx(1.8e-3)
+    assert block.zero == pytest.approx(1 / (1500.0 * 150e-15))
+
+
+# One point each against ngspice at tt, on the built sizes
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    path = ROOT / "build" / "sizes.json"
+    if not path.is_file():
+        pytest.fail("build/sizes.json is missing: run make build first")
+    sizes = read_sizes(path)
+    candidate = model.candidate_from_sizes(sizes)
+    stage = compensation.stage_from_sizes(sizes)
+    corners = [spice.corner(name) for name in ("tt", "ff_hot")]
+    measured = devices.measure(tmp_path_factory.mktemp("sweep"), corners, (candidate.length,))
+    text = compensation.main_subcircuit(candidate, measured)
+    folder = tmp_path_factory.mktemp("bias")
+    points = compensation.bias_runs(text, [stage], folder, corners)
+    return sizes, candidate, stage, measured, {key: found[0] for key, found in points.items()}
+
+
+def test_kc_against_the_ac_ratio(built):
+    _sizes, _candidate, stage, measured, points = built
+    entry = points[("tt", 0.0)]
+    main = model.loop(measured["tt"], _candidate, measured["tt"], 0.0)
+    block = compensation.Block(main, entry, stage.rg, capacitor.unit_farads(stage.cz, stage.cz), stage.mc_fingers / 2)
+    assert block.kc == pytest.approx(entry.kc, rel=0.05)
+    assert block.kc != pytest.approx(2 * entry.kc, rel=0.05)
+
+
+def test_mc_margin_at_ff_hot_lit_holds_its_bound(built):
+    *_rest, points = built
+    assert points[("ff_hot", compensation.LIGHT)].mc_margin >= compensation.SATURATION_MARGIN
+
+
+def whole_deck(entry, cell, light, names):
+    saves = " ".join(f"@m.xdut.x{name.lower()}.msky130_fd_pr__pfet_01v8[id]" for name in names)
+    return "\n".join([f"* whole block at {entry.name}", spice.header(entry).rstrip(), cell,
+                      "Xdut in fb out vdd vss box_tia", "Vfb fb in 0", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Cd in 0 300f",
+                      "Cload out 0 100f", f"Iin 0 in dc {light:g}", ".control", "op", "let idd = -i(vdd)", "print idd",
+                      f"print {saves}", ".endc", ".end"]) + "\n"
+
+
+@pytest.fixture(scope="module")
+def whole(tmp_path_factory):
+    cell = (ROOT / "build" / "spice" / "box_tia.spice").read_text()
+    names = re.findall(r"^X(Mc_\d+) ", cell, re.M)
+    if not names:
+        pytest.fail("build/spice/box_tia.spice has no Mc fingers")
+    found = {}
+    for light in compensation.LIGHTS:
+        output = spice.run(whole_deck(spice.corner("tt"), cell, light, names), tmp_path_factory.mktemp("whole"))
+        currents = [float(value) for value in re.findall(r"^@m\.xdut\.xmc_\d+\S*\s*=\s*([-+0-9.eE]+)", output, re.M)]
+        if len(currents) != len(names):
+            pytest.fail(f"read {len(currents)} Mc finger currents of {len(names)}")
+        found[light] = (spice.value(output, "idd"), sum(abs(current) for current in currents))
+    return found
+
+
+def test_block_current_against_ngspice(built, whole):
+    _sizes, candidate, stage, measured, points = built
+    main = model.loop(measured["tt"], candidate, measured["tt"], 0.0)
+    block = compensation.Block(main, points[("tt", 0.0)], stage.rg, capacitor.unit_farads(stage.cz, stage.cz), stage.mc_fingers / 2)
+    idd = whole[0.0][0]
+    assert block.current == pytest.approx(idd, rel=0.10)
+    for wrong in (2 * idd, idd / 2):
+        assert block.current != pytest.approx(wrong, rel=0.10)
+
+
+def test_mc_current_rises_with_light(whole):
+    dark, lit = whole[0.0][1], whole[compensation.LIGHT][1]
+    assert lit > 1.2 * dark
+
+
+def stage_deck(entry, stage, vx):
+    """The compensation stage alone, X driven by a source at the main loop's DC level, no load on OUT."""
+    lines = [f"* compensation stage alone at {entry.name}", spice.header(entry).rstrip(), "Vdd vdd 0 {vdd}",
+             f"Vx x 0 {vx:.4f} ac 1"]
+    lines += compensation.stage_lines("", stage, "x", "out", "vdd")
+    lines += [".control", "ac dec 40 1e6 100e9", "let ratio = vm(out) / vm(out)[0]", "set wr_singlescale",
+              "wrdata stage.txt ratio", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_zero_against_the_stage_alone(built, tmp_path):
+    _sizes, _candidate, stage, _measured, points = built
+    entry = points[("tt", 0.0)]
+    spice.run(stage_deck(spice.corner("tt"), stage, entry.x), tmp_path)
+    grid, ratio = devices.read_columns(tmp_path / "stage.txt", 1)
+    # |H / H0|^2 = (1 + f^2 / fz^2) / (1 + f^2 / fp^2) solved at two frequencies below the devices' own poles
+    pairs = [(f, r * r) for f, r in zip(grid, ratio) if 50e6 <= f <= 3e9]
+    (f1, r1), (f2, r2) = pairs[0], pairs[-1]
+    a11, a12, a21, a22 = f1 * f1, -r1 * f1 * f1, f2 * f2, -r2 * f2 * f2
+    determinant = a11 * a22 - a12 * a21
+    inverse_zero = ((r1 - 1) * a22 - a12 * (r2 - 1)) / determinant
+    measured_zero = 1 / math.sqrt(inverse_zero)
+    c1 = compensation.grounded_gate(entry.m1) + capacitor.unit_farads(stage.cz, stage.cz)
+    predicted = 1 / (2 * math.pi * stage.rg * c1)
+    assert predicted == pytest.approx(measured_zero, rel=0.20)
+    for wrong in (2 * measured_zero, measured_zero / 2):
+        assert predicted != pytest.approx(wrong, rel=0.20)
+
+
+def test_whole_block_holds_at_ss_cold_and_ff_hot(built, tmp_path):
+    """The schematic of the built block, dark and lit, against the transimpedance, bandwidth and peaking budgets."""
+    _sizes, candidate, stage, measured, _points = built
+    text = compensation.main_subcircuit(candidate, measured)
+    found = compensation.ac_runs(text, [stage], tmp_path, [spice.corner("ss_cold"), spice.corner("ff_hot")])
+    for (corner, light), (shape,) in found.items():
+        assert shape.tz >= compensation.TZ_DBOHM, (corner, light)
+        assert shape.bandwidth >= 700e6, (corner, light)
+        assert shape.peaking <= compensation.PEAKING_TYPICAL_DB, (corner, light)
