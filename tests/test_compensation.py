@@ -276,3 +276,28 @@ def test_whole_block_holds_at_ss_cold_and_ff_hot(built, tmp_path):
         assert shape.tz >= compensation.TZ_DBOHM, (corner, light)
         assert shape.bandwidth >= 700e6, (corner, light)
         assert shape.peaking <= compensation.PEAKING_TYPICAL_DB, (corner, light)
+
+
+def test_block_noise_against_ngspice(built, tmp_path):
+    """The block model's input noise to 1 GHz at tt (Rf, Rg, Mc, M1 and the inverter) against .noise of the schematic."""
+    from quickreceiver.sizing import runs
+    _sizes, candidate, stage, measured, points = built
+    entry = spice.corner("tt")
+    data = measured["tt"]
+    trip = data.trip(candidate.length, candidate.units_n + candidate.load_n, candidate.units_p + candidate.load_p)
+    main_text = compensation.main_subcircuit(candidate, measured).replace("main_loop", "box_tia")
+    spice.run(runs.verify_deck(entry, main_text, candidate, trip, [0.0]), tmp_path / "units")
+    main = model.loop(data, candidate, data, 0.0)
+    main.noise_n = [(f, value * value) for f, value in runs.read_pairs(tmp_path / "units" / "unitn.txt")]
+    main.noise_p = [(f, value * value) for f, value in runs.read_pairs(tmp_path / "units" / "unitp.txt")]
+    block = compensation.Block(main, points[("tt", 0.0)], stage.rg, capacitor.unit_farads(stage.cz, stage.cz), stage.mc_fingers / 2)
+    cell = (ROOT / "build" / "spice" / "box_tia.spice").read_text()
+    deck = "\n".join([f"* whole block noise at {entry.name}", spice.header(entry).rstrip(), cell,
+                      "Xdut in fb out vdd vss box_tia", "Vfb fb in 0", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Cd in 0 300f",
+                      "Cload out 0 100f", "Iin 0 in dc 0 ac 1", ".control", "noise v(out) Iin dec 40 1e6 1e9",
+                      "print inoise_total", ".endc", ".end"]) + "\n"
+    simulated = spice.value(spice.run(deck, tmp_path / "whole"), "inoise_total")
+    predicted = block.input_noise(1e9)
+    assert predicted == pytest.approx(simulated, rel=0.30)
+    for wrong in (2 * simulated, simulated / 2):
+        assert predicted != pytest.approx(wrong, rel=0.30)
