@@ -33,9 +33,11 @@ signoff:
 	done; \
 	exit $$status
 
-# The sizing's predictions at every corner against the box TIA's last sign-off run
+# The sizing's predictions against the box TIA's last sign-off run, at the seven corners with typical passives.
+# The model holds typical passives, so the sign-off's passive corners are left out.
+PREDICTED := tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot
 prediction:
-	$(PYTHON) -m quickreceiver.sizing.prediction build/sizes.json build/signoff/box_tia/spec/values.csv
+	$(PYTHON) -m quickreceiver.sizing.prediction build/sizes.json build/signoff/box_tia/spec/values.csv $(addprefix --corner ,$(PREDICTED))
 
 # Wiring resistance from each pin of the box TIA to its device terminals, on the netlist extracted with R and C
 resistance: build

@@ -2,7 +2,7 @@
 
 A Python library, built on `klayout.db`, that draws analog layout primitives for SKY130 (sky130A) and writes a matching SPICE netlist for every cell it draws. Each cell has one Python description, and both its GDS and its schematic netlist are written from it. Inside each primitive the shapes and the netlist lines come from separate code, so the two views can still disagree, and LVS in the sign-off is what shows that they match. The library holds multi-finger nfet_01v8 and pfet_01v8 devices with end dummies, res_high_po strings with dummy ends, cap_mim_m3_1 plates and arrays brought down to met2 pads, substrate and n-well guard rings, and a small Manhattan router on met1 and met2 that joins pins by net name.
 
-The library is proven on the box TIA, the multi-path transimpedance amplifier of "High Bandwidth Transimpedance Amplifier Design Using Active Transmission Lines", redrawn for nfet_01v8 and pfet_01v8 at 1.8 V. The first form of the cell holds the main loop (Ma, Mb, a diode-connected load on X and the feedback resistor Rf) inside its guard rings, and it is the form that the sizing simulates. When the sizes also give the compensation amplifier (Mc, M1, Rg and the MIM capacitor Cz), the whole cell is drawn with it, but the sizing does not size that stage yet. `doc/box_tia.rst` describes the design and its results, and `doc/design_review.rst` the review of its plan.
+The library is proven on the box TIA, the multi-path transimpedance amplifier of "High Bandwidth Transimpedance Amplifier Design Using Active Transmission Lines", redrawn for nfet_01v8 and pfet_01v8 at 1.8 V. The cell holds the main loop (Ma, Mb, a diode-connected load on X and the feedback resistor Rf) and the compensation amplifier (Mc with the active-inductor load M1, Rg and the MIM capacitor Cz) inside their guard rings. The sizing sizes both parts together and also draws the main loop alone, which it extracts and simulates on its way. `doc/box_tia.rst` describes the design and its results, and `doc/design_review.rst` the review of its plan.
 
 ## Set-up on a fresh machine
 
