@@ -1,131 +1,155 @@
 Box TIA
 =======
 
-The box TIA is the multi-path transimpedance amplifier of "High Bandwidth Transimpedance Amplifier Design Using Active Transmission Lines" (Bae and Shanbhag), redrawn for nfet_01v8 and pfet_01v8 at 1.8 V on sky130A. It takes the current of a photodiode at IN and gives a voltage at OUT. Its main loop is a single-stage shunt-feedback TIA. A common-source compensation amplifier with an active-inductor load follows it outside the loop and places a zero on the loop's input pole.
+The box TIA is the multi-path transimpedance amplifier of "High Bandwidth Transimpedance Amplifier Design Using Active Transmission Lines" (Bae and Shanbhag), redrawn for nfet_01v8 and pfet_01v8 at 1.8 V on sky130A. It takes the current of a photodiode at IN and gives a voltage at OUT. Its main loop is a single-stage shunt-feedback TIA whose output is the internal node X. A common-source compensation amplifier with an active-inductor load follows it outside the loop. It puts a zero near the loop's input pole, so the response reaches past that pole, and it drives OUT.
 
-The same code draws the cell in two forms. When the sizes hold no compensation stage, as the sizing's own sizes do, the cell is the main loop alone and OUT is the main loop's output node (the paper's X). This first form is what the sizing simulates and what ``make build`` draws. When the sizes also hold Mc, M1, Rg and Cz, the main loop's output becomes the internal net X, and OUT moves to the output of the compensation stage. The sizing does not size that stage yet, so the whole cell is drawn only from sizes written by hand (see Compensation stage below).
+Unless a figure names another run, every figure below comes from the CI run of commit 8aa362a on a clean clone (``.ci/run`` with an empty HOME on two cores). Sizing figures are from its ``build/sizing.txt`` and sign-off figures from its whole run of ``signoff run signoff/box_tia.toml``.
 
 Main loop
 ---------
 
-Ma (nfet_01v8) and Mb (pfet_01v8) form an inverter with both gates on IN and both drains on OUT. Rf is a res_high_po string from OUT back to FB, the IN-side end of the loop, which the level above joins to IN. Rf carries no DC current in the dark, so IN and OUT sit at the inverter's trip point, 0.784 to 0.827 V over the corners in the sizing's runs of the drawn cell, extracted with R and C. These runs, and every sizing figure below, come from ``build/sizing.txt`` as ``make build`` wrote it at commit e0de913 on a clean clone.
+Ma (nfet_01v8) and Mb (pfet_01v8) form an inverter with both gates on IN and both drains on X. Rf is a res_high_po string from X back to FB, the IN-side end of the loop, which the level above joins to IN. In the dark Rf carries no DC current, so IN and X sit at the inverter's trip point, 0.82 to 0.92 V over the corners.
 
-A diode-connected inverter, Mdn and Mdp with gates and drains on OUT, loads the output. It sets the amplifier's gain A, loaded by Rf, to 2.96 to 3.67 over the corners in the extracted runs (the drawn cell with Rf's FB end held at AC ground). Without it, the inverter runs near weak inversion at ss, -40 C, where A reached 7 to 9 in ngspice runs made while the change was designed, and the loop's two poles turn complex once X carries the compensation stage's input. Those runs are not kept in the project. A real lower pole is what the compensation zero will cancel, so the sizing refuses any loop whose poles are complex. Because the load is an inverter of its own, it sits at the same DC level and draws no DC current through Rf.
+A diode-connected inverter, Mdn and Mdp with gates and drains on X, loads the inverter and sets its gain A, loaded by Rf, to 3.0 to 3.5 over the corners. Without it, the inverter runs near weak inversion at ss, -40 C, A reaches 7 to 9, and the loop's two poles turn complex once X carries Mc's gate (DR10 in the design review). A real lower pole is what the zero must cancel, so the sizing refuses any loop whose poles are complex.
 
-The closed loop then has its lower pole at about
+The closed loop has its lower pole near
 
-    p = (1 + A) / (Rf (Cin + (1 + A) Cf)),  Cin = Cd + Cgs,Ma + Cgs,Mb,  Cf = Cgd,Ma + Cgd,Mb + C(OUT to IN)
+    p = (1 + A) / (Rf (Cin + (1 + A) Cf)),  Cin = Cd + Cgs,Ma + Cgs,Mb,  Cf = Cgd,Ma + Cgd,Mb + C(X to IN)
 
-and its transimpedance is close to Rf A / (1 + A). In the sizing run this formula reads 9 to 18 % under the lower pole that pz gives on the schematic, while the two-node model's lower root lies within 4 % of it at every corner, so the zero will be placed on the model's root.
+and a transimpedance close to Rf A / (1 + A). The zero is placed on the two-node model's lower root rather than on this formula, because the root lies closer to what pz finds on the schematic.
+
+Compensation stage
+------------------
+
+Mc (pfet_01v8, source on VDD) takes X at its gate and drives OUT from its drain. M1 (nfet_01v8, source on VSS) loads OUT. Rg (res_high_po) runs from OUT to M1's gate G1, and Cz (cap_mim_m3_1) from G1 to VSS. At DC no current flows in Rg, so M1 is diode-connected and OUT sits at M1's Vgs. The load's impedance is (1 + s Rg C1) / (gm1 + s C1) with C1 = Cgs1 + Cz, so the stage's gain from X to OUT is
+
+    Kc (1 + s / z),  Kc = gm,c / (gm,1 + gds,c + gds,1),  z = 1 / (Rg C1)
+
+up to the poles of the output node. Placed on the main loop's input pole, the zero cancels it, and the block's bandwidth moves out to the next poles (the loop's upper pole and the output node's pair). The stage sits outside the loop, so the loop's stability is that of the main loop alone.
+
+A photodiode's current has one sign. With an average of 100 uA into IN, the current flows through Rf, and X falls by about 130 to 250 mV below the trip point. Mc is a pfet so that it gains overdrive when X falls. Its current then rises with light (0.57 mA dark and 1.38 mA lit at tt on the schematic), and because Mc and M1 carry the same current, Kc stays between 0.78 and 1.02 over every corner, dark and lit. The zero does not depend on the current at all.
+
+Mc's saturation sets how much gain the stage can have. Mc and M1 carry one current, so Kc is about Vov,1 / Vov,c, and OUT sits at Vt1 + Vov,1. Mc stays saturated only while VDD - OUT exceeds its Vdsat, and Vov,c is set by X, not by sizing. At ff, 125 C with 100 uA the stage reaches this bound first. The sizing holds Vds - Vdsat of Mc and M1 at 50 mV or more at every corner, dark and lit, which is many times the few millivolts of Vt mismatch of devices this size. With that margin no stage on the sizing's grid has a Kc above 0.78 at its worst corner, so the compensation stage takes some transimpedance away and Rf must carry it.
 
 Sizing
 ------
 
-``python -m quickreceiver.sizing`` (run by ``make build``) characterises one finger pair of each device at every corner, models the loop on two nodes, and searches L, the widths of all four devices and Rf. The finger pair is drawn as in the cell (dummies, gate bar below, met2 straps on both buses) and extracted with R and C by ``signoff extract``. Its current, gm and gds come from a DC sweep of that netlist, with the slopes taken from runs 5 mV either side, so contact, strip and bus resistance are in them. Its capacitances come from the kit's device at the same bias. At 0.8 V on gate and drain at tt, the drawn pair keeps 97 % of the bare pair's gm and 98 % of its current for the nfet, and 95 % and 97 % for the pfet.
+``python -m quickreceiver.sizing`` (run by ``make build``) sizes the main loop and the compensation stage together. It takes about 5 minutes on two cores.
 
-The search keeps the largest Cgs,Ma + Cgs,Mb that holds every budget below. The cell drawn from those sizes is then extracted with R and C and run at every corner, and it is refused if a run breaks a budget. ngspice's pole-zero search gives up on the extracted netlist, so the poles come from the schematic netlist of the same drawing. Where only the transimpedance falls a few hundredths of a dB short, Rf grows by 10 ohm steps, at most three, each of which must still hold every budget in the model. The sizing writes ``build/sizes.json``, which the cell reads and which also holds the model's current, transimpedance and bandwidth at every corner, and ``build/sizing.txt``, which puts the recomputed figures beside the paper's by section and equation.
+The main loop is sized as before. One finger pair of each device is drawn as in the cell, extracted with R and C by ``signoff extract``, and swept at every corner. The DC sweep gives current, gm and gds, and the kit's device at the same bias gives the capacitances. A two-node model of the loop is then searched over L, the four widths and Rf, and the main loop drawn alone from the chosen sizes is extracted with R and C and run at every corner.
 
-.. list-table:: Budgets of the main loop
+The compensation stage is sized on the schematic. For every Mc of 6 to 26 fingers and every M1 of 2 to 8 fingers (2.5 um each, L = 0.15 um) an operating-point run at every corner, dark and with 100 uA, gives the block's current, the margins of Mc and M1, Kc (OUT over X at 1.5 MHz) and Mc's load on X, its Cgs and Cgb plus its Cgd taken 1 + Kc times. A stage is refused if a margin falls under 50 mV anywhere or the block draws more than 5.5 mA at ff, 125 C, dark or lit. Of the stages left, those within 0.05 of the highest worst-case Kc are kept, and the three with the most load on X are tried, because a larger M1 moves the output's poles up.
+
+The main loop is then searched again with X loaded by that stage's input and with its transimpedance budget raised to 62 dBOhm less the stage's worst-case Kc in dB, plus 0.2 dB. With Kc under 1 no loop holds the 700 MHz input-pole budget of the first part, so that budget is printed but no longer refuses a loop, and the loop with the highest input pole at ss, -40 C with high resistance is taken. The two parts are repeated until the main loop holds its budgets with the stage's own load.
+
+The zero is placed with (24) at a unity-path weight of 0, which for our stage gives z = p on the model's lower root at tt. It is then moved up by a factor z/p of 1.0 to 1.3 in steps of 0.05. Cz is chosen as the square plate that puts Rg near 1500 or 2000 ohm at z/p = 1, and Rg follows from z for each factor. Each factor is run in AC on the schematic at the seven corners and at ss, -40 C and ff, 125 C with high and low passives, dark and lit, and the smallest that holds the budgets below is kept. Of the stages and Rg targets tried, the one with the highest worst-case bandwidth is built.
+
+.. list-table:: Budgets of the sizing
    :header-rows: 1
 
    * - budget
      - limit
-   * - inverter current at ff, 125 C (all four devices)
+   * - main loop's current at ff, 125 C
      - at most 3.5 mA
-   * - transimpedance at the lowest of the seven corners, typical passives
-     - at least 62 dBOhm
-   * - main-loop poles with 40 fF on X, at every corner and at ss, -40 C with low resistance
+   * - main-loop poles with Mc's load on X, every corner and ss, -40 C with low resistance
      - real, with the discriminant at least 20 % above zero
-   * - input pole at ss, -40 C with high resistance
-     - at least 700 MHz
-   * - first form (100 fF on OUT), bandwidth at every corner
-     - at least 840 MHz
-   * - first form, peaking at every corner
+   * - main loop's transimpedance, lowest of the seven corners
+     - at least 62 dBOhm less Kc in dB, plus 0.2 dB
+   * - Vds - Vdsat of Mc and M1, every corner, dark and lit
+     - at least 50 mV
+   * - block current at ff, 125 C, dark and lit
+     - at most 5.5 mA
+   * - block transimpedance on the schematic, seven corners, dark and lit
+     - at least 62 dBOhm
+   * - block peaking on the schematic, seven corners, dark and lit
      - at most 0.7 dB
-   * - input noise to the bandwidth, extracted run
-     - at most 0.7 uA
+   * - block peaking on the schematic, passive corners, dark and lit
+     - at most 1.2 dB
 
-The 40 fF stands for the compensation stage's input and its routing. It is a budget that Mc must meet.
-
-.. list-table:: Sizes from the sizing run of ``make build`` at commit e0de913
-   :header-rows: 1
-
-   * - device
-     - W
-     - L
-     - fingers
-   * - Ma (nfet_01v8)
-     - 60 um
-     - 0.15 um
-     - 24
-   * - Mb (pfet_01v8)
-     - 40 um
-     - 0.15 um
-     - 16
-   * - Mdn (nfet_01v8)
-     - 5 um
-     - 0.15 um
-     - 2
-   * - Mdp (pfet_01v8)
-     - 15 um
-     - 0.15 um
-     - 6
-   * - Rf (res_high_po, 1.41 um wide)
-     - 1780 ohm
-     - 2 segments of 2.66 um
-     -
-
-The split holds 77.9 fF of Cgs, well under the 300 fF that (32) and (33) ask for. The sizing records every budget that refused a candidate, and of the candidates with more Cgs than the built one it refused 3766 for the input pole at high resistance (the smallest at 77.9 fF), 3686 for complex poles (from 78.1 fF), 14 for the first form's bandwidth (from 78.3 fF) and 494 for the inverter current (from 86.7 fF). A candidate can break more than one. The input-pole and real-pole budgets therefore bound the split, and the current budget would bound it about 9 fF higher.
-
-Mb has fewer fingers than Ma. With the drawn pair's figures, no candidate of the earlier search (Mb at 1 to 3 times Ma) held every budget in the model. The previous sizes came closest and missed the real-pole margin by a hair (0.196 against 0.2), in model runs made while the change was designed, which are not kept. The search therefore also takes Mb at 0.5 to 0.9 times Ma.
-
-The noise cost is small, because Rf's noise dominates. The model gives 0.100 uA to 700 MHz at tt as built and 0.093 uA at the optimum split, where the inverter would draw 3.99 mA at tt. An ngspice run of the main loop with every device scaled to the optimum split gives 0.090 uA and 4.11 mA at tt (``test_noise_at_the_optimum_split_against_ngspice`` holds the model to it within 25 %).
-
-The model lands within 10 % of the sign-off run at every corner. ``make prediction`` compares the current, the transimpedance (as a ratio of ohms) and the bandwidth in ``build/sizes.json`` with the sign-off's ``values.csv``, and ``make test`` runs it. ``test_sizing_within_10_percent_of_the_extracted_cell_at_tt`` does the same at tt with its own ``signoff sim`` run. In the sign-off run of commit e0de913 the model reads the current 1.6 to 4.1 % high, the bandwidth 2.4 to 3.8 % high and the transimpedance 2.8 to 3.3 % low. Most of the transimpedance's share is Rf itself, which the extraction reads about 3 % high (see the resistance study below).
-
-Layout
-------
-
-Rf, Mdn and Ma sit side by side in one p+ guard ring on VSS, and Mb and Mdp in an n+ ring in n-well on VDD to their right, so Ma and Mb face each other across the gap between the rings. Each transistor has one dummy gate at each end, tied to its source. Each resistor string has a dummy segment at each end, shorted to VSS. Ma and Mb have their gate bars at the bottom and their drain buses at the top, so the IN wiring stays in the bottom band and the OUT wiring in the top band, which keeps the capacitance across Rf small. Mdn and Mdp have their gate bars at the top, next to the OUT band. IN and FB leave the cell side by side on the bottom edge, where the level above joins them, and OUT leaves on the top edge. The router joins the pins on met1 and met2. The cell is 583 um² in the sign-off run below.
-
-The layout keeps the devices' current off resistive paths:
-
-- Every source and drain region has a contact column at the densest pitch the rules allow (licon 0.17 um at 0.17 um spacing), with an li1 and a met1 strip over it.
-- The source and drain buses of Ma and Mb are doubled in met2, joined to the met1 bus by a row of via1.
-- The inverter's current crosses between the rings on one met2 bridge, 1 um wide, from Ma's drain strap to Mb's.
-- VSS and VDD enter on the ring under Ma and Mb, and met2 straps, 1 um wide every 3 um, run from each source strap across the gate bar to the ring.
-- Mdn and Mdp close their diodes on metal. Their li1 gate bar is joined to every drain strip that crosses it by an mcon, and it has no pads.
-- The router never uses a part's li1 or poly as a wire. Pins joined only through li1 (the pads of a top gate bar) are reached one at a time, and groups that drawn metal already joins are merged before routing.
-
-Compensation stage
-~~~~~~~~~~~~~~~~~~
-
-Mc (pfet_01v8) takes X at its gate and drives OUT from its drain. M1 (nfet_01v8) loads OUT, and Rg from OUT to G1 with Cz from G1 to VSS makes it an active inductor. X and G1 are internal and have no pins.
-
-Mc sits in the n ring to the right of Mdp. Its gate bar is at the top, so its left gate pad lies next to Mdp's drain bus and X takes one short hop to it. M1 and Rg sit in a third p+ ring on VSS to the right of the n ring. M1's drain bus is placed level with Mc's, so the stage's current crosses between the rings on one met2 bridge, and OUT leaves on the top edge just above it. Rg is turned so that its OUT end faces M1's drain and its G1 end lies lower, near M1's gate bar. Its dummies and body are on VSS, as Rf's are. Cz sits over Rg on met3 and met4. It is turned so that its VSS pad lies on the ring's top bar and its G1 pad faces M1's gate bar, and both pads land where no other net has drawn met2. A Cz taller than the ring makes all three rings taller.
-
-Mc and M1 carry up to 2.5 mA, so they are strapped as Ma and Mb are. A met2 rail along the n ring's bottom bar joins Mc's supply straps to Mb's and so to the VDD pad. M1's ring is apart from Ma's, so a met1 VSS rail 1.5 um tall runs under all three rings. It joins the bottom bars of both p rings and keeps 0.14 um from the n ring's bar. The IN, FB, VDD and VSS pads sit on the rail's lower edge, and the VDD pad crosses it on met2.
-
-.. list-table:: The whole cell from hand sizes, with the main loop of commit e0de913
+.. list-table:: Sizes
    :header-rows: 1
 
    * - device
      - size
-   * - Mc (pfet_01v8)
+   * - Ma (nfet_01v8)
      - 40 um, L 0.15 um, 16 fingers
+   * - Mb (pfet_01v8)
+     - 100 um, L 0.15 um, 40 fingers
+   * - Mdn (nfet_01v8)
+     - 10 um, L 0.15 um, 4 fingers
+   * - Mdp (pfet_01v8)
+     - 10 um, L 0.15 um, 4 fingers
+   * - Rf (res_high_po, 1.41 um wide)
+     - 2480 ohm in 2 segments
+   * - Mc (pfet_01v8)
+     - 45 um, L 0.15 um, 18 fingers
    * - M1 (nfet_01v8)
-     - 15 um, L 0.15 um, 6 fingers
+     - 10 um, L 0.15 um, 4 fingers
    * - Rg (res_high_po, 1.41 um wide)
-     - 2800 ohm, 2 segments of 4.87 um
+     - 1150 ohm in 2 segments
    * - Cz (cap_mim_m3_1)
-     - 5 by 5 um
+     - 9.4 by 9.4 um, 182.4 fF
 
-Drawn from these sizes, the cell is 87.1 by 13.2 um (1149.7 um²). It is clean in DRC and matches its schematic in LVS (75 devices and 5 ports) with ``signoff run signoff/box_tia.toml --only drc,lvs``. Magic's extraction with R and C (``signoff extract``) puts 35.9 fF of wiring capacitance on X, of which 16.4 fF is to VDD, 16.0 fF to VSS, 1.8 fF to IN and 1.4 fF to OUT. That is 3.9 fF more than on the same node of the main loop alone, which also carries the output pad and its wire. At 0.8 V on the gate and 0.9 V on the drain at tt, the kit's model gives Mc at 40 um a Cgg of 38.7 fF, so Mc's input and its routing come to at least 42.6 fF, over the 40 fF budget. Mc must be sized at about 37 um or less to hold it. ``test_whole_box_tia_routes_across_the_compensation_range`` draws Mc from 20 to 80 um, M1 from 5 to 30 um, Rg from 1500 to 6000 ohm and Cz from 3 to 10 um square.
+The run took two rounds. The first main loop, Ma 30 um and Mb 60 um with Rf 2540 ohm, gave the best stage on the schematic (Mc 65 um and M1 17.5 um, 1638 MHz at the worst corner), but that stage's 96.4 fF on X broke the loop's real-pole budget. The second round settled on the sizes above, whose stage puts 67.4 fF on X and has a worst-case Kc of 0.775.
+
+The model's lower root at tt is 552 MHz, and z/p = 1.3 puts the zero at 718 MHz with C1 = 192.8 fF. Exact cancellation (z/p = 1) peaks by 2.66 dB at the worst corner on the schematic, and z/p = 1.3 by 0.96 dB. The worst cases are lit and at the high passive corner, where the pole has moved up and Cz has grown. The worst-case bandwidth on the schematic falls from 1313 MHz at z/p = 1 to 1070 MHz at z/p = 1.3.
+
+The paper's alpha from (34) is 1.12 at B = -Kc = -0.86 (tt) and 1.00 at B = -1. The built split has Cgs,Mb / Cgs,Ma = 2.45 and 110.1 fF of Cgs, well under the 300 fF of (32) and (33). Rf's noise dominates, and the noise cost of the smaller split is small. The model gives 0.086 uA to 700 MHz at tt for the main loop as built and 0.083 uA at the optimum split, where the inverter would draw 3.96 mA.
+
+The whole block has its own small-signal model on four nodes (IN, X, OUT and G1). The main loop's part comes from the device tables, and Mc's and M1's from their operating points. Its noise adds Rg, Mc and M1 to Rf and the inverter's channels. The sizing writes the model's current, transimpedance and bandwidth at every corner into ``build/sizes.json``, and ``make prediction`` holds them to the sign-off within 10 % at the seven corners with typical passives. In the run of commit 8aa362a the model reads the current 3.8 to 6.2 % high, the transimpedance 2.5 to 5.1 % low and the bandwidth 9.1 % low to 7.9 % high.
+
+Each kind of figure that the sizing computes and the sign-off does not re-simulate is held to ngspice at one point at tt, in ``tests/test_compensation.py``.
+
+.. list-table:: One-point checks at tt, on the built sizes
+   :header-rows: 1
+
+   * - figure
+     - sizing
+     - ngspice
+     - test
+   * - Kc
+     - 0.862 from gm and gds
+     - 0.865, OUT over X in AC
+     - ``test_kc_against_the_ac_ratio``, within 5 %
+   * - zero
+     - 718 MHz from Rg and C1
+     - 706 MHz, the stage alone driven at X
+     - ``test_zero_against_the_stage_alone``, within 20 %
+   * - whole-block current
+     - 2.02 mA
+     - 2.06 mA, operating point of the schematic
+     - ``test_block_current_against_ngspice``, within 10 %
+   * - Mc's current with light
+     - must rise
+     - 0.57 mA dark, 1.38 mA with 100 uA
+     - ``test_mc_current_rises_with_light``
+   * - input noise to 1 GHz
+     - 0.179 uA from the block model
+     - 0.171 uA from .noise of the schematic
+     - ``test_block_noise_against_ngspice``, within 30 %
+
+Each test also refuses the same figure at twice or half the ngspice value. The ngspice figures in this table were printed from the tests' own runs on the sizes of commit 8aa362a.
+
+Layout
+------
+
+The cell holds three guard rings side by side. A p+ ring on VSS holds Rf, Mdn and Ma. An n+ ring in n-well on VDD holds Mb, Mdp and Mc. A second p+ ring on VSS holds M1 and Rg, with Cz above Rg on met3 and met4. Each transistor has one dummy gate at each end, tied to its source, and each resistor string has a dummy segment at each end, shorted to VSS. The router joins the pins on met1 and met2. The cell is 1353.4 um² and carries 181.2 fF of extracted wiring capacitance.
+
+Ma and Mb face each other across the gap between the first two rings, with their gate bars at the bottom and their drain buses at the top. The IN wiring stays in the bottom band and the X wiring in the top band, which keeps the capacitance across Rf small. Mc's gate bar is at the top, so its gate pad lies next to Mdp's drain bus and X takes one short hop to it. M1's drain bus is level with Mc's, so the stage's current crosses between the rings on one met2 bridge, and OUT leaves the top edge just above it. Rg is turned so that its OUT end faces M1's drain and its G1 end lies near M1's gate bar. Cz is turned so that its VSS pad lies on the ring's top bar and its G1 pad faces M1's gate bar. IN and FB leave the bottom edge side by side, where the level above joins them.
+
+The layout keeps the devices' current off resistive paths:
+
+- Every source and drain region has a contact column at the densest pitch the rules allow (licon 0.17 um at 0.17 um spacing), with an li1 and a met1 strip over it.
+- The source and drain buses of Ma, Mb, Mc and M1 are doubled in met2, joined to the met1 bus by a row of via1.
+- The inverter's current crosses between its rings on one met2 bridge, 1 um wide, and so does the stage's.
+- Supply straps of met2, 1 um wide every 3 um, run from each source strap to the ring. A met2 rail joins Mc's straps to Mb's, and a met1 VSS rail 1.5 um tall under all three rings joins the two p rings.
+- Mdn and Mdp close their diodes on metal. Their li1 gate bar is joined to every drain strip that crosses it by an mcon.
+- The router never uses a part's li1 or poly as a wire.
 
 Resistance study
 ~~~~~~~~~~~~~~~~
 
-``make resistance`` extracts the cell with R and C (``signoff extract``) and runs ``python -m quickreceiver.studies.resistance``, which solves the wiring network of each net for the resistance from its pin to every device terminal, the others left open. It also gives the resistance to all terminals of one kind joined, and between the diffusions of two device groups on one net. The table compares the layout of commit eb3deb0 (the C-only sign-off, with its sizes), extracted with R and C and studied with the code of commit e0de913, with the layout of commit e0de913 by ``make resistance``.
+``make resistance`` extracts the cell with R and C (``signoff extract``) and runs ``python -m quickreceiver.studies.resistance``, which solves the wiring network of each net for the resistance from its pin to every device terminal, the others left open. It also gives the resistance to all terminals of one kind joined, and between the diffusions of two device groups on one net. The table compares the layout of commit eb3deb0 (the C-only sign-off, with its sizes), extracted with R and C and studied with the code of commit e0de913, with the layout of commit e0de913 by ``make resistance``. Both are the main loop alone, whose output OUT is the node X of the whole cell.
 
 .. list-table::
    :header-rows: 1
@@ -156,6 +180,8 @@ The old layout ran the inverter's own current through Mdn's li1 gate bar, becaus
 
 Magic also adds the contact resistance of the res_high_po heads to a kit model that already holds it. Rf's ends read 19.1 ohm (FB) and 19.9 ohm (OUT), and the join between its segments 22.3 ohm, so the extracted Rf is about 3 % above the kit's value. The res_high_po test cells show the same (see ``signoff/pending``).
 
+The same study of the whole cell, on the sizes of commit 8aa362a, puts 28.4 ohm between the drains of M1 and Mc, 11.0 ohm between the X drains of Ma and Mb, and a median of 100 ohm from the OUT pin to the stage's drain regions (9.4 ohm with all of them joined). X and G1 have no pin, so the study measures them from a gate finger of Mc and of M1, and those figures hold the gate fingers' own poly.
+
 Ports
 -----
 
@@ -173,7 +199,7 @@ Ports
      - the IN-side end of Rf. The level above joins it to IN with a short wire next to the pins, which sit side by side on the bottom edge.
    * - OUT
      - output
-     - voltage output, at the trip point less Rf times the average photocurrent. The benches load it with 100 fF.
+     - voltage output of the compensation stage, at M1's Vgs (0.86 to 1.06 V in the dark, up to 1.24 V with 100 uA, on the schematic). The benches load it with 100 fF.
    * - VDD
      - supply
      - 1.8 V
@@ -181,90 +207,136 @@ Ports
      - ground
      - also the substrate
 
-With 100 uA into IN, OUT falls by about 180 mV. Mc's gate will sit on this node, so the compensation stage must be biased to hold its figures over that range.
-
 Results
 -------
 
-The figures below come from the whole sign-off run, ``signoff run signoff/box_tia.toml`` by ``.ci/run``, of commit e0de913 on a clean clone. They are measured on the netlist extracted with R and C (``parasitics = "rc"``, 81.0 fF of wiring) at the seven corners, with 300 fF at IN and 100 fF at OUT. The mismatch rows hold 20 fixed-seed samples at tt. The last four rows are the project's own and hold the locked limits with 100 uA of average photocurrent into IN. The column before them gives the C-only run of commit 70e147d (the layout of eb3deb0) and, in parentheses, that layout extracted with R and C in the same way.
+The sign-off runs on the netlist extracted with R and C (``parasitics = "rc"``), with 300 fF at IN and 100 fF at OUT. Besides the seven corners of the specification it runs ss, -40 C and ff, 125 C with high and with low passives (res and cap together), because Cz does not track Rf and Rg. The lit rows are the project's own and hold the locked limits with 100 uA of average photocurrent into IN. The mismatch rows hold 20 fixed-seed samples at tt. In that run the spec check took 89 s and the faults 26 s, and CI took 8 min 44 s in all.
 
-.. list-table::
+.. list-table:: Worst corner of each row, whole block
    :header-rows: 1
 
    * - row
      - limit
-     - worst
+     - dark, worst
      - where
-     - eb3deb0, C only (R and C)
+     - 100 uA, worst
+     - where
    * - transimpedance
      - at least 60 dBOhm
-     - 62.31 dBOhm
-     - ss_cold
-     - 62.03 dBOhm
+     - 63.07 dBOhm
+     - ff_hot_low
+     - 63.40 dBOhm
+     - ff_hot_low
    * - bandwidth
      - at least 700 MHz
-     - 839 MHz
-     - ff_hot
-     - 856 MHz (752 MHz)
+     - 950 MHz
+     - ss_cold_low
+     - 1345 MHz
+     - ff_hot_high
    * - peaking
      - at most 1.5 dB
-     - 0 dB
-     - every corner
-     - 0 dB
+     - 0.02 dB
+     - ss_cold_high
+     - 1.29 dB
+     - ss_cold_high
    * - input noise
      - at most 1.0 uA
-     - 0.142 uA
-     - ss_hot
-     - 0.140 uA
+     - 0.268 uA
+     - tt_hot
+     - 0.301 uA
+     - ss_cold_low
    * - supply current
      - at most 6 mA
-     - 2.18 mA
+     - 4.26 mA
      - ff_hot
-     - 2.51 mA (1.70 mA)
-   * - transimpedance, mismatch
-     - at least 60 dBOhm
-     - 62.80 dBOhm
-     - tt, sample 9
-     - 62.42 dBOhm
-   * - bandwidth, mismatch
-     - at least 700 MHz
-     - 883 MHz
-     - tt, sample 8
-     - 910 MHz (829 MHz)
-   * - peaking, mismatch
-     - at most 1.5 dB
-     - 0 dB
-     - every sample
-     - 0 dB
-   * - supply current, mismatch
-     - at most 6 mA
-     - 1.03 mA
-     - tt, sample 16
-     - 1.14 mA
-   * - transimpedance, 100 uA
-     - at least 60 dBOhm
-     - 62.57 dBOhm
-     - ss_cold
-     - 62.19 dBOhm (61.23 dBOhm)
-   * - bandwidth, 100 uA
-     - at least 700 MHz
-     - 918 MHz
-     - ss_cold
-     - 943 MHz
-   * - peaking, 100 uA
-     - at most 1.5 dB
-     - 0 dB
-     - every corner
-     - 0 dB
-   * - input noise, 100 uA
-     - at most 1.0 uA
-     - 0.154 uA
-     - ss_hot
-     - 0.149 uA (0.162 uA)
+     - 5.10 mA
+     - ff_hot_high
 
-The same run found the layout clean in the kit's KLayout deck and in Magic's full rules, matched it to its schematic in LVS (50 devices and 5 ports), and caught the planted fault rf_halved in the transimpedance row (55.8 dBOhm at ss_cold).
+.. list-table:: Each corner, dark and with 100 uA
+   :header-rows: 1
+
+   * - corner
+     - tz dBOhm
+     - bandwidth MHz
+     - peaking dB
+     - noise uA
+     - current mA
+   * - tt
+     - 64.61, 66.1
+     - 1384, 1920
+     - 0, 0.79
+     - 0.259, 0.293
+     - 1.92, 2.69
+   * - tt_cold
+     - 64.11, 65.6
+     - 1257, 1970
+     - 0, 0.92
+     - 0.222, 0.285
+     - 0.98, 1.73
+   * - tt_hot
+     - 65.42, 65.8
+     - 1318, 1560
+     - 0, 0.10
+     - 0.268, 0.272
+     - 3.28, 4.00
+   * - ss_cold
+     - 64.45, 65.6
+     - 960, 1720
+     - 0, 0.86
+     - 0.190, 0.279
+     - 0.48, 1.08
+   * - ss_hot
+     - 65.95, 66.7
+     - 1333, 1650
+     - 0, 0.55
+     - 0.268, 0.282
+     - 2.44, 3.12
+   * - ff_cold
+     - 63.43, 65.0
+     - 1333, 2010
+     - 0, 0.51
+     - 0.234, 0.280
+     - 1.80, 2.64
+   * - ff_hot
+     - 64.41, 64.5
+     - 1203, 1410
+     - 0, 0
+     - 0.259, 0.268
+     - 4.26, 4.98
+   * - ss_cold_high
+     - 65.6, 66.8
+     - 966, 1680
+     - 0.02, 1.29
+     - 0.179, 0.263
+     - 0.48, 1.22
+   * - ss_cold_low
+     - 63.1, 64.2
+     - 950, 1740
+     - 0, 0.47
+     - 0.203, 0.301
+     - 0.48, 0.95
+   * - ff_hot_high
+     - 65.5, 65.2
+     - 1210, 1340
+     - 0, 0.09
+     - 0.248, 0.238
+     - 4.26, 5.10
+   * - ff_hot_low
+     - 63.07, 63.4
+     - 1170, 1440
+     - 0, 0
+     - 0.263, 0.287
+     - 4.26, 4.86
+
+Under mismatch at tt the worst of 20 samples is 64.49 dBOhm (sample 8), 1344 MHz (sample 17), 0 dB of peaking and 1.95 mA (sample 4).
+
+In the dark the worst-case bandwidth is 950 MHz against 839 MHz for the main loop alone in its RC sign-off of commit e0de913, 13 % more, and no corner peaks by more than 0.02 dB. With light both the bandwidth and the peaking rise, to 1345 MHz and 1.29 dB at their worst corners.
+
+The same run found the layout clean in the kit's KLayout deck and in Magic's full rules, matched it to its schematic in LVS (91 devices and 5 ports), and caught both planted faults. rf_halved fails the transimpedance row (56.89 dBOhm at ss_cold_low), and comp_missized, Rg at three times its value, fails the peaking row (6.63 dB at ss_cold_high, and over 1.5 dB at all 11 corners).
 
 Not met or not run
 ------------------
 
-The loop's phase margin (the project's row loop_phase_margin, at least 45 degrees) has no bench yet, so it stands in ``signoff/pending``. The stretch row on the transimpedance-bandwidth product is not measured, because tia_single and its bench are not built. Every passive corner was typical in the run above, and the crossing study at low and high passives has not been run. Without the compensation stage the bandwidth is the main loop's own, 839 to 912 MHz over the corners in the dark and 918 to 1027 MHz with 100 uA in the run above.
+The loop's phase margin (the project's row loop_phase_margin, at least 45 degrees) has no bench yet, so it stands in ``signoff/pending``. The stretch row on the transimpedance-bandwidth product is not measured, because tia_single and its bench are not built. The block has no supply decoupling yet. The crossing study is only partly run: the four passive corners are in the sign-off, but ff, 125 C at 1.71 V and tt with each passive corner are not.
+
+The first part's input-pole budget (700 MHz at ss, -40 C with high resistance, for the main loop alone) is not met. The main loop alone reaches 494 MHz there in the model, because Rf carries the transimpedance that Kc cannot give. That budget stood for the case of a zero that misses its pole, and the peaking rows at the passive corners now cover that case in the sign-off. ``test_main_loop_alone_clears_700_mhz_at_ss_cold`` is kept as a listed miss.

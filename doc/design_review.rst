@@ -1,7 +1,7 @@
 Design review of the box TIA
 ============================
 
-Findings DR1 to DR9 came from the review of the plan before design work, which worked concrete cases through it. Simulating the sizing then showed that the plan's main loop could not hold the real-pole rule of DR2 (DR10). The change made for DR10 was put through the same kind of review, which gave R1 to R3. A second reading of the plan and the specification gave the photocurrent case (P1). Signing off with the wiring's resistance extracted gave X1. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
+Findings DR1 to DR9 came from the review of the plan before design work, which worked concrete cases through it. Simulating the sizing then showed that the plan's main loop could not hold the real-pole rule of DR2 (DR10). The change made for DR10 was put through the same kind of review, which gave R1 to R3. A second reading of the plan and the specification gave the photocurrent case (P1). Signing off with the wiring's resistance extracted gave X1. The plan of the compensation stage was reviewed on its own, by simulation on the extracted main loop with feasibility sizes, which gave CS1 to CS4. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
    * - DR1
      - The Cgs split of (32) and (33), Cgs,Ma + Cgs,Mb = Cd = 300 fF, needs Ma of about 155 um and Mb of about 167 um at L = 0.15 um, which draw 7.0 mA at ff, 125 C against a 3.5 mA share.
      - high
-     - W and L of Ma and Mb are searched together against all seven corners, and the inverter's current at ff, 125 C is held to 3.5 mA. The largest Cgs that holds every budget is built, 77.9 fF in the sizing run of ``make build`` at commit e0de913. The sizing records every budget that refuses a candidate. In that run the input-pole and real-pole budgets refused candidates from 77.9 and 78.1 fF up and the current budget from 86.7 fF up, so the poles bound the split. The report prints the noise cost against the optimum, and ngspice checks the model at the optimum split.
+     - W and L of Ma and Mb are searched together against all seven corners, and the inverter's current at ff, 125 C is held to 3.5 mA. The main loop alone was built at the largest Cgs that held every budget, 77.9 fF at commit e0de913, where the input-pole and real-pole budgets bound the split. Sized with the compensation stage, the loop with the highest input pole that holds its budgets is built instead, 110.1 fF in the run of commit 8aa362a. The report prints the noise cost against the optimum, and ngspice checks the model at the optimum split.
      - ``test_ff_hot_current_under_its_budget`` (operating point of the extracted cell), ``test_search_records_the_current_with_its_split``, ``test_noise_at_the_optimum_split_against_ngspice``, the sizing's own runs of the extracted cell, and the supply_current row at ff_hot in the whole sign-off run.
    * - DR2
      - The input pole (1 + A)/(Rf Cin) leaves out about 47 fF of Cgd across Rf, so it reads 1.4 to 1.7 times too high and a zero placed on it misses.
@@ -25,13 +25,13 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
    * - DR3
      - (28) and (34) take the paper's B close to -1, and the plan fed them a positive stage gain. Rg's noise is left out of the budget.
      - medium
-     - The paper's functions, (24) among them, keep its sign and refuse B >= 0. Our stage's zero takes its positive Kc through a function of its own. The built circuit has its own noise model (Rf and the channel noise of every device on X). Rg, Mc and M1 join it with the compensation stage.
-     - ``tests/test_paper.py``, ``test_noise_within_30_percent`` and ``test_flat_channel_and_resistor_noise_against_hand``. The Rg, Mc and M1 terms are not covered yet.
+     - The paper's functions, (24) among them, keep its sign and refuse B >= 0. Our stage's zero takes its positive Kc through a function of its own. The built circuit has its own noise model, on four nodes for the whole block, which holds Rf, the channel noise of every device on X, and Rg, Mc and M1.
+     - ``tests/test_paper.py``, ``test_noise_within_30_percent``, ``test_flat_channel_and_resistor_noise_against_hand``, and ``test_block_noise_against_ngspice`` (0.179 uA in the model against 0.171 uA from .noise of the schematic, to 1 GHz at tt).
    * - DR4
      - The res_high_po low corner takes about 1.35 dB off a transimpedance that was budgeted at 61 dBOhm.
      - medium
-     - The main loop alone is held at 62 dBOhm at the lowest of the seven corners with typical passives.
-     - The sizing's transimpedance budget and its tests. The crossing study is not run yet, so the low-resistance corners are not covered yet.
+     - The whole block is held at 62 dBOhm on the schematic at the lowest of the seven corners with typical passives, dark and lit. The sign-off also runs ss, -40 C and ff, 125 C with low and high passives.
+     - The sizing's transimpedance budgets and their tests, and the transimpedance rows at ss_cold_low and ff_hot_low in the whole sign-off run (63.07 dBOhm dark at ff_hot_low in the run of commit 8aa362a). ff, 125 C at 1.71 V and tt with each passive corner are not run yet.
    * - DR5
      - A CI script that looks only for FAIL or ERROR passes when pytest fails, an install fails, or ``signoff`` is missing.
      - high
@@ -56,7 +56,7 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
      - Ma 60 um and Mb 120 um at L = 0.3 um draw only 0.1 mA at ss, -40 C, where the main loop gives 59.2 dBOhm and 0.92 GHz.
      - high
      - Every candidate is checked at all seven corners in the model and then in runs of the drawn cell, extracted with R and C. The search keeps L = 0.15 um.
-     - ``test_main_loop_holds_at_ss_cold`` and the spec rows at ss_cold in the whole sign-off run.
+     - ``test_main_loop_transimpedance_at_ss_cold``, ``test_whole_block_holds_at_ss_cold_and_ff_hot`` and the spec rows at ss_cold in the whole sign-off run. The main loop alone no longer clears 700 MHz at ss, -40 C (see CS2), and ``test_main_loop_alone_clears_700_mhz_at_ss_cold`` is a listed miss.
    * - DR10
      - With the plan's main loop (Ma, Mb and Rf only), every sizing inside 3.5 mA at ff, 125 C has complex poles at ss, -40 C once X carries more than about 15 fF (Q of 0.52 to 0.72 for 15 to 40 fF). The inverter runs near weak inversion there, with A of 7 to 9, so the refusal of DR2 refuses every sizing. These figures come from ngspice runs made while the change was designed, which are not kept in the project.
      - high
@@ -65,13 +65,13 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
    * - R1
      - The 20 % margin on the discriminant held only at typical passives. At ss, -40 C with low resistance it was 0.12 with 40 fF on X, and the poles went complex at 58 fF, in model runs of the sizing of that time, which are not kept.
      - medium
-     - The margin is held at ss, -40 C with low resistance as well. The compensation stage's input, with its routing, is budgeted at 40 fF on X. The review's estimate of Mc alone is about 40 fF, so this budget is tight.
-     - The sizing's budget check. The compensation stage's input is not covered yet.
+     - The margin is held at ss, -40 C with low resistance as well. The main loop is checked with Mc's own load on X, taken from the stage's operating points (67.4 fF for the built Mc of 45 um), and sized again where it breaks a budget with it.
+     - The sizing's budget check, and its joint rounds, which in the run of commit 8aa362a refused the first round's Mc of 65 um (96.4 fF) on the real-pole budget.
    * - R2
      - The one-pole formula for the input pole sat 17 to 29 % under the loop's lower pole, and the model's root 7 to 12 % under it, partly because the model's Cf took the pfet's intrinsic cgd as a coupling. A zero placed on the formula would spend about 1 dB of peaking.
      - medium
-     - The model's Cf now counts the overlap capacitance only, which brings its lower root within 4 % of pz at every corner in the sizing run at commit e0de913. The zero is to be placed on the lower root, not on the formula.
-     - ``test_model_lower_root_within_10_percent_of_pz``. Placement of the zero is not covered yet.
+     - The model's Cf now counts the overlap capacitance only, which brings its lower root within 4 % of pz at every corner in the sizing run at commit e0de913. The zero is placed on the lower root, not on the formula.
+     - ``test_model_lower_root_within_10_percent_of_pz``, ``test_zero_lands_on_the_ratio_times_the_pole`` and ``test_zero_against_the_stage_alone``.
    * - R3
      - The layout read only Ma, Mb and Rf, so the cell would be drawn without Mdn and Mdp and still match its own netlist.
      - medium
@@ -81,9 +81,29 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
      - A photodiode's current has one sign, so a received signal has an average. With 100 uA into IN, X falls by about 180 mV, and every bench ran in the dark.
      - medium
      - The ports table gives the sign (into IN) and the largest average (100 uA). Own rows hold the ac and noise figures at that current against the same limits. Mc's gate sits on X, so its bias under that current is part of the compensation stage's design.
-     - The rows transimpedance_lit, bandwidth_lit, peaking_lit and input_noise_lit of the whole sign-off run. Mc is not built yet.
+     - The rows transimpedance_lit, bandwidth_lit, peaking_lit, input_noise_lit and supply_current_lit of the whole sign-off run, with Mc built (see CS1).
    * - X1
      - The sign-off extracted capacitance only. With R and C extracted, the main loop of commit eb3deb0 lost 104 MHz at ff, 125 C (752 against 856 MHz) and a third of its current there (1.70 against 2.51 mA). The router had reached the two gate pads of the diode load Mdn as one pin group and gone on from the far pad, so the inverter's current ran through the pads' li1 bar, about 285 ohm between the drains of Ma and Mb. The sizing, which used the bare kit device, did not see the contacts either.
      - high
      - Both configurations sign off with ``parasitics = "rc"``. The router reaches pins joined only through li1 or poly one at a time, and the diode loads join gate to drain on metal at every finger. Ma and Mb face each other, with met2 straps on their buses, a met2 bridge between their drains and met2 straps from their sources to the supply rings. The path between the drains of Ma and Mb is 16.3 ohm in ``make resistance`` at commit e0de913. The sizing characterises the drawn finger pair extracted with R and C, and runs the drawn cell extracted the same way. Its current, transimpedance and bandwidth land within 4.1 % of the sign-off at every corner in the run of commit e0de913. The RC extraction adds the res_high_po head contacts, which the kit model already holds, so the two resistor test rows stand in ``signoff/pending`` with a tool reason.
      - ``tests/test_resistance.py`` (networks solved by hand), the router's tests of pins joined through li1 and of groups joined by drawn metal, the diode's test in ``tests/test_mosfet.py``, ``test_swept_gm_against_an_ac_run``, ``test_sizing_within_10_percent_of_the_extracted_cell_at_tt``, ``make prediction`` at every corner in ``make test``, ``test_extracted_bodies_hold_the_drawn_value``, and the whole sign-off run with R and C.
+   * - CS1
+     - An nfet Mc with its gate on X falls into weak inversion when 100 uA of photocurrent pulls X down. In the review's run at ss, -40 C its current fell from 52 to 3.3 uA and the bandwidth from 926 to 87 MHz.
+     - high
+     - Mc is a pfet with its source on VDD, and M1 an nfet to VSS, so Mc gains overdrive with light. Mc and M1 carry one current, so Kc stays close to constant and the zero does not move with the current.
+     - ``test_mc_current_rises_with_light`` (0.57 mA dark and 1.38 mA lit at tt on the schematic), and the lit rows at every corner of the whole sign-off run.
+   * - CS2
+     - Mc and M1 carry one current, so Kc is about Vov,1 / Vov,c and Mc stays saturated only while (1 + Kc) Vov,c < VDD - Vt1. Vov,c is set by X and the light, so at ff, 125 C with 100 uA Mc runs out of Vds first. The review's sizes kept 5 mV of margin there.
+     - high
+     - The sizing holds Vds - Vdsat of Mc and M1 at 50 mV or more at every corner, dark and lit, and refuses any stage that breaks it. With that margin no stage on the grid keeps a worst-case Kc above 0.78, so Rf carries the transimpedance (2480 ohm), the zero follows the lower pole, and the main loop alone misses the 700 MHz input-pole budget (494 MHz at ss, -40 C with high resistance). That budget was the fallback for a zero that misses its pole, and the passive-corner rows of CS4 now cover that case.
+     - ``test_mc_margin_at_ff_hot_lit_holds_its_bound`` (the built stage at ff, 125 C with 100 uA), ``test_each_bias_rule_just_inside_and_just_past``, the transimpedance_lit row at ff_hot in the whole sign-off run, and the listed miss ``test_main_loop_alone_clears_700_mhz_at_ss_cold``.
+   * - CS3
+     - With the review's sizes the block draws 4.42 mA dark and 5.35 mA lit at ff, 125 C, and the op bench ran only in the dark.
+     - medium
+     - The op bench takes the photocurrent as a parameter, and the project's row supply_current_lit holds 6 mA at 100 uA. The sizing holds the block to 5.5 mA at ff, 125 C, dark and lit.
+     - The supply_current_lit row of the whole sign-off run (5.10 mA at ff_hot_high in the run of commit 8aa362a), and ``test_each_bias_rule_just_inside_and_just_past``.
+   * - CS4
+     - Rf and Rg are res_high_po and track each other, but Cz is MIM and does not track Cd or the devices. In the review's run the MIM high corner alone added about 0.5 dB of peaking.
+     - medium
+     - The z/p search runs at ss, -40 C and ff, 125 C with high and low passives as well, and holds the peaking there to 1.2 dB. The same four corners are in ``signoff/box_tia.toml`` for every row.
+     - ``test_each_ac_budget_just_inside_and_just_past``, and the rows at the four passive corners of the whole sign-off run (peaking 1.29 dB lit at ss_cold_high in the run of commit 8aa362a).

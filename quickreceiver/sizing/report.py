@@ -53,7 +53,7 @@ def noise_cost(measured, candidate, runs, budgets=BUDGETS):
 
 
 def report(candidate, evaluation, runs, refusals, cost, split, seconds):
-    lines = ["Sizing of the box TIA main loop", "",
+    lines = ["Sizing of the box TIA", "",
              f"Written by python -m quickreceiver.sizing in {seconds:.0f} s; generated, not edited.", ""]
     lines += ["Sizes", ""]
     for name, (model, width, nf) in candidate.devices().items():
@@ -89,13 +89,14 @@ def report(candidate, evaluation, runs, refusals, cost, split, seconds):
     lines += ["", f"Input pole at ss_cold with high resistance: {evaluation.pole_check.input_pole() / 2e6 / math.pi:.0f} MHz", ""]
     built_cgs = evaluation.box["tt"].cgs_n + evaluation.box["tt"].cgs_p
     lines += ["Cgs split", "",
-              f"  Built: Cgs,Ma + Cgs,Mb = {built_cgs * 1e15:.1f} fF, under the noise optimum of {CD * 1e15:.0f} fF (Cd).",
-              "  Candidates of larger Cgs, by the budget that refused them (a candidate can break more than one):", ""]
-    for name, (count, least) in sorted(refusals_above(refusals, built_cgs).items()):
-        lines.append(f"    {name:30} {count:5} refused, the smallest at {least * 1e15:.1f} fF")
-    unknown = sum(1 for cgs, _name in refusals if cgs is None)
-    if unknown:
-        lines.append(f"    {unknown} refusals of shapes with no trip point at tt, whose Cgs is not known")
+              f"  Built: Cgs,Ma + Cgs,Mb = {built_cgs * 1e15:.1f} fF, under the noise optimum of {CD * 1e15:.0f} fF (Cd)."]
+    if refusals:
+        lines += ["  Candidates of larger Cgs, by the budget that refused them (a candidate can break more than one):", ""]
+        for name, (count, least) in sorted(refusals_above(refusals, built_cgs).items()):
+            lines.append(f"    {name:30} {count:5} refused, the smallest at {least * 1e15:.1f} fF")
+        unknown = sum(1 for cgs, _name in refusals if cgs is None)
+        if unknown:
+            lines.append(f"    {unknown} refusals of shapes with no trip point at tt, whose Cgs is not known")
     lines += ["",
               f"  Noise to 700 MHz at tt: {built * 1e6:.3f} uA built, {optimum * 1e6:.3f} uA at the optimum split "
               f"(cost {100 * (built / optimum - 1):+.0f} %), where the inverter would draw {current * 1e3:.2f} mA at tt.",
