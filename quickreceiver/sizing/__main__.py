@@ -7,7 +7,8 @@ import time
 from dataclasses import replace
 from pathlib import Path
 
-from quickreceiver.sizing.compensation import best_placement, block_figures, size_together, stage_report, stage_sizes
+from quickreceiver.sizing.compensation import (best_placement, block_figures, main_subcircuit, mismatch_margins, size_together,
+                                               stage_report, stage_sizes)
 from quickreceiver.sizing.devices import measure
 from quickreceiver.sizing.model import BUDGETS, evaluate, sizes
 from quickreceiver.sizing.prediction import predicted
@@ -39,6 +40,7 @@ def main(argv=None):
         cost = noise_cost(measured, candidate, runs, replace(joint, input_pole_hz=BUDGETS.input_pole_hz))
         split = simulate_split(cost[3], measured, out / "sizing" / "split")
         block = block_figures(measured, candidate, choice, evaluation)
+        margins = mismatch_margins(main_subcircuit(candidate, measured), choice.placement.stage, out / "sizing" / "mismatch")
     except (ValueError, RuntimeError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
@@ -47,7 +49,7 @@ def main(argv=None):
     written["figures"] = predicted(block)
     (out / "sizes.json").write_text(json.dumps(written, indent=2) + "\n")
     text = report(candidate, evaluation, runs, [], cost, split, time.time() - start)
-    text += stage_report(choice, history, block)
+    text += stage_report(choice, history, block, margins)
     (out / "sizing.txt").write_text(text)
     print(text, end="")
     return 0

@@ -7,7 +7,6 @@ budgets in AC runs of the schematic.
 """
 
 import math
-import re
 import sys
 from dataclasses import dataclass, field, replace
 
@@ -15,20 +14,22 @@ import numpy
 
 from quickreceiver import capacitor, resistor, spice, tech
 from quickreceiver.cells import box_tia
-from quickreceiver.sizing.devices import FINGER, RF_WIDTH, device_line, parallel
-from quickreceiver.sizing.model import BOLTZMANN, CD, GRID, crossing, evaluate, log_grid, loop, sizes
-from quickreceiver.sizing.paper import stage_zero
+from quickreceiver.sizing.devices import FINGER, RF_WIDTH, device_line, parallel, read_columns, resistor_model
+from quickreceiver.sizing.model import (BOLTZMANN, CD, GRID, crossing, evaluate, integrate, interpolate_log, log_grid, loop,
+                                        sizes)
+from quickreceiver.sizing.paper import optimum_alpha, stage_zero
 from quickreceiver.sizing.search import RF_STEP, check_budgets
-from quickreceiver.spice import CORNERS, Corner, SimulationError
+from quickreceiver.spice import CORNERS, Corner
 
 LENGTH = 0.15
 MC_FINGERS = tuple(range(6, 27, 2))
 M1_FINGERS = tuple(range(2, 9))
 LIGHT = 100e-6
 LIGHTS = (0.0, LIGHT)
-# vds - vdsat of Mc and M1 at every corner, dark and lit. The 3-sigma Vt mismatch of these devices is
-# a few millivolts, so the margin covers it many times over and leaves room for the wiring's IR drop.
+# vds - vdsat of Mc and M1 at every corner, dark and lit. Mismatch moves Mc's margin by a few millivolts
+# (see mismatch_margins), so the margin covers it and leaves room for the wiring's IR drop.
 SATURATION_MARGIN = 0.05
+MISMATCH_SEEDS = tuple(range(1, 21))
 BLOCK_MA_FF_HOT = 5.5
 OUTPUT_LOAD = 100e-15
 TZ_DBOHM = 62.0
@@ -107,14 +108,9 @@ def stage_lines(tag, stage, x, out, supply, plain=False):
     length = segment_length(stage.rg)
     ends = [out] + [f"rg{tag}_{index}" for index in range(1, RG_SEGMENTS)] + [gate]
     for index in range(RG_SEGMENTS):
-        lines.append(f"XRg{tag}_{index} {ends[index]} {ends[index + 1]} 0 {resistor_model()} l={length:.3f}")
+        lines.append(f"XRg{tag}_{index} {ends[index]} {ends[index + 1]} 0 {resistor_model(RF_WIDTH)} l={length:.3f}")
     lines.append(f"XCz{tag} {gate} 0 sky130_fd_pr__cap_mim_m3_1 w={stage.cz:g} l={stage.cz:g}")
     return lines
-
-
-def resistor_model():
-    from quickreceiver.netlist import resistor_model as model
-    return model(round(RF_WIDTH * 1000))
 
 
 def copy_lines(tag, main, stage, light, plain=False):
@@ -152,16 +148,12 @@ def bias_deck(entry, main_text, stages, light):
     return "\n".join(lines) + "\n"
 
 
-def printed(output, name):
-    return spice.value(output, name)
-
-
 def read_bias(output, index):
     devices = {}
     for device in ("mc", "mone"):
-        devices[device] = {name: printed(output, f"{device}{index}_{name}") for name in PARAMETERS}
-    return Bias(printed(output, "idd") + printed(output, f"idd{index}"), printed(output, "v(x)"), printed(output, f"v(out{index})"),
-                printed(output, f"kc{index}"), printed(output, f"tz{index}"), devices["mc"], devices["mone"])
+        devices[device] = {name: spice.value(output, f"{device}{index}_{name}") for name in PARAMETERS}
+    return Bias(spice.value(output, "idd") + spice.value(output, f"idd{index}"), spice.value(output, "v(x)"), spice.value(output, f"v(out{index})"),
+                spice.value(output, f"kc{index}"), spice.value(output, f"tz{index}"), devices["mc"], devices["mone"])
 
 
 def bias_runs(main_text, stages, folder, corners=CORNERS, lights=LIGHTS):
@@ -270,7 +262,6 @@ def shape_of(grid, magnitude):
 
 
 def read_responses(path, count):
-    from quickreceiver.sizing.devices import read_columns
     columns = read_columns(path, count)
     grid = columns[0]
     return [shape_of(grid, column) for column in columns[1:]]
@@ -567,7 +558,6 @@ class Block:
 
     def noise_density(self, f):
         """Input-referred current noise in A^2/Hz: the main loop's channels and Rf, then Mc, M1 and Rg."""
-        from quickreceiver.sizing.model import interpolate_log
         main = self.main
         gains = self.to_out(f)
         thermal = 4 * BOLTZMANN * (main.temp + 273.15)
@@ -585,7 +575,6 @@ class Block:
         return sum(density * gain * gain for density, gain in sources) / abs(gains[IN]) ** 2
 
     def input_noise(self, stop):
-        from quickreceiver.sizing.model import integrate
         grid = log_grid(1e6, stop, 100)
         return integrate([(f, math.sqrt(self.noise_density(f))) for f in grid], stop)
 
@@ -605,8 +594,7 @@ def block_figures(measured, candidate, choice, evaluation):
     return blocks
 
 
-def stage_report(choice, history, blocks):
-    from quickreceiver.sizing.paper import optimum_alpha
+def stage_report(choice, history, blocks, margins=()):
     stage = choice.placement.stage
     entry = choice.screen
     lines = ["", "Compensation stage", ""]
@@ -635,7 +623,12 @@ def stage_report(choice, history, blocks):
     for (corner, light), bias in sorted(entry.points.items()):
         lines.append(f"  {corner:12} {light * 1e6:5.0f} uA   {bias.idd * 1e3:6.2f}       {bias.mc_margin * 1e3:6.0f}         "
                      f"{bias.m1_margin * 1e3:6.0f}      {bias.kc:5.3f}  {bias.out:5.3f}")
-    lines += ["", f"  Saturation margin held: {SATURATION_MARGIN * 1e3:.0f} mV; block current at ff_hot held under {BLOCK_MA_FF_HOT} mA, dark and lit.", "",
+    lines += ["", f"  Saturation margin held: {SATURATION_MARGIN * 1e3:.0f} mV; block current at ff_hot held under {BLOCK_MA_FF_HOT} mA, dark and lit."]
+    if margins:
+        nominal = entry.points[("ff_hot", LIGHT)].mc_margin
+        lines.append(f"  Mc's margin at ff_hot with {LIGHT * 1e6:g} uA over {len(margins)} fixed-seed mismatch samples: "
+                     f"{min(margins) * 1e3:.1f} to {max(margins) * 1e3:.1f} mV ({nominal * 1e3:.1f} mV without mismatch).")
+    lines += ["",
               "  Whole-block model at each corner, dark (schematic AC of the chosen z/p beside it)", "",
               "  corner     idd mA   tz dBOhm       bandwidth MHz    peaking dB   noise uA (Rf, Rg, Mc, M1 and the inverter)"]
     for name, block in blocks.items():
@@ -645,3 +638,19 @@ def stage_report(choice, history, blocks):
                      f"{bandwidth / 1e6:6.0f} {shape.bandwidth / 1e6:6.0f}    {peaking:4.2f} {shape.peaking:4.2f}   "
                      f"{block.input_noise(shape.bandwidth) * 1e6:5.3f}")
     return "\n".join(lines) + "\n"
+
+
+def mismatch_margins(main_text, stage, folder, entry=None, light=LIGHT, seeds=MISMATCH_SEEDS):
+    """Mc's margin in fixed-seed samples of the kit's device mismatch, at ff, 125 C with light unless told.
+
+    The sign-off's own mismatch samples run at tt only, where the margin is widest.
+    """
+    entry = entry or spice.corner("ff_hot")
+
+    def one(seed):
+        deck = bias_deck(entry, main_text, [stage], light)
+        # the kit's sections hold MC_MM_SWITCH at 0, and a later .param wins
+        deck = deck.replace(".temp", f".param MC_MM_SWITCH=1\n.option seed={seed}\n.temp", 1)
+        return read_bias(spice.run(deck, folder / f"seed{seed}"), 0).mc_margin
+
+    return parallel(one, list(seeds))
