@@ -29,7 +29,7 @@ up to the poles of the output node. Placed on the main loop's input pole, the ze
 
 A photodiode's current has one sign. With an average of 100 uA into IN, the current flows through Rf, and X falls by about 130 to 250 mV below the trip point. Mc is a pfet so that it gains overdrive when X falls. Its current then rises with light (0.57 mA dark and 1.38 mA lit at tt on the schematic), and because Mc and M1 carry the same current, Kc stays between 0.78 and 1.02 over every corner, dark and lit. The zero does not depend on the current at all.
 
-Mc's saturation sets how much gain the stage can have. Mc and M1 carry one current, so Kc is about Vov,1 / Vov,c, and OUT sits at Vt1 + Vov,1. Mc stays saturated only while VDD - OUT exceeds its Vdsat, and Vov,c is set by X, not by sizing. At ff, 125 C with 100 uA the stage reaches this bound first. The sizing holds Vds - Vdsat of Mc and M1 at 50 mV or more at every corner, dark and lit, which is many times the few millivolts of Vt mismatch of devices this size. With that margin no stage on the sizing's grid has a Kc above 0.78 at its worst corner, so the compensation stage takes some transimpedance away and Rf must carry it.
+Mc's saturation sets how much gain the stage can have. Mc and M1 carry one current, so Kc is about Vov,1 / Vov,c, and OUT sits at Vt1 + Vov,1. Mc stays saturated only while VDD - OUT exceeds its Vdsat, and Vov,c is set by X, not by sizing. At ff, 125 C with 100 uA the stage reaches this bound first. The sizing holds Vds - Vdsat of Mc and M1 at 50 mV or more at every corner, dark and lit. The built Mc keeps 54.1 mV at ff, 125 C with 100 uA, and over 20 fixed-seed samples of the kit's device mismatch there its margin ranges from 47.9 to 63.6 mV (the sizing's ``mismatch_margins``, added in commit 96e1a38 and run on the sizes of commit 8aa362a). Mismatch therefore moves the margin by under 7 mV, and Mc stays saturated in every sample. The sign-off's own mismatch samples run at tt only, where Mc has 605 mV of margin in the dark and 301 mV lit. With that margin no stage on the sizing's grid has a Kc above 0.78 at its worst corner, so the compensation stage takes some transimpedance away and Rf must carry it.
 
 Sizing
 ------

@@ -96,7 +96,7 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
      - Mc and M1 carry one current, so Kc is about Vov,1 / Vov,c and Mc stays saturated only while (1 + Kc) Vov,c < VDD - Vt1. Vov,c is set by X and the light, so at ff, 125 C with 100 uA Mc runs out of Vds first. The review's sizes kept 5 mV of margin there.
      - high
      - The sizing holds Vds - Vdsat of Mc and M1 at 50 mV or more at every corner, dark and lit, and refuses any stage that breaks it. With that margin no stage on the grid keeps a worst-case Kc above 0.78, so Rf carries the transimpedance (2480 ohm), the zero follows the lower pole, and the main loop alone misses the 700 MHz input-pole budget (494 MHz at ss, -40 C with high resistance). That budget was the fallback for a zero that misses its pole, and the passive-corner rows of CS4 now cover that case.
-     - ``test_mc_margin_at_ff_hot_lit_holds_its_bound`` (the built stage at ff, 125 C with 100 uA), ``test_each_bias_rule_just_inside_and_just_past``, the transimpedance_lit row at ff_hot in the whole sign-off run, and the listed miss ``test_main_loop_alone_clears_700_mhz_at_ss_cold``.
+     - ``test_mc_margin_at_ff_hot_lit_holds_its_bound`` (the built stage at ff, 125 C with 100 uA), the sizing's mismatch samples of Mc's margin there (47.9 to 63.6 mV over 20 seeds), ``test_each_bias_rule_just_inside_and_just_past``, the transimpedance_lit row at ff_hot in the whole sign-off run, and the listed miss ``test_main_loop_alone_clears_700_mhz_at_ss_cold``.
    * - CS3
      - With the review's sizes the block draws 4.42 mA dark and 5.35 mA lit at ff, 125 C, and the op bench ran only in the dark.
      - medium
