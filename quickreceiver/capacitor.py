@@ -15,28 +15,17 @@ GAP = tech.CAPM_2A
 # 1.34 um from capm, so the island is held that far from the plates.
 ISLAND_SPACE = tech.CAPM_3 + tech.CAPM_2B
 INSET = max(tech.VIA2_5, tech.M3_4, tech.VIA3_5, tech.M4_3)
-NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
-
-
-def model_paths():
-    folder = tech.pdk_root() / "sky130A" / "libs.tech" / "combined" / "continuous"
-    return folder / "models_capacitors.spice", folder / "parameters_cap_nom.spice"
+NUMBER = tech.NUMBER
 
 
 def find(pattern, text, what, path):
-    match = re.search(pattern, text)
-    if not match:
-        raise tech.TechError(f"{path} does not give {what} of {MODEL} in the form we read")
-    return float(match.group(1))
+    return tech.model_number(pattern, text, what, path, MODEL)
 
 
 @functools.cache
 def model():
     """The nominal facts of cap_mim_m3_1, read from the kit's model files, in F and um."""
-    models, parameters = model_paths()
-    for path in (models, parameters):
-        if not path.is_file():
-            raise tech.TechError(f"the kit's capacitor model file is missing: {path}")
+    models, parameters = tech.continuous_models("models_capacitors.spice", "parameters_cap_nom.spice", "capacitor")
     block = re.search(rf"\.subckt\s+{MODEL}\s.*?\.ends\s+{MODEL}\b", models.read_text(), re.S)
     if not block:
         raise tech.TechError(f"{models} has no subcircuit {MODEL}")

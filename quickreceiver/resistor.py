@@ -18,28 +18,18 @@ SPACE = max(tech.POLY_9, 500)
 MIN_LENGTH = 500
 # Dummy straps stay narrower than wide metal, whose spacing is m1.3b.
 STRAP = 1410
-NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
-
-
-def model_paths():
-    folder = tech.pdk_root() / "sky130A" / "libs.tech" / "combined" / "continuous"
-    return folder / "models_resistors.spice", folder / "parameters_res_nom.spice"
+NUMBER = tech.NUMBER
+DEVICE = "sky130_fd_pr__res_high_po"
 
 
 def find(pattern, text, what, path):
-    match = re.search(pattern, text)
-    if not match:
-        raise tech.TechError(f"{path} does not give {what} of sky130_fd_pr__res_high_po in the form we read")
-    return float(match.group(1))
+    return tech.model_number(pattern, text, what, path, DEVICE)
 
 
 @functools.cache
 def model():
     """The nominal facts of sky130_fd_pr__res_high_po, read from the kit's model files."""
-    models, parameters = model_paths()
-    for path in (models, parameters):
-        if not path.is_file():
-            raise tech.TechError(f"the kit's resistor model file is missing: {path}")
+    models, parameters = tech.continuous_models("models_resistors.spice", "parameters_res_nom.spice", "resistor")
     text = models.read_text()
     block = re.search(r"\.subckt\s+sky130_fd_pr__res_high_po\s.*?\.ends\s+sky130_fd_pr__res_high_po\b", text, re.S)
     if not block:

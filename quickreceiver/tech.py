@@ -63,6 +63,27 @@ def layer_properties_path():
     return pdk_root() / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 
 
+
+NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
+
+
+def continuous_models(models, parameters, what):
+    """The kit's continuous model file and nominal parameter file of one device family, both of which must exist."""
+    folder = pdk_root() / "sky130A" / "libs.tech" / "combined" / "continuous"
+    paths = folder / models, folder / parameters
+    for path in paths:
+        if not path.is_file():
+            raise TechError(f"the kit's {what} model file is missing: {path}")
+    return paths
+
+
+def model_number(pattern, text, what, path, device):
+    """The number that pattern's group holds in a model file's text."""
+    match = re.search(pattern, text)
+    if not match:
+        raise TechError(f"{path} does not give {what} of {device} in the form we read")
+    return float(match.group(1))
+
 @functools.cache
 def kit_layers():
     path = layer_properties_path()

@@ -1,4 +1,7 @@
-"""Shared helpers: write one part as a cell, and read a written GDS back per layer."""
+"""Shared helpers: write one part as a cell, read a written GDS back per layer, and extract built test cells."""
+
+import subprocess
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -46,3 +49,17 @@ def write_part(tmp_path):
             cell.label(net, "met1", placed.pins_of(net)[0].box)
         return cell.write(tmp_path)
     return write
+
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def extract_built(cells, folder):
+    """Built primitive test cells, extracted with R and C by signoff extract: {cell: netlist path}."""
+    missing = [cell for cell in cells if not (ROOT / "build" / "gds" / f"{cell}.gds").is_file()]
+    if missing:
+        pytest.fail(f"{', '.join(missing)} not built: run make build first")
+    done = subprocess.run(["signoff", "extract", "signoff/primitives.toml", *cells, "--to", str(folder), "--out", str(folder / "logs")],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return {cell: folder / f"{cell}.spice" for cell in cells}

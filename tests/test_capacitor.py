@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
+from conftest import extract_built
 
 from quickreceiver import capacitor as mim, tech
 from quickreceiver.capacitor import capacitor
@@ -223,17 +224,11 @@ def test_bad_targets_are_refused(farads, units, words):
 
 @pytest.fixture(scope="module")
 def extracted_capacitors(tmp_path_factory):
-    """The built capacitor test cells, extracted with R and C by signoff extract."""
+    """The built capacitor test cells, extracted with R and C by signoff extract, beside their schematics."""
     root = Path(__file__).resolve().parents[1]
-    folder = tmp_path_factory.mktemp("capacitors")
     cells = ["prim_cap_single", "prim_cap_array"]
-    missing = [cell for cell in cells if not (root / "build" / "gds" / f"{cell}.gds").is_file()]
-    if missing:
-        pytest.fail(f"{', '.join(missing)} not built: run make build first")
-    done = subprocess.run(["signoff", "extract", "signoff/primitives.toml", *cells, "--to", str(folder), "--out", str(folder / "logs")],
-                          cwd=root, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return {cell: (folder / f"{cell}.spice", root / "build" / "spice" / f"{cell}.spice") for cell in cells}
+    extracted = extract_built(cells, tmp_path_factory.mktemp("capacitors"))
+    return {cell: (extracted[cell], root / "build" / "spice" / f"{cell}.spice") for cell in cells}
 
 
 def device_lines(path):

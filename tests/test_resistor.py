@@ -1,9 +1,9 @@
 import os
 import re
 import subprocess
-from pathlib import Path
 
 import pytest
+from conftest import extract_built
 
 from quickreceiver import resistor, tech
 from quickreceiver.studies import resistance
@@ -99,16 +99,7 @@ def test_shortest_body_at_the_limit():
 @pytest.fixture(scope="module")
 def extracted_strings(tmp_path_factory):
     """The built resistor test cells, extracted with R and C by signoff extract."""
-    root = Path(__file__).resolve().parents[1]
-    folder = tmp_path_factory.mktemp("strings")
-    cells = ["prim_res_narrow", "prim_res_wide"]
-    missing = [cell for cell in cells if not (root / "build" / "gds" / f"{cell}.gds").is_file()]
-    if missing:
-        pytest.fail(f"{', '.join(missing)} not built: run make build first")
-    done = subprocess.run(["signoff", "extract", "signoff/primitives.toml", *cells, "--to", str(folder), "--out", str(folder / "logs")],
-                          cwd=root, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return {cell: folder / f"{cell}.spice" for cell in cells}
+    return extract_built(["prim_res_narrow", "prim_res_wide"], tmp_path_factory.mktemp("strings"))
 
 
 def body_ohms(path):
