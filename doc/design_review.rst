@@ -1,7 +1,7 @@
 Design review of the box TIA
 ============================
 
-Findings DR1 to DR9 came from the review of the plan before design work, which worked concrete cases through it. Simulating the sizing then showed that the plan's main loop could not hold the real-pole rule of DR2 (DR10). The change made for DR10 was put through the same kind of review, which gave R1 to R3. A second reading of the plan and the specification gave the photocurrent case (P1). Signing off with the wiring's resistance extracted gave X1. The plan of the compensation stage was reviewed on its own, by simulation on the extracted main loop with feasibility sizes, which gave CS1 to CS4. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
+Findings DR1 to DR9 came from the review of the plan before design work, which worked concrete cases through it. Simulating the sizing then showed that the plan's main loop could not hold the real-pole rule of DR2 (DR10). The change made for DR10 was put through the same kind of review, which gave R1 to R3. A second reading of the plan and the specification gave the photocurrent case (P1). Signing off with the wiring's resistance extracted gave X1. Findings CS1 to CS4 come from the design review of the compensation stage's plan, which worked cases by simulation on the extracted main loop with feasibility sizes. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1

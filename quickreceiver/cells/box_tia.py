@@ -111,7 +111,7 @@ def place_zero(cell, sizes, stage, top):
 
 
 def build(sizes):
-    # The main loop alone labels X as OUT, because the sizing simulates it so as the first form.
+    # The main loop drawn alone names X as OUT, because the sizing simulates it in that form.
     whole = "Mc" in sizes
     x = "X" if whole else "OUT"
     ma, mb, rf = sizes["Ma"], sizes["Mb"], sizes["Rf"]
