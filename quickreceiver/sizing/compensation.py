@@ -182,12 +182,21 @@ def bias_failures(points, margin=SATURATION_MARGIN, current_ma=BLOCK_MA_FF_HOT):
     return failures
 
 
+def grounded_gate(device):
+    return abs(device["cgs"]) + device["cgso"] + abs(device["cgb"]) + device["cgbo"]
+
+
+def gate_drain(device):
+    return abs(device["cgd"]) + device["cgdo"]
+
+
+def drain_junction(device):
+    return device["capbd"] + abs(device["cdb"])
+
+
 def input_capacitance(bias):
     """Mc's load on X: its gate to source and body, and its gate to drain taken (1 + Kc) times."""
-    device = bias.mc
-    grounded = abs(device["cgs"]) + device["cgso"] + abs(device["cgb"]) + device["cgbo"]
-    across = abs(device["cgd"]) + device["cgdo"]
-    return grounded + (1 + bias.kc) * across
+    return grounded_gate(bias.mc) + (1 + bias.kc) * gate_drain(bias.mc)
 
 
 @dataclass
@@ -234,7 +243,7 @@ def plate(capacitance):
 
 def place_zero(pole, stage, bias, target=RG_TARGET):
     """Rg and Cz that put 1/(Rg C1) at z/p times pole (rad/s), with Cz sized for Rg near target at z/p = 1."""
-    cgs1 = abs(bias.m1["cgs"]) + bias.m1["cgso"] + abs(bias.m1["cgb"]) + bias.m1["cgbo"]
+    cgs1 = grounded_gate(bias.m1)
     zero = stage_zero(pole, bias.kc)
     side = plate(1 / (target * zero) - cgs1)
     c1 = cgs1 + capacitor.unit_farads(side, side)
@@ -484,18 +493,6 @@ def stage_from_sizes(entry):
 # The whole block's small-signal model
 
 IN, X, OUT, G1 = range(4)
-
-
-def grounded_gate(device):
-    return abs(device["cgs"]) + device["cgso"] + abs(device["cgb"]) + device["cgbo"]
-
-
-def gate_drain(device):
-    return abs(device["cgd"]) + device["cgdo"]
-
-
-def drain_junction(device):
-    return device["capbd"] + abs(device["cdb"])
 
 
 @dataclass
