@@ -63,7 +63,6 @@ def layer_properties_path():
     return pdk_root() / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 
 
-
 NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
 
 
@@ -83,6 +82,7 @@ def model_number(pattern, text, what, path, device):
     if not match:
         raise TechError(f"{path} does not give {what} of {device} in the form we read")
     return float(match.group(1))
+
 
 @functools.cache
 def kit_layers():

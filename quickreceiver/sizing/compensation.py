@@ -109,7 +109,7 @@ def stage_lines(tag, stage, x, out, supply, plain=False):
     ends = [out] + [f"rg{tag}_{index}" for index in range(1, RG_SEGMENTS)] + [gate]
     for index in range(RG_SEGMENTS):
         lines.append(f"XRg{tag}_{index} {ends[index]} {ends[index + 1]} 0 {resistor_model(RF_WIDTH)} l={length:.3f}")
-    lines.append(f"XCz{tag} {gate} 0 sky130_fd_pr__cap_mim_m3_1 w={stage.cz:g} l={stage.cz:g}")
+    lines.append(f"XCz{tag} {gate} 0 {capacitor.MODEL} w={stage.cz:g} l={stage.cz:g}")
     return lines
 
 
