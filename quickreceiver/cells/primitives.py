@@ -73,6 +73,15 @@ def cells():
     made.append(ringed("prim_cap_single", capacitor(6.0, 4.0, ("A", "B"), name="C1"), "p", "VSS", ["A", "B", "VSS"]))
     made.append(ringed("prim_cap_array", capacitor(3.0, 3.0, ("A", "B"), units=(2, 2), name="C1"),
                        "p", "VSS", ["A", "B", "VSS"]))
+    # arrays of plates wider than 3 um in more than one column
+    made.append(ringed("prim_cap_array_wide", capacitor(3.01, 3.01, ("A", "B"), units=(2, 2), name="C1"),
+                       "p", "VSS", ["A", "B", "VSS"]))
+    made.append(ringed("prim_cap_two_columns", capacitor(12.41, 23.24, ("A", "B"), units=(2, 1), name="C1"),
+                       "p", "VSS", ["A", "B", "VSS"]))
+    made.append(ringed("prim_cap_three_columns", capacitor(4.58, 2.9, ("A", "B"), units=(3, 1), name="C1"),
+                       "p", "VSS", ["A", "B", "VSS"]))
+    made.append(ringed("prim_cap_large_grid", capacitor(24.245, 15.655, ("A", "B"), units=(2, 3), name="C1"),
+                       "p", "VSS", ["A", "B", "VSS"]))
     return made
 
 
