@@ -100,8 +100,8 @@ def capacitor(width_um, length_um, nets, units=(1, 1), name="C1"):
     """Plates of width_um (x) by length_um (y) in columns x rows, all between nets (top, bottom).
 
     Every plate sits on one met3 bottom plate, which drops to a met2 pad below the array
-    through via2. A met4 column covers each column of plates through via3, and the columns
-    meet in a bus above the array that drops through via3 and via2 to a met2 pad on a met3 island.
+    through via2. One met4 sheet covers every plate through via3 and reaches up to a met3 island
+    above the array, where it drops through via3 and via2 to a met2 pad.
     """
     width, length = check_capacitor(width_um, length_um, nets, units)
     top_net, bottom_net = nets
@@ -132,11 +132,11 @@ def capacitor(width_um, length_um, nets, units=(1, 1), name="C1"):
     part.add("met2", pad, bottom_net)
     part.pin(bottom_net, "met2", pad, f"{name}.bottom")
 
-    # met4 columns, their bus and the island above
+    # met4 sheet and the island above
+    # The sheet spans the gaps between columns too. Separate columns wider than 3 um, joined by a
+    # narrow bus, leave two pieces of Magic's met4.5a halo 0.04 um apart on every bridge.
     island = box(pad.left, plates.top + ISLAND_SPACE, pad.right, plates.top + ISLAND_SPACE + PAD)
-    for column in range(columns):
-        left = column * (width + GAP)
-        part.add("met4", box(left, 0, left + width, island.top), top_net)
+    part.add("met4", box(plates.left, plates.bottom, plates.right, island.top), top_net)
     part.add("met4", island, top_net)
     part.add("met3", island, top_net)
     via_row(part, island, "via3")
