@@ -43,9 +43,9 @@ def test_capm_layer_comes_from_the_kit():
 
 def test_model_facts_come_from_the_kit():
     facts = mim.model()
-    assert facts["area_f_per_um2"] == pytest.approx(2e-15)
+    assert facts["area_f_per_um2"] == pytest.approx(2e-15, abs=0)
     assert facts["dw_um"] == pytest.approx(0.15)
-    assert facts["perimeter_f_per_um"] == pytest.approx(1.5e-16)
+    assert facts["perimeter_f_per_um"] == pytest.approx(1.5e-16, abs=0)
 
 
 def test_missing_model_file_is_refused(tmp_path, monkeypatch):
@@ -60,13 +60,14 @@ def test_missing_model_file_is_refused(tmp_path, monkeypatch):
 
 
 def test_unit_grows_each_side_by_dw():
-    assert mim.unit_farads(10.0, 5.0) == pytest.approx(2e-15 * 10.15 * 5.15)
+    assert mim.unit_farads(10.0, 5.0) == pytest.approx(2e-15 * 10.15 * 5.15, abs=0)
 
 
 def test_square_side_gives_the_target():
     side = mim.square_side(1e-12, units=4)
-    assert side % tech.GRID == 0
-    assert 4 * mim.unit_farads(side / 1000, side / 1000) == pytest.approx(1e-12, rel=2e-3)
+    assert side == 11030
+    assert 4 * mim.unit_farads(side / 1000, side / 1000) == pytest.approx(1e-12, rel=2e-3, abs=0)
+    assert 4 * 2e-15 * (side / 1000 + 0.15) ** 2 == pytest.approx(1e-12, rel=2e-3, abs=0)
 
 
 def test_capacitor_simulates_at_its_value(tmp_path, write_capacitor):
@@ -92,8 +93,30 @@ print vm(a)
     match = re.search(r"vm\(a\)\s*=\s*([-+\d.eE]+)", result.stdout)
     assert match, result.stdout + result.stderr
     farads = 1 / (2 * math.pi * 1e6 * float(match.group(1)))
-    assert farads == pytest.approx(part.facts["farads"], rel=0.01)
-    assert farads == pytest.approx(6 * 2e-15 * 10.15 * 8.15, rel=0.01)
+    assert farads == pytest.approx(part.facts["farads"], rel=0.01, abs=0)
+    assert farads == pytest.approx(6 * 2e-15 * 10.15 * 8.15, rel=0.01, abs=0)
+
+
+# a doubled model
+
+@pytest.fixture
+def doubled_model(monkeypatch):
+    facts = mim.model()
+    doubled = dict(facts, area_f_per_um2=2 * facts["area_f_per_um2"], perimeter_f_per_um=2 * facts["perimeter_f_per_um"])
+    monkeypatch.setattr(mim, "model", lambda: doubled)
+
+
+@pytest.mark.parametrize("comparison", [test_model_facts_come_from_the_kit, test_unit_grows_each_side_by_dw,
+                                        test_square_side_gives_the_target], ids=["facts", "unit", "square side"])
+def test_doubled_model_fails(doubled_model, comparison):
+    with pytest.raises(AssertionError):
+        comparison()
+
+
+def test_doubled_model_fails_the_simulated_value(doubled_model, tmp_path, write_capacitor):
+    # the comparison with part.facts, not a failed ngspice run
+    with pytest.raises(AssertionError, match="±"):
+        test_capacitor_simulates_at_its_value(tmp_path, write_capacitor)
 
 
 # drawn geometry
