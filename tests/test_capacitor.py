@@ -13,7 +13,10 @@ from quickreceiver.capacitor import capacitor
 from quickreceiver.cell import Cell
 
 PORTS = ["TOP", "BOT"]
-SIZES = [(2.0, 2.0, (1, 1)), (6.0, 4.0, (1, 1)), (3.0, 3.0, (2, 2)), (2.5, 7.35, (3, 1)), (30.0, 30.0, (1, 2))]
+SIZES = [(2.0, 2.0, (1, 1)), (6.0, 4.0, (1, 1)), (3.0, 3.0, (2, 2)), (2.5, 7.35, (3, 1)), (30.0, 30.0, (1, 2)),
+         (3.01, 3.01, (2, 2)), (12.41, 23.24, (2, 1)), (4.58, 2.9, (3, 1)), (24.245, 15.655, (2, 3))]
+CELLS = ["prim_cap_single", "prim_cap_array", "prim_cap_array_wide", "prim_cap_two_columns", "prim_cap_three_columns",
+         "prim_cap_large_grid"]
 
 
 @pytest.fixture
@@ -161,6 +164,20 @@ def test_both_plates_reach_met2_pads(drawn, write_capacitor, width, length, unit
 
 
 @pytest.mark.parametrize("width, length, units", SIZES)
+def test_one_met4_sheet_covers_every_plate(drawn, write_capacitor, width, length, units):
+    part = capacitor(width, length, ("TOP", "BOT"), units=units)
+    layout = drawn(write_capacitor(part)[0])
+    capm = layout.region("capm")
+    plates = capm.bbox()
+    sheet = layout.region("met4") - db.Region(part.pins_of("TOP")[0].box)
+    assert sheet.count() == 1
+    assert sheet.is_box()
+    assert (sheet.bbox().left, sheet.bbox().bottom, sheet.bbox().right) == (plates.left, plates.bottom, plates.right)
+    assert sheet.bbox().top > plates.top
+    assert (capm - sheet).is_empty()
+
+
+@pytest.mark.parametrize("width, length, units", SIZES)
 def test_plates_keep_the_capm_rules(drawn, write_capacitor, width, length, units):
     layout = drawn(write_capacitor(capacitor(width, length, ("TOP", "BOT"), units=units))[0])
     capm, met3, via3, via2 = (layout.region(key) for key in ("capm", "met3", "via3", "via2"))
@@ -249,9 +266,8 @@ def test_bad_targets_are_refused(farads, units, words):
 def extracted_capacitors(tmp_path_factory):
     """The built capacitor test cells, extracted with R and C by signoff extract, beside their schematics."""
     root = Path(__file__).resolve().parents[1]
-    cells = ["prim_cap_single", "prim_cap_array"]
-    extracted = extract_built(cells, tmp_path_factory.mktemp("capacitors"))
-    return {cell: (extracted[cell], root / "build" / "spice" / f"{cell}.spice") for cell in cells}
+    extracted = extract_built(CELLS, tmp_path_factory.mktemp("capacitors"))
+    return {cell: (extracted[cell], root / "build" / "spice" / f"{cell}.spice") for cell in CELLS}
 
 
 def device_lines(path):
@@ -264,7 +280,7 @@ def device_lines(path):
     return sorted(found)
 
 
-@pytest.mark.parametrize("cell", ["prim_cap_single", "prim_cap_array"])
+@pytest.mark.parametrize("cell", CELLS)
 def test_lines_take_magics_form(extracted_capacitors, cell):
     extracted, written = extracted_capacitors[cell]
     assert device_lines(written) == device_lines(extracted)
