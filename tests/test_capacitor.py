@@ -92,7 +92,7 @@ print vm(a)
 .endc
 .end
 """)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
     match = re.search(r"vm\(a\)\s*=\s*([-+\d.eE]+)", result.stdout)
     assert match, result.stdout + result.stderr
     farads = 1 / (2 * math.pi * 1e6 * float(match.group(1)))

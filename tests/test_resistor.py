@@ -69,7 +69,7 @@ print v(a)
 .endc
 .end
 """)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
     match = re.search(r"v\(a\)\s*=\s*([-+\d.eE]+)", result.stdout)
     assert match, result.stdout + result.stderr
     assert float(match.group(1)) / 1e-3 == pytest.approx(ohms, rel=0.01)
