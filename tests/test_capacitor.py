@@ -13,7 +13,10 @@ from quickreceiver.capacitor import capacitor
 from quickreceiver.cell import Cell
 
 PORTS = ["TOP", "BOT"]
-SIZES = [(2.0, 2.0, (1, 1)), (6.0, 4.0, (1, 1)), (3.0, 3.0, (2, 2)), (2.5, 7.35, (3, 1)), (30.0, 30.0, (1, 2))]
+SIZES = [(2.0, 2.0, (1, 1)), (6.0, 4.0, (1, 1)), (3.0, 3.0, (2, 2)), (2.5, 7.35, (3, 1)), (30.0, 30.0, (1, 2)),
+         (3.01, 3.01, (2, 2)), (12.41, 23.24, (2, 1)), (4.58, 2.9, (3, 1)), (24.245, 15.655, (2, 3))]
+CELLS = ["prim_cap_single", "prim_cap_array", "prim_cap_array_wide", "prim_cap_two_columns", "prim_cap_three_columns",
+         "prim_cap_large_grid"]
 
 
 @pytest.fixture
@@ -43,9 +46,9 @@ def test_capm_layer_comes_from_the_kit():
 
 def test_model_facts_come_from_the_kit():
     facts = mim.model()
-    assert facts["area_f_per_um2"] == pytest.approx(2e-15)
+    assert facts["area_f_per_um2"] == pytest.approx(2e-15, abs=0)
     assert facts["dw_um"] == pytest.approx(0.15)
-    assert facts["perimeter_f_per_um"] == pytest.approx(1.5e-16)
+    assert facts["perimeter_f_per_um"] == pytest.approx(1.5e-16, abs=0)
 
 
 def test_missing_model_file_is_refused(tmp_path, monkeypatch):
@@ -60,13 +63,14 @@ def test_missing_model_file_is_refused(tmp_path, monkeypatch):
 
 
 def test_unit_grows_each_side_by_dw():
-    assert mim.unit_farads(10.0, 5.0) == pytest.approx(2e-15 * 10.15 * 5.15)
+    assert mim.unit_farads(10.0, 5.0) == pytest.approx(2e-15 * 10.15 * 5.15, abs=0)
 
 
 def test_square_side_gives_the_target():
     side = mim.square_side(1e-12, units=4)
-    assert side % tech.GRID == 0
-    assert 4 * mim.unit_farads(side / 1000, side / 1000) == pytest.approx(1e-12, rel=2e-3)
+    assert side == 11030
+    assert 4 * mim.unit_farads(side / 1000, side / 1000) == pytest.approx(1e-12, rel=2e-3, abs=0)
+    assert 4 * 2e-15 * (side / 1000 + 0.15) ** 2 == pytest.approx(1e-12, rel=2e-3, abs=0)
 
 
 def test_capacitor_simulates_at_its_value(tmp_path, write_capacitor):
@@ -88,12 +92,34 @@ print vm(a)
 .endc
 .end
 """)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
     match = re.search(r"vm\(a\)\s*=\s*([-+\d.eE]+)", result.stdout)
     assert match, result.stdout + result.stderr
     farads = 1 / (2 * math.pi * 1e6 * float(match.group(1)))
-    assert farads == pytest.approx(part.facts["farads"], rel=0.01)
-    assert farads == pytest.approx(6 * 2e-15 * 10.15 * 8.15, rel=0.01)
+    assert farads == pytest.approx(part.facts["farads"], rel=0.01, abs=0)
+    assert farads == pytest.approx(6 * 2e-15 * 10.15 * 8.15, rel=0.01, abs=0)
+
+
+# a doubled model
+
+@pytest.fixture
+def doubled_model(monkeypatch):
+    facts = mim.model()
+    doubled = dict(facts, area_f_per_um2=2 * facts["area_f_per_um2"], perimeter_f_per_um=2 * facts["perimeter_f_per_um"])
+    monkeypatch.setattr(mim, "model", lambda: doubled)
+
+
+@pytest.mark.parametrize("comparison", [test_model_facts_come_from_the_kit, test_unit_grows_each_side_by_dw,
+                                        test_square_side_gives_the_target], ids=["facts", "unit", "square side"])
+def test_doubled_model_fails(doubled_model, comparison):
+    with pytest.raises(AssertionError):
+        comparison()
+
+
+def test_doubled_model_fails_the_simulated_value(doubled_model, tmp_path, write_capacitor):
+    # the comparison with part.facts, not a failed ngspice run
+    with pytest.raises(AssertionError, match="±"):
+        test_capacitor_simulates_at_its_value(tmp_path, write_capacitor)
 
 
 # drawn geometry
@@ -135,6 +161,20 @@ def test_both_plates_reach_met2_pads(drawn, write_capacitor, width, length, unit
     assert (capm & island).is_empty()
     assert not (layout.region("via3") & island).is_empty()
     assert layout.region("met4").count() == 1
+
+
+@pytest.mark.parametrize("width, length, units", SIZES)
+def test_one_met4_sheet_covers_every_plate(drawn, write_capacitor, width, length, units):
+    part = capacitor(width, length, ("TOP", "BOT"), units=units)
+    layout = drawn(write_capacitor(part)[0])
+    capm = layout.region("capm")
+    plates = capm.bbox()
+    sheet = layout.region("met4") - db.Region(part.pins_of("TOP")[0].box)
+    assert sheet.count() == 1
+    assert sheet.is_box()
+    assert (sheet.bbox().left, sheet.bbox().bottom, sheet.bbox().right) == (plates.left, plates.bottom, plates.right)
+    assert sheet.bbox().top > plates.top
+    assert (capm - sheet).is_empty()
 
 
 @pytest.mark.parametrize("width, length, units", SIZES)
@@ -226,9 +266,8 @@ def test_bad_targets_are_refused(farads, units, words):
 def extracted_capacitors(tmp_path_factory):
     """The built capacitor test cells, extracted with R and C by signoff extract, beside their schematics."""
     root = Path(__file__).resolve().parents[1]
-    cells = ["prim_cap_single", "prim_cap_array"]
-    extracted = extract_built(cells, tmp_path_factory.mktemp("capacitors"))
-    return {cell: (extracted[cell], root / "build" / "spice" / f"{cell}.spice") for cell in cells}
+    extracted = extract_built(CELLS, tmp_path_factory.mktemp("capacitors"))
+    return {cell: (extracted[cell], root / "build" / "spice" / f"{cell}.spice") for cell in CELLS}
 
 
 def device_lines(path):
@@ -241,7 +280,7 @@ def device_lines(path):
     return sorted(found)
 
 
-@pytest.mark.parametrize("cell", ["prim_cap_single", "prim_cap_array"])
+@pytest.mark.parametrize("cell", CELLS)
 def test_lines_take_magics_form(extracted_capacitors, cell):
     extracted, written = extracted_capacitors[cell]
     assert device_lines(written) == device_lines(extracted)
