@@ -92,7 +92,7 @@ def header(entry):
     return "\n".join(model_lines(entry) + [f".temp {entry.temp}", f".param vdd={entry.vdd}"]) + "\n"
 
 
-def run(deck, folder, minutes=10):
+def run(deck, folder):
     """Run one deck in batch mode, single-threaded, in its own folder; returns what ngspice printed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -100,12 +100,9 @@ def run(deck, folder, minutes=10):
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=60 * minutes, env=environment)
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=environment)
     except FileNotFoundError as error:
         raise SimulationError("ngspice is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"ngspice ran past {minutes} minutes in {folder}") from error
     output = done.stdout + done.stderr
     (folder / "ngspice.out").write_text(output)
     if done.returncode != 0 or re.search(r"^(Error|.*fatal)", output, re.M | re.I):
