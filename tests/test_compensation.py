@@ -100,6 +100,16 @@ def test_choice_in_both_orders():
         compensation.choose([broken])
 
 
+def test_spread_is_taken_from_the_highest_kc():
+    # 0.784 and 0.776 both round to 0.78, so the lighter 0.776 stage ranks first
+    highest = Fixed(compensation.Stage(20, 4), 0.784, 60e-15)
+    near = Fixed(compensation.Stage(18, 4), 0.776, 40e-15)
+    low = Fixed(compensation.Stage(12, 2), 0.730, 20e-15)
+    for order in ([highest, near, low], [low, near, highest]):
+        assert compensation.choose(order).stage == near.stage
+        assert [entry.stage for entry in compensation.options(order)] == [highest.stage, near.stage]
+
+
 def test_shortfall_takes_the_least_where_only_the_transimpedance_fails():
     low = {("tt", 0.0): compensation.Shape(61.7, 1e9, 0.0)}
     lower = {("tt", 0.0): compensation.Shape(61.5, 1e9, 0.0)}

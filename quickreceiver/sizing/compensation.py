@@ -340,7 +340,7 @@ def choose(screens, spread=KC_SPREAD):
     good = ranked(screens)
     if not good:
         raise ValueError("no compensation stage on the grid keeps Mc and M1 saturated within the current budget")
-    best = good[0].kc
+    best = max(entry.kc for entry in good)
     return min((entry for entry in good if entry.kc >= best - spread), key=lambda entry: (entry.load, -entry.kc))
 
 
@@ -382,7 +382,8 @@ def options(screens, count=STAGE_COUNT, spread=KC_SPREAD):
     good = ranked(screens)
     if not good:
         raise ValueError("no compensation stage on the grid keeps Mc and M1 saturated within the current budget")
-    near = [entry for entry in good if entry.kc >= good[0].kc - spread]
+    best = max(entry.kc for entry in good)
+    near = [entry for entry in good if entry.kc >= best - spread]
     return sorted(near, key=lambda entry: -entry.load)[:count]
 
 
