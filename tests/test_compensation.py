@@ -201,7 +201,6 @@ def test_kc_against_the_ac_ratio(built):
     main = model.loop(measured["tt"], _candidate, measured["tt"], 0.0)
     block = compensation.Block(main, entry, stage.rg, capacitor.unit_farads(stage.cz, stage.cz), stage.mc_fingers / 2)
     assert block.kc == pytest.approx(entry.kc, rel=0.05)
-    assert block.kc != pytest.approx(2 * entry.kc, rel=0.05)
 
 
 def test_mc_margin_at_ff_hot_lit_holds_its_bound(built):
@@ -239,8 +238,6 @@ def test_block_current_against_ngspice(built, whole):
     block = compensation.Block(main, points[("tt", 0.0)], stage.rg, capacitor.unit_farads(stage.cz, stage.cz), stage.mc_fingers / 2)
     idd = whole[0.0][0]
     assert block.current == pytest.approx(idd, rel=0.10)
-    for wrong in (2 * idd, idd / 2):
-        assert block.current != pytest.approx(wrong, rel=0.10)
 
 
 def test_mc_current_rises_with_light(whole):
@@ -273,8 +270,6 @@ def test_zero_against_the_stage_alone(built, tmp_path):
     c1 = compensation.grounded_gate(entry.m1) + capacitor.unit_farads(stage.cz, stage.cz)
     predicted = 1 / (2 * math.pi * stage.rg * c1)
     assert predicted == pytest.approx(measured_zero, rel=0.20)
-    for wrong in (2 * measured_zero, measured_zero / 2):
-        assert predicted != pytest.approx(wrong, rel=0.20)
 
 
 def test_whole_block_holds_at_ss_cold_and_ff_hot(built, tmp_path):
@@ -308,6 +303,4 @@ def test_block_noise_against_ngspice(built, tmp_path):
                       "print inoise_total", ".endc", ".end"]) + "\n"
     simulated = spice.value(spice.run(deck, tmp_path / "whole"), "inoise_total")
     predicted = block.input_noise(1e9)
-    assert predicted == pytest.approx(simulated, rel=0.30)
-    for wrong in (2 * simulated, simulated / 2):
-        assert predicted != pytest.approx(wrong, rel=0.30)
+    assert predicted == pytest.approx(simulated, rel=0.30, abs=0)

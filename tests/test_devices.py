@@ -47,8 +47,6 @@ def test_swept_gm_against_an_ac_run(swept, kind):
     reference = ac_gm(entry, kind, pairs[(kind, LENGTH)], folder / f"ac_{kind}")
     gm = table.at(kind, "gm", VOLTS)
     assert gm == pytest.approx(reference, rel=0.01, abs=0)
-    for wrong in (2 * reference, reference / 2):
-        assert gm != pytest.approx(wrong, rel=0.01, abs=0)
 
 
 def test_drawn_pair_keeps_less_gm_than_the_bare_one(tmp_path):

@@ -120,4 +120,3 @@ def body_ohms(path):
 @pytest.mark.parametrize("cell, ohms", [("prim_res_narrow", 2500.0), ("prim_res_wide", 600.0)])
 def test_extracted_bodies_hold_the_drawn_value(extracted_strings, cell, ohms):
     assert body_ohms(extracted_strings[cell]) == pytest.approx(ohms, rel=0.01, abs=0)
-    assert body_ohms(extracted_strings[cell]) != pytest.approx(2 * ohms, rel=0.01, abs=0)

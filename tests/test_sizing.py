@@ -152,7 +152,6 @@ def test_integrate_a_flat_density():
     points = [(1e6, 1e-12), (51e6, 1e-12), (101e6, 1e-12)]
     assert model.integrate(points, 101e6) == pytest.approx(1e-8, rel=1e-9, abs=0)
     assert model.integrate(points, 51e6) == pytest.approx(1e-12 * math.sqrt(50e6), rel=1e-9, abs=0)
-    assert model.integrate(points, 101e6) != pytest.approx(2e-8, rel=1e-9, abs=0)
     assert model.integrate(points, 51e6) != pytest.approx(1e-12 * math.sqrt(100e6), rel=1e-9, abs=0)
     with pytest.raises(ValueError):
         model.integrate(points, 1e5)
@@ -171,8 +170,8 @@ def test_flat_channel_and_resistor_noise_against_hand():
     found = entry.input_noise_density(1e6)
     assert found == pytest.approx(expected, rel=0.01, abs=0)
 
-    # the comparison refuses a factor of 2, the channel and Rf terms swapped, and Rf's noise without its gain
-    for wrong in (2 * expected, expected / 2, flat_noise_by_hand(2e-22, thermal), thermal + flat_noise_by_hand(0.0, 2e-22)):
+    # the comparison refuses the channel and Rf terms swapped, and Rf's noise without its gain
+    for wrong in (flat_noise_by_hand(2e-22, thermal), thermal + flat_noise_by_hand(0.0, 2e-22)):
         assert found != pytest.approx(wrong, rel=0.01, abs=0)
 
 
@@ -280,7 +279,6 @@ def test_trip_point_and_gain_against_the_extracted_cell(sized):
     for corner in ("tt", "ss_cold", "ff_hot"):
         assert predicted.box[corner].trip == pytest.approx(simulated[corner].trip, abs=0.01)
         assert predicted.box[corner].gain == pytest.approx(simulated[corner].gain, rel=0.10, abs=0)
-        assert predicted.box[corner].gain != pytest.approx(2 * simulated[corner].gain, rel=0.10, abs=0)
 
 
 @pytest.fixture(scope="module")
@@ -295,15 +293,11 @@ def optimum_split(built, sized, tmp_path_factory):
 def test_noise_at_the_optimum_split_against_ngspice(optimum_split):
     noise, _current, inoise, _idd = optimum_split
     assert noise == pytest.approx(inoise, rel=0.25, abs=0)
-    for wrong in (2 * inoise, inoise / 2):
-        assert noise != pytest.approx(wrong, rel=0.25, abs=0)
 
 
 def test_current_at_the_optimum_split_against_ngspice(optimum_split):
     _noise, current, _inoise, idd = optimum_split
     assert current == pytest.approx(idd, rel=0.15, abs=0)
-    for wrong in (2 * idd, idd / 2):
-        assert current != pytest.approx(wrong, rel=0.15, abs=0)
 
 
 def test_rf_length_from_the_kit_formula_matches_simulation(sized, tmp_path):
