@@ -127,10 +127,11 @@ def test_shortfall_takes_the_least_where_only_the_transimpedance_fails():
 def test_zero_lands_on_the_ratio_times_the_pole():
     pole = 2 * math.pi * 700e6
     entry = bias(kc=0.8)
+    entry.m1.update(cgs=9e-15, cgso=3e-15)
     for ratio in (1.0, 1.3):
         stage, c1 = compensation.place_zero(pole, compensation.Stage(10, 3, ratio=ratio), entry, 2000.0)
         assert 1 / (stage.rg * c1) == pytest.approx(ratio * pole, rel=1e-3)
-        assert c1 == pytest.approx(capacitor.unit_farads(stage.cz, stage.cz))
+        assert c1 == pytest.approx(12e-15 + capacitor.unit_farads(stage.cz, stage.cz), rel=1e-9, abs=0)
 
 
 def test_plate_never_goes_under_the_kit_least():
