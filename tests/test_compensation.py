@@ -110,6 +110,54 @@ def test_spread_is_taken_from_the_highest_kc():
         assert [entry.stage for entry in compensation.options(order)] == [highest.stage, near.stage]
 
 
+def loaded(kc, cgs):
+    entry = bias(kc=kc)
+    entry.mc.update(cgs=cgs, cgdo=2e-15)
+    return entry
+
+
+def test_screen_takes_the_least_kc_and_the_largest_load():
+    # Mc's load on X is Cgs plus Cgd taken 1 + Kc times: 40 + 1.9 * 2 and 30 + 1.7 * 2 fF
+    points = [(("tt", 0.0), loaded(0.9, 40e-15)), (("ff_hot", compensation.LIGHT), loaded(0.7, 30e-15))]
+    for order in (points, points[::-1]):
+        entry = compensation.Screen(compensation.Stage(18, 4), dict(order), [])
+        assert entry.kc == pytest.approx(0.7)
+        assert entry.load == pytest.approx(43.8e-15, rel=1e-9, abs=0)
+
+
+def test_choice_takes_the_least_bandwidth():
+    shapes = [(("tt", 0.0), compensation.Shape(63.0, 1.2e9, 0.1)), (("ss_cold", compensation.LIGHT), compensation.Shape(63.0, 0.9e9, 0.3))]
+    for order in (shapes, shapes[::-1]):
+        placement = compensation.Placement(1.1, compensation.Stage(18, 4, 1200.0, 9.0), dict(order))
+        choice = compensation.Choice(compensation.Screen(placement.stage, {}, []), 2 * math.pi * 550e6, placement, 1500.0)
+        assert choice.bandwidth == pytest.approx(0.9e9)
+
+
+def stand_in_measured():
+    """Device tables of straight lines, trip point at 0.9 V for equal finger pairs, and a segment of 100 + 300 l ohms."""
+    volts = [0.3, 0.9, 1.5]
+
+    def side(rising):
+        current = [0.0, 1e-4, 2e-4] if rising else [2e-4, 1e-4, 0.0]
+        return {"id": current, "gm": [1e-3] * 3, "gds": [0.1e-3] * 3, "cgs": [5e-15] * 3, "cgd": [1e-15] * 3,
+                "cgb": [1e-15] * 3, "cx": [2e-15] * 3}
+
+    table = devices.Table(volts, side(True), side(False))
+    corners = [spice.corner("tt"), spice.corner("ss_cold"), devices.HIGH_RESISTANCE, devices.LOW_RESISTANCE]
+    ohms = {"ss_cold_high": (120.0, 360.0), "ss_cold_low": (80.0, 240.0)}
+    return {entry.name: devices.CornerData(entry, {0.15: table}, ohms.get(entry.name, (100.0, 300.0))) for entry in corners}
+
+
+def test_fastest_takes_the_highest_input_pole():
+    measured = stand_in_measured()
+    quick = model.Candidate(0.15, 4, 4, 0, 0, 1500.0)
+    slow = model.Candidate(0.15, 4, 4, 0, 0, 2500.0)
+    poles = [model.evaluate(measured, candidate).pole_check.input_pole() for candidate in (quick, slow)]
+    assert poles[0] > 1.2 * poles[1]
+    for order in ([quick, slow], [slow, quick]):
+        assert compensation.fastest(measured, order, model.BUDGETS) == quick
+
+
 def test_shortfall_takes_the_least_where_only_the_transimpedance_fails():
     low = {("tt", 0.0): compensation.Shape(61.7, 1e9, 0.0)}
     lower = {("tt", 0.0): compensation.Shape(61.5, 1e9, 0.0)}
