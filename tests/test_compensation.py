@@ -226,6 +226,51 @@ def test_block_current_and_zero_by_hand():
     assert block.zero == pytest.approx(1 / (1500.0 * 150e-15))
 
 
+# The stage report on hand-made figures
+
+def reported(margins=(0.0636, 0.0479, 0.055), corners=("tt", "ff_hot"), lit=True):
+    noise = [(1e6, 1e-22), (1e10, 1e-22)]
+    blocks = {name: hand_block() for name in corners}
+    for block in blocks.values():
+        block.main.noise_n, block.main.noise_p = noise, noise
+    stage = compensation.Stage(18, 4, 1150.0, 9.4, 1.3)
+    points = {("tt", 0.0): hand_block().bias}
+    if lit:
+        points[("ff_hot", compensation.LIGHT)] = bias(mc_margin=0.054)
+    screened = compensation.Screen(stage, points, [])
+    shapes = {("tt", 0.0): compensation.Shape(64.3, 1.6e9, 0.1), ("ff_hot", 0.0): compensation.Shape(64.2, 1.3e9, 0.4)}
+    at_one = {("tt", 0.0): compensation.Shape(64.3, 1.4e9, 2.66), ("ff_hot", 0.0): compensation.Shape(64.2, 1.5e9, 1.2)}
+    placement = compensation.Placement(1.3, stage, shapes, at_one, [(1.0, at_one, [("peaking", "tt, 0 uA", "")] * 8), (1.3, shapes, [])])
+    choice = compensation.Choice(screened, 2 * math.pi * 552e6, placement, 1500.0)
+    main = model.Candidate(0.15, 8, 20, 2, 2, 2480.0)
+    return compensation.stage_report(choice, [(main, choice)], blocks, margins)
+
+
+def test_stage_report_gives_the_stage_its_zero_and_its_margins():
+    text = reported()
+    lines = text.splitlines()
+    assert "stage Mc 45 um, M1 10 um, worst-case Kc 0.800" in text
+    assert "  Mc  pfet_01v8 W  45.0 um  L 0.15 um  nf 18" in lines
+    assert "  Rg  res_high_po 1.41 um wide, 1150 ohm at tt in 2 segments" in lines
+    assert f"  Cz  cap_mim_m3_1 9.4 x 9.4 um, {capacitor.unit_farads(9.4, 9.4) * 1e15:.1f} fF" in lines
+    assert "moved up by z/p = 1.3" in text
+    assert "Worst peaking at z/p = 1: 2.66 dB; at z/p = 1.3: 0.40 dB." in text
+    assert any(re.fullmatch(r"\s+1.00\s+1400\s+2.66\s+8", line) for line in lines)
+    assert any(re.fullmatch(r"\s+1.30\s+1300\s+0.40\s+0", line) for line in lines)
+    assert "over 3 fixed-seed mismatch samples: 47.9 to 63.6 mV (54.0 mV without mismatch)" in text
+    assert "Saturation margin held: 50 mV" in text
+
+
+def test_stage_report_leaves_out_mismatch_without_samples():
+    assert "mismatch" not in reported(margins=())
+
+
+@pytest.mark.parametrize("changed", [dict(corners=("tt", "ff_hot", "ss_cold")), dict(corners=("ff_hot",)), dict(lit=False)])
+def test_stage_report_without_a_figure_it_prints_fails(changed):
+    with pytest.raises(KeyError):
+        reported(**changed)
+
+
 # One point each against ngspice at tt, on the built sizes
 
 @pytest.fixture(scope="module")

@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -362,3 +363,86 @@ def test_search_records_the_current_with_its_split(built):
     current = [cgs for cgs, name in refusals if name == "inverter current"]
     assert current and all(cgs is not None and cgs > 0 for cgs in current)
     assert {"inverter current", "input pole, high resistance", "real main-loop poles"} <= set(search.refusal_counts(refusals))
+
+
+# The report on hand-made figures
+
+NOISE = [(1e6, 1e-22), (1e10, 1e-22)]
+
+
+def hand_evaluation(noise=NOISE):
+    loops = {name: hand_loop(corner=name, cgs_n=40e-15, cgs_p=60e-15, noise_n=noise, noise_p=noise) for name in ("tt", "ff_hot")}
+    first = {name: hand_loop(corner=name, cx=140e-15, cgs_n=40e-15, cgs_p=60e-15, noise_n=noise, noise_p=noise) for name in ("tt", "ff_hot")}
+    check = hand_loop(corner="ss_cold", rf=1800.0)
+    return model.Evaluation(loops, first, check, check)
+
+
+def hand_runs():
+    return {name: runs.Run(name, 1.4e-3, 0.86, [67.4e-15, 100e-15], gain=3.26, tz=[65.5, 65.8], bandwidth=[0.55e9, 0.54e9],
+                           peaking=[0.0, 0.0], poles=[[complex(-3.7e9, 0), complex(-2e10, 0)]] * 2, noise=[0.07e-6, 0.071e-6])
+            for name in ("tt", "ff_hot")}
+
+
+HAND_CANDIDATE = model.Candidate(0.15, 8, 20, 2, 2, 1600.0)
+
+
+def test_paper_rows_of_26_28_and_34_against_hand():
+    rows = {figure: (source, paper, ours) for source, figure, paper, ours in report.paper_rows(hand_evaluation(), hand_runs(), HAND_CANDIDATE)}
+    omega = 2 * math.pi * 700e6
+    gf, cd = 1 / 1600, 300e-15
+
+    # (26) at B = 0 is (1 + A) / (Rf Cin)
+    gain = 10e-3 / (2e-3 + gf)
+    assert rows["input pole"][0] == "Section III, (26) with B = 0"
+    assert rows["input pole"][1] == f"{(1 + gain) / (1600 * 400e-15) / (2e9 * math.pi):.2f} GHz"
+    assert rows["input pole"][2].endswith("0.59 GHz in pz")
+
+    # (28) at B = -1: Gf + 2/3 w^2 (Cd + Cgs,Ma + Cgs,Mb)^2 (1 / 2 gm,Ma + 1 / 2 gm,Mb)
+    at_28 = gf + 2 / 3 * omega ** 2 * (cd + 100e-15) ** 2 * (1 / 10e-3 + 1 / 10e-3)
+    assert rows["noise conductance at 700 MHz"][1] == f"{at_28 * 1e3:.3f} mS at B = -1"
+
+    # (34) at B = -1 and alpha = 1, with mu_n Delta from gm,Ma / Cgs,Ma, is Gf + 16 Cd w^2 Cgs,Ma / 3 gm,Ma
+    at_34 = gf + 16 * cd * omega ** 2 * 40e-15 / (3 * 5e-3)
+    assert rows["least noise conductance at 700 MHz"][1] == f"{at_34 * 1e3:.3f} mS at B = -1"
+
+    assert rows["alpha"][1:] == ("1.00 at B = -1", "1.50 built")
+    assert rows["Cgs,Ma and Cgs,Mb"][1:] == ("150 and 150 fF", "40 and 60 fF built")
+    assert rows["transimpedance"][2] == "65.8 dBOhm"
+    assert rows["power"][2] == "2.52 mW at 1.8 V, main loop only"
+
+
+def test_paper_rows_need_the_typical_run():
+    found = hand_runs()
+    del found["tt"]
+    with pytest.raises(KeyError):
+        report.paper_rows(hand_evaluation(), found, HAND_CANDIDATE)
+
+
+COST = (0.086e-6, 0.083e-6, 3.96e-3, HAND_CANDIDATE)
+REFUSALS = [(150e-15, "inverter current"), (130e-15, "inverter current"), (120e-15, "real main-loop poles"), (90e-15, "transimpedance"),
+            (None, "trip point")]
+
+
+@pytest.mark.parametrize("refusals", [REFUSALS, REFUSALS[::-1]])
+def test_report_says_what_held_the_split_down(refusals):
+    text = report.report(HAND_CANDIDATE, hand_evaluation(), hand_runs(), refusals, COST, (4.07e-3, 0.080e-6), 351.0)
+    assert "Refused in the model, by budget: inverter current 2, real main-loop poles 1, transimpedance 1, trip point 1" in text
+    assert "Built: Cgs,Ma + Cgs,Mb = 100.0 fF" in text
+    lines = text.splitlines()
+    assert any(re.fullmatch(r"\s+inverter current\s+2 refused, the smallest at 130.0 fF", line) for line in lines)
+    assert any(re.fullmatch(r"\s+real main-loop poles\s+1 refused, the smallest at 120.0 fF", line) for line in lines)
+    assert not any("transimpedance" in line and "refused, the smallest" in line for line in lines)
+    assert "1 refusals of shapes with no trip point at tt" in text
+    assert "0.086 uA built, 0.083 uA at the optimum split (cost +4 %)" in text
+    assert "0.080 uA to 700 MHz and 4.07 mA" in text
+    assert "Section III.A, (34)" in text
+
+
+def test_report_without_refusals_leaves_their_lines_out():
+    text = report.report(HAND_CANDIDATE, hand_evaluation(), hand_runs(), [], COST, (4.07e-3, 0.080e-6), 351.0)
+    assert "Refused" not in text and "refused" not in text
+
+
+def test_report_without_device_noise_fails():
+    with pytest.raises(ValueError, match="noise"):
+        report.report(HAND_CANDIDATE, hand_evaluation(noise=[]), hand_runs(), REFUSALS, COST, (4.07e-3, 0.080e-6), 351.0)

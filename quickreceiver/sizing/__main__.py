@@ -25,7 +25,7 @@ def main(argv=None):
     start = time.time()
     try:
         measured = measure(out / "sizing")
-        main_loop, choice, joint, history = size_together(measured, out / "sizing" / "together", BUDGETS, search)
+        main_loop, choice, joint, history, refusals = size_together(measured, out / "sizing" / "together", BUDGETS, search)
         candidate, runs, failures = settle(main_loop, measured, out / "sizing", joint)
         if failures:
             raise ValueError(f"{candidate} breaks in simulation: {failures}")
@@ -48,7 +48,7 @@ def main(argv=None):
     written.update(stage_sizes(choice.placement.stage))
     written["figures"] = predicted(block)
     (out / "sizes.json").write_text(json.dumps(written, indent=2) + "\n")
-    text = report(candidate, evaluation, runs, [], cost, split, time.time() - start)
+    text = report(candidate, evaluation, runs, refusals, cost, split, time.time() - start)
     text += stage_report(choice, history, block, margins)
     (out / "sizing.txt").write_text(text)
     print(text, end="")

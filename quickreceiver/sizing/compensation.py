@@ -423,7 +423,8 @@ def shortfall(tried):
 
 
 def size_together(measured, folder, budgets, search):
-    """The main loop and the compensation stage, each sized on the other, until the main loop stops changing.
+    """The main loop and the compensation stage, each sized on the other, until the main loop stops changing, with
+    the refusals of the last search of the main loop.
 
     Where a stage holds every budget but the transimpedance, the main loop's transimpedance budget grows by
     the shortfall and the round is run again.
@@ -434,7 +435,8 @@ def size_together(measured, folder, budgets, search):
     chosen = choose(screen(main_subcircuit(passing[0], measured), folder / "start"))
     extra = 0.0
     joint = joint_budgets(budgets, chosen, extra)
-    main = fastest(measured, require(search(measured, joint)[0]), joint)
+    passing, refusals = search(measured, joint)
+    main = fastest(measured, require(passing), joint)
     history = []
     for attempt in range(ATTEMPTS):
         best, _screens, tried = best_placement(measured, main, folder / f"round{attempt}")
@@ -455,13 +457,14 @@ def size_together(measured, folder, budgets, search):
         joint = joint_budgets(budgets, chosen, extra)
         # the main loop is kept while it still holds its budgets with this stage's load on X and its gain
         if not check_budgets(evaluate(measured, main, joint), joint):
-            return main, best, joint, history
-        main = fastest(measured, require(search(measured, joint)[0]), joint)
+            return main, best, joint, history, refusals
+        passing, refusals = search(measured, joint)
+        main = fastest(measured, require(passing), joint)
     best, _screens, tried = best_placement(measured, main, folder / "final")
     if best is None:
         raise ValueError(f"no compensation stage holds every budget for z/p up to {RATIOS[-1]} on {main}")
     history.append((main, best))
-    return main, best, joint_budgets(budgets, best.screen, extra), history
+    return main, best, joint_budgets(budgets, best.screen, extra), history, refusals
 
 
 def require(passing):
