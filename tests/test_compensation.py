@@ -271,6 +271,40 @@ def test_stage_report_without_a_figure_it_prints_fails(changed):
         reported(**changed)
 
 
+# Mismatch samples
+
+def test_mismatch_deck_carries_the_switch_and_the_seed():
+    deck = compensation.bias_deck(spice.corner("ff_hot"), "* main loop", [compensation.Stage(18, 4)], compensation.LIGHT)
+    lines = compensation.with_mismatch(deck, 7).splitlines()
+    switch = lines.index(".param MC_MM_SWITCH=1")
+    assert lines[switch + 1] == ".option seed=7"
+    models = [index for index, line in enumerate(lines) if line.startswith((".include", ".lib"))]
+    assert models and max(models) < switch < lines.index(".temp 125")
+    assert lines[:switch] + lines[switch + 2:] == deck.splitlines()
+
+
+@pytest.mark.parametrize("deck", ["* bias\n.include models.spice\nV1 a 0 1\n.end\n", "* bias\n* .temp 27\nV1 a 0 1\n.end\n", ""])
+def test_mismatch_deck_without_a_temp_line_fails(deck):
+    with pytest.raises(ValueError, match=".temp"):
+        compensation.with_mismatch(deck, 7)
+
+
+def test_mismatch_margins_take_each_seed_and_fail_when_every_sample_agrees(monkeypatch, tmp_path):
+    monkeypatch.setattr(compensation.spice, "run", lambda deck, folder: deck)
+
+    def by_seed(output, index):
+        seed = int(re.search(r"^\.option seed=(\d+)$", output, re.M).group(1))
+        return bias(mc_margin=0.05 + seed * 1e-3)
+
+    monkeypatch.setattr(compensation, "read_bias", by_seed)
+    stage = compensation.Stage(18, 4)
+    margins = compensation.mismatch_margins("* main loop", stage, tmp_path, seeds=(3, 1, 2))
+    assert margins == pytest.approx([0.053, 0.051, 0.052])
+    monkeypatch.setattr(compensation, "read_bias", lambda output, index: bias(mc_margin=0.054))
+    with pytest.raises(RuntimeError, match="mismatch was not on"):
+        compensation.mismatch_margins("* main loop", stage, tmp_path, seeds=(3, 1, 2))
+
+
 # One point each against ngspice at tt, on the built sizes
 
 @pytest.fixture(scope="module")

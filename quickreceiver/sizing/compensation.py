@@ -641,6 +641,20 @@ def stage_report(choice, history, blocks, margins=()):
     return "\n".join(lines) + "\n"
 
 
+def with_mismatch(deck, seed):
+    """The deck with the kit's device mismatch on and ngspice's seed fixed, both set just after the model sections.
+
+    The kit's sections hold MC_MM_SWITCH at 0 and a later .param wins, so the switch goes ahead of the deck's
+    .temp line, which follows the models. A deck without one fails rather than run every sample nominal.
+    """
+    lines = deck.splitlines()
+    where = next((index for index, line in enumerate(lines) if line.split()[:1] == [".temp"]), None)
+    if where is None:
+        raise ValueError("the deck has no .temp line after its models, so mismatch cannot be switched on")
+    lines[where:where] = [".param MC_MM_SWITCH=1", f".option seed={seed}"]
+    return "\n".join(lines) + "\n"
+
+
 def mismatch_margins(main_text, stage, folder, entry=None, light=LIGHT, seeds=MISMATCH_SEEDS):
     """Mc's margin in fixed-seed samples of the kit's device mismatch, at ff, 125 C with light unless told.
 
@@ -649,9 +663,11 @@ def mismatch_margins(main_text, stage, folder, entry=None, light=LIGHT, seeds=MI
     entry = entry or spice.corner("ff_hot")
 
     def one(seed):
-        deck = bias_deck(entry, main_text, [stage], light)
-        # the kit's sections hold MC_MM_SWITCH at 0, and a later .param wins
-        deck = deck.replace(".temp", f".param MC_MM_SWITCH=1\n.option seed={seed}\n.temp", 1)
+        deck = with_mismatch(bias_deck(entry, main_text, [stage], light), seed)
         return read_bias(spice.run(deck, folder / f"seed{seed}"), 0).mc_margin
 
-    return parallel(one, list(seeds))
+    margins = parallel(one, list(seeds))
+    # samples that all agree mean the switch did not reach the models
+    if len(margins) > 1 and len(set(margins)) == 1:
+        raise RuntimeError(f"every mismatch sample gave Mc's margin of {margins[0] * 1e3:.1f} mV, so mismatch was not on")
+    return margins
