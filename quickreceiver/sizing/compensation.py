@@ -340,7 +340,7 @@ def choose(screens, spread=KC_SPREAD):
     good = ranked(screens)
     if not good:
         raise ValueError("no compensation stage on the grid keeps Mc and M1 saturated within the current budget")
-    best = good[0].kc
+    best = max(entry.kc for entry in good)
     return min((entry for entry in good if entry.kc >= best - spread), key=lambda entry: (entry.load, -entry.kc))
 
 
@@ -382,7 +382,8 @@ def options(screens, count=STAGE_COUNT, spread=KC_SPREAD):
     good = ranked(screens)
     if not good:
         raise ValueError("no compensation stage on the grid keeps Mc and M1 saturated within the current budget")
-    near = [entry for entry in good if entry.kc >= good[0].kc - spread]
+    best = max(entry.kc for entry in good)
+    near = [entry for entry in good if entry.kc >= best - spread]
     return sorted(near, key=lambda entry: -entry.load)[:count]
 
 
@@ -422,7 +423,8 @@ def shortfall(tried):
 
 
 def size_together(measured, folder, budgets, search):
-    """The main loop and the compensation stage, each sized on the other, until the main loop stops changing.
+    """The main loop and the compensation stage, each sized on the other, until the main loop stops changing, with
+    the refusals of the last search of the main loop.
 
     Where a stage holds every budget but the transimpedance, the main loop's transimpedance budget grows by
     the shortfall and the round is run again.
@@ -433,7 +435,8 @@ def size_together(measured, folder, budgets, search):
     chosen = choose(screen(main_subcircuit(passing[0], measured), folder / "start"))
     extra = 0.0
     joint = joint_budgets(budgets, chosen, extra)
-    main = fastest(measured, require(search(measured, joint)[0]), joint)
+    passing, refusals = search(measured, joint)
+    main = fastest(measured, require(passing), joint)
     history = []
     for attempt in range(ATTEMPTS):
         best, _screens, tried = best_placement(measured, main, folder / f"round{attempt}")
@@ -454,13 +457,14 @@ def size_together(measured, folder, budgets, search):
         joint = joint_budgets(budgets, chosen, extra)
         # the main loop is kept while it still holds its budgets with this stage's load on X and its gain
         if not check_budgets(evaluate(measured, main, joint), joint):
-            return main, best, joint, history
-        main = fastest(measured, require(search(measured, joint)[0]), joint)
+            return main, best, joint, history, refusals
+        passing, refusals = search(measured, joint)
+        main = fastest(measured, require(passing), joint)
     best, _screens, tried = best_placement(measured, main, folder / "final")
     if best is None:
         raise ValueError(f"no compensation stage holds every budget for z/p up to {RATIOS[-1]} on {main}")
     history.append((main, best))
-    return main, best, joint_budgets(budgets, best.screen, extra), history
+    return main, best, joint_budgets(budgets, best.screen, extra), history, refusals
 
 
 def require(passing):
@@ -637,6 +641,20 @@ def stage_report(choice, history, blocks, margins=()):
     return "\n".join(lines) + "\n"
 
 
+def with_mismatch(deck, seed):
+    """The deck with the kit's device mismatch on and ngspice's seed fixed, both set just after the model sections.
+
+    The kit's sections hold MC_MM_SWITCH at 0 and a later .param wins, so the switch goes ahead of the deck's
+    .temp line, which follows the models. A deck without one fails rather than run every sample nominal.
+    """
+    lines = deck.splitlines()
+    where = next((index for index, line in enumerate(lines) if line.split()[:1] == [".temp"]), None)
+    if where is None:
+        raise ValueError("the deck has no .temp line after its models, so mismatch cannot be switched on")
+    lines[where:where] = [".param MC_MM_SWITCH=1", f".option seed={seed}"]
+    return "\n".join(lines) + "\n"
+
+
 def mismatch_margins(main_text, stage, folder, entry=None, light=LIGHT, seeds=MISMATCH_SEEDS):
     """Mc's margin in fixed-seed samples of the kit's device mismatch, at ff, 125 C with light unless told.
 
@@ -645,9 +663,11 @@ def mismatch_margins(main_text, stage, folder, entry=None, light=LIGHT, seeds=MI
     entry = entry or spice.corner("ff_hot")
 
     def one(seed):
-        deck = bias_deck(entry, main_text, [stage], light)
-        # the kit's sections hold MC_MM_SWITCH at 0, and a later .param wins
-        deck = deck.replace(".temp", f".param MC_MM_SWITCH=1\n.option seed={seed}\n.temp", 1)
+        deck = with_mismatch(bias_deck(entry, main_text, [stage], light), seed)
         return read_bias(spice.run(deck, folder / f"seed{seed}"), 0).mc_margin
 
-    return parallel(one, list(seeds))
+    margins = parallel(one, list(seeds))
+    # samples that all agree mean the switch did not reach the models
+    if len(margins) > 1 and len(set(margins)) == 1:
+        raise RuntimeError(f"every mismatch sample gave Mc's margin of {margins[0] * 1e3:.1f} mV, so mismatch was not on")
+    return margins
