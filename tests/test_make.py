@@ -9,8 +9,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 # what the box TIA's drawn netlist is written by, which the sizing simulates
 DRAWN = ["quickreceiver/cells/box_tia.py", "quickreceiver/cell.py", "quickreceiver/mosfet.py", "quickreceiver/netlist.py",
-         "quickreceiver/resistor.py", "quickreceiver/router.py", "quickreceiver/guard_ring.py", "quickreceiver/tech.py",
-         "quickreceiver/cells/pair.py", "quickreceiver/extract.py"]
+         "quickreceiver/resistor.py", "quickreceiver/capacitor.py", "quickreceiver/router.py", "quickreceiver/guard_ring.py",
+         "quickreceiver/tech.py", "quickreceiver/cells/pair.py", "quickreceiver/extract.py"]
 
 
 def test_signoff_missing_from_path_fails(tmp_path):
