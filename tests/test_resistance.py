@@ -13,6 +13,10 @@ PAIR = CASES / "resistance_pair.spice"
 SWAPPED = CASES / "resistance_pair_swapped.spice"
 SCHEMATIC = CASES / "resistance_pair_schematic.spice"
 C_ONLY = CASES / "resistance_c_only.spice"
+STRINGS = CASES / "resistance_strings.spice"
+STRINGS_SCHEMATIC = CASES / "resistance_strings_schematic.spice"
+THREE = CASES / "resistance_strings_three.spice"
+THREE_SCHEMATIC = CASES / "resistance_strings_three_schematic.spice"
 
 
 def parallel(*ohms):
@@ -118,6 +122,28 @@ def test_device_missing_from_the_schematic_is_said_so(tmp_path):
     groups = {terminal.device: terminal.group for _, terminal in
               resistance.terminals(resistance.load(PAIR), schematic)}
     assert groups == {"X1": "Ma", "X2": "not in the schematic", "X3": "dummy"}
+
+
+def groups_of(path, schematic):
+    return {terminal.device: terminal.group for _, terminal in resistance.terminals(resistance.load(path), schematic)}
+
+
+def test_string_segments_are_named_each_by_its_own_instance():
+    assert groups_of(STRINGS, STRINGS_SCHEMATIC) == {
+        "X1": "Rf_0", "X2": "Rf_1", "X3": "Ma", "X4": "Mc", "X5": "Mc", "X6": "Rg_0", "X7": "Rg_1", "X8": "M1", "X9": "Cz"}
+
+
+def test_internal_nets_match_whatever_their_case(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(STRINGS_SCHEMATIC.read_text().replace(" X ", " x ").replace(" G1 ", " g1 "))
+    assert groups_of(STRINGS, schematic) == groups_of(STRINGS, STRINGS_SCHEMATIC)
+
+
+@pytest.mark.xfail(strict=True, reason="the middle segments of two strings of three join only nets that are named "
+                                       "differently in the two netlists, so the study cannot tell Rf_1 from Rg_1")
+def test_middle_segments_of_two_long_strings_are_told_apart():
+    groups = groups_of(THREE, THREE_SCHEMATIC)
+    assert (groups["X2"], groups["X5"]) == ("Rf_1", "Rg_1")
 
 
 def test_dummy_is_found_without_a_schematic():

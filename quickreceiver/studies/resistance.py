@@ -203,19 +203,27 @@ def together(resistors, pin, targets):
     return between(resistors, [pin], targets)
 
 
-def schematic_groups(path, ports):
-    """Schematic instances by (model, gate, body, drain and source), named without their finger index."""
+def schematic_groups(path, nets):
+    """Schematic instances by what they join, with the names that nets share with the extracted nets.
+
+    Fingers and array units are named without their index, and resistor segments with it, because a string's
+    segments are in series.
+    """
     _, _, devices = read(path)
+    # SPICE names are case-insensitive, so the extraction's x is the schematic's X.
+    shared = {node.casefold() for device in devices for node in device.nodes} & {net.casefold() for net in nets}
     groups = defaultdict(set)
     for device in devices:
-        name = re.sub(r"_\d+$", "", device.name[1:] if device.name[:1] in "xX" else device.name)
-        groups[signature(device, lambda node: node, ports)].add(name)
-    return groups
+        name = device.name[1:] if device.name[:1] in "xX" else device.name
+        if "end" not in terminal_names(device):
+            name = re.sub(r"_\d+$", "", name)
+        groups[signature(device, lambda node: node, shared)].add(name)
+    return groups, shared
 
 
-def signature(device, net_of, ports):
-    """What a device joins, alike in the schematic and the extraction: nets that are not ports count only by kind."""
-    nets = [net_of(node) if net_of(node) in ports else "" for node in device.nodes]
+def signature(device, net_of, shared):
+    """What a device joins, alike in the schematic and the extraction: nets not named alike in both count only by kind."""
+    nets = [net_of(node).casefold() if net_of(node).casefold() in shared else "" for node in device.nodes]
     if terminal_names(device)[1:2] == ["gate"]:
         return device.model, nets[1], nets[3], frozenset(nets[0:3:2])
     return device.model, frozenset(nets)
@@ -252,10 +260,10 @@ def load(path):
 
 def terminals(extraction, schematic=None):
     """Every device terminal as (net, Terminal with its group), resistance not yet solved."""
-    groups = schematic_groups(schematic, extraction.ports) if schematic else {}
+    groups, shared = schematic_groups(schematic, set(extraction.net_of.values())) if schematic else ({}, set())
     found = []
     for device in extraction.devices:
-        group = "/".join(sorted(groups.get(signature(device, extraction.net_of.get, extraction.ports), ())))
+        group = "/".join(sorted(groups.get(signature(device, extraction.net_of.get, shared), ())))
         if len({extraction.net_of[node] for node in device.nodes}) == 1:
             group = "dummy"
         elif groups and not group:
