@@ -151,6 +151,52 @@ def test_dummy_is_found_without_a_schematic():
     assert groups == {"X1": "", "X2": "", "X3": "dummy"}
 
 
+# nets without a pin
+
+def measured(path, net, kind):
+    terminals, joined = resistance.study(path, STRINGS_SCHEMATIC)[net][kind]
+    return {terminal.device: terminal.ohms for terminal in terminals}, joined
+
+
+def test_net_without_a_pin_is_measured_from_its_diffusions():
+    assert list(resistance.study(STRINGS)["x"]) == ["end", "gate"]
+    assert measured(STRINGS, "x", "end") == ({"X2": pytest.approx(40, rel=1e-9)}, pytest.approx(40, rel=1e-9))
+    gates, joined = measured(STRINGS, "x", "gate")
+    assert gates == {"X4": pytest.approx(730, rel=1e-9), "X5": pytest.approx(630, rel=1e-9)}
+    assert joined == pytest.approx(30 + parallel(700, 600), rel=1e-9)
+
+
+def test_diffusions_are_taken_before_resistor_ends_in_either_order(tmp_path):
+    line = "X3 x__d IN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15\n"
+    text = STRINGS.read_text().replace(line, "")
+    path = tmp_path / "reordered.spice"
+    path.write_text(text.replace("Rw0 FB", line + "Rw0 FB"))
+    assert measured(path, "x", "end") == measured(STRINGS, "x", "end")
+    assert measured(path, "x", "gate") == measured(STRINGS, "x", "gate")
+
+
+def test_net_without_a_pin_or_diffusion_is_measured_from_its_resistor_end():
+    assert list(resistance.study(STRINGS)["g1"]) == ["gate", "t1"]
+    assert measured(STRINGS, "g1", "gate") == ({"X8": pytest.approx(515, rel=1e-9)}, pytest.approx(515, rel=1e-9))
+    assert measured(STRINGS, "g1", "t1") == ({"X9": pytest.approx(40, rel=1e-9)}, pytest.approx(40, rel=1e-9))
+
+
+def test_joint_between_segments_is_a_path_between_them():
+    assert "net_0_1" not in resistance.study(STRINGS)
+    assert resistance.paths(STRINGS, STRINGS_SCHEMATIC) == [
+        ("net_0_1", "Rf_0", "Rf_1", pytest.approx(20, rel=1e-9)), ("net_0_2", "Rg_0", "Rg_1", pytest.approx(12, rel=1e-9)),
+        ("x", "Ma", "Rf_1", pytest.approx(40, rel=1e-9))]
+
+
+def test_printed_table_says_what_a_net_without_a_pin_is_measured_from(capsys):
+    assert resistance.main([str(STRINGS), "--schematic", str(STRINGS_SCHEMATIC)]) == 0
+    printed = capsys.readouterr().out
+    assert "| x | gate | 2 | 730.0 | X4 (Mc) | 680.0 | 630.0 | X5 (Mc) |" in printed
+    assert "| x | diffusion |" not in printed
+    assert "A net without a pin is measured from its diffusions joined" in printed
+    assert "| net_0_1 | Rf_0 | Rf_1 | 20.00 |" in printed
+
+
 # refused netlists
 
 def refused(path, words, capsys, schematic=None):
@@ -198,6 +244,20 @@ def test_netlist_of_comments_only_fails(tmp_path, capsys):
 
 def test_wiring_without_a_pin_fails(tmp_path, capsys):
     refused(broken(tmp_path, "Rw0 OUT OUT__n1", "Rw0 OUT__p OUT__n1"), "net OUT has wiring but no pin node", capsys)
+
+
+def test_net_without_a_pin_diffusion_or_resistor_end_fails(tmp_path, capsys):
+    path = broken(tmp_path, "X7 net_0_2__b g1__r", "X7 net_0_2__b VSS", STRINGS)
+    refused(path, "net g1 has wiring but no pin, diffusion or resistor end to measure from", capsys)
+
+
+def test_diffusion_cut_off_from_the_others_fails(tmp_path, capsys):
+    path = broken(tmp_path, ".ends", "X10 x__e IN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15\nRw10 x__e x__f 5\n.ends", STRINGS)
+    refused(path, "x__e not wired to x__d", capsys)
+
+
+def test_terminal_cut_off_from_the_diffusions_fails(tmp_path, capsys):
+    refused(broken(tmp_path, "Rw5 x__n1 x__g 600\n", "", STRINGS), r"x__g not wired to the diffusions of x", capsys)
 
 
 def test_ports_joined_by_wiring_fail(tmp_path, capsys):

@@ -21,6 +21,8 @@ NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf
 # terminal kinds in the order of each kit subcircuit's nodes
 TERMINALS = {"nfet": ("diffusion", "gate", "diffusion", "body"), "pfet": ("diffusion", "gate", "diffusion", "body"),
              "res": ("end", "end", "body")}
+# what a net without a pin is measured from, the first kind it holds
+DRIVES = {"diffusion": "diffusions", "end": "resistor ends"}
 
 
 class NetlistError(ValueError):
@@ -188,19 +190,20 @@ def effective(resistors, pin, targets):
     return found
 
 
+def merged(resistors, nodes, name):
+    """The network with nodes joined into one node called name."""
+    nodes = set(nodes)
+    renamed = [(name if a in nodes else a, name if b in nodes else b, ohms) for a, b, ohms in resistors]
+    return [entry for entry in renamed if entry[0] != entry[1]]
+
+
 def between(resistors, first, second):
     """Resistance between the nodes of first all joined and those of second all joined."""
     first, second = set(first), set(second)
     if first & second:
         return 0.0
-    names = {node: "<first>" for node in first} | {node: "<second>" for node in second}
-    renamed = [(names.get(a, a), names.get(b, b), ohms) for a, b, ohms in resistors]
-    return effective([entry for entry in renamed if entry[0] != entry[1]], "<first>", ["<second>"])["<second>"]
-
-
-def together(resistors, pin, targets):
-    """Resistance between pin and the targets all joined into one node."""
-    return between(resistors, [pin], targets)
+    joined = merged(merged(resistors, first, "<first>"), second, "<second>")
+    return effective(joined, "<first>", ["<second>"])["<second>"]
 
 
 def schematic_groups(path, nets):
@@ -273,8 +276,35 @@ def terminals(extraction, schematic=None):
     return found
 
 
+def origin(extraction, net, entries):
+    """(kind, nodes) that net is measured from: its pin (kind None), or else all its diffusions or all its resistor ends."""
+    if net in extraction.ports:
+        if extraction.pins[net] is None:
+            raise NetlistError(f"net {net} has wiring but no pin node to measure from")
+        return None, [extraction.pins[net]]
+
+    # Magic names a net without a port at one of its nodes, often a gate finger, so we measure from its drivers instead.
+    kind = next((kind for kind in DRIVES if any(terminal.terminal == kind for terminal in entries)), None)
+    if kind is None:
+        raise NetlistError(f"net {net} has wiring but no pin, diffusion or resistor end to measure from")
+    nodes = sorted({terminal.node for terminal in entries if terminal.terminal == kind})
+
+    # joined drivers must be wired together already
+    wiring = extraction.wiring(net)
+    everything = {node for entry in wiring for node in entry[:2]} | set(nodes)
+    piece = next(members for members in components(wiring, everything) if nodes[0] in members)
+    cut = sorted(set(nodes) - piece)
+    if cut:
+        raise NetlistError(f"{', '.join(cut)} not wired to {nodes[0]}")
+    return kind, nodes
+
+
 def study(path, schematic=None):
-    """{net: {terminal kind: ([Terminal], ohms to them all joined)}} for every net that holds a resistor."""
+    """{net: {terminal kind: ([Terminal], ohms to them all joined)}} for every net that holds a resistor.
+
+    A net without a pin is measured from its diffusions joined, or where it has none from its resistor ends joined,
+    and those terminals are left out.
+    """
     extraction = load(path)
     by_net = defaultdict(list)
     for net, terminal in terminals(extraction, schematic):
@@ -285,27 +315,29 @@ def study(path, schematic=None):
         wiring = extraction.wiring(net)
         if not wiring:
             continue
-        pin = extraction.pins[net]
-        if pin is None:
-            raise NetlistError(f"net {net} has wiring but no pin node to measure from")
-        solved = effective(wiring, pin, [terminal.node for terminal in entries])
+        kind, nodes = origin(extraction, net, entries)
+        source = nodes[0] if kind is None else f"the {DRIVES[kind]} of {net}"
+        measured = [terminal for terminal in entries if terminal.terminal != kind]
+        targets = [source if terminal.node in nodes else terminal.node for terminal in measured]
+        solved = effective(merged(wiring, nodes, source), source, targets)
         kinds = defaultdict(list)
-        for terminal in entries:
-            kinds[terminal.terminal].append(replace(terminal, ohms=solved[terminal.node]))
-        results[net] = {kind: (found, together(wiring, pin, [item.node for item in found]))
-                        for kind, found in sorted(kinds.items())}
+        for terminal, target in zip(measured, targets):
+            kinds[terminal.terminal].append(replace(terminal, ohms=solved[target]))
+        if kinds:
+            results[net] = {kind: (found, between(wiring, nodes, [item.node for item in found]))
+                            for kind, found in sorted(kinds.items())}
     return results
 
 
 def paths(path, schematic):
-    """(net, group, group, ohms) for each two device groups whose diffusions share a net, each group's joined.
+    """(net, group, group, ohms) for each two device groups whose diffusions or resistor ends share a net, each joined.
 
-    On OUT, Ma to Mb is the path of the inverter's own current.
+    Ma to Mb is the path of the inverter's own current, and Rf_0 to Rf_1 the wiring between two segments of Rf.
     """
     extraction = load(path)
     nodes = defaultdict(lambda: defaultdict(list))
     for net, terminal in terminals(extraction, schematic):
-        if terminal.terminal == "diffusion" and terminal.group not in ("", "dummy", "not in the schematic"):
+        if terminal.terminal in DRIVES and terminal.group not in ("", "dummy", "not in the schematic"):
             nodes[net][terminal.group].append(terminal.node)
     rows = []
     for net in sorted(nodes):
@@ -354,8 +386,10 @@ def main(argv=None):
         print(f"resistance: {arguments.netlist} holds no wiring resistance; extract it with parasitics = \"rc\"", file=sys.stderr)
         return 1
     print(table(results), end="")
+    print("\nA net without a pin is measured from its diffusions joined, or where it has none from its resistor ends "
+          "joined, and those terminals have no row.")
     if arguments.schematic:
-        print("\nBetween the diffusions of device groups on one net, each group's joined\n")
+        print("\nBetween the diffusions and resistor ends of device groups on one net, each group's joined\n")
         print(path_table(paths(arguments.netlist, arguments.schematic)), end="")
     return 0
 
