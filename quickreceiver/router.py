@@ -253,13 +253,16 @@ def drawn_groups(shapes, pins, net):
 
     for first, second in itertools.combinations(range(len(pieces)), 2):
         a, b = pieces[first], pieces[second]
-        if a.layer == b.layer:
-            joined = relation(a.box, b.box) == "touch"
-        else:
-            common = a.box & b.box
-            joined = not common.empty() and any(cut.inside(common) for cut in cuts)
-        if joined:
+        if a.layer == b.layer and relation(a.box, b.box) == "touch":
             parent[root(first)] = root(second)
+
+    # A cut can sit across two touching boxes, so it joins every piece over it once each layer covers it whole.
+    for cut in cuts:
+        over = [index for index, piece in enumerate(pieces) if piece.box.overlaps(cut)]
+        metal = {layer: db.Region([pieces[index].box for index in over if pieces[index].layer == layer]) for layer in LAYERS}
+        if all((db.Region(cut) - metal[layer]).is_empty() for layer in LAYERS):
+            for index in over:
+                parent[root(index)] = root(over[0])
 
     # A group's pins are joined already, so every piece that holds one of them counts as one piece.
     held = defaultdict(set)

@@ -181,3 +181,28 @@ def test_via1_inside_both_pads_joins_them():
 @pytest.mark.parametrize("cut", [None, box(455, 225, 605, 375), box(295, 225, 445, 375)])
 def test_pads_without_a_via1_inside_both_stay_apart(cut):
     assert len(set(stacked(cut).values())) == 2
+
+
+def spanned(cut, gap=0, order=1, lower="met1"):
+    """A via1 cut across two met1 boxes that meet at x = 300, gap nm apart, under one met2 pad, or the layers swapped."""
+    upper = "met2" if lower == "met1" else "met1"
+    halves = [Shape(lower, box(0, 0, 300, 600), "A"), Shape(lower, box(300 + gap, 0, 600, 600), "A")][::order]
+    high, high_pin = pad("A", 200, 0, "high", layer=upper)
+    low_pin = Pin("A", lower, box(0, 0, 300, 600), "low")
+    return drawn_groups(halves + [high, Shape("via", cut)], [low_pin, high_pin], "A")
+
+
+@pytest.mark.parametrize("lower", ["met1", "met2"])
+@pytest.mark.parametrize("order", [1, -1])
+def test_via1_across_two_touching_boxes_joins_them(order, lower):
+    assert len(set(spanned(box(225, 225, 375, 375), order=order, lower=lower).values())) == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_via1_across_two_boxes_with_a_gap_leaves_them_apart(order):
+    assert len(set(spanned(box(225, 225, 375, 375), gap=tech.GRID, order=order).values())) == 2
+
+
+@pytest.mark.parametrize("cut", [box(455, 225, 605, 375), box(195, 225, 345, 375)])
+def test_via1_just_past_an_edge_leaves_the_layers_apart(cut):
+    assert len(set(spanned(cut).values())) == 2
