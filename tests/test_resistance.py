@@ -283,12 +283,21 @@ def test_capacitance_only_extraction_fails(capsys):
 
 # box TIA as drawn
 
-@pytest.fixture(scope="module")
-def box(tmp_path_factory):
-    sizes = build.read_sizes(CASES / "sizes_example.json")
+def drawn(tmp_path_factory, name):
+    sizes = build.read_sizes(CASES / name)
     folder = tmp_path_factory.mktemp("box_tia")
     extracted = extract.extract([box_tia.build(sizes)], folder)["box_tia"]
     return sizes, extracted, folder / "spice" / "box_tia.spice"
+
+
+@pytest.fixture(scope="module")
+def box(tmp_path_factory):
+    return drawn(tmp_path_factory, "sizes_example.json")
+
+
+@pytest.fixture(scope="module")
+def whole(tmp_path_factory):
+    return drawn(tmp_path_factory, "sizes_whole.json")
 
 
 def test_box_tia_inverter_current_path_is_short(box):
@@ -305,3 +314,18 @@ def test_box_tia_finds_every_gate_on_in(box):
     assert sorted(set(groups)) == ["Ma", "Mb"]
     assert groups.count("Ma") == sizes["Ma"]["nf"] and groups.count("Mb") == sizes["Mb"]["nf"]
     assert all(math.isfinite(terminal.ohms) and terminal.ohms > joined > 0 for terminal in gates)
+
+
+def test_whole_box_tia_names_each_resistor_segment(whole):
+    _, extracted, schematic = whole
+    found = resistance.terminals(resistance.load(extracted), schematic)
+    assert {terminal.group for _, terminal in found if terminal.terminal == "end"} == {"Rf_0", "Rf_1", "Rg_0", "Rg_1", "dummy"}
+
+
+def test_whole_box_tia_measures_x_and_g1_from_their_drivers(whole):
+    _, extracted, schematic = whole
+    results = {net.casefold(): kinds for net, kinds in resistance.study(extracted, schematic).items()}
+    assert list(results["x"]) == ["end", "gate"]
+    assert list(results["g1"]) == ["gate", "t1"]
+    gates = results["x"]["gate"][0] + results["g1"]["gate"][0]
+    assert all(math.isfinite(terminal.ohms) and terminal.ohms > 0 for terminal in gates)
