@@ -239,6 +239,13 @@ def wires_of(grid, net, used_nodes, used_edges, vias):
     return wires
 
 
+def covering(pieces, area, layer):
+    """Indices of the pieces on layer over area when together they cover it whole, else none."""
+    over = [index for index, piece in enumerate(pieces) if piece.layer == layer and piece.box.overlaps(area)]
+    metal = db.Region([pieces[index].box for index in over])
+    return over if (db.Region(area) - metal).is_empty() else []
+
+
 def drawn_groups(shapes, pins, net):
     """Each pin group of net mapped to one name for all the groups that drawn met1, met2 and via1 already join."""
     pieces = [shape for shape in shapes if shape.net == net and shape.layer in LAYERS]
@@ -258,17 +265,16 @@ def drawn_groups(shapes, pins, net):
 
     # A cut can sit across two touching boxes, so it joins every piece over it once each layer covers it whole.
     for cut in cuts:
-        over = [index for index, piece in enumerate(pieces) if piece.box.overlaps(cut)]
-        metal = {layer: db.Region([pieces[index].box for index in over if pieces[index].layer == layer]) for layer in LAYERS}
-        if all((db.Region(cut) - metal[layer]).is_empty() for layer in LAYERS):
-            for index in over:
-                parent[root(index)] = root(over[0])
+        lower, upper = (covering(pieces, cut, layer) for layer in LAYERS)
+        if lower and upper:
+            for index in lower + upper:
+                parent[root(index)] = root(lower[0])
 
     # A group's pins are joined already, so every piece that holds one of them counts as one piece.
     held = defaultdict(set)
     for pin in pins:
         if pin.net == net and pin.through:
-            held[pin.group] |= {index for index, piece in enumerate(pieces) if piece.layer == pin.layer and pin.box.inside(piece.box)}
+            held[pin.group] |= set(covering(pieces, pin.box, pin.layer))
     for indices in held.values():
         for index in indices:
             parent[root(index)] = root(min(indices))

@@ -206,3 +206,21 @@ def test_via1_across_two_boxes_with_a_gap_leaves_them_apart(order):
 @pytest.mark.parametrize("cut", [box(455, 225, 605, 375), box(195, 225, 345, 375)])
 def test_via1_just_past_an_edge_leaves_the_layers_apart(cut):
     assert len(set(spanned(cut).values())) == 2
+
+
+def held_across(pin_box, order):
+    """A pin across two touching met1 boxes, the right one joined by a strip to the pad of group far."""
+    halves = [Shape("met1", box(0, 0, 300, 600), "A"), Shape("met1", box(300, 0, 600, 600), "A")][::order]
+    strip = Shape("met1", box(600, 100, 4000, 500), "A")
+    far, far_pin = pad("A", 4000, 0, "far")
+    return drawn_groups(halves + [strip, far], [Pin("A", "met1", pin_box, "near"), far_pin], "A")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pin_across_two_touching_boxes_is_held_by_both(order):
+    assert held_across(box(200, 0, 400, 600), order) == {"near": "far", "far": "far"}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pin_just_past_two_touching_boxes_is_held_by_neither(order):
+    assert held_across(box(200, 0, 400, 600 + tech.GRID), order) == {"near": "near", "far": "far"}
