@@ -239,6 +239,13 @@ def wires_of(grid, net, used_nodes, used_edges, vias):
     return wires
 
 
+def covering(pieces, area, layer):
+    """Indices of the pieces on layer over area when together they cover it whole, else none."""
+    over = [index for index, piece in enumerate(pieces) if piece.layer == layer and piece.box.overlaps(area)]
+    metal = db.Region([pieces[index].box for index in over])
+    return over if (db.Region(area) - metal).is_empty() else []
+
+
 def drawn_groups(shapes, pins, net):
     """Each pin group of net mapped to one name for all the groups that drawn met1, met2 and via1 already join."""
     pieces = [shape for shape in shapes if shape.net == net and shape.layer in LAYERS]
@@ -253,19 +260,21 @@ def drawn_groups(shapes, pins, net):
 
     for first, second in itertools.combinations(range(len(pieces)), 2):
         a, b = pieces[first], pieces[second]
-        if a.layer == b.layer:
-            joined = relation(a.box, b.box) == "touch"
-        else:
-            common = a.box & b.box
-            joined = not common.empty() and any(cut.inside(common) for cut in cuts)
-        if joined:
+        if a.layer == b.layer and relation(a.box, b.box) == "touch":
             parent[root(first)] = root(second)
+
+    # A cut can sit across two touching boxes, so it joins every piece over it once each layer covers it whole.
+    for cut in cuts:
+        lower, upper = (covering(pieces, cut, layer) for layer in LAYERS)
+        if lower and upper:
+            for index in lower + upper:
+                parent[root(index)] = root(lower[0])
 
     # A group's pins are joined already, so every piece that holds one of them counts as one piece.
     held = defaultdict(set)
     for pin in pins:
         if pin.net == net and pin.through:
-            held[pin.group] |= {index for index, piece in enumerate(pieces) if piece.layer == pin.layer and pin.box.inside(piece.box)}
+            held[pin.group] |= set(covering(pieces, pin.box, pin.layer))
     for indices in held.values():
         for index in indices:
             parent[root(index)] = root(min(indices))

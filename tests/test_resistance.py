@@ -13,6 +13,10 @@ PAIR = CASES / "resistance_pair.spice"
 SWAPPED = CASES / "resistance_pair_swapped.spice"
 SCHEMATIC = CASES / "resistance_pair_schematic.spice"
 C_ONLY = CASES / "resistance_c_only.spice"
+STRINGS = CASES / "resistance_strings.spice"
+STRINGS_SCHEMATIC = CASES / "resistance_strings_schematic.spice"
+THREE = CASES / "resistance_strings_three.spice"
+THREE_SCHEMATIC = CASES / "resistance_strings_three_schematic.spice"
 
 
 def parallel(*ohms):
@@ -120,9 +124,77 @@ def test_device_missing_from_the_schematic_is_said_so(tmp_path):
     assert groups == {"X1": "Ma", "X2": "not in the schematic", "X3": "dummy"}
 
 
+def groups_of(path, schematic):
+    return {terminal.device: terminal.group for _, terminal in resistance.terminals(resistance.load(path), schematic)}
+
+
+def test_string_segments_are_named_each_by_its_own_instance():
+    assert groups_of(STRINGS, STRINGS_SCHEMATIC) == {
+        "X1": "Rf_0", "X2": "Rf_1", "X3": "Ma", "X4": "Mc", "X5": "Mc", "X6": "Rg_0", "X7": "Rg_1", "X8": "M1", "X9": "Cz"}
+
+
+def test_internal_nets_match_whatever_their_case(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(STRINGS_SCHEMATIC.read_text().replace(" X ", " x ").replace(" G1 ", " g1 "))
+    assert groups_of(STRINGS, schematic) == groups_of(STRINGS, STRINGS_SCHEMATIC)
+
+
+@pytest.mark.xfail(strict=True, reason="the middle segments of two strings of three join only nets that are named "
+                                       "differently in the two netlists, so the study cannot tell Rf_1 from Rg_1")
+def test_middle_segments_of_two_long_strings_are_told_apart():
+    groups = groups_of(THREE, THREE_SCHEMATIC)
+    assert (groups["X2"], groups["X5"]) == ("Rf_1", "Rg_1")
+
+
 def test_dummy_is_found_without_a_schematic():
     groups = {terminal.device: terminal.group for _, terminal in resistance.terminals(resistance.load(PAIR))}
     assert groups == {"X1": "", "X2": "", "X3": "dummy"}
+
+
+# nets without a pin
+
+def measured(path, net, kind):
+    terminals, joined = resistance.study(path, STRINGS_SCHEMATIC)[net][kind]
+    return {terminal.device: terminal.ohms for terminal in terminals}, joined
+
+
+def test_net_without_a_pin_is_measured_from_its_diffusions():
+    assert list(resistance.study(STRINGS)["x"]) == ["end", "gate"]
+    assert measured(STRINGS, "x", "end") == ({"X2": pytest.approx(40, rel=1e-9)}, pytest.approx(40, rel=1e-9))
+    gates, joined = measured(STRINGS, "x", "gate")
+    assert gates == {"X4": pytest.approx(730, rel=1e-9), "X5": pytest.approx(630, rel=1e-9)}
+    assert joined == pytest.approx(30 + parallel(700, 600), rel=1e-9)
+
+
+def test_diffusions_are_taken_before_resistor_ends_in_either_order(tmp_path):
+    line = "X3 x__d IN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15\n"
+    text = STRINGS.read_text().replace(line, "")
+    path = tmp_path / "reordered.spice"
+    path.write_text(text.replace("Rw0 FB", line + "Rw0 FB"))
+    assert measured(path, "x", "end") == measured(STRINGS, "x", "end")
+    assert measured(path, "x", "gate") == measured(STRINGS, "x", "gate")
+
+
+def test_net_without_a_pin_or_diffusion_is_measured_from_its_resistor_end():
+    assert list(resistance.study(STRINGS)["g1"]) == ["gate", "t1"]
+    assert measured(STRINGS, "g1", "gate") == ({"X8": pytest.approx(515, rel=1e-9)}, pytest.approx(515, rel=1e-9))
+    assert measured(STRINGS, "g1", "t1") == ({"X9": pytest.approx(40, rel=1e-9)}, pytest.approx(40, rel=1e-9))
+
+
+def test_joint_between_segments_is_a_path_between_them():
+    assert "net_0_1" not in resistance.study(STRINGS)
+    assert resistance.paths(STRINGS, STRINGS_SCHEMATIC) == [
+        ("net_0_1", "Rf_0", "Rf_1", pytest.approx(20, rel=1e-9)), ("net_0_2", "Rg_0", "Rg_1", pytest.approx(12, rel=1e-9)),
+        ("x", "Ma", "Rf_1", pytest.approx(40, rel=1e-9))]
+
+
+def test_printed_table_says_what_a_net_without_a_pin_is_measured_from(capsys):
+    assert resistance.main([str(STRINGS), "--schematic", str(STRINGS_SCHEMATIC)]) == 0
+    printed = capsys.readouterr().out
+    assert "| x | gate | 2 | 730.0 | X4 (Mc) | 680.0 | 630.0 | X5 (Mc) |" in printed
+    assert "| x | diffusion |" not in printed
+    assert "A net without a pin is measured from its diffusions joined" in printed
+    assert "| net_0_1 | Rf_0 | Rf_1 | 20.00 |" in printed
 
 
 # refused netlists
@@ -174,6 +246,20 @@ def test_wiring_without_a_pin_fails(tmp_path, capsys):
     refused(broken(tmp_path, "Rw0 OUT OUT__n1", "Rw0 OUT__p OUT__n1"), "net OUT has wiring but no pin node", capsys)
 
 
+def test_net_without_a_pin_diffusion_or_resistor_end_fails(tmp_path, capsys):
+    path = broken(tmp_path, "X7 net_0_2__b g1__r", "X7 net_0_2__b VSS", STRINGS)
+    refused(path, "net g1 has wiring but no pin, diffusion or resistor end to measure from", capsys)
+
+
+def test_diffusion_cut_off_from_the_others_fails(tmp_path, capsys):
+    path = broken(tmp_path, ".ends", "X10 x__e IN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15\nRw10 x__e x__f 5\n.ends", STRINGS)
+    refused(path, "x__e not wired to x__d", capsys)
+
+
+def test_terminal_cut_off_from_the_diffusions_fails(tmp_path, capsys):
+    refused(broken(tmp_path, "Rw5 x__n1 x__g 600\n", "", STRINGS), r"x__g not wired to the diffusions of x", capsys)
+
+
 def test_ports_joined_by_wiring_fail(tmp_path, capsys):
     refused(broken(tmp_path, "Rw3 OUT__a OUT__b 30", "Rw3 OUT__a OUT__b 30\nRw4 OUT__b IN 5"),
             "ports IN, OUT are joined by wiring", capsys)
@@ -197,12 +283,21 @@ def test_capacitance_only_extraction_fails(capsys):
 
 # box TIA as drawn
 
-@pytest.fixture(scope="module")
-def box(tmp_path_factory):
-    sizes = build.read_sizes(CASES / "sizes_example.json")
+def drawn(tmp_path_factory, name):
+    sizes = build.read_sizes(CASES / name)
     folder = tmp_path_factory.mktemp("box_tia")
     extracted = extract.extract([box_tia.build(sizes)], folder)["box_tia"]
     return sizes, extracted, folder / "spice" / "box_tia.spice"
+
+
+@pytest.fixture(scope="module")
+def box(tmp_path_factory):
+    return drawn(tmp_path_factory, "sizes_example.json")
+
+
+@pytest.fixture(scope="module")
+def whole(tmp_path_factory):
+    return drawn(tmp_path_factory, "sizes_whole.json")
 
 
 def test_box_tia_inverter_current_path_is_short(box):
@@ -219,3 +314,18 @@ def test_box_tia_finds_every_gate_on_in(box):
     assert sorted(set(groups)) == ["Ma", "Mb"]
     assert groups.count("Ma") == sizes["Ma"]["nf"] and groups.count("Mb") == sizes["Mb"]["nf"]
     assert all(math.isfinite(terminal.ohms) and terminal.ohms > joined > 0 for terminal in gates)
+
+
+def test_whole_box_tia_names_each_resistor_segment(whole):
+    _, extracted, schematic = whole
+    found = resistance.terminals(resistance.load(extracted), schematic)
+    assert {terminal.group for _, terminal in found if terminal.terminal == "end"} == {"Rf_0", "Rf_1", "Rg_0", "Rg_1", "dummy"}
+
+
+def test_whole_box_tia_measures_x_and_g1_from_their_drivers(whole):
+    _, extracted, schematic = whole
+    results = {net.casefold(): kinds for net, kinds in resistance.study(extracted, schematic).items()}
+    assert list(results["x"]) == ["end", "gate"]
+    assert list(results["g1"]) == ["gate", "t1"]
+    gates = results["x"]["gate"][0] + results["g1"]["gate"][0]
+    assert all(math.isfinite(terminal.ohms) and terminal.ohms > 0 for terminal in gates)

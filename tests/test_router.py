@@ -181,3 +181,46 @@ def test_via1_inside_both_pads_joins_them():
 @pytest.mark.parametrize("cut", [None, box(455, 225, 605, 375), box(295, 225, 445, 375)])
 def test_pads_without_a_via1_inside_both_stay_apart(cut):
     assert len(set(stacked(cut).values())) == 2
+
+
+def spanned(cut, gap=0, order=1, lower="met1"):
+    """A via1 cut across two met1 boxes that meet at x = 300, gap nm apart, under one met2 pad, or the layers swapped."""
+    upper = "met2" if lower == "met1" else "met1"
+    halves = [Shape(lower, box(0, 0, 300, 600), "A"), Shape(lower, box(300 + gap, 0, 600, 600), "A")][::order]
+    high, high_pin = pad("A", 200, 0, "high", layer=upper)
+    low_pin = Pin("A", lower, box(0, 0, 300, 600), "low")
+    return drawn_groups(halves + [high, Shape("via", cut)], [low_pin, high_pin], "A")
+
+
+@pytest.mark.parametrize("lower", ["met1", "met2"])
+@pytest.mark.parametrize("order", [1, -1])
+def test_via1_across_two_touching_boxes_joins_them(order, lower):
+    assert len(set(spanned(box(225, 225, 375, 375), order=order, lower=lower).values())) == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_via1_across_two_boxes_with_a_gap_leaves_them_apart(order):
+    assert len(set(spanned(box(225, 225, 375, 375), gap=tech.GRID, order=order).values())) == 2
+
+
+@pytest.mark.parametrize("cut", [box(455, 225, 605, 375), box(195, 225, 345, 375)])
+def test_via1_just_past_an_edge_leaves_the_layers_apart(cut):
+    assert len(set(spanned(cut).values())) == 2
+
+
+def held_across(pin_box, order):
+    """A pin across two touching met1 boxes, the right one joined by a strip to the pad of group far."""
+    halves = [Shape("met1", box(0, 0, 300, 600), "A"), Shape("met1", box(300, 0, 600, 600), "A")][::order]
+    strip = Shape("met1", box(600, 100, 4000, 500), "A")
+    far, far_pin = pad("A", 4000, 0, "far")
+    return drawn_groups(halves + [strip, far], [Pin("A", "met1", pin_box, "near"), far_pin], "A")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pin_across_two_touching_boxes_is_held_by_both(order):
+    assert held_across(box(200, 0, 400, 600), order) == {"near": "far", "far": "far"}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pin_just_past_two_touching_boxes_is_held_by_neither(order):
+    assert held_across(box(200, 0, 400, 600 + tech.GRID), order) == {"near": "near", "far": "far"}

@@ -21,6 +21,8 @@ NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf
 # terminal kinds in the order of each kit subcircuit's nodes
 TERMINALS = {"nfet": ("diffusion", "gate", "diffusion", "body"), "pfet": ("diffusion", "gate", "diffusion", "body"),
              "res": ("end", "end", "body")}
+# what a net without a pin is measured from, the first kind it holds
+DRIVES = {"diffusion": "diffusions", "end": "resistor ends"}
 
 
 class NetlistError(ValueError):
@@ -188,34 +190,43 @@ def effective(resistors, pin, targets):
     return found
 
 
+def merged(resistors, nodes, name):
+    """The network with nodes joined into one node called name."""
+    nodes = set(nodes)
+    renamed = [(name if a in nodes else a, name if b in nodes else b, ohms) for a, b, ohms in resistors]
+    return [entry for entry in renamed if entry[0] != entry[1]]
+
+
 def between(resistors, first, second):
     """Resistance between the nodes of first all joined and those of second all joined."""
     first, second = set(first), set(second)
     if first & second:
         return 0.0
-    names = {node: "<first>" for node in first} | {node: "<second>" for node in second}
-    renamed = [(names.get(a, a), names.get(b, b), ohms) for a, b, ohms in resistors]
-    return effective([entry for entry in renamed if entry[0] != entry[1]], "<first>", ["<second>"])["<second>"]
+    joined = merged(merged(resistors, first, "<first>"), second, "<second>")
+    return effective(joined, "<first>", ["<second>"])["<second>"]
 
 
-def together(resistors, pin, targets):
-    """Resistance between pin and the targets all joined into one node."""
-    return between(resistors, [pin], targets)
+def schematic_groups(path, nets):
+    """Schematic instances by what they join, with the names that nets share with the extracted nets.
 
-
-def schematic_groups(path, ports):
-    """Schematic instances by (model, gate, body, drain and source), named without their finger index."""
+    Fingers and array units are named without their index, and resistor segments with it, because a string's
+    segments are in series.
+    """
     _, _, devices = read(path)
+    # SPICE names are case-insensitive, so the extraction's x is the schematic's X.
+    shared = {node.casefold() for device in devices for node in device.nodes} & {net.casefold() for net in nets}
     groups = defaultdict(set)
     for device in devices:
-        name = re.sub(r"_\d+$", "", device.name[1:] if device.name[:1] in "xX" else device.name)
-        groups[signature(device, lambda node: node, ports)].add(name)
-    return groups
+        name = device.name[1:] if device.name[:1] in "xX" else device.name
+        if "end" not in terminal_names(device):
+            name = re.sub(r"_\d+$", "", name)
+        groups[signature(device, lambda node: node, shared)].add(name)
+    return groups, shared
 
 
-def signature(device, net_of, ports):
-    """What a device joins, alike in the schematic and the extraction: nets that are not ports count only by kind."""
-    nets = [net_of(node) if net_of(node) in ports else "" for node in device.nodes]
+def signature(device, net_of, shared):
+    """What a device joins, alike in the schematic and the extraction: nets not named alike in both count only by kind."""
+    nets = [net_of(node).casefold() if net_of(node).casefold() in shared else "" for node in device.nodes]
     if terminal_names(device)[1:2] == ["gate"]:
         return device.model, nets[1], nets[3], frozenset(nets[0:3:2])
     return device.model, frozenset(nets)
@@ -252,10 +263,10 @@ def load(path):
 
 def terminals(extraction, schematic=None):
     """Every device terminal as (net, Terminal with its group), resistance not yet solved."""
-    groups = schematic_groups(schematic, extraction.ports) if schematic else {}
+    groups, shared = schematic_groups(schematic, set(extraction.net_of.values())) if schematic else ({}, set())
     found = []
     for device in extraction.devices:
-        group = "/".join(sorted(groups.get(signature(device, extraction.net_of.get, extraction.ports), ())))
+        group = "/".join(sorted(groups.get(signature(device, extraction.net_of.get, shared), ())))
         if len({extraction.net_of[node] for node in device.nodes}) == 1:
             group = "dummy"
         elif groups and not group:
@@ -265,8 +276,35 @@ def terminals(extraction, schematic=None):
     return found
 
 
+def origin(extraction, net, entries):
+    """(kind, nodes) that net is measured from: its pin (kind None), or else all its diffusions or all its resistor ends."""
+    if net in extraction.ports:
+        if extraction.pins[net] is None:
+            raise NetlistError(f"net {net} has wiring but no pin node to measure from")
+        return None, [extraction.pins[net]]
+
+    # Magic names a net without a port at one of its nodes, often a gate finger, so we measure from its drivers instead.
+    kind = next((kind for kind in DRIVES if any(terminal.terminal == kind for terminal in entries)), None)
+    if kind is None:
+        raise NetlistError(f"net {net} has wiring but no pin, diffusion or resistor end to measure from")
+    nodes = sorted({terminal.node for terminal in entries if terminal.terminal == kind})
+
+    # joined drivers must be wired together already
+    wiring = extraction.wiring(net)
+    everything = {node for entry in wiring for node in entry[:2]} | set(nodes)
+    piece = next(members for members in components(wiring, everything) if nodes[0] in members)
+    cut = sorted(set(nodes) - piece)
+    if cut:
+        raise NetlistError(f"{', '.join(cut)} not wired to {nodes[0]}")
+    return kind, nodes
+
+
 def study(path, schematic=None):
-    """{net: {terminal kind: ([Terminal], ohms to them all joined)}} for every net that holds a resistor."""
+    """{net: {terminal kind: ([Terminal], ohms to them all joined)}} for every net that holds a resistor.
+
+    A net without a pin is measured from its diffusions joined, or where it has none from its resistor ends joined,
+    and those terminals are left out.
+    """
     extraction = load(path)
     by_net = defaultdict(list)
     for net, terminal in terminals(extraction, schematic):
@@ -277,27 +315,29 @@ def study(path, schematic=None):
         wiring = extraction.wiring(net)
         if not wiring:
             continue
-        pin = extraction.pins[net]
-        if pin is None:
-            raise NetlistError(f"net {net} has wiring but no pin node to measure from")
-        solved = effective(wiring, pin, [terminal.node for terminal in entries])
+        kind, nodes = origin(extraction, net, entries)
+        source = nodes[0] if kind is None else f"the {DRIVES[kind]} of {net}"
+        measured = [terminal for terminal in entries if terminal.terminal != kind]
+        targets = [source if terminal.node in nodes else terminal.node for terminal in measured]
+        solved = effective(merged(wiring, nodes, source), source, targets)
         kinds = defaultdict(list)
-        for terminal in entries:
-            kinds[terminal.terminal].append(replace(terminal, ohms=solved[terminal.node]))
-        results[net] = {kind: (found, together(wiring, pin, [item.node for item in found]))
-                        for kind, found in sorted(kinds.items())}
+        for terminal, target in zip(measured, targets):
+            kinds[terminal.terminal].append(replace(terminal, ohms=solved[target]))
+        if kinds:
+            results[net] = {kind: (found, between(wiring, nodes, [item.node for item in found]))
+                            for kind, found in sorted(kinds.items())}
     return results
 
 
 def paths(path, schematic):
-    """(net, group, group, ohms) for each two device groups whose diffusions share a net, each group's joined.
+    """(net, group, group, ohms) for each two device groups whose diffusions or resistor ends share a net, each joined.
 
-    On OUT, Ma to Mb is the path of the inverter's own current.
+    Ma to Mb is the path of the inverter's own current, and Rf_0 to Rf_1 the wiring between two segments of Rf.
     """
     extraction = load(path)
     nodes = defaultdict(lambda: defaultdict(list))
     for net, terminal in terminals(extraction, schematic):
-        if terminal.terminal == "diffusion" and terminal.group not in ("", "dummy", "not in the schematic"):
+        if terminal.terminal in DRIVES and terminal.group not in ("", "dummy", "not in the schematic"):
             nodes[net][terminal.group].append(terminal.node)
     rows = []
     for net in sorted(nodes):
@@ -346,8 +386,10 @@ def main(argv=None):
         print(f"resistance: {arguments.netlist} holds no wiring resistance; extract it with parasitics = \"rc\"", file=sys.stderr)
         return 1
     print(table(results), end="")
+    print("\nA net without a pin is measured from its diffusions joined, or where it has none from its resistor ends "
+          "joined, and those terminals have no row.")
     if arguments.schematic:
-        print("\nBetween the diffusions of device groups on one net, each group's joined\n")
+        print("\nBetween the diffusions and resistor ends of device groups on one net, each group's joined\n")
         print(path_table(paths(arguments.netlist, arguments.schematic)), end="")
     return 0
 
