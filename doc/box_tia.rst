@@ -29,7 +29,7 @@ up to the poles of the output node. Placed on the main loop's input pole, the ze
 
 A photodiode's current has one sign. With an average of 100 uA into IN, the current flows through Rf, and X falls by about 130 to 250 mV below the trip point. Mc is a pfet so that it gains overdrive when X falls. Its current then rises with light (0.57 mA dark and 1.38 mA lit at tt on the schematic), and because Mc and M1 carry the same current, Kc stays between 0.78 and 1.02 over every corner, dark and lit. The zero does not depend on the current at all.
 
-Mc's saturation sets how much gain the stage can have. Mc and M1 carry one current, so Kc is about Vov,1 / Vov,c, and OUT sits at Vt1 + Vov,1. Mc stays saturated only while VDD - OUT exceeds its Vdsat, and Vov,c is set by X, not by sizing. At ff, 125 C with 100 uA the stage reaches this bound first. The sizing holds Vds - Vdsat of Mc and M1 at 50 mV or more at every corner, dark and lit. The built Mc keeps 54.1 mV at ff, 125 C with 100 uA, and over 20 fixed-seed samples of the kit's device mismatch there its margin ranges from 47.9 to 63.6 mV (the sizing's ``mismatch_margins``, added in commit 96e1a38 and run on the sizes of commit 8aa362a). Mismatch therefore moves the margin by under 7 mV, and Mc stays saturated in every sample. The sign-off's own mismatch samples run at tt only, where Mc has 605 mV of margin in the dark and 301 mV lit. With that margin no stage on the sizing's grid has a Kc above 0.78 at its worst corner, so the compensation stage takes some transimpedance away and Rf must carry it.
+Mc's saturation sets how much gain the stage can have. Mc and M1 carry one current, so Kc is about Vov,1 / Vov,c, and OUT sits at Vt1 + Vov,1. Mc stays saturated only while VDD - OUT exceeds its Vdsat, and Vov,c is set by X, not by sizing. At ff, 125 C with 100 uA the stage reaches this bound first. The sizing holds Vds - Vdsat of Mc and M1 at 50 mV or more at every corner, dark and lit. The built Mc keeps 54.1 mV at ff, 125 C with 100 uA. Over 20 fixed-seed samples of the kit's device mismatch there its margin ranges from 47.9 to 63.6 mV (the sizing's ``mismatch_margins`` on the sizes of commit 8aa362a, printed in ``build/sizing.txt``), so mismatch moves it down by up to 6.2 mV and up by up to 9.5 mV. The lowest sample is under the 50 mV that the sizing holds, so that margin does not cover mismatch at this corner. Mc still has some Vds above Vdsat in every sample. The sign-off's own mismatch samples run at tt only, where Mc has 605 mV of margin in the dark and 301 mV lit. With that margin no stage on the sizing's grid has a Kc above 0.78 at its worst corner, so the compensation stage takes some transimpedance away and Rf must carry it.
 
 Sizing
 ------
@@ -127,8 +127,12 @@ Each kind of figure that the sizing computes and the sign-off does not re-simula
      - 0.179 uA from the block model
      - 0.171 uA from .noise of the schematic
      - ``test_block_noise_against_ngspice``, within 30 %
+   * - Mc's margin at ff, 125 C with 100 uA
+     - 54.07 mV, the sizing's bias run
+     - 53.16 mV, operating point of the drawn netlist
+     - ``test_mc_margin_of_the_drawn_netlist_against_the_bias_run``, within 2 mV
 
-Each test also refuses the same figure at twice or half the ngspice value. The ngspice figures in this table were printed from the tests' own runs on the sizes of commit 8aa362a.
+Every tolerance in this table is under 50 %, so each comparison fails by itself on a figure at twice or half the ngspice value. The margin's 2 mV is tighter still. On the drawn netlist with one finger less in Mc, one finger less in M1, or Rf 5 % longer, the margin reads 69.78, -33.89 and 42.44 mV, and all three fail it. One finger less in Mdn gives 54.39 mV, which it does not catch. The ngspice figures in this table were printed from the tests' own runs on the sizes of commit 8aa362a, and the margin's from the run of commit 039f3b5 on the same sizes.
 
 Layout
 ------
@@ -149,7 +153,7 @@ The layout keeps the devices' current off resistive paths:
 Resistance study
 ~~~~~~~~~~~~~~~~
 
-``make resistance`` extracts the cell with R and C (``signoff extract``) and runs ``python -m quickreceiver.studies.resistance``, which solves the wiring network of each net for the resistance from its pin to every device terminal, the others left open. It also gives the resistance to all terminals of one kind joined, and between the diffusions of two device groups on one net. The table compares the layout of commit eb3deb0 (the C-only sign-off, with its sizes), extracted with R and C and studied with the code of commit e0de913, with the layout of commit e0de913 by ``make resistance``. Both are the main loop alone, whose output OUT is the node X of the whole cell.
+``make resistance`` extracts the cell with R and C (``signoff extract``) and runs ``python -m quickreceiver.studies.resistance``, which solves the wiring network of each net for the resistance from its pin to every device terminal, the others left open. A net without a pin (X and G1) is measured from its diffusions joined, or from its resistor ends joined where it has no diffusion. The study also gives the resistance to all terminals of one kind joined, and between the diffusions or resistor ends of two device groups on one net. Each resistor segment is named by its own instance (Rf_0, Rf_1), so the joint between two segments of a string is one of those paths. The table compares the layout of commit eb3deb0 (the C-only sign-off, with its sizes), extracted with R and C and studied with the code of commit e0de913, with the layout of commit e0de913 by ``make resistance``. Both are the main loop alone, whose output OUT is the node X of the whole cell.
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +184,7 @@ The old layout ran the inverter's own current through Mdn's li1 gate bar, becaus
 
 Magic also adds the contact resistance of the res_high_po heads to a kit model that already holds it. Rf's ends read 19.1 ohm (FB) and 19.9 ohm (OUT), and the join between its segments 22.3 ohm, so the extracted Rf is about 3 % above the kit's value. The res_high_po test cells show the same (see ``signoff/pending``).
 
-The same study of the whole cell, on the sizes of commit 8aa362a, puts 28.4 ohm between the drains of M1 and Mc, 11.0 ohm between the X drains of Ma and Mb, and a median of 100 ohm from the OUT pin to the stage's drain regions (9.4 ohm with all of them joined). X and G1 have no pin, so the study measures them from a gate finger of Mc and of M1, and those figures hold the gate fingers' own poly.
+The same study of the whole cell, on the sizes of commit 8aa362a, puts 28.4 ohm between the drains of M1 and Mc, 11.0 ohm between the X drains of Ma and Mb, and a median of 100 ohm from the OUT pin to the stage's drain regions (9.4 ohm with all of them joined). Measured from the inverter's drains on X, Rf's end is 17.2 ohm away, and Mc's gates 708 ohm at the median (62.1 ohm all joined), most of it each finger's own poly and contact. Measured from Rg's end on G1, Cz's pad is 17.6 ohm away and M1's gates 745 ohm at the median. Rf's two segments are joined through 22.3 ohm, and so are Rg's. These figures come from ``make resistance`` at commit 23f43d9.
 
 Ports
 -----

@@ -56,7 +56,7 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
      - Ma 60 um and Mb 120 um at L = 0.3 um draw only 0.1 mA at ss, -40 C, where the main loop gives 59.2 dBOhm and 0.92 GHz.
      - high
      - Every candidate is checked at all seven corners in the model and then in runs of the drawn cell, extracted with R and C. The search keeps L = 0.15 um.
-     - ``test_main_loop_transimpedance_at_ss_cold``, ``test_whole_block_holds_at_ss_cold_and_ff_hot`` and the spec rows at ss_cold in the whole sign-off run. The main loop alone no longer clears 700 MHz at ss, -40 C (see CS2), and ``test_main_loop_alone_clears_700_mhz_at_ss_cold`` is a listed miss.
+     - ``test_main_loop_transimpedance_at_ss_cold``, ``test_whole_block_holds_at_ss_cold_and_ff_hot`` (the sizing's transimpedance and peaking budgets on the schematic), and the spec rows at ss_cold, bandwidth among them, in the whole sign-off run. The main loop alone no longer clears 700 MHz at ss, -40 C (see CS2), and ``test_main_loop_alone_clears_700_mhz_at_ss_cold`` is a listed miss.
    * - DR10
      - With the plan's main loop (Ma, Mb and Rf only), every sizing inside 3.5 mA at ff, 125 C has complex poles at ss, -40 C once X carries more than about 15 fF (Q of 0.52 to 0.72 for 15 to 40 fF). The inverter runs near weak inversion there, with A of 7 to 9, so the refusal of DR2 refuses every sizing. These figures come from ngspice runs made while the change was designed, which are not kept in the project.
      - high
@@ -86,7 +86,7 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
      - The sign-off extracted capacitance only. With R and C extracted, the main loop of commit eb3deb0 lost 104 MHz at ff, 125 C (752 against 856 MHz) and a third of its current there (1.70 against 2.51 mA). The router had reached the two gate pads of the diode load Mdn as one pin group and gone on from the far pad, so the inverter's current ran through the pads' li1 bar, about 285 ohm between the drains of Ma and Mb. The sizing, which used the bare kit device, did not see the contacts either.
      - high
      - Both configurations sign off with ``parasitics = "rc"``. The router reaches pins joined only through li1 or poly one at a time, and the diode loads join gate to drain on metal at every finger. Ma and Mb face each other, with met2 straps on their buses, a met2 bridge between their drains and met2 straps from their sources to the supply rings. The path between the drains of Ma and Mb is 16.3 ohm in ``make resistance`` at commit e0de913. The sizing characterises the drawn finger pair extracted with R and C, and runs the drawn cell extracted the same way. Its current, transimpedance and bandwidth land within 4.1 % of the sign-off at every corner in the run of commit e0de913. The RC extraction adds the res_high_po head contacts, which the kit model already holds, so the two resistor test rows stand in ``signoff/pending`` with a tool reason.
-     - ``tests/test_resistance.py`` (networks solved by hand), the router's tests of pins joined through li1 and of groups joined by drawn metal, the diode's test in ``tests/test_mosfet.py``, ``test_swept_gm_against_an_ac_run``, ``test_sizing_within_10_percent_of_the_extracted_cell_at_tt``, ``make prediction`` at every corner in ``make test``, ``test_extracted_bodies_hold_the_drawn_value``, and the whole sign-off run with R and C.
+     - ``tests/test_resistance.py`` (networks solved by hand), the router's tests of pins joined through li1 and of groups joined by drawn metal, the diode's test in ``tests/test_mosfet.py``, ``test_swept_gm_against_an_ac_run``, ``test_sizing_within_10_percent_of_the_extracted_cell_at_tt``, ``make prediction`` at the seven corners with typical passives in ``make test``, ``test_extracted_bodies_hold_the_drawn_value``, and the whole sign-off run with R and C.
    * - CS1
      - An nfet Mc with its gate on X falls into weak inversion when 100 uA of photocurrent pulls X down. In the review's run at ss, -40 C its current fell from 52 to 3.3 uA and the bandwidth from 926 to 87 MHz.
      - high
@@ -96,7 +96,7 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
      - Mc and M1 carry one current, so Kc is about Vov,1 / Vov,c and Mc stays saturated only while (1 + Kc) Vov,c < VDD - Vt1. Vov,c is set by X and the light, so at ff, 125 C with 100 uA Mc runs out of Vds first. The review's sizes kept 5 mV of margin there.
      - high
      - The sizing holds Vds - Vdsat of Mc and M1 at 50 mV or more at every corner, dark and lit, and refuses any stage that breaks it. With that margin no stage on the grid keeps a worst-case Kc above 0.78, so Rf carries the transimpedance (2480 ohm), the zero follows the lower pole, and the main loop alone misses the 700 MHz input-pole budget (494 MHz at ss, -40 C with high resistance). That budget was the fallback for a zero that misses its pole, and the passive-corner rows of CS4 now cover that case.
-     - ``test_mc_margin_at_ff_hot_lit_holds_its_bound`` (the built stage at ff, 125 C with 100 uA), the sizing's mismatch samples of Mc's margin there (47.9 to 63.6 mV over 20 seeds), ``test_each_bias_rule_just_inside_and_just_past``, the transimpedance_lit row at ff_hot in the whole sign-off run, and the listed miss ``test_main_loop_alone_clears_700_mhz_at_ss_cold``.
+     - ``test_mc_margin_of_the_drawn_netlist_against_the_bias_run`` (Mc's margin at ff, 125 C with 100 uA on the drawn netlist, 53.16 mV, within 2 mV of the sizing's 54.07 mV), the sizing's mismatch samples of Mc's margin there (47.9 to 63.6 mV over 20 seeds, so the lowest sample is under the 50 mV held and the margin does not cover mismatch at that corner), ``test_each_bias_rule_just_inside_and_just_past``, the transimpedance_lit row at ff_hot in the whole sign-off run, and the listed miss ``test_main_loop_alone_clears_700_mhz_at_ss_cold``.
    * - CS3
      - With the review's sizes the block draws 4.42 mA dark and 5.35 mA lit at ff, 125 C, and the op bench ran only in the dark.
      - medium

@@ -26,8 +26,8 @@ MC_FINGERS = tuple(range(6, 27, 2))
 M1_FINGERS = tuple(range(2, 9))
 LIGHT = 100e-6
 LIGHTS = (0.0, LIGHT)
-# vds - vdsat of Mc and M1 at every corner, dark and lit. Mismatch moves Mc's margin by a few millivolts
-# (see mismatch_margins), so the margin covers it and leaves room for the wiring's IR drop.
+# vds - vdsat of Mc and M1 at every corner, dark and lit, nominal devices only. mismatch_margins prints how far
+# mismatch moves Mc's margin, and at ff_hot with light its lowest sample is under this bound.
 SATURATION_MARGIN = 0.05
 MISMATCH_SEEDS = tuple(range(1, 21))
 BLOCK_MA_FF_HOT = 5.5

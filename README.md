@@ -35,10 +35,10 @@ The sky130A kit must be under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` fr
 | `make signoff` | `signoff run signoff/primitives.toml`, then `signoff run signoff/box_tia.toml` even when the first fails, and fails if either did |
 | `make test` | build, pytest, sign-off, then `make prediction` |
 | `make prediction` | the sizing's current, transimpedance and bandwidth against the last box TIA sign-off run at the seven corners with typical passives; fails beyond 10 % |
-| `make resistance` | extracts the box TIA with R and C and writes the wiring resistance from each pin to every device terminal (`build/resistance.md`) |
+| `make resistance` | extracts the box TIA with R and C and writes the wiring resistance from each pin to every device terminal (`build/resistance.md`); X and G1, which have no pin, are measured from their drivers |
 | `make` | build, then sign-off |
 
-Both configurations are signed off on netlists extracted with wiring resistance and capacitance (`parasitics = "rc"`). `signoff/primitives.toml` signs off sixteen test cells, one primitive each inside its guard ring, in DRC and LVS. Two of them hold cap_mim_m3_1 capacitors, a single 6 by 4 um plate and a 2 by 2 array of 3 um plates, and LVS compares each plate by its area with the top plate first. LVS does not compare resistor bodies, so the bench `benches/res_string.sp` holds the two res_high_po test cells to the values they are drawn for, within 1 % at tt after extraction. With R extracted, Magic adds the head contacts that the kit's model already holds, and the strings read 2567.2 ohm for 2500 and 631.6 ohm for 600 in the run of commit e0de913, so both rows stand in `signoff/pending` with a tool reason. `test_extracted_bodies_hold_the_drawn_value` stands in: the kit model gives 2500.5 and 600.3 ohm for the extracted bodies.
+Both configurations are signed off on netlists extracted with wiring resistance and capacitance (`parasitics = "rc"`). `signoff/primitives.toml` signs off twenty test cells, one primitive each inside its guard ring, in DRC and LVS. Six of them hold cap_mim_m3_1 capacitors: a single 6 by 4 um plate, 2 by 2 arrays of 3 and 3.01 um plates, and arrays of 2 by 1, 3 by 1 and 2 by 3 wide plates. LVS compares each plate by its area with the top plate first. One met4 sheet covers every plate of an array, because separate met4 columns wider than 3 um, joined by a narrow bus, break Magic's met4.5a. LVS does not compare resistor bodies, so the bench `benches/res_string.sp` holds the two res_high_po test cells to the values they are drawn for, within 1 % at tt after extraction. With R extracted, Magic adds the head contacts that the kit's model already holds, and the strings read 2567.2 ohm for 2500 and 631.6 ohm for 600 in the run of commit e0de913, so both rows stand in `signoff/pending` with a tool reason. `test_extracted_bodies_hold_the_drawn_value` stands in: the kit model gives 2500.5 and 600.3 ohm for the extracted bodies.
 
 `SIZING_JOBS` (default 2) sets how many ngspice runs the sizing starts at once, each on one thread. The sizing took 298 s on two cores in the CI run of commit 8aa362a, and the whole of `.ci/run` 8 min 44 s.
 
