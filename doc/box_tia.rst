@@ -34,7 +34,7 @@ Mc's saturation sets how much gain the stage can have. Mc and M1 carry one curre
 Sizing
 ------
 
-``python -m quickreceiver.sizing`` (run by ``make build``) sizes the main loop and the compensation stage together. It takes about 5 minutes on two cores.
+``python -m quickreceiver.sizing`` (run by ``make build``) sizes the main loop and the compensation stage together. It took 437 s on two cores in the CI run of commit ccc6e65.
 
 The main loop is sized as before. One finger pair of each device is drawn as in the cell, extracted with R and C by ``signoff extract``, and swept at every corner. The DC sweep gives current, gm and gds, and the kit's device at the same bias gives the capacitances. A two-node model of the loop is then searched over L, the four widths and Rf, and the main loop drawn alone from the chosen sizes is extracted with R and C and run at every corner.
 
@@ -96,7 +96,7 @@ The model's lower root at tt is 552 MHz, and z/p = 1.3 puts the zero at 718 MHz 
 
 The paper's alpha from (34) is 1.12 at B = -Kc = -0.86 (tt) and 1.00 at B = -1. The built split has Cgs,Mb / Cgs,Ma = 2.45 and 110.1 fF of Cgs, well under the 300 fF of (32) and (33). Rf's noise dominates, and the noise cost of the smaller split is small. The model gives 0.086 uA to 700 MHz at tt for the main loop as built and 0.083 uA at the optimum split, where the inverter would draw 3.96 mA.
 
-The whole block has its own small-signal model on four nodes (IN, X, OUT and G1). The main loop's part comes from the device tables, and Mc's and M1's from their operating points. Its noise adds Rg, Mc and M1 to Rf and the inverter's channels. The sizing writes the model's current, transimpedance and bandwidth at every corner into ``build/sizes.json``, and ``make prediction`` holds them to the sign-off within 10 % at the seven corners with typical passives. In the run of commit 8aa362a the model reads the current 3.8 to 6.2 % high, the transimpedance 2.5 to 5.1 % low and the bandwidth 9.1 % low to 7.9 % high.
+The whole block has its own small-signal model on four nodes (IN, X, OUT and G1). The main loop's part comes from the device tables, and Mc's and M1's from their operating points. Its noise adds Rg, Mc and M1 to Rf and the inverter's channels. The sizing writes the model's current, transimpedance and bandwidth at every corner into ``build/sizes.json``, and ``make prediction`` holds them to the sign-off within 10 % at the seven corners with typical passives. In the CI run of commit ccc6e65 the model reads the current 3.8 to 6.2 % high, the transimpedance 2.5 to 5.1 % low and the bandwidth 9.1 % low to 7.9 % high.
 
 Each kind of figure that the sizing computes and the sign-off does not re-simulate is held to ngspice at one point at tt, in ``tests/test_compensation.py``.
 

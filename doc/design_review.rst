@@ -15,7 +15,7 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
    * - DR1
      - The Cgs split of (32) and (33), Cgs,Ma + Cgs,Mb = Cd = 300 fF, needs Ma of about 155 um and Mb of about 167 um at L = 0.15 um, which draw 7.0 mA at ff, 125 C against a 3.5 mA share.
      - high
-     - W and L of Ma and Mb are searched together against all seven corners, and the inverter's current at ff, 125 C is held to 3.5 mA. The main loop alone was built at the largest Cgs that held every budget, 77.9 fF at commit e0de913, where the input-pole and real-pole budgets bound the split. Sized with the compensation stage, the loop with the highest input pole that holds its budgets is built instead, 110.1 fF in the run of commit 8aa362a. The report prints the noise cost against the optimum, and ngspice checks the model at the optimum split.
+     - W and L of Ma and Mb are searched together against all seven corners, and the inverter's current at ff, 125 C is held to 3.5 mA. The main loop alone was built at the largest Cgs that held every budget, 77.9 fF at commit e0de913, where the input-pole and real-pole budgets bound the split. Sized with the compensation stage, the loop with the highest input pole that holds its budgets is built instead, 110.1 fF in the run of commit 8aa362a. The report prints the noise cost against the optimum, and ngspice checks the model at the optimum split. It also prints the refusals of the joint search, by budget. In the CI run of commit ccc6e65, of the splits larger than the built one, 454 broke the inverter current and 3021 the real-pole budget from 110.1 fF up, and 5 the transimpedance from 110.7 fF up. The joint search drops the input-pole budgets and takes the passing loop with the highest input pole rather than the largest Cgs, so passing loops of larger Cgs are not counted there.
      - ``test_ff_hot_current_under_its_budget`` (operating point of the extracted cell), ``test_search_records_the_current_with_its_split``, ``test_noise_at_the_optimum_split_against_ngspice``, the sizing's own runs of the extracted cell, and the supply_current row at ff_hot in the whole sign-off run.
    * - DR2
      - The input pole (1 + A)/(Rf Cin) leaves out about 47 fF of Cgd across Rf, so it reads 1.4 to 1.7 times too high and a zero placed on it misses.
