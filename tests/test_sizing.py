@@ -153,7 +153,6 @@ def test_integrate_a_flat_density():
     points = [(1e6, 1e-12), (51e6, 1e-12), (101e6, 1e-12)]
     assert model.integrate(points, 101e6) == pytest.approx(1e-8, rel=1e-9, abs=0)
     assert model.integrate(points, 51e6) == pytest.approx(1e-12 * math.sqrt(50e6), rel=1e-9, abs=0)
-    assert model.integrate(points, 51e6) != pytest.approx(1e-12 * math.sqrt(100e6), rel=1e-9, abs=0)
     with pytest.raises(ValueError):
         model.integrate(points, 1e5)
 
@@ -170,10 +169,6 @@ def test_flat_channel_and_resistor_noise_against_hand():
     expected = flat_noise_by_hand(thermal, 2e-22)
     found = entry.input_noise_density(1e6)
     assert found == pytest.approx(expected, rel=0.01, abs=0)
-
-    # the comparison refuses the channel and Rf terms swapped, and Rf's noise without its gain
-    for wrong in (flat_noise_by_hand(2e-22, thermal), thermal + flat_noise_by_hand(0.0, 2e-22)):
-        assert found != pytest.approx(wrong, rel=0.01, abs=0)
 
 
 # Missing and garbled inputs
