@@ -72,13 +72,17 @@ def plate_nm(parameter, value_um):
     return value_nm
 
 
-def check_capacitor(width_um, length_um, nets, units):
-    width = plate_nm("width_um", width_um)
-    length = plate_nm("length_um", length_um)
+def check_nets(nets):
     if isinstance(nets, str) or len(nets) != 2 or not all(isinstance(net, str) and net for net in nets):
         raise ValueError(f"nets = {nets!r} must name two nets, the top plate's and the bottom plate's")
     if nets[0].lower() == nets[1].lower():
         raise ValueError(f"nets = {nets!r} put both plates on one net (ngspice folds case)")
+
+
+def check_capacitor(width_um, length_um, nets, units):
+    width = plate_nm("width_um", width_um)
+    length = plate_nm("length_um", length_um)
+    check_nets(nets)
     if isinstance(units, (str, bytes)) or len(units) != 2:
         raise ValueError(f"units = {units!r} must be (columns, rows)")
     for label, count in zip(("columns", "rows"), units):
@@ -94,6 +98,48 @@ def via_row(part, pad, layer):
     for x in spread(pad.left + INSET, pad.right - INSET, size, space):
         for y in spread(pad.bottom + INSET, pad.top - INSET, size, space):
             part.add(layer, box(x, y, x + size, y + size))
+
+
+def plate(part, plate_box, nets, name):
+    """One capm plate with its via3, and its netlist line."""
+    part.add("capm", plate_box)
+    for x in spread(plate_box.left + tech.CAPM_4, plate_box.right - tech.CAPM_4, tech.VIA3_1, tech.VIA3_2):
+        for y in spread(plate_box.bottom + tech.CAPM_4, plate_box.top - tech.CAPM_4, tech.VIA3_1, tech.VIA3_2):
+            part.add("via3", box(x, y, x + tech.VIA3_1, y + tech.VIA3_1))
+    part.devices.append(capacitor_line(name, plate_box.width(), plate_box.height(), *nets))
+
+
+def plate_row(area, spans, nets, name="Cdec"):
+    """Plates over the x spans of area (nm), on one met3 bottom plate under one met4 sheet that cover area whole.
+
+    The caller brings the met3 plate (nets[1]) and the met4 sheet (nets[0]) down to its supplies.
+    """
+    check_nets(nets)
+    if not spans:
+        raise ValueError(f"{name}: no plate spans over {area}")
+    edges = [value for span in spans for value in span]
+    for value in (area.left, area.bottom, area.right, area.top, *edges):
+        if value % tech.GRID:
+            raise ValueError(f"{name}: plates {list(spans)} over {area} are off the {tech.GRID} nm grid (x.1b)")
+    if edges != sorted(edges) or edges[0] < area.left or edges[-1] > area.right:
+        raise ValueError(f"{name}: plates {list(spans)} must lie in order inside {area}")
+    for (_, right), (left, _) in zip(spans, spans[1:]):
+        if left - right < GAP:
+            raise ValueError(f"{name}: plates {list(spans)} come closer than {GAP / 1000:g} um (capm.2a)")
+
+    part = Part(name)
+    farads = 0.0
+    for index, (left, right) in enumerate(spans):
+        for side in (right - left, area.height()):
+            if not tech.CAP_MIM_MIN <= side <= tech.CAP_MIM_MAX:
+                raise ValueError(f"plate {index} of {name} has a side of {side / 1000:g} um, outside the kit's "
+                                 f"{tech.CAP_MIM_MIN / 1000:g} to {tech.CAP_MIM_MAX / 1000:g} um")
+        plate(part, box(left, area.bottom, right, area.top), nets, f"{name}_{index}")
+        farads += unit_farads((right - left) / 1000, area.height() / 1000)
+    part.facts = {"farads": farads, "area": area}
+    part.add("met3", area.enlarged(tech.CAPM_3, tech.CAPM_3), nets[1])
+    part.add("met4", area, nets[0])
+    return part
 
 
 def capacitor(width_um, length_um, nets, units=(1, 1), name="C1"):
@@ -115,13 +161,9 @@ def capacitor(width_um, length_um, nets, units=(1, 1), name="C1"):
     for row in range(rows):
         for column in range(columns):
             left, bottom = column * (width + GAP), row * (length + GAP)
-            plate = part.add("capm", box(left, bottom, left + width, bottom + length))
-            for x in spread(plate.left + tech.CAPM_4, plate.right - tech.CAPM_4, tech.VIA3_1, tech.VIA3_2):
-                for y in spread(plate.bottom + tech.CAPM_4, plate.top - tech.CAPM_4, tech.VIA3_1, tech.VIA3_2):
-                    part.add("via3", box(x, y, x + tech.VIA3_1, y + tech.VIA3_1))
             # Magic reads w across x, so a part turned by 90 degrees extracts with w and l exchanged. LVS
             # compares the plate area alone and the model is symmetric in w and l, so the lines stay as drawn.
-            part.devices.append(capacitor_line(f"{name}_{row * columns + column}", width, length, top_net, bottom_net))
+            plate(part, box(left, bottom, left + width, bottom + length), nets, f"{name}_{row * columns + column}")
     plates = part.bbox(["capm"])
 
     # bottom plate and its pad below

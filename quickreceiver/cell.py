@@ -150,7 +150,15 @@ class Cell:
         self.labels.append((net, layer, label_box))
 
     def route(self, nets, keep_apart=()):
-        wires = router.route(self.bbox(), self.shapes(), self.pins(), nets, keep_apart=keep_apart)
+        # Routed met1 stays off every MIM plate's outline, because capm must not straddle met1 (capm.10).
+        blocked = []
+        for plate in [shape.box for shape in self.shapes() if shape.layer == "capm"]:
+            for side in (box(plate.left, plate.bottom, plate.left + 1, plate.top),
+                         box(plate.right - 1, plate.bottom, plate.right, plate.top),
+                         box(plate.left, plate.bottom, plate.right, plate.bottom + 1),
+                         box(plate.left, plate.top - 1, plate.right, plate.top)):
+                blocked.append(Shape("met1", side, router.FOREIGN))
+        wires = router.route(self.bbox(), self.shapes(), self.pins(), nets, keep_apart=keep_apart, blocked=blocked)
         self.wires += [Shape(layer, wire_box, net) for layer, wire_box, net in wires]
 
     def bbox(self):

@@ -286,14 +286,16 @@ def drawn_groups(shapes, pins, net):
     return {group: min(groups) for groups in merged.values() for group in groups}
 
 
-def route(area, shapes, pins, nets, keep_apart=()):
-    """Wires (layer, box, net) that join the pins of each net in nets, in that order."""
+def route(area, shapes, pins, nets, keep_apart=(), blocked=()):
+    """Wires (layer, box, net) that join the pins of each net in nets, in that order, and keep off blocked."""
     grid = Grid(area)
     for shape in shapes:
         if shape.layer in LAYERS:
             grid.add(shape.layer, shape.box, shape.net or FOREIGN)
         elif shape.layer == "via":
             grid.add_via(shape.box)
+    for shape in blocked:
+        grid.add(shape.layer, shape.box, FOREIGN)
     apart = defaultdict(set)
     for first, second in keep_apart:
         apart[first].add(second)

@@ -5,6 +5,7 @@ import klayout.db as db
 import pytest
 
 from quickreceiver import build, resistor
+from quickreceiver.cells import box_tia
 
 CASES = Path(__file__).parent / "cases"
 EXAMPLE = CASES / "sizes_example.json"
@@ -240,3 +241,68 @@ def test_whole_box_tia_routes_across_the_compensation_range(tmp_path, mc, m1, rg
     path = tmp_path / "sizes.json"
     path.write_text(json.dumps(sizes))
     assert build.main(["--sizes", str(path), "--out", str(tmp_path / "out")]) == 0
+
+
+# decoupling array
+
+def test_decoupling_plates_lie_between_the_supplies(tmp_path, drawn):
+    sizes = json.loads(WHOLE.read_text())
+    cell = box_tia.build(sizes)
+    cell.write(tmp_path)
+    lines = (tmp_path / "spice" / "box_tia.spice").read_text().splitlines()
+    plates = {line.split()[0]: line.split()[1:4] for line in lines if line.startswith("XCdec_")}
+    assert plates and set(plates) == {name for name in plates if name.startswith(("XCdec_p_", "XCdec_n_"))}
+    for name, nets in plates.items():
+        # met4 on VDD over the substrate ring, and on VSS over the n-well ring
+        expected = ["VDD", "VSS"] if name.startswith("XCdec_p_") else ["VSS", "VDD"]
+        assert nets == expected + ["sky130_fd_pr__cap_mim_m3_1"], name
+    assert {name[:8] for name in plates} == {"XCdec_p_", "XCdec_n_"}
+
+    layout = drawn(tmp_path / "gds" / "box_tia.gds")
+    assert layout.region("capm").count() == len(plates) + sizes["Cz"].get("units", 1)
+    # every plate over the wells stays inside the one n-well it sits in, or clear of it
+    wells = layout.region("nwell")
+    for plate in layout.region("capm").each():
+        inside = (db.Region(plate) - wells).is_empty()
+        assert inside or (db.Region(plate) & wells).is_empty()
+
+
+def test_box_tia_without_its_array_has_no_plates_but_cz(tmp_path, drawn):
+    cell = box_tia.build(json.loads(WHOLE.read_text()), decoupling=False)
+    cell.write(tmp_path)
+    spice = (tmp_path / "spice" / "box_tia.spice").read_text()
+    assert "XCdec_" not in spice and "XCz_0" in spice
+    assert drawn(tmp_path / "gds" / "box_tia.gds").region("capm").count() == 1
+
+
+def test_main_loop_alone_carries_its_array(tmp_path):
+    assert build.main(["--sizes", str(EXAMPLE), "--out", str(tmp_path)]) == 0
+    spice = (tmp_path / "spice" / "box_tia.spice").read_text()
+    assert "XCdec_p_0 VDD VSS" in spice and "XCdec_n_0 VSS VDD" in spice
+
+
+def spans(area_um, parts_um):
+    area = db.Box(0, 0, int(area_um * 1000), 10000)
+    parts = [db.Box(int(left * 1000), 1000, int(right * 1000), 9000) for left, right in parts_um]
+    return [(left / 1000, right / 1000) for left, right in box_tia.plate_spans(area, parts)]
+
+
+def test_plates_end_in_the_channels_between_parts():
+    # channels of 2.4 um at 20 to 22.4 and 40 to 42.4 um
+    assert spans(60, [(0.7, 20), (22.4, 40), (42.4, 59.3)]) == [(0, 20.78), (21.62, 40.78), (41.62, 60)]
+
+
+def test_a_part_wider_than_the_largest_plate_goes_without_one():
+    assert spans(51, [(0.7, 35), (37.4, 50)]) == [(36.62, 51)]
+    assert spans(51, [(0.7, 14), (16.4, 50)]) == [(0, 14.78)]
+
+
+@pytest.mark.parametrize("gap, parted", [(1.84, True), (1.835, False)])
+def test_a_channel_narrower_than_a_plate_gap_and_two_edges_is_not_used(gap, parted):
+    found = spans(40, [(0.7, 20), (20 + gap, 39.3)])
+    assert found == ([(0, 20.5), (20.5 + 0.84, 40)] if parted else [])
+
+
+@pytest.mark.parametrize("width, found", [(30, [(0, 30)]), (30.005, [])])
+def test_an_open_row_takes_one_plate_up_to_the_largest(width, found):
+    assert spans(width, []) == found

@@ -284,3 +284,69 @@ def device_lines(path):
 def test_lines_take_magics_form(extracted_capacitors, cell):
     extracted, written = extracted_capacitors[cell]
     assert device_lines(written) == device_lines(extracted)
+
+
+# rows of plates for decoupling
+
+ROW = db.Box(0, 0, 20000, 5000)
+
+
+def test_plate_row_draws_a_plate_for_each_span(tmp_path, drawn):
+    part = mim.plate_row(ROW, [(0, 10000), (10840, 20000)], ("TOP", "BOT"), name="Cd")
+    assert [device.line() for device in part.devices] == [
+        "XCd_0 TOP BOT sky130_fd_pr__cap_mim_m3_1 l=5 w=10",
+        "XCd_1 TOP BOT sky130_fd_pr__cap_mim_m3_1 l=5 w=9.16",
+    ]
+    assert part.facts["farads"] == pytest.approx(mim.unit_farads(10, 5) + mim.unit_farads(9.16, 5), rel=1e-9, abs=0)
+
+    cell = Cell("dut", PORTS)
+    cell.place(part)
+    cell.label("TOP", "met2", db.Box(0, 0, 1000, 1000))
+    cell.label("BOT", "met2", db.Box(2000, 0, 3000, 1000))
+    layout = drawn(cell.write(tmp_path)[0])
+    assert layout.region("capm").count() == 2
+    assert (layout.region("met3") ^ db.Region(ROW.enlarged(tech.CAPM_3, tech.CAPM_3))).is_empty()
+    assert (layout.region("met4") ^ db.Region(ROW)).is_empty()
+    assert (layout.region("via3") - layout.region("capm").sized(-tech.CAPM_4)).is_empty()
+
+
+@pytest.mark.parametrize("spans, words", [
+    ([], ("no plate spans",)),
+    ([(0, 10000), (10835, 20000)], ("closer than 0.84 um", "capm.2a")),
+    ([(10840, 20000), (0, 10000)], ("in order",)),
+    ([(-5, 10000)], ("in order",)),
+    ([(0, 20005)], ("in order",)),
+    ([(0, 1995)], ("1.995 um", "outside the kit's")),
+    ([(0, 10002)], ("x.1b",)),
+])
+def test_bad_plate_rows_are_refused(spans, words):
+    with pytest.raises(ValueError) as error:
+        mim.plate_row(ROW, spans, ("TOP", "BOT"))
+    for word in words:
+        assert word in str(error.value)
+
+
+@pytest.mark.parametrize("width, fits", [(30000, True), (30005, False)])
+def test_plate_row_takes_plates_up_to_the_largest(width, fits):
+    area = db.Box(0, 0, width, 5000)
+    if fits:
+        assert len(mim.plate_row(area, [(0, width)], ("TOP", "BOT")).devices) == 1
+    else:
+        with pytest.raises(ValueError, match="30.005 um"):
+            mim.plate_row(area, [(0, width)], ("TOP", "BOT"))
+
+
+@pytest.mark.parametrize("height, fits", [(2000, True), (1995, False)])
+def test_plate_row_takes_rows_down_to_the_smallest(height, fits):
+    area = db.Box(0, 0, 5000, height)
+    if fits:
+        assert len(mim.plate_row(area, [(0, 5000)], ("TOP", "BOT")).devices) == 1
+    else:
+        with pytest.raises(ValueError, match="1.995 um"):
+            mim.plate_row(area, [(0, 5000)], ("TOP", "BOT"))
+
+
+@pytest.mark.parametrize("nets", [("A", "a"), ("A",), ("A", None), "AB"])
+def test_plate_row_refuses_bad_nets(nets):
+    with pytest.raises(ValueError, match="nets = "):
+        mim.plate_row(ROW, [(0, 20000)], nets)

@@ -224,3 +224,19 @@ def test_pin_across_two_touching_boxes_is_held_by_both(order):
 @pytest.mark.parametrize("order", [1, -1])
 def test_pin_just_past_two_touching_boxes_is_held_by_neither(order):
     assert held_across(box(200, 0, 400, 600 + tech.GRID), order) == {"near": "near", "far": "far"}
+
+
+def test_route_keeps_off_blocked_ground_on_that_layer():
+    # a met1 line that nothing may cross on met1, as under a MIM plate's edge
+    line = Shape("met1", box(4000, -2000, 4010, 8000))
+    a1, pin1 = pad("A", 0, 3000, "a1")
+    a2, pin2 = pad("A", 9000, 3000, "a2")
+
+    free = route(AREA, [a1, a2], [pin1, pin2], ["A"])
+    assert any(layer == "met1" and wire_box.overlaps(line.box) for layer, wire_box, _ in free)
+
+    wires = route(AREA, [a1, a2], [pin1, pin2], ["A"], blocked=[line])
+    assert len(joined([a1, a2], wires, "A")) == 1
+    crossing = line.box.enlarged(SPACE - 1, 0)
+    assert not any(layer == "met1" and wire_box.overlaps(crossing) for layer, wire_box, _ in wires)
+    assert any(layer == "met2" and wire_box.overlaps(line.box) for layer, wire_box, _ in wires)

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from quickreceiver import tech
-from quickreceiver.capacitor import capacitor
+from quickreceiver.capacitor import INSET, ISLAND_SPACE, capacitor, plate_row, via_row as cuts_in
 from quickreceiver.cell import Cell, Part, box
 from quickreceiver.guard_ring import TAP, guard_ring
 from quickreceiver.mosfet import transistor, via_row
@@ -22,6 +22,10 @@ STRAP_PITCH = 3000
 BRIDGE = 1000
 # Kept under 3 um with the ring bar it joins, so the merged met1 is never wide metal (m1.3b).
 RAIL = 1500
+# decoupling plates, their edges inside the rings and the bands that join them across the gap
+EDGE = 500
+BAND_GAP = 600
+WIDE = max(tech.M3_3D, tech.M4_5B)
 
 
 @dataclass
@@ -110,7 +114,88 @@ def place_zero(cell, sizes, stage, top):
     return cell.place_at(zero, stage.rg.bbox().left, top + TAP - height, db.Trans.R180)
 
 
-def build(sizes):
+def plate_spans(area, contents):
+    """The x spans of plates over area that end at its sides or in channels between the parts under it.
+
+    A stretch between two such ends that is wider than the kit's largest plate, as over one very wide
+    device, is left without a plate, because a plate edge across a device would straddle its layers.
+    """
+    parts = sorted((part.left, part.right) for part in contents)
+    ends = [area.left]
+    ends += [(right + left) // 2 // tech.GRID * tech.GRID
+             for (_, right), (left, _) in zip(parts, parts[1:]) if left - right >= tech.CAPM_2A + 2 * EDGE]
+    ends.append(area.right)
+
+    def span(first, last):
+        left = ends[first] + (tech.CAPM_2A - tech.CAPM_2A // 2 if first else 0)
+        right = ends[last] - (tech.CAPM_2A // 2 if last < len(ends) - 1 else 0)
+        return left, right
+
+    spans, first = [], 0
+    while first < len(ends) - 1:
+        fitting = [last for last in range(first + 1, len(ends))
+                   if tech.CAP_MIM_MIN <= span(first, last)[1] - span(first, last)[0] <= tech.CAP_MIM_MAX]
+        if fitting:
+            spans.append(span(first, fitting[-1]))
+            first = fitting[-1]
+        else:
+            first += 1
+    return spans
+
+
+def drops(links, cell, area, net, low):
+    """The met3 plate taken down over area's lower edge to low, with via2 onto the net's met2 under it."""
+    links.add("met3", box(area.left - tech.CAPM_3, low, area.right + tech.CAPM_3, area.bottom), net)
+    zone = box(area.left - tech.CAPM_3, low, area.right + tech.CAPM_3, area.bottom - tech.CAPM_8)
+    metal = db.Region([shape.box for shape in cell.shapes() if shape.layer == "met2" and shape.net == net]).merged()
+    # Slabs of the merged metal take their cuts apart, held half a cut space in from every slab edge.
+    slabs = (metal & db.Region(zone)).decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
+    for slab in slabs.each():
+        margin = max(0, tech.VIA2_2 // 2 - INSET)
+        inner = slab.bbox().enlarged(-margin, -margin)
+        if slab.is_box() and min(inner.width(), inner.height()) >= tech.VIA2_1A + 2 * INSET:
+            cuts_in(links, inner, "via2")
+
+
+def decouple(cell, insides, low):
+    """Plates over the substrate ring (met3 on VSS) and over the n-well ring (met3 on VDD).
+
+    Each row's met3 drops by via2 onto its own ring's supply straps, and its met4 sheet reaches
+    over the gap between the rings to the other row's met3, on two bands of the rows' height.
+    """
+    areas = [inside.enlarged(-EDGE, -EDGE) for inside in insides[:2]]
+    rows = []
+    for inside, area, nets, name in zip(insides, areas, (("VDD", "VSS"), ("VSS", "VDD")), ("Cdec_p", "Cdec_n")):
+        contents = [part.bbox() for part in cell.parts() if part.bbox().inside(inside)]
+        spans = plate_spans(area, contents)
+        if not spans:
+            return []
+        rows.append(plate_row(area, spans, nets, name=name))
+    for row in rows:
+        cell.place(row)
+
+    links = Part("Cdec_links")
+    substrate, well = areas
+    for area, net in ((substrate, "VSS"), (well, "VDD")):
+        drops(links, cell, area, net, low)
+
+    # bands across the gap
+    middle = (substrate.bottom + substrate.top) // 2 // tech.GRID * tech.GRID
+    upper = (middle + BAND_GAP // 2, substrate.top)
+    lower = (substrate.bottom, middle - BAND_GAP // 2)
+    start, end = substrate.right, well.left
+    for (bottom, top), plate_net, sheet_net, (sheet_left, sheet_right), (plate_left, plate_right) in (
+            (upper, "VDD", "VDD", (start, end - WIDE), (start + ISLAND_SPACE, end)),
+            (lower, "VSS", "VSS", (start + WIDE, end), (start, end - ISLAND_SPACE))):
+        links.add("met3", box(plate_left, bottom, plate_right, top), plate_net)
+        links.add("met4", box(sheet_left, bottom, sheet_right, top), sheet_net)
+        overlap = box(max(plate_left, sheet_left), bottom, min(plate_right, sheet_right), top)
+        cuts_in(links, overlap, "via3")
+    cell.place(links)
+    return rows
+
+
+def build(sizes, decoupling=True):
     # The main loop drawn alone names X as OUT, because the sizing simulates it in that form.
     whole = "Mc" in sizes
     x = "X" if whole else "OUT"
@@ -204,5 +289,7 @@ def build(sizes):
         nets = ["IN", "FB", "X", "OUT", "G1", "VDD", "VSS"]
         keep_apart += [("IN", "X"), ("FB", "X")]
 
+    if decoupling:
+        decouple(cell, insides, edge_bottom)
     cell.route(nets, keep_apart=keep_apart)
     return cell
