@@ -1,8 +1,8 @@
 # quickreceiver_cells
 
-A Python library, built on `klayout.db`, that draws analog layout primitives for SKY130 (sky130A) and writes a matching SPICE netlist for every cell it draws. Each cell has one Python description, and both its GDS and its schematic netlist are written from it. Inside each primitive the shapes and the netlist lines come from separate code, so the two views can still disagree, and LVS in the sign-off is what shows that they match. The library holds multi-finger nfet_01v8 and pfet_01v8 devices with end dummies, res_high_po strings with dummy ends, cap_mim_m3_1 plates and arrays brought down to met2 pads, substrate and n-well guard rings, and a small Manhattan router on met1 and met2 that joins pins by net name.
+A Python library, built on `klayout.db`, that draws analog layout primitives for SKY130 (sky130A) and writes a matching SPICE netlist for every cell it draws. Each cell has one Python description, and both its GDS and its schematic netlist are written from it. Inside each primitive the shapes and the netlist lines come from separate code, so the two views can still disagree, and LVS in the sign-off is what shows that they match. The library holds multi-finger nfet_01v8 and pfet_01v8 devices with end dummies, res_high_po strings with dummy ends, cap_mim_m3_1 plates and arrays brought down to met2 pads, rows of cap_mim_m3_1 plates for supply decoupling, substrate and n-well guard rings, and a small Manhattan router on met1 and met2 that joins pins by net name.
 
-The library is proven on the box TIA, the multi-path transimpedance amplifier of "High Bandwidth Transimpedance Amplifier Design Using Active Transmission Lines", redrawn for nfet_01v8 and pfet_01v8 at 1.8 V. The cell holds the main loop (Ma, Mb, a diode-connected load on X and the feedback resistor Rf) and the compensation amplifier (Mc with the active-inductor load M1, Rg and the MIM capacitor Cz) inside their guard rings. The sizing sizes both parts together and also draws the main loop alone, which it extracts and simulates on its way. `doc/box_tia.rst` describes the design and its results, and `doc/design_review.rst` the review of its plan.
+The library is proven on the box TIA, the multi-path transimpedance amplifier of "High Bandwidth Transimpedance Amplifier Design Using Active Transmission Lines", redrawn for nfet_01v8 and pfet_01v8 at 1.8 V. The cell holds the main loop (Ma, Mb, a diode-connected load on X and the feedback resistor Rf) and the compensation amplifier (Mc with the active-inductor load M1, Rg and the MIM capacitor Cz) inside their guard rings, with a MIM decoupling array between VDD and VSS over the first two rings. The sizing sizes both parts together and also draws the main loop alone, which it extracts and simulates on its way. `doc/box_tia.rst` describes the design and its results, and `doc/design_review.rst` the review of its plan.
 
 ## Set-up on a fresh machine
 
@@ -38,7 +38,7 @@ The sky130A kit must be under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` fr
 | `make resistance` | extracts the box TIA with R and C and writes the wiring resistance from each pin to every device terminal (`build/resistance.md`); X and G1, which have no pin, are measured from their drivers |
 | `make` | build, then sign-off |
 
-Both configurations are signed off on netlists extracted with wiring resistance and capacitance (`parasitics = "rc"`). `signoff/primitives.toml` signs off twenty test cells, one primitive each inside its guard ring, in DRC and LVS. Six of them hold cap_mim_m3_1 capacitors: a single 6 by 4 um plate, 2 by 2 arrays of 3 and 3.01 um plates, and arrays of 2 by 1, 3 by 1 and 2 by 3 wide plates. LVS compares each plate by its area with the top plate first. One met4 sheet covers every plate of an array, because separate met4 columns wider than 3 um, joined by a narrow bus, break Magic's met4.5a. LVS does not compare resistor bodies, so the bench `benches/res_string.sp` holds the two res_high_po test cells to the values they are drawn for, within 1 % at tt after extraction. With R extracted, Magic adds the head contacts that the kit's model already holds, and the strings read 2567.2 ohm for 2500 and 631.6 ohm for 600 in the run of commit e0de913, so both rows stand in `signoff/pending` with a tool reason. `test_extracted_bodies_hold_the_drawn_value` stands in: the kit model gives 2500.5 and 600.3 ohm for the extracted bodies.
+Both configurations are signed off on netlists extracted with wiring resistance and capacitance (`parasitics = "rc"`). `signoff/primitives.toml` signs off twenty test cells, one primitive each inside its guard ring, in DRC and LVS. Six of them hold cap_mim_m3_1 capacitors: a single 6 by 4 um plate, 2 by 2 arrays of 3 and 3.01 um plates, and arrays of 2 by 1, 3 by 1 and 2 by 3 wide plates. LVS compares each plate by its area with the top plate first. A plate's outline must not cross nwell, diff, tap, poly, li1 or met1 (capm.10 in the SKY130 periphery rules), which neither the kit's KLayout deck nor Magic's rules check, so the router keeps met1 off every plate's outline and `python -m quickreceiver.checks.mim` checks every built cell with plates in pytest. One met4 sheet covers every plate of an array, because separate met4 columns wider than 3 um, joined by a narrow bus, break Magic's met4.5a. LVS does not compare resistor bodies, so the bench `benches/res_string.sp` holds the two res_high_po test cells to the values they are drawn for, within 1 % at tt after extraction. With R extracted, Magic adds the head contacts that the kit's model already holds, and the strings read 2567.2 ohm for 2500 and 631.6 ohm for 600 in the run of commit e0de913, so both rows stand in `signoff/pending` with a tool reason. `test_extracted_bodies_hold_the_drawn_value` stands in: the kit model gives 2500.5 and 600.3 ohm for the extracted bodies.
 
 `SIZING_JOBS` (default 2) sets how many ngspice runs the sizing starts at once, each on one thread. The sizing took 437 s on two cores in the CI run of commit ccc6e65, and the whole of `.ci/run` 12 min 49 s.
 
