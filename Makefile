@@ -11,7 +11,7 @@ CONFIGS := primitives box_tia
 SIZING_SOURCES := $(filter-out quickreceiver/build.py quickreceiver/cells/primitives.py quickreceiver/studies/%,\
 	$(wildcard quickreceiver/*.py quickreceiver/*/*.py))
 
-.PHONY: all build signoff prediction resistance test clean
+.PHONY: all build signoff prediction resistance supply test clean
 
 all: build signoff
 
@@ -43,6 +43,11 @@ prediction:
 resistance: build
 	signoff extract signoff/box_tia.toml box_tia
 	$(PYTHON) -m quickreceiver.studies.resistance build/extracted/box_tia.spice --schematic build/spice/box_tia.spice | tee build/resistance.md
+
+# Supply ripple at tt through a package model, with and without the decoupling array
+# The recipe sets pipefail, because tee would otherwise hide a failed study.
+supply: build/sizes.json
+	set -o pipefail; $(PYTHON) -m quickreceiver.studies.supply --sizes build/sizes.json --out build/supply | tee build/supply.md
 
 test: build
 	$(PYTHON) -m pytest -q tests

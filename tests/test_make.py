@@ -70,6 +70,15 @@ def test_sizes_are_redone_after_a_source_changes(copied, source):
     assert "quickreceiver.sizing" in dry_run(copied, "-W", source)
 
 
-@pytest.mark.parametrize("source", ["quickreceiver/studies/resistance.py", "quickreceiver/cells/primitives.py"])
+@pytest.mark.parametrize("source", ["quickreceiver/studies/resistance.py", "quickreceiver/studies/supply.py",
+                                    "quickreceiver/cells/primitives.py"])
 def test_sizes_are_kept_after_a_study_or_test_cell_changes(copied, source):
     assert "quickreceiver.sizing" not in dry_run(copied, "-W", source)
+
+
+@pytest.mark.parametrize("python, failed", [("false", True), ("true", False)])
+def test_supply_study_failure_is_not_hidden_by_tee(copied, python, failed):
+    done = subprocess.run(["make", "-s", "-o", "build/sizes.json", "supply", f"PYTHON={python}"], cwd=copied,
+                          capture_output=True, text=True)
+    assert (done.returncode != 0) == failed, done.stderr
+    assert (copied / "build" / "supply.md").is_file()

@@ -23,7 +23,7 @@ The tests, which build, run pytest and sign off:
 | `signoff` | the project's sign-off: DRC, LVS, extraction, corners, mismatch and the specification table. The sizing also calls `signoff extract` for the drawn finger pairs and the drawn cell |
 | ngspice | sizing runs and the benches |
 | Magic, netgen, KLayout | called by `signoff` for extraction, LVS and DRC |
-| Python 3.11 with `klayout`, `numpy` and `pytest` from PyPI | the library, its build, the resistance study and the tests |
+| Python 3.11 with `klayout`, `numpy` and `pytest` from PyPI | the library, its build, the resistance and supply studies and the tests |
 
 The sky130A kit must be under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every unmet row and every part of the brief not built yet.
 
@@ -36,6 +36,7 @@ The sky130A kit must be under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` fr
 | `make test` | build, pytest, sign-off, then `make prediction` |
 | `make prediction` | the sizing's current, transimpedance and bandwidth against the last box TIA sign-off run at the seven corners with typical passives; fails beyond 10 % |
 | `make resistance` | extracts the box TIA with R and C and writes the wiring resistance from each pin to every device terminal (`build/resistance.md`); X and G1, which have no pin, are measured from their drivers |
+| `make supply` | the supply ripple at the VDD pin and at OUT, at 100 MHz and 1 GHz, through a package model of 1 nH and 1 ohm at tt, dark and with 100 uA (`benches/supply.sp`), on the box TIA drawn with and without its decoupling array and extracted with R and C. The report (`build/supply.md`) also gives the array's capacitance and the supply current |
 | `make` | build, then sign-off |
 
 Both configurations are signed off on netlists extracted with wiring resistance and capacitance (`parasitics = "rc"`). `signoff/primitives.toml` signs off twenty test cells, one primitive each inside its guard ring, in DRC and LVS. Six of them hold cap_mim_m3_1 capacitors: a single 6 by 4 um plate, 2 by 2 arrays of 3 and 3.01 um plates, and arrays of 2 by 1, 3 by 1 and 2 by 3 wide plates. LVS compares each plate by its area with the top plate first. One met4 sheet covers every plate of an array, because separate met4 columns wider than 3 um, joined by a narrow bus, break Magic's met4.5a. LVS does not compare resistor bodies, so the bench `benches/res_string.sp` holds the two res_high_po test cells to the values they are drawn for, within 1 % at tt after extraction. With R extracted, Magic adds the head contacts that the kit's model already holds, and the strings read 2567.2 ohm for 2500 and 631.6 ohm for 600 in the run of commit e0de913, so both rows stand in `signoff/pending` with a tool reason. `test_extracted_bodies_hold_the_drawn_value` stands in: the kit model gives 2500.5 and 600.3 ohm for the extracted bodies.
