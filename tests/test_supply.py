@@ -199,7 +199,7 @@ def test_change_by_the_array_is_with_over_without(with_mv, without_mv, change, r
 def test_report_gives_each_figure_in_mv_and_db():
     text = supply.report([variant("with", 50.0), variant("without", 100.0, plates=0)], "abc1234 with uncommitted changes")
     assert "Made at commit abc1234 with uncommitted changes," in text
-    assert "| with | dark | 100.00 mV (-20.0 dB) | 50.00 mV (-26.0 dB) | 100.00 mV (-20.0 dB) | 100.00 mV (-20.0 dB) |" in text
+    assert "| with | dark | 100.00 mV (-20.00 dB) | 50.00 mV (-26.02 dB) | 100.00 mV (-20.00 dB) | 100.00 mV (-20.00 dB) |" in text
     assert "| with | 2.00 pF | 4 | 2.000 mA | 2.000 mA |" in text
     assert "| without | 0.00 pF | 0 | 2.000 mA | 2.000 mA |" in text
     assert "same layout" not in text

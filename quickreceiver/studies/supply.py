@@ -152,7 +152,7 @@ def report(variants, made_at):
              "|---|---|" + "---|" * len(POINTS)]
     for variant in variants:
         for light in LIGHTS:
-            cells = [f"{variant.ripple[light][name]:.2f} mV ({decibels(variant.ripple[light][name]):.1f} dB)"
+            cells = [f"{variant.ripple[light][name]:.2f} mV ({decibels(variant.ripple[light][name]):.2f} dB)"
                      for name, _, _ in POINTS]
             lines.append(f"| {variant.name} | {light_name(light)} | " + " | ".join(cells) + " |")
 
@@ -170,7 +170,7 @@ def report(variants, made_at):
             lines.append(f"| {light_name(light)} | " + " | ".join(f"{delta[light][name]:+.2f} dB" for name, _, _ in POINTS) + " |")
         if by_name["with"].plates == 0:
             lines += ["", "The block drawn with the array holds no cap_mim_m3_1 plate between VDD and VSS, "
-                          "so both rows are the same layout."]
+                          "so the two variants are the same layout."]
     lines += ["", "The decoupling is the kit's nominal capacitance of the drawn plates. "
                   "The supply current is that of the op bench on the same netlist."]
     return "\n".join(lines) + "\n"
