@@ -42,7 +42,7 @@ prediction:
 # Wiring resistance from each pin of the box TIA to its device terminals, on the netlist extracted with R and C
 resistance: build
 	signoff extract signoff/box_tia.toml box_tia
-	$(PYTHON) -m quickreceiver.studies.resistance build/extracted/box_tia.spice --schematic build/spice/box_tia.spice | tee build/resistance.md
+	set -o pipefail; $(PYTHON) -m quickreceiver.studies.resistance build/extracted/box_tia.spice --schematic build/spice/box_tia.spice | tee build/resistance.md
 
 # Supply ripple at tt through a package model, with and without the decoupling array
 # The recipe sets pipefail, because tee would otherwise hide a failed study.

@@ -112,8 +112,8 @@ def run(deck, folder):
 
 
 def values(output, name):
-    """Every number printed as 'name = number' (print, meas, echo), in order."""
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", output, re.M)
+    """Every number printed as 'name = number' (print, meas, echo), in order; a garbled number is no value."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)", output, re.M)
     return [float(value) for value in found]
 
 

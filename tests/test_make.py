@@ -82,3 +82,16 @@ def test_supply_study_failure_is_not_hidden_by_tee(copied, python, failed):
                           capture_output=True, text=True)
     assert (done.returncode != 0) == failed, done.stderr
     assert (copied / "build" / "supply.md").is_file()
+
+
+@pytest.mark.parametrize("python, failed", [("false", True), ("true", False)])
+def test_resistance_study_failure_is_not_hidden_by_tee(copied, tmp_path, python, failed):
+    # a stand-in signoff whose extraction succeeds, so only the study decides
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "signoff").write_text("#!/bin/sh\nexit 0\n")
+    (tools / "signoff").chmod(0o755)
+    done = subprocess.run(["make", "-s", "-o", "build", "resistance", f"PYTHON={python}"], cwd=copied,
+                          capture_output=True, text=True, env={**os.environ, "PATH": f"{tools}:{os.environ['PATH']}"})
+    assert (done.returncode != 0) == failed, done.stderr
+    assert (copied / "build" / "resistance.md").is_file()
