@@ -137,7 +137,7 @@ Every tolerance in this table is under 50 %, so each comparison fails by itself 
 Layout
 ------
 
-The cell holds three guard rings side by side. A p+ ring on VSS holds Rf, Mdn and Ma. An n+ ring in n-well on VDD holds Mb, Mdp and Mc. A second p+ ring on VSS holds M1 and Rg, with Cz above Rg on met3 and met4. Each transistor has one dummy gate at each end, tied to its source, and each resistor string has a dummy segment at each end, shorted to VSS. The router joins the pins on met1 and met2. The cell is 1353.4 um² and carries 181.2 fF of extracted wiring capacitance.
+The cell holds three guard rings side by side. A p+ ring on VSS holds Rf, Mdn and Ma. An n+ ring in n-well on VDD holds Mb, Mdp and Mc. A second p+ ring on VSS holds M1 and Rg, with Cz above Rg on met3 and met4. The decoupling array covers the first two rings on met3 and met4. Each transistor has one dummy gate at each end, tied to its source, and each resistor string has a dummy segment at each end, shorted to VSS. The router joins the pins on met1 and met2. The cell is 1353.4 um² and carries 181.2 fF of extracted wiring capacitance.
 
 Ma and Mb face each other across the gap between the first two rings, with their gate bars at the bottom and their drain buses at the top. The IN wiring stays in the bottom band and the X wiring in the top band, which keeps the capacitance across Rf small. Mc's gate bar is at the top, so its gate pad lies next to Mdp's drain bus and X takes one short hop to it. M1's drain bus is level with Mc's, so the stage's current crosses between the rings on one met2 bridge, and OUT leaves the top edge just above it. Rg is turned so that its OUT end faces M1's drain and its G1 end lies near M1's gate bar. Cz is turned so that its VSS pad lies on the ring's top bar and its G1 pad faces M1's gate bar. IN and FB leave the bottom edge side by side, where the level above joins them.
 
@@ -149,6 +149,15 @@ The layout keeps the devices' current off resistive paths:
 - Supply straps of met2, 1 um wide every 3 um, run from each source strap to the ring. A met2 rail joins Mc's straps to Mb's, and a met1 VSS rail 1.5 um tall under all three rings joins the two p rings.
 - Mdn and Mdp close their diodes on metal. Their li1 gate bar is joined to every drain strip that crosses it by an mcon.
 - The router never uses a part's li1 or poly as a wire.
+
+Supply decoupling
+~~~~~~~~~~~~~~~~~
+
+A row of cap_mim_m3_1 plates lies over each of the first two rings, on met3 and met4, which the router leaves free, so the array costs no area. Over the p ring the plates' met3 is on VSS and their met4 on VDD. Over the n ring it is the other way round. Each row's met3 drops by via2 onto its own ring's supply straps (Ma's on VSS, and Mb's, Mc's and the met2 rail that joins them on VDD), so the array reaches the sources of the devices it serves without the ring bars in between. Each row's met4 reaches across the gap between the rings to the other row's met3 through via3, the VDD sheet in the upper half of the rows and the VSS sheet in the lower half.
+
+A plate must not straddle nwell, diff, tap, poly, li1 or met1 (capm.10 in the SKY130 periphery rules), so every plate edge lies in the clear space between a ring and its contents, or in a channel between two parts. A part wider than the kit's largest plate (30 um) gets no plate over it. The router keeps met1 off every plate's outline, Cz's included, so routes cross a plate's edge on met2. Neither the kit's KLayout deck nor Magic's rules check capm.10, so ``python -m quickreceiver.checks.mim`` reads it back from every built cell with plates in pytest.
+
+The array is three plates, 27.81 um over the p ring and 27.18 and 12.13 um over the n ring, all 10.67 um tall, which gives 1.46 pF in the kit's nominal model.
 
 Resistance study
 ~~~~~~~~~~~~~~~~
@@ -338,9 +347,52 @@ In the dark the worst-case bandwidth is 950 MHz against 839 MHz for the main loo
 
 The same run found the layout clean in the kit's KLayout deck and in Magic's full rules, matched it to its schematic in LVS (91 devices and 5 ports), and caught both planted faults. rf_halved fails the transimpedance row (56.89 dBOhm at ss_cold_low), and comp_missized, Rg at three times its value, fails the peaking row (6.63 dB at ss_cold_high, and over 1.5 dB at all 11 corners).
 
+Supply ripple
+~~~~~~~~~~~~~
+
+``make supply`` feeds VDD through a package model of 1 nH and 1 ohm in series from the 1.8 V source, which also carries 1 V of AC ripple, and reads the ripple at the VDD pin and at OUT at tt (``benches/supply.sp`` on the netlist extracted with R and C, with 300 fF at IN and 100 fF at OUT). It draws the block with and without its array. These are figures, not rows. The table gives them for 1 V at the source, from the run at commit 56dc4de.
+
+.. list-table:: Supply ripple at tt, per 1 V at the source
+   :header-rows: 1
+
+   * - array
+     - light
+     - VDD, 100 MHz
+     - VDD, 1 GHz
+     - OUT, 100 MHz
+     - OUT, 1 GHz
+   * - 1.46 pF
+     - dark
+     - 993.0 mV
+     - 1060.7 mV
+     - 594.7 mV
+     - 422.6 mV
+   * - 1.46 pF
+     - 100 uA
+     - 992.2 mV
+     - 1057.3 mV
+     - 677.6 mV
+     - 404.6 mV
+   * - none
+     - dark
+     - 992.5 mV
+     - 997.1 mV
+     - 591.1 mV
+     - 398.1 mV
+   * - none
+     - 100 uA
+     - 991.7 mV
+     - 993.8 mV
+     - 671.6 mV
+     - 394.1 mV
+
+The array buys nothing against ripple from the supply at these frequencies, and at 1 GHz it makes it 0.5 dB worse at both pins. The block alone loads VDD with 130 to 160 ohm and little reactance, far more than the package's 1 + j6.3 ohm at 1 GHz, so the pin sees nearly all of the ripple with or without the array. The array's 1.46 pF is 109 ohm at 1 GHz, and with the package's 1 nH it forms a series resonance near 4 GHz, below which it raises the pin's ripple. To lower the ripple at 1 GHz at all, the array would need about 50 pF, and for 20 dB about 280 pF, which is 18 to 100 times the block's area in cap_mim_m3_1. Rejection of supply ripple at these frequencies has to come from the package or board, or from the circuit itself. The block passes 0.59 of the ripple to OUT at 100 MHz and 0.40 at 1 GHz in the dark (4.5 and 8.0 dB of rejection), and no row of the specification covers it. What the array does do is hold the block's own current steps on chip and lower the supply's impedance above the resonance.
+
+``tests/test_supply.py`` holds the study's measurement to a hand calculation, |1 / (1 + Zpkg Y)| on a stand-in of 20 ohm and 1 nF, within 1 % at both frequencies. It also holds the ripple computed from the admittance under an ideal source to the package run. On the extracted block of commit 1957016, which had no array, the admittance under an ideal source (``tests/cases/supply_admittance.sp``, 7.51 - j0.16 mS at 100 MHz and 6.37 + j0.68 mS at 1 GHz) gives 992.44 and 997.09 mV by hand, within 0.01 % of that block's package run.
+
 Not met or not run
 ------------------
 
-The loop's phase margin (the project's row loop_phase_margin, at least 45 degrees) has no bench yet, so it stands in ``signoff/pending``. The stretch row on the transimpedance-bandwidth product is not measured, because tia_single and its bench are not built. The block has no supply decoupling yet. The crossing study is only partly run: the four passive corners are in the sign-off, but ff, 125 C at 1.71 V and tt with each passive corner are not.
+The loop's phase margin (the project's row loop_phase_margin, at least 45 degrees) has no bench yet, so it stands in ``signoff/pending``. The stretch row on the transimpedance-bandwidth product is not measured, because tia_single and its bench are not built. The crossing study is only partly run: the four passive corners are in the sign-off, but ff, 125 C at 1.71 V and tt with each passive corner are not.
 
 The first part's input-pole budget (700 MHz at ss, -40 C with high resistance, for the main loop alone) is not met. The main loop alone reaches 494 MHz there in the model, because Rf carries the transimpedance that Kc cannot give. That budget stood for the case of a zero that misses its pole, and the peaking rows at the passive corners now cover that case in the sign-off. ``test_main_loop_alone_clears_700_mhz_at_ss_cold`` is kept as a listed miss.
