@@ -8,10 +8,13 @@ CELLS := box_tia
 CONFIGS := primitives box_tia
 
 # The sizing simulates the netlist of the box TIA as drawn, so it depends on the drawing code too.
-SIZING_SOURCES := $(filter-out quickreceiver/build.py quickreceiver/cells/primitives.py quickreceiver/studies/%,\
+SIZING_SOURCES := $(filter-out quickreceiver/build.py quickreceiver/cells/primitives.py quickreceiver/studies/% quickreceiver/checks/%,\
 	$(wildcard quickreceiver/*.py quickreceiver/*/*.py))
 
-.PHONY: all build signoff prediction resistance test clean
+# The res_* and cap_* test cells hold no transistor, which the guard-ring check fails, so they are left out.
+GUARDED := box_tia $(sort $(shell grep -o 'prim_[np]fet_[a-z0-9_]*' signoff/primitives.toml))
+
+.PHONY: all build signoff check-guard prediction resistance test clean
 
 all: build signoff
 
@@ -33,6 +36,10 @@ signoff:
 	done; \
 	exit $$status
 
+check-guard:
+	@test -n "$(filter prim_%,$(GUARDED))" || { echo "no prim_nfet_* or prim_pfet_* cell found in signoff/primitives.toml" >&2; exit 1; }
+	$(PYTHON) -m quickreceiver.checks.guard_ring $(GUARDED:%=build/gds/%.gds)
+
 # The sizing's predictions against the box TIA's last sign-off run, at the seven corners with typical passives.
 # The model holds typical passives, so the sign-off's passive corners are left out.
 PREDICTED := tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot
@@ -46,6 +53,7 @@ resistance: build
 
 test: build
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) check-guard
 	$(MAKE) signoff
 	$(MAKE) prediction
 

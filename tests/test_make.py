@@ -2,6 +2,7 @@ import os
 import shutil
 import subprocess
 import time
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -70,6 +71,33 @@ def test_sizes_are_redone_after_a_source_changes(copied, source):
     assert "quickreceiver.sizing" in dry_run(copied, "-W", source)
 
 
-@pytest.mark.parametrize("source", ["quickreceiver/studies/resistance.py", "quickreceiver/cells/primitives.py"])
-def test_sizes_are_kept_after_a_study_or_test_cell_changes(copied, source):
+@pytest.mark.parametrize("source", ["quickreceiver/studies/resistance.py", "quickreceiver/cells/primitives.py",
+                                    "quickreceiver/checks/guard_ring.py"])
+def test_sizes_are_kept_after_a_study_test_cell_or_check_changes(copied, source):
     assert "quickreceiver.sizing" not in dry_run(copied, "-W", source)
+
+
+def guard_command(folder):
+    done = subprocess.run(["make", "-n", "check-guard"], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return [line for line in done.stdout.splitlines() if "quickreceiver.checks.guard_ring" in line][0].split()
+
+
+def test_check_guard_takes_every_transistor_cell(tmp_path):
+    shutil.copy(ROOT / "Makefile", tmp_path)
+    (tmp_path / "signoff").mkdir()
+    configuration = (ROOT / "signoff" / "primitives.toml").read_text()
+    # a transistor test cell added to the library is checked too
+    (tmp_path / "signoff" / "primitives.toml").write_text(configuration.replace('cells = [', 'cells = ["prim_pfet_added", ', 1))
+    cells = tomllib.loads(configuration)["library"]["cells"]
+    gds = [word for word in guard_command(tmp_path) if word.endswith(".gds")]
+    transistors = sorted(cell for cell in cells if cell.startswith(("prim_nfet_", "prim_pfet_")))
+    assert gds == ["build/gds/box_tia.gds"] + [f"build/gds/{cell}.gds" for cell in sorted(transistors + ["prim_pfet_added"])]
+    assert transistors and not [word for word in gds if "prim_res_" in word or "prim_cap_" in word]
+
+
+def test_check_guard_without_the_configuration_fails(tmp_path):
+    shutil.copy(ROOT / "Makefile", tmp_path)
+    done = subprocess.run(["make", "check-guard"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "no prim_nfet_* or prim_pfet_* cell found in signoff/primitives.toml" in done.stderr
