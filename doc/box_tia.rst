@@ -139,6 +139,8 @@ Layout
 
 The cell holds three guard rings side by side. A p+ ring on VSS holds Rf, Mdn and Ma. An n+ ring in n-well on VDD holds Mb, Mdp and Mc. A second p+ ring on VSS holds M1 and Rg, with Cz above Rg on met3 and met4. Each transistor has one dummy gate at each end, tied to its source, and each resistor string has a dummy segment at each end, shorted to VSS. The router joins the pins on met1 and met2. The cell is 1353.4 um² and carries 181.2 fF of extracted wiring capacitance.
 
+The rings are held by our own layout check, ``make check-guard``, which runs ``python -m quickreceiver.checks.guard_ring`` on the box TIA and on every transistor test cell. It reads each GDS with ``klayout.db`` and takes every diffusion under poly as a transistor, dummies included. Each one must lie in a hole of a single merged tap polygon. An nfet needs a p+ ring tied by metal to the VSS label, and a pfet needs an n+ ring tied to VDD in the pfet's own n-well. The check prints one line for each device, named by the part that draws it (for example ``box_tia Ma nfet at (21.515, 2.590): p+ ring on VSS``). A failing device gets one of three causes: guard ring missing, guard ring open, or guard ring of the wrong kind. A ring that holds only part of a device's diffusion is reported as open. A GDS that is missing, unreadable or holds no transistor fails as well.
+
 Ma and Mb face each other across the gap between the first two rings, with their gate bars at the bottom and their drain buses at the top. The IN wiring stays in the bottom band and the X wiring in the top band, which keeps the capacitance across Rf small. Mc's gate bar is at the top, so its gate pad lies next to Mdp's drain bus and X takes one short hop to it. M1's drain bus is level with Mc's, so the stage's current crosses between the rings on one met2 bridge, and OUT leaves the top edge just above it. Rg is turned so that its OUT end faces M1's drain and its G1 end lies near M1's gate bar. Cz is turned so that its VSS pad lies on the ring's top bar and its G1 pad faces M1's gate bar. IN and FB leave the bottom edge side by side, where the level above joins them.
 
 The layout keeps the devices' current off resistive paths:
@@ -336,7 +338,7 @@ Under mismatch at tt the worst of 20 samples is 64.49 dBOhm (sample 8), 1344 MHz
 
 In the dark the worst-case bandwidth is 950 MHz against 839 MHz for the main loop alone in its RC sign-off of commit e0de913, 13 % more, and no corner peaks by more than 0.02 dB. With light both the bandwidth and the peaking rise, to 1345 MHz and 1.29 dB at their worst corners.
 
-The same run found the layout clean in the kit's KLayout deck and in Magic's full rules, matched it to its schematic in LVS (91 devices and 5 ports), and caught both planted faults. rf_halved fails the transimpedance row (56.89 dBOhm at ss_cold_low), and comp_missized, Rg at three times its value, fails the peaking row (6.63 dB at ss_cold_high, and over 1.5 dB at all 11 corners).
+The same run found the layout clean in the kit's KLayout deck and in Magic's full rules, matched it to its schematic in LVS (91 devices and 5 ports), and caught both planted faults. rf_halved fails the transimpedance row (56.89 dBOhm at ss_cold_low), and comp_missized, Rg at three times its value, fails the peaking row (6.63 dB at ss_cold_high, and over 1.5 dB at all 11 corners). The third planted fault, guard_ring_absent, draws the cell without its three rings. In a run of the faults check alone at commit 2055a47 (``signoff run signoff/box_tia.toml --only faults``, 337 s), ``make check-guard`` failed on it and printed "guard ring missing", and the other two faults were caught with the same figures. The patch applied to a copy by hand gave that cause for all six transistors of the cell, while the twelve transistor test cells passed.
 
 Not met or not run
 ------------------

@@ -10,7 +10,7 @@ The main job, which builds every layout and netlist from source and signs them o
 
     python3 -m venv .venv && . .venv/bin/activate && pip install -e ".[test]" && make
 
-The tests, which build, run pytest and sign off:
+The tests, which build, run pytest and the guard-ring check, and sign off:
 
     python3 -m venv .venv && . .venv/bin/activate && pip install -e ".[test]" && make test
 
@@ -33,7 +33,8 @@ The sky130A kit must be under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` fr
 |---|---|
 | `make build` | sizing (`build/sizes.json`, `build/sizing.txt`), then the GDS (`build/gds/`) and netlist (`build/spice/`) of the box TIA and of every primitive test cell (`prim_*`) |
 | `make signoff` | `signoff run signoff/primitives.toml`, then `signoff run signoff/box_tia.toml` even when the first fails, and fails if either did |
-| `make test` | build, pytest, sign-off, then `make prediction` |
+| `make test` | build, pytest, `make check-guard`, sign-off, then `make prediction` |
+| `make check-guard` | the guard-ring check (`python -m quickreceiver.checks.guard_ring`) on the built box TIA and on every `prim_nfet_*` and `prim_pfet_*` test cell named in `signoff/primitives.toml`; fails unless every transistor lies inside a closed tap ring of its kind, tied to its supply |
 | `make prediction` | the sizing's current, transimpedance and bandwidth against the last box TIA sign-off run at the seven corners with typical passives; fails beyond 10 % |
 | `make resistance` | extracts the box TIA with R and C and writes the wiring resistance from each pin to every device terminal (`build/resistance.md`); X and G1, which have no pin, are measured from their drivers |
 | `make` | build, then sign-off |
