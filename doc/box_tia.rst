@@ -338,7 +338,7 @@ Under mismatch at tt the worst of 20 samples is 64.49 dBOhm (sample 8), 1344 MHz
 
 In the dark the worst-case bandwidth is 950 MHz against 839 MHz for the main loop alone in its RC sign-off of commit e0de913, 13 % more, and no corner peaks by more than 0.02 dB. With light both the bandwidth and the peaking rise, to 1345 MHz and 1.29 dB at their worst corners.
 
-The same run found the layout clean in the kit's KLayout deck and in Magic's full rules, matched it to its schematic in LVS (91 devices and 5 ports), and caught both planted faults. rf_halved fails the transimpedance row (56.89 dBOhm at ss_cold_low), and comp_missized, Rg at three times its value, fails the peaking row (6.63 dB at ss_cold_high, and over 1.5 dB at all 11 corners). The third planted fault, guard_ring_absent, draws the cell without its three rings. In a run of the faults check alone at commit 2055a47 (``signoff run signoff/box_tia.toml --only faults``, 337 s), ``make check-guard`` failed on it and printed "guard ring missing", and the other two faults were caught with the same figures. The patch applied to a copy by hand gave that cause for all six transistors of the cell, while the twelve transistor test cells passed.
+The same run found the layout clean in the kit's KLayout deck and in Magic's full rules, matched it to its schematic in LVS (91 devices and 5 ports), and caught both planted faults. rf_halved fails the transimpedance row (56.89 dBOhm at ss_cold_low), and comp_missized, Rg at three times its value, fails the peaking row (6.63 dB at ss_cold_high, and over 1.5 dB at all 11 corners). The third planted fault, guard_ring_absent, draws the cell without its three rings. In a run of the faults check alone at commit 2055a47 (``signoff run signoff/box_tia.toml --only faults``, 337 s), ``make check-guard`` failed on it and printed "guard ring missing", and the other two faults were caught with the same figures. The patch applied to a copy by hand gave that cause for all six transistors of the cell, while the twelve transistor test cells passed. The kit's rules see the missing rings too. A DRC and LVS run on that patched copy (``--only drc,lvs``) failed LU.2, LU.3 and nwell.4 with Magic, failed the via enclosures where the supply straps had lost the rings' met1 under them, and found the substrate and the n-wells untied in LVS.
 
 Not met or not run
 ------------------
