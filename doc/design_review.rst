@@ -1,7 +1,7 @@
 Design review of the box TIA
 ============================
 
-Findings DR1 to DR9 came from the review of the plan before design work, which worked concrete cases through it. Simulating the sizing then showed that the plan's main loop could not hold the real-pole rule of DR2 (DR10). The change made for DR10 was put through the same kind of review, which gave R1 to R3. A second reading of the plan and the specification gave the photocurrent case (P1). Signing off with the wiring's resistance extracted gave X1. Findings CS1 to CS4 come from the design review of the compensation stage's plan, which worked cases by simulation on the extracted main loop with feasibility sizes. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
+Findings DR1 to DR9 came from the review of the plan before design work, which worked concrete cases through it. Simulating the sizing then showed that the plan's main loop could not hold the real-pole rule of DR2 (DR10). The change made for DR10 was put through the same kind of review, which gave R1 to R3. A second reading of the plan and the specification gave the photocurrent case (P1). Signing off with the wiring's resistance extracted gave X1. Findings CS1 to CS4 come from the design review of the compensation stage's plan, which worked cases by simulation on the extracted main loop with feasibility sizes. L1 and L2 came up while the supply decoupling and the guard-ring check were built. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,13 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
      - medium
      - The z/p search runs at ss, -40 C and ff, 125 C with high and low passives as well, and holds the peaking there to 1.2 dB. The same four corners are in ``signoff/box_tia.toml`` for every row.
      - ``test_each_ac_budget_just_inside_and_just_past``, and the rows at the four passive corners of the whole sign-off run (peaking 1.29 dB lit at ss_cold_high in the run of commit 8aa362a).
+   * - L1
+     - A cap_mim_m3_1 plate must not straddle nwell, diff, tap, poly, li1 or met1 (capm.10 in the SKY130 periphery rules), and neither the kit's KLayout deck nor Magic's rules check it. Cz's outline crossed three pieces of the met1 wiring between Rg and M1, and the port routes of every capacitor test cell ran 0.165 um under a plate's left edge.
+     - medium
+     - The router keeps met1 off every plate's outline, so routes cross an edge on met2. The decoupling plates end in the clear space inside a ring or in a channel between two parts, and a part wider than the largest plate gets none.
+     - ``python -m quickreceiver.checks.mim`` on the box TIA and every capacitor test cell in ``tests/test_checks_mim.py``, with its own cases of a plate across each lower layer, and ``test_route_keeps_off_blocked_ground_on_that_layer``.
+   * - L2
+     - Nothing in the sign-off checks that each transistor sits in a closed tap ring of its kind, tied to its supply. Drawn without its rings, the box TIA does fail Magic's LU.2, LU.3 and nwell.4, and LVS finds its wells untied (a run on a patched copy at commit 2055a47), but a ring that is open, of the wrong kind or on the wrong net is not a rule of either deck.
+     - medium
+     - ``make check-guard`` runs ``python -m quickreceiver.checks.guard_ring`` on the box TIA and every transistor test cell, and ``make test`` runs it. A via3 on a MIM plate joins met4 to the plate only, so the decoupling array does not join VDD to VSS in the check.
+     - ``tests/test_checks_guard_ring.py`` (a missing, open, partial, wrong-kind and wrong-net ring, and a missing, unreadable or transistor-free GDS, each failing), and the planted fault guard_ring_absent, which must make ``make check-guard`` print "guard ring missing" in the faults check of the whole run.
