@@ -3,7 +3,7 @@ Box TIA
 
 The box TIA is the multi-path transimpedance amplifier of "High Bandwidth Transimpedance Amplifier Design Using Active Transmission Lines" (Bae and Shanbhag), redrawn for nfet_01v8 and pfet_01v8 at 1.8 V on sky130A. It takes the current of a photodiode at IN and gives a voltage at OUT. Its main loop is a single-stage shunt-feedback TIA whose output is the internal node X. A common-source compensation amplifier with an active-inductor load follows it outside the loop. It puts a zero near the loop's input pole, so the response reaches past that pole, and it drives OUT.
 
-Unless a figure names another run, every figure below comes from the CI run of commit 8aa362a on a clean clone (``.ci/run`` with an empty HOME on two cores). Sizing figures are from its ``build/sizing.txt`` and sign-off figures from its whole run of ``signoff run signoff/box_tia.toml``.
+Unless a figure names another run, sizing figures come from ``build/sizing.txt`` of the CI run of commit 8aa362a, and sign-off figures from the whole run of ``signoff run signoff/box_tia.toml`` in the CI run of commit a6717c8, which gave the same sizes. Both ran on a clean clone (``.ci/run`` with an empty HOME on two cores).
 
 Main loop
 ---------
@@ -29,12 +29,12 @@ up to the poles of the output node. Placed on the main loop's input pole, the ze
 
 A photodiode's current has one sign. With an average of 100 uA into IN, the current flows through Rf, and X falls by about 130 to 250 mV below the trip point. Mc is a pfet so that it gains overdrive when X falls. Its current then rises with light (0.57 mA dark and 1.38 mA lit at tt on the schematic), and because Mc and M1 carry the same current, Kc stays between 0.78 and 1.02 over every corner, dark and lit. The zero does not depend on the current at all.
 
-Mc's saturation sets how much gain the stage can have. Mc and M1 carry one current, so Kc is about Vov,1 / Vov,c, and OUT sits at Vt1 + Vov,1. Mc stays saturated only while VDD - OUT exceeds its Vdsat, and Vov,c is set by X, not by sizing. At ff, 125 C with 100 uA the stage reaches this bound first. The sizing holds Vds - Vdsat of Mc and M1 at 50 mV or more at every corner, dark and lit. The built Mc keeps 54.1 mV at ff, 125 C with 100 uA. Over 20 fixed-seed samples of the kit's device mismatch there its margin ranges from 47.9 to 63.6 mV (the sizing's ``mismatch_margins`` on the sizes of commit 8aa362a, printed in ``build/sizing.txt``), so mismatch moves it down by up to 6.2 mV and up by up to 9.5 mV. The lowest sample is under the 50 mV that the sizing holds, so that margin does not cover mismatch at this corner. Mc still has some Vds above Vdsat in every sample. The sign-off's own mismatch samples run at tt only, where Mc has 605 mV of margin in the dark and 301 mV lit. With that margin no stage on the sizing's grid has a Kc above 0.78 at its worst corner, so the compensation stage takes some transimpedance away and Rf must carry it.
+Mc's saturation sets how much gain the stage can have. Mc and M1 carry one current, so Kc is about Vov,1 / Vov,c, and OUT sits at Vt1 + Vov,1. Mc stays saturated only while VDD - OUT exceeds its Vdsat, and Vov,c is set by X, not by sizing. At ff, 125 C with 100 uA the stage reaches this bound first. The sizing holds Vds - Vdsat of Mc and M1 at 50 mV or more at every corner, dark and lit. The built Mc keeps 54.1 mV at ff, 125 C with 100 uA. Over 20 fixed-seed samples of the kit's device mismatch there its margin ranges from 45.9 to 63.1 mV (the sizing's ``mismatch_margins`` in the CI run of commit a6717c8, printed in ``build/sizing.txt``), so mismatch moves it down by up to 8.2 mV and up by up to 9.0 mV. The samples differ from those of commit 8aa362a (47.9 to 63.6 mV), because the decoupling plates added three devices to the drawn netlist and the kit draws each device's mismatch in netlist order. The lowest sample is under the 50 mV that the sizing holds, so that margin does not cover mismatch at this corner. Mc still has some Vds above Vdsat in every sample. The sign-off's own mismatch samples run at tt only, where Mc has 605 mV of margin in the dark and 301 mV lit. With that margin no stage on the sizing's grid has a Kc above 0.78 at its worst corner, so the compensation stage takes some transimpedance away and Rf must carry it.
 
 Sizing
 ------
 
-``python -m quickreceiver.sizing`` (run by ``make build``) sizes the main loop and the compensation stage together. It took 437 s on two cores in the CI run of commit ccc6e65.
+``python -m quickreceiver.sizing`` (run by ``make build``) sizes the main loop and the compensation stage together. It took 471 s on two cores in the CI run of commit a6717c8.
 
 The main loop is sized as before. One finger pair of each device is drawn as in the cell, extracted with R and C by ``signoff extract``, and swept at every corner. The DC sweep gives current, gm and gds, and the kit's device at the same bias gives the capacitances. A two-node model of the loop is then searched over L, the four widths and Rf, and the main loop drawn alone from the chosen sizes is extracted with R and C and run at every corner.
 
@@ -96,7 +96,7 @@ The model's lower root at tt is 552 MHz, and z/p = 1.3 puts the zero at 718 MHz 
 
 The paper's alpha from (34) is 1.12 at B = -Kc = -0.86 (tt) and 1.00 at B = -1. The built split has Cgs,Mb / Cgs,Ma = 2.45 and 110.1 fF of Cgs, well under the 300 fF of (32) and (33). Rf's noise dominates, and the noise cost of the smaller split is small. The model gives 0.086 uA to 700 MHz at tt for the main loop as built and 0.083 uA at the optimum split, where the inverter would draw 3.96 mA.
 
-The whole block has its own small-signal model on four nodes (IN, X, OUT and G1). The main loop's part comes from the device tables, and Mc's and M1's from their operating points. Its noise adds Rg, Mc and M1 to Rf and the inverter's channels. The sizing writes the model's current, transimpedance and bandwidth at every corner into ``build/sizes.json``, and ``make prediction`` holds them to the sign-off within 10 % at the seven corners with typical passives. In the CI run of commit ccc6e65 the model reads the current 3.8 to 6.2 % high, the transimpedance 2.5 to 5.1 % low and the bandwidth 9.1 % low to 7.9 % high.
+The whole block has its own small-signal model on four nodes (IN, X, OUT and G1). The main loop's part comes from the device tables, and Mc's and M1's from their operating points. Its noise adds Rg, Mc and M1 to Rf and the inverter's channels. The sizing writes the model's current, transimpedance and bandwidth at every corner into ``build/sizes.json``, and ``make prediction`` holds them to the sign-off within 10 % at the seven corners with typical passives. In the CI run of commit a6717c8 the model reads the current 3.6 to 5.7 % high, the transimpedance 3.2 to 5.7 % low and the bandwidth 8.7 % low to 8.6 % high.
 
 Each kind of figure that the sizing computes and the sign-off does not re-simulate is held to ngspice at one point at tt, in ``tests/test_compensation.py``.
 
@@ -137,7 +137,7 @@ Every tolerance in this table is under 50 %, so each comparison fails by itself 
 Layout
 ------
 
-The cell holds three guard rings side by side. A p+ ring on VSS holds Rf, Mdn and Ma. An n+ ring in n-well on VDD holds Mb, Mdp and Mc. A second p+ ring on VSS holds M1 and Rg, with Cz above Rg on met3 and met4. The decoupling array covers the first two rings on met3 and met4. Each transistor has one dummy gate at each end, tied to its source, and each resistor string has a dummy segment at each end, shorted to VSS. The router joins the pins on met1 and met2. The cell is 1353.4 um² and carries 181.2 fF of extracted wiring capacitance.
+The cell holds three guard rings side by side. A p+ ring on VSS holds Rf, Mdn and Ma. An n+ ring in n-well on VDD holds Mb, Mdp and Mc. A second p+ ring on VSS holds M1 and Rg, with Cz above Rg on met3 and met4. The decoupling array covers the first two rings on met3 and met4. Each transistor has one dummy gate at each end, tied to its source, and each resistor string has a dummy segment at each end, shorted to VSS. The router joins the pins on met1 and met2. The cell is 1353.4 um² and carries 274.6 fF of extracted wiring capacitance, most of it the decoupling plates' met3 and met4 over the wiring below (181.2 fF before the array, in the run of commit 8aa362a).
 
 The rings are held by our own layout check, ``make check-guard``, which runs ``python -m quickreceiver.checks.guard_ring`` on the box TIA and on every transistor test cell. It reads each GDS with ``klayout.db`` and takes every diffusion under poly as a transistor, dummies included. Each one must lie in a hole of a single merged tap polygon. An nfet needs a p+ ring tied by metal to the VSS label, and a pfet needs an n+ ring tied to VDD in the pfet's own n-well. The check prints one line for each device, named by the part that draws it (for example ``box_tia Ma nfet at (21.515, 2.590): p+ ring on VSS``). A failing device gets one of three causes: guard ring missing, guard ring open, or guard ring of the wrong kind. A ring that holds only part of a device's diffusion is reported as open. A GDS that is missing, unreadable or holds no transistor fails as well.
 
@@ -225,7 +225,7 @@ Ports
 Results
 -------
 
-The sign-off runs on the netlist extracted with R and C (``parasitics = "rc"``), with 300 fF at IN and 100 fF at OUT. Besides the seven corners of the specification it runs ss, -40 C and ff, 125 C with high and with low passives (res and cap together), because Cz does not track Rf and Rg. The lit rows are the project's own and hold the locked limits with 100 uA of average photocurrent into IN. The mismatch rows hold 20 fixed-seed samples at tt. In that run the spec check took 89 s and the faults 26 s, and CI took 8 min 44 s in all.
+The sign-off runs on the netlist extracted with R and C (``parasitics = "rc"``), with 300 fF at IN and 100 fF at OUT. Besides the seven corners of the specification it runs ss, -40 C and ff, 125 C with high and with low passives (res and cap together), because Cz does not track Rf and Rg. The lit rows are the project's own and hold the locked limits with 100 uA of average photocurrent into IN. The mismatch rows hold 20 fixed-seed samples at tt. In that run the spec check took 179 s and the faults 60 s, and CI took 15 min 46 s in all.
 
 .. list-table:: Worst corner of each row, whole block
    :header-rows: 1
@@ -238,34 +238,36 @@ The sign-off runs on the netlist extracted with R and C (``parasitics = "rc"``),
      - where
    * - transimpedance
      - at least 60 dBOhm
-     - 63.07 dBOhm
-     - ff_hot_low
-     - 63.40 dBOhm
+     - 63.09 dBOhm
+     - ss_cold_low
+     - 63.45 dBOhm
      - ff_hot_low
    * - bandwidth
      - at least 700 MHz
-     - 950 MHz
+     - 949 MHz
      - ss_cold_low
-     - 1345 MHz
+     - 1325 MHz
      - ff_hot_high
    * - peaking
      - at most 1.5 dB
-     - 0.02 dB
+     - 0.03 dB
      - ss_cold_high
-     - 1.29 dB
+     - 1.30 dB
      - ss_cold_high
    * - input noise
      - at most 1.0 uA
-     - 0.268 uA
-     - tt_hot
-     - 0.301 uA
+     - 0.269 uA
+     - ss_hot
+     - 0.295 uA
      - ss_cold_low
    * - supply current
      - at most 6 mA
-     - 4.26 mA
+     - 4.28 mA
      - ff_hot
-     - 5.10 mA
+     - 5.13 mA
      - ff_hot_high
+
+The block's supply current is decoupled on chip by the array's 1.46 pF between VDD and VSS (see Supply decoupling), which is 1.93 mA at tt in the dark and 4.28 mA at its worst corner.
 
 .. list-table:: Each corner, dark and with 100 uA
    :header-rows: 1
@@ -277,77 +279,77 @@ The sign-off runs on the netlist extracted with R and C (``parasitics = "rc"``),
      - noise uA
      - current mA
    * - tt
-     - 64.61, 66.1
-     - 1384, 1920
-     - 0, 0.79
-     - 0.259, 0.293
-     - 1.92, 2.69
+     - 64.66, 66.20
+     - 1377, 1894
+     - 0.00, 0.82
+     - 0.254, 0.287
+     - 1.93, 2.71
    * - tt_cold
-     - 64.11, 65.6
-     - 1257, 1970
-     - 0, 0.92
-     - 0.222, 0.285
-     - 0.98, 1.73
+     - 64.14, 65.71
+     - 1252, 1935
+     - 0.00, 0.94
+     - 0.223, 0.279
+     - 0.98, 1.74
    * - tt_hot
-     - 65.42, 65.8
-     - 1318, 1560
-     - 0, 0.10
-     - 0.268, 0.272
-     - 3.28, 4.00
+     - 65.48, 65.85
+     - 1310, 1540
+     - 0.00, 0.10
+     - 0.263, 0.266
+     - 3.30, 4.02
    * - ss_cold
-     - 64.45, 65.6
-     - 960, 1720
-     - 0, 0.86
-     - 0.190, 0.279
-     - 0.48, 1.08
+     - 64.47, 65.70
+     - 957, 1687
+     - 0.00, 0.88
+     - 0.191, 0.273
+     - 0.48, 1.09
    * - ss_hot
-     - 65.95, 66.7
-     - 1333, 1650
-     - 0, 0.55
-     - 0.268, 0.282
-     - 2.44, 3.12
+     - 66.01, 66.80
+     - 1324, 1625
+     - 0.00, 0.57
+     - 0.269, 0.283
+     - 2.45, 3.14
    * - ff_cold
-     - 63.43, 65.0
-     - 1333, 2010
-     - 0, 0.51
-     - 0.234, 0.280
-     - 1.80, 2.64
+     - 63.48, 65.11
+     - 1329, 1986
+     - 0.00, 0.53
+     - 0.234, 0.274
+     - 1.80, 2.67
    * - ff_hot
-     - 64.41, 64.5
-     - 1203, 1410
-     - 0, 0
-     - 0.259, 0.268
-     - 4.26, 4.98
+     - 64.47, 64.54
+     - 1198, 1394
+     - 0.00, 0.00
+     - 0.254, 0.263
+     - 4.28, 5.01
    * - ss_cold_high
-     - 65.6, 66.8
-     - 966, 1680
-     - 0.02, 1.29
-     - 0.179, 0.263
+     - 65.60, 66.90
+     - 961, 1645
+     - 0.03, 1.30
+     - 0.179, 0.257
      - 0.48, 1.22
    * - ss_cold_low
-     - 63.1, 64.2
-     - 950, 1740
-     - 0, 0.47
-     - 0.203, 0.301
-     - 0.48, 0.95
+     - 63.09, 64.23
+     - 949, 1707
+     - 0.00, 0.51
+     - 0.203, 0.295
+     - 0.48, 0.96
    * - ff_hot_high
-     - 65.5, 65.2
-     - 1210, 1340
-     - 0, 0.09
-     - 0.248, 0.238
-     - 4.26, 5.10
+     - 65.57, 65.24
+     - 1204, 1325
+     - 0.00, 0.09
+     - 0.248, 0.239
+     - 4.28, 5.13
    * - ff_hot_low
-     - 63.07, 63.4
-     - 1170, 1440
-     - 0, 0
-     - 0.263, 0.287
-     - 4.26, 4.86
+     - 63.13, 63.45
+     - 1170, 1429
+     - 0.00, 0.00
+     - 0.263, 0.288
+     - 4.28, 4.89
 
-Under mismatch at tt the worst of 20 samples is 64.49 dBOhm (sample 8), 1344 MHz (sample 17), 0 dB of peaking and 1.95 mA (sample 4).
+Under mismatch at tt the worst of 20 samples is 64.50 dBOhm (sample 10), 1327 MHz (sample 13), 0 dB of peaking and 1.95 mA (sample 14).
 
-In the dark the worst-case bandwidth is 950 MHz against 839 MHz for the main loop alone in its RC sign-off of commit e0de913, 13 % more, and no corner peaks by more than 0.02 dB. With light both the bandwidth and the peaking rise, to 1345 MHz and 1.29 dB at their worst corners.
+In the dark the worst-case bandwidth is 949 MHz against 839 MHz for the main loop alone in its RC sign-off of commit e0de913, 13 % more, and no corner peaks by more than 0.03 dB. With light both the bandwidth and the peaking rise, to 1325 MHz and 1.30 dB at their worst corners. Against the run of commit 8aa362a, before the decoupling array, the worst cases moved by 0.02 dBOhm, 1 MHz of bandwidth, 0.01 dB of peaking lit and 0.03 mA of current lit.
 
-The same run found the layout clean in the kit's KLayout deck and in Magic's full rules, matched it to its schematic in LVS (91 devices and 5 ports), and caught both planted faults. rf_halved fails the transimpedance row (56.89 dBOhm at ss_cold_low), and comp_missized, Rg at three times its value, fails the peaking row (6.63 dB at ss_cold_high, and over 1.5 dB at all 11 corners). The third planted fault, guard_ring_absent, draws the cell without its three rings. In a run of the faults check alone at commit 2055a47 (``signoff run signoff/box_tia.toml --only faults``, 337 s), ``make check-guard`` failed on it and printed "guard ring missing", and the other two faults were caught with the same figures. The patch applied to a copy by hand gave that cause for all six transistors of the cell, while the twelve transistor test cells passed. The kit's rules see the missing rings too. A DRC and LVS run on that patched copy (``--only drc,lvs``) failed LU.2, LU.3 and nwell.4 with Magic, failed the via enclosures where the supply straps had lost the rings' met1 under them, and found the substrate and the n-wells untied in LVS.
+The same run found the layout clean in the kit's KLayout deck and in Magic's full rules, matched it to its schematic in LVS (94 devices and 5 ports), and caught all three planted faults. rf_halved fails the transimpedance row (56.91 dBOhm at ss_cold_low), and comp_missized, Rg at three times its value, fails the peaking row (6.65 dB at ss_cold_high, and over 1.5 dB at all 11 corners). The third planted fault, guard_ring_absent, draws the cell without its three rings, and ``make check-guard`` exits with 2 on it and prints "guard ring missing". The patch applied to a copy by hand gave that cause for all six transistors of the cell, while the twelve transistor test cells passed. The kit's rules see the missing rings too. A DRC and LVS run on that patched copy (``--only drc,lvs``) failed LU.2, LU.3 and nwell.4 with Magic, failed the via enclosures where the supply straps had lost the rings' met1 under them, and found the substrate and the n-wells untied in LVS.
 
 Supply ripple
 ~~~~~~~~~~~~~

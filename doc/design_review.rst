@@ -31,7 +31,7 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
      - The res_high_po low corner takes about 1.35 dB off a transimpedance that was budgeted at 61 dBOhm.
      - medium
      - The whole block is held at 62 dBOhm on the schematic at the lowest of the seven corners with typical passives, dark and lit. The sign-off also runs ss, -40 C and ff, 125 C with low and high passives.
-     - The sizing's transimpedance budgets and their tests, and the transimpedance rows at ss_cold_low and ff_hot_low in the whole sign-off run (63.07 dBOhm dark at ff_hot_low in the run of commit 8aa362a). ff, 125 C at 1.71 V and tt with each passive corner are not run yet.
+     - The sizing's transimpedance budgets and their tests, and the transimpedance rows at ss_cold_low and ff_hot_low in the whole sign-off run (63.09 dBOhm dark at ss_cold_low and 63.13 dBOhm at ff_hot_low in the CI run of commit a6717c8). ff, 125 C at 1.71 V and tt with each passive corner are not run yet.
    * - DR5
      - A CI script that looks only for FAIL or ERROR passes when pytest fails, an install fails, or ``signoff`` is missing.
      - high
@@ -101,12 +101,12 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
      - With the review's sizes the block draws 4.42 mA dark and 5.35 mA lit at ff, 125 C, and the op bench ran only in the dark.
      - medium
      - The op bench takes the photocurrent as a parameter, and the project's row supply_current_lit holds 6 mA at 100 uA. The sizing holds the block to 5.5 mA at ff, 125 C, dark and lit.
-     - The supply_current_lit row of the whole sign-off run (5.10 mA at ff_hot_high in the run of commit 8aa362a), and ``test_each_bias_rule_just_inside_and_just_past``.
+     - The supply_current_lit row of the whole sign-off run (5.13 mA at ff_hot_high in the CI run of commit a6717c8), and ``test_each_bias_rule_just_inside_and_just_past``.
    * - CS4
      - Rf and Rg are res_high_po and track each other, but Cz is MIM and does not track Cd or the devices. In the review's run the MIM high corner alone added about 0.5 dB of peaking.
      - medium
      - The z/p search runs at ss, -40 C and ff, 125 C with high and low passives as well, and holds the peaking there to 1.2 dB. The same four corners are in ``signoff/box_tia.toml`` for every row.
-     - ``test_each_ac_budget_just_inside_and_just_past``, and the rows at the four passive corners of the whole sign-off run (peaking 1.29 dB lit at ss_cold_high in the run of commit 8aa362a).
+     - ``test_each_ac_budget_just_inside_and_just_past``, and the rows at the four passive corners of the whole sign-off run (peaking 1.30 dB lit at ss_cold_high in the CI run of commit a6717c8).
    * - L1
      - A cap_mim_m3_1 plate must not straddle nwell, diff, tap, poly, li1 or met1 (capm.10 in the SKY130 periphery rules), and neither the kit's KLayout deck nor Magic's rules check it. Cz's outline crossed three pieces of the met1 wiring between Rg and M1, and the port routes of every capacitor test cell ran 0.165 um under a plate's left edge.
      - medium
