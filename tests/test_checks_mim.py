@@ -77,7 +77,7 @@ def test_missing_unreadable_and_plateless_gds_fail(tmp_path):
     empty.wire("met1", box(0, 0, 1000, 1000), "A")
     empty.label("A", "met1", box(0, 0, 1000, 1000))
     plateless = empty.write(tmp_path / "none")[0]
-    for path, words in ((tmp_path / "absent.gds", "no such GDS"), (garbled, "not a readable GDS"),
+    for path, words in ((tmp_path / "absent.gds", "GDS missing"), (garbled, "unreadable GDS"),
                         (plateless, "holds no MIM plate")):
         code, out = run(path)
         assert code == 1

@@ -7,11 +7,11 @@ only part of a device's diffusion, or whose bar crosses it, is reported as open,
 import argparse
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
 from quickreceiver import tech
+from quickreceiver.checks import CheckError, read, region
 
 MISSING = "guard ring missing"
 OPEN = "guard ring open"
@@ -22,10 +22,6 @@ NEEDS = {"nfet": ("p+", "VSS"), "pfet": ("n+", "VDD")}
 # layers that tie a ring to its label, from the tap up
 STACK = ("tap", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4")
 LABELS = {"li": "li_label", "met1": "met1_label", "met2": "met2_label"}
-
-
-class CheckError(Exception):
-    pass
 
 
 @dataclass
@@ -41,28 +37,6 @@ class Ring:
     kind: str
     labels: frozenset
     wells: frozenset
-
-
-def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: GDS missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: unreadable GDS ({error})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"{path}: {len(tops)} top cells, where the check needs exactly one")
-    return layout, tops[0]
-
-
-def region(layout, top, key):
-    index = layout.find_layer(*tech.layer(key))
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index)).merged()
 
 
 def diffusion_by_part(layout, top):

@@ -5,42 +5,17 @@ python -m quickreceiver.checks.mim CELL.gds [CELL.gds ...]
 
 import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-from quickreceiver import tech
+from quickreceiver.checks import CheckError, read, region
 
 # capm must not straddle these
 LOWER = ("nwell", "diff", "tap", "poly", "li", "met1")
 
 
-class CheckError(RuntimeError):
-    pass
-
-
 def um(box):
     return f"({box.left / 1000:g}, {box.bottom / 1000:g}; {box.right / 1000:g}, {box.top / 1000:g})"
-
-
-def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such GDS")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: not a readable GDS ({str(error).splitlines()[0]})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"{path}: holds {len(tops)} top cells, not one")
-    return layout, tops[0]
-
-
-def region(layout, top, key):
-    index = layout.find_layer(*tech.layer(key))
-    return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
 
 
 def straddles(path):
