@@ -1,0 +1,8 @@
+* stand-in for the box TIA as loop_stand_in.spice with a loop gain of 1.02, so |T| starts just over 1
+.subckt box_tia IN FB OUT VDD VSS
+Gamplifier X VSS IN VSS 1.02m
+Routput X VSS 1k
+Coutput X VSS 100f
+Rf X FB 2.5k
+Rload OUT VSS 1k
+.ends box_tia
