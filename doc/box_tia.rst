@@ -349,6 +349,101 @@ In the dark the worst-case bandwidth is 950 MHz against 839 MHz for the main loo
 
 The same run found the layout clean in the kit's KLayout deck and in Magic's full rules, matched it to its schematic in LVS (91 devices and 5 ports), and caught both planted faults. rf_halved fails the transimpedance row (56.89 dBOhm at ss_cold_low), and comp_missized, Rg at three times its value, fails the peaking row (6.63 dB at ss_cold_high, and over 1.5 dB at all 11 corners). The third planted fault, guard_ring_absent, draws the cell without its three rings. In a run of the faults check alone at commit 2055a47 (``signoff run signoff/box_tia.toml --only faults``, 337 s), ``make check-guard`` failed on it and printed "guard ring missing", and the other two faults were caught with the same figures. The patch applied to a copy by hand gave that cause for all six transistors of the cell, while the twelve transistor test cells passed. The kit's rules see the missing rings too. A DRC and LVS run on that patched copy (``--only drc,lvs``) failed LU.2, LU.3 and nwell.4 with Magic, failed the via enclosures where the supply straps had lost the rings' met1 under them, and found the substrate and the n-wells untied in LVS.
 
+Loop gain
+~~~~~~~~~
+
+``benches/loop.sp`` measures the gain T of the main loop with Tian's probe at the break between FB and IN, on the flat extracted netlist with 300 fF at IN and 100 fF at OUT. The probe is a 0 V source from FB to IN and a current source into IN. The bench runs AC twice, once with 1 V on the source and once with 1 A from the current source. Seen from the break, the block is a two-port with FB as port 1 and IN as port 2, and the bench combines the two runs into
+
+    T = (y12 + y21) / (y11 + y22)
+
+without ever forming the y-parameters. 1 + T is then the admittance of the closed node over that of its two sides apart, so its zeros are the closed loop's poles, and the path back from FB to IN through Rf and the gate-drain capacitance needs no separate treatment. The comment in the bench gives the combination. T is positive at low frequency, and the phase margin is 180 degrees plus the phase of T where the magnitude of T falls through 1. The bench prints the loop gain at 1 MHz (``loop_gain_db``) on every run, but the crossover (``unity_ghz``) and the margin (``phase_margin_deg``) only where T starts above 1 within 90 degrees of zero phase and falls through 1 exactly once between 1 MHz and 30 GHz. On any other curve it prints why and no margin, so the row fails.
+
+The compensation stage takes X at Mc's gate and drives only OUT, which leads back to X through Mc's own Cgd and to IN not at all. It loads X, which the bench sees because it runs the whole cell, but it closes no loop through Rf, so the margin of the main loop is that of the block. The project's rows hold the margin at 45 degrees or more at every corner, dark (loop_phase_margin) and with 100 uA (loop_phase_margin_lit).
+
+.. list-table:: Main loop from the probe, dark and with 100 uA
+   :header-rows: 1
+
+   * - corner
+     - loop gain at 1 MHz, dB
+     - crossover, MHz
+     - phase margin, degrees
+   * - tt
+     - 10.88, 14.85
+     - 364, 539
+     - 101.8, 91.2
+   * - tt_cold
+     - 11.00, 14.77
+     - 369, 533
+     - 100.4, 90.0
+   * - tt_hot
+     - 10.73, 13.71
+     - 345, 468
+     - 102.8, 94.9
+   * - ss_cold
+     - 11.80, 14.42
+     - 376, 481
+     - 95.4, 87.8
+   * - ss_hot
+     - 11.43, 14.83
+     - 369, 511
+     - 100.2, 90.9
+   * - ff_cold
+     - 10.08, 14.23
+     - 343, 529
+     - 104.4, 93.5
+   * - ff_hot
+     - 9.93, 12.56
+     - 318, 423
+     - 105.4, 98.4
+   * - ss_cold_high
+     - 11.80, 14.15
+     - 339, 426
+     - 96.1, 89.7
+   * - ss_cold_low
+     - 11.80, 14.70
+     - 426, 550
+     - 94.5, 85.7
+   * - ff_hot_high
+     - 9.93, 12.97
+     - 282, 393
+     - 105.7, 97.9
+   * - ff_hot_low
+     - 9.93, 12.09
+     - 367, 464
+     - 105.0, 99.0
+
+These figures come from ``signoff run signoff/box_tia.toml --only spec`` at commit afec82c, which met both rows (17 of 17 items, 221 s on two cores). The worst margins are 94.5 degrees dark and 85.7 degrees with 100 uA, both at ss_cold_low. Light raises the loop gain by 2.2 to 4.2 dB and the crossover with it, so the margin falls. At the crossover the phase of T has turned by only 74 to 86 degrees in the dark and 81 to 94 degrees with light, so the loop is close to a single-pole loop there.
+
+``tests/test_loop.py`` runs the bench's own text with stand-ins for the cell whose T is worked by hand (an inverting transconductor into a resistor and 100 fF on X, with Rf back to FB). Two of them give 20.0 dB, 1.278 GHz and 67.4 degrees, and 34.0 dB, 3.80 GHz and 33.3 degrees, and the bench must match within 0.1 dB, 1 % and 1 degree. Either run alone would miss the first stand-in's figures by more than that. Curves without one crossover must print no margin. They are a loop gain of 0.98 (and 1.02, which must print one), a series LC trap on X that makes the magnitude of T cross 1 three times, a non-inverting stand-in, and a stand-in whose phase starts at -91.2 degrees (and -88.9 degrees, which must print one).
+
+On the schematic at tt in the dark the probe is held to a second simulation and to a hand figure. The second simulation (``tests/cases/loop_broken.sp``) cuts Rf's FB end from IN, keeps the DC loop closed through 1 kH from FB to IN, drives IN through 1 F, and reads T = -v(FB)/v(IN). FB is loaded by a second copy of the block whose IN is the load, with its own 300 fF, biased at the same trip point. With 300 fF alone on FB the crossover reads 666 MHz, so the replica matters. The hand figure is (gm,Ma + gm,Mb) over the conductance on X, which is gds of Ma, Mb, Mdn and Mdp plus gm of Mdn and Mdp (19.89 mS over 5.66 mS), with Rf into IN's capacitance at 1 MHz, which moves it by under 0.001 dB.
+
+.. list-table:: One-point checks of the probe at tt, dark, on the schematic
+   :header-rows: 1
+
+   * - figure
+     - probe
+     - other
+     - test
+   * - loop gain at 1 MHz
+     - 10.913 dB
+     - 10.913 dB, loop cut by hand
+     - ``test_probe_against_the_loop_cut_by_hand``, within 0.5 dB
+   * - crossover
+     - 405.7 MHz
+     - 403.5 MHz, loop cut by hand
+     - the same test, within 2 %
+   * - phase margin
+     - 103.30 degrees
+     - 103.43 degrees, loop cut by hand
+     - the same test, within 2 degrees
+   * - loop gain at 1 MHz
+     - 10.913 dB
+     - 10.917 dB, by hand from the operating point
+     - ``test_loop_gain_against_the_operating_point``, within 0.2 dB
+
+A factor of 2 in T is 6 dB, and a swapped sign or an inverted phase moves the margin by far more than 2 degrees, so each of these comparisons catches them. On copies of the bench with T's sign swapped, T doubled, the margin taken as 180 degrees minus the phase, the current source turned round, the voltage run alone or the factor 2 dropped from the combination, 5 to 11 of the file's cases failed. The extracted wiring lowers the crossover at tt from 406 to 364 MHz and the margin from 103.3 to 101.8 degrees.
+
 Supply ripple
 ~~~~~~~~~~~~~
 
@@ -395,6 +490,6 @@ The array buys nothing against ripple from the supply at these frequencies, and 
 Not met or not run
 ------------------
 
-The loop's phase margin (the project's row loop_phase_margin, at least 45 degrees) has no bench yet, so it stands in ``signoff/pending``. The stretch row on the transimpedance-bandwidth product is not measured, because tia_single and its bench are not built. The crossing study is only partly run: the four passive corners are in the sign-off, but ff, 125 C at 1.71 V and tt with each passive corner are not.
+The stretch row on the transimpedance-bandwidth product is not measured, because tia_single and its bench are not built. The crossing study is only partly run: the four passive corners are in the sign-off, but ff, 125 C at 1.71 V and tt with each passive corner are not.
 
 The first part's input-pole budget (700 MHz at ss, -40 C with high resistance, for the main loop alone) is not met. The main loop alone reaches 494 MHz there in the model, because Rf carries the transimpedance that Kc cannot give. That budget stood for the case of a zero that misses its pole, and the peaking rows at the passive corners now cover that case in the sign-off. ``test_main_loop_alone_clears_700_mhz_at_ss_cold`` is kept as a listed miss.

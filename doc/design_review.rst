@@ -45,8 +45,8 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
    * - DR7
      - A loop bench on separately extracted subcells leaves out the X and IN routes.
      - medium
-     - The IN-side end of Rf is its own pin, FB. The ac, noise and op benches join FB to IN with a 0 V source.
-     - LVS of box_tia, which keeps FB and IN apart. The loop bench is not built yet.
+     - The IN-side end of Rf is its own pin, FB. The ac, noise and op benches join FB to IN with a 0 V source, and the loop bench puts Tian's probe there.
+     - LVS of box_tia, which keeps FB and IN apart. ``benches/loop.sp`` on the flat extracted box_tia, with the rows loop_phase_margin and loop_phase_margin_lit at every corner (94.5 and 85.7 degrees at worst, ss_cold_low, in the ``--only spec`` run of commit afec82c). ``tests/test_loop.py``, which holds the probe to stand-ins worked by hand, to the loop cut by hand on the schematic and to a hand figure from the operating point.
    * - DR8
      - The single-stage reference draws 13 to 67 % less current than the box.
      - low
