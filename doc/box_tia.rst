@@ -487,7 +487,7 @@ Supply ripple
 
 The array buys nothing against ripple from the supply at these frequencies, and at 1 GHz it makes it 0.5 dB worse at both pins. The block alone loads VDD with 130 to 160 ohm and little reactance, far more than the package's 1 + j6.3 ohm at 1 GHz, so the pin sees nearly all of the ripple with or without the array. The array's 1.46 pF is 109 ohm at 1 GHz, and with the package's 1 nH it forms a series resonance near 4 GHz, below which it raises the pin's ripple. To lower the ripple at 1 GHz at all, the array would need about 50 pF, and for 20 dB about 280 pF, which is 18 to 100 times the block's area in cap_mim_m3_1. Rejection of supply ripple at these frequencies has to come from the package or board, or from the circuit itself. The block passes 0.59 of the ripple to OUT at 100 MHz and 0.40 at 1 GHz in the dark (4.5 and 8.0 dB of rejection), and no row of the specification covers it. What the array does do is hold the block's own current steps on chip and lower the supply's impedance above the resonance.
 
-``tests/test_supply.py`` holds the study's measurement to a hand calculation, |1 / (1 + Zpkg Y)| on a stand-in of 20 ohm and 1 nF, within 1 % at both frequencies. It also holds the ripple computed from the admittance under an ideal source to the package run. On the extracted block of commit 1957016, which had no array, the admittance under an ideal source (``tests/cases/supply_admittance.sp``, 7.51 - j0.16 mS at 100 MHz and 6.37 + j0.68 mS at 1 GHz) gives 992.44 and 997.09 mV by hand, within 0.01 % of that block's package run.
+``tests/test_supply.py`` holds the study's measurement to a hand calculation, the magnitude of 1 / (1 + Zpkg Y), on a stand-in of 20 ohm and 1 nF, within 1 % at both frequencies. It also holds the ripple computed from the admittance under an ideal source to the package run. On the extracted block of commit 1957016, which had no array, the admittance under an ideal source (``tests/cases/supply_admittance.sp``, 7.51 - j0.16 mS at 100 MHz and 6.37 + j0.68 mS at 1 GHz) gives 992.44 and 997.09 mV by hand, within 0.01 % of that block's package run.
 
 Not met or not run
 ------------------
