@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIZING_JOBS ?= 2
 export SIZING_JOBS
 
-CELLS := box_tia
+CELLS := box_tia tia_single
 CONFIGS := primitives box_tia
 
 # The sizing simulates the netlist of the box TIA as drawn, so it depends on the drawing code too.
@@ -12,7 +12,7 @@ SIZING_SOURCES := $(filter-out quickreceiver/build.py quickreceiver/cells/primit
 	$(wildcard quickreceiver/*.py quickreceiver/*/*.py))
 
 # The res_* and cap_* test cells hold no transistor, which the guard-ring check fails, so they are left out.
-GUARDED := box_tia $(sort $(shell grep -o 'prim_[np]fet_[a-z0-9_]*' signoff/primitives.toml))
+GUARDED := box_tia tia_single $(sort $(shell grep -o 'prim_[np]fet_[a-z0-9_]*' signoff/primitives.toml))
 
 .PHONY: all build signoff check-guard prediction resistance supply test clean
 

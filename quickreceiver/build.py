@@ -24,8 +24,11 @@ FIELDS = {
 # which is what the sizing simulates.
 COMPENSATION = ("Mc", "M1", "Rg", "Cz")
 # what the sizing writes beside the devices
-EXTRA = {"generator", "figures"}
-CELLS = {"box_tia": box_tia.build}
+EXTRA = {"generator", "figures", "single"}
+# tia_single, the plain reference, is an inverter with Rf and, only where the sizing chose one, a diode load
+SINGLE = {"Ma": "nfet_01v8", "Mb": "pfet_01v8", "Rf": "res_high_po"}
+SINGLE_LOAD = {"Mdn": "nfet_01v8", "Mdp": "pfet_01v8"}
+CELLS = {"box_tia": box_tia.build, "tia_single": lambda sizes: box_tia.build(sizes["single"], name="tia_single")}
 
 
 class SizesError(ValueError):
@@ -48,25 +51,46 @@ def read_sizes(path):
     if unknown:
         raise SizesError(f"sizes file {path} names {', '.join(unknown)}, which no cell draws")
     given = [device for device in COMPENSATION if device in sizes]
-    for device, fields in FIELDS.items():
+    for device in FIELDS:
         if device in COMPENSATION and not given:
             continue
         entry = sizes.get(device)
         if not isinstance(entry, dict):
             beside = f", which the compensation stage needs beside {', '.join(given)}" if device in COMPENSATION else ""
             raise SizesError(f"sizes file {path} has no entry for {device}{beside}")
-        for field, kind in fields.items():
-            value = entry.get(field)
-            if isinstance(kind, str):
-                if value != kind:
-                    raise SizesError(f"sizes file {path}: {device}.{field} must be {kind!r}, not {value!r}")
-                continue
-            if kind is float and isinstance(value, int) and not isinstance(value, bool):
-                value = float(value)
-                entry[field] = value
-            if not isinstance(value, kind) or isinstance(value, bool):
-                raise SizesError(f"sizes file {path}: {device}.{field} must be a {kind.__name__}, not {value!r}")
+        check_fields(path, device, entry)
+    if "single" in sizes:
+        read_single(path, sizes["single"])
     return sizes
+
+
+def check_fields(path, device, entry, prefix=""):
+    for field, kind in FIELDS[device].items():
+        value = entry.get(field)
+        if isinstance(kind, str):
+            if value != kind:
+                raise SizesError(f"sizes file {path}: {prefix}{device}.{field} must be {kind!r}, not {value!r}")
+            continue
+        if kind is float and isinstance(value, int) and not isinstance(value, bool):
+            value = float(value)
+            entry[field] = value
+        if not isinstance(value, kind) or isinstance(value, bool):
+            raise SizesError(f"sizes file {path}: {prefix}{device}.{field} must be a {kind.__name__}, not {value!r}")
+
+
+def read_single(path, single):
+    if not isinstance(single, dict):
+        raise SizesError(f"sizes file {path}: single must be a JSON object")
+    unknown = sorted(set(single) - set(SINGLE) - set(SINGLE_LOAD))
+    if unknown:
+        raise SizesError(f"sizes file {path}: single names {', '.join(unknown)}, which tia_single does not draw")
+    wanted = {**SINGLE, **{device: kind for device, kind in SINGLE_LOAD.items() if device in single}}
+    for device, kind in wanted.items():
+        if not isinstance(single.get(device), dict):
+            raise SizesError(f"sizes file {path}: single has no entry for {device}")
+        check_fields(path, device, single[device], "single.")
+        if single[device]["device"] != kind:
+            raise SizesError(f"sizes file {path}: single.{device}.device must be {kind!r}, not {single[device]['device']!r}")
 
 
 def main(argv=None):
@@ -85,6 +109,10 @@ def main(argv=None):
         if name not in CELLS:
             print(f"error: no cell {name!r} (cells: {', '.join(sorted(CELLS))})", file=sys.stderr)
             return 2
+    if "tia_single" in options.cells and "single" not in sizes:
+        print(f"error: sizes file {options.sizes} has no entry single, which tia_single is drawn from", file=sys.stderr)
+        return 2
+    for name in options.cells:
         start = time.monotonic()
         try:
             cell = CELLS[name](sizes)

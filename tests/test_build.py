@@ -19,7 +19,7 @@ def written(folder):
 
 @pytest.mark.parametrize("sizes", [EXAMPLE, LARGE, WHOLE])
 def test_build_writes_box_tia_and_nothing_else(tmp_path, drawn, sizes):
-    assert build.main(["--sizes", str(sizes), "--out", str(tmp_path)]) == 0
+    assert build.main(["--sizes", str(sizes), "--out", str(tmp_path), "--cells", "box_tia"]) == 0
     assert written(tmp_path) == ["gds/box_tia.gds", "spice/box_tia.spice"]
 
     spice = (tmp_path / "spice" / "box_tia.spice").read_text()
@@ -39,7 +39,7 @@ def test_build_writes_box_tia_and_nothing_else(tmp_path, drawn, sizes):
 
 def test_rf_in_the_netlist_is_the_sized_value(tmp_path):
     sizes = json.loads(EXAMPLE.read_text())
-    assert build.main(["--sizes", str(EXAMPLE), "--out", str(tmp_path)]) == 0
+    assert build.main(["--sizes", str(EXAMPLE), "--out", str(tmp_path), "--cells", "box_tia"]) == 0
     lines = [line.split() for line in (tmp_path / "spice" / "box_tia.spice").read_text().splitlines()
              if "res_high_po" in line]
     assert len(lines) == sizes["Rf"]["segments"]
@@ -66,7 +66,7 @@ def broken(tmp_path, text):
 ])
 def test_garbled_sizes_are_refused(tmp_path, capsys, text, words):
     out = tmp_path / "out"
-    assert build.main(["--sizes", str(broken(tmp_path, text)), "--out", str(out)]) == 2
+    assert build.main(["--sizes", str(broken(tmp_path, text)), "--out", str(out), "--cells", "box_tia"]) == 2
     assert words in capsys.readouterr().err
     assert not out.exists()
 
@@ -102,7 +102,7 @@ def changed(device, field, value):
 ])
 def test_compensation_sizes_come_whole_and_typed(tmp_path, capsys, text, words):
     out = tmp_path / "out"
-    assert build.main(["--sizes", str(broken(tmp_path, text)), "--out", str(out)]) == 2
+    assert build.main(["--sizes", str(broken(tmp_path, text)), "--out", str(out), "--cells", "box_tia"]) == 2
     assert words in capsys.readouterr().err
     assert not out.exists()
 
@@ -125,7 +125,7 @@ def parameter(line, key):
 
 def test_whole_block_puts_the_compensation_stage_on_its_nets(tmp_path, drawn):
     sizes = json.loads(WHOLE.read_text())
-    assert build.main(["--sizes", str(WHOLE), "--out", str(tmp_path)]) == 0
+    assert build.main(["--sizes", str(WHOLE), "--out", str(tmp_path), "--cells", "box_tia"]) == 0
     spice = tmp_path / "spice" / "box_tia.spice"
     ports, devices = subcircuit(spice)
     assert ports == ["IN", "FB", "OUT", "VDD", "VSS"]
@@ -171,7 +171,7 @@ def test_whole_block_puts_the_compensation_stage_on_its_nets(tmp_path, drawn):
 
 
 def test_main_loop_alone_drives_out_itself(tmp_path):
-    assert build.main(["--sizes", str(EXAMPLE), "--out", str(tmp_path)]) == 0
+    assert build.main(["--sizes", str(EXAMPLE), "--out", str(tmp_path), "--cells", "box_tia"]) == 0
     _, devices = subcircuit(tmp_path / "spice" / "box_tia.spice")
     nets = {net for _, terminals, _ in devices for net in terminals}
     assert nets == {"IN", "FB", "OUT", "VDD", "VSS", "Rf_1"}
@@ -198,7 +198,7 @@ def test_bad_sizes_write_nothing(tmp_path, capsys, old, new, words):
     text = EXAMPLE.read_text()
     assert old in text
     out = tmp_path / "out"
-    assert build.main(["--sizes", str(broken(tmp_path, text.replace(old, new, 1))), "--out", str(out)]) == 1
+    assert build.main(["--sizes", str(broken(tmp_path, text.replace(old, new, 1))), "--out", str(out), "--cells", "box_tia"]) == 1
     message = capsys.readouterr().err
     for word in words:
         assert word in message
@@ -221,7 +221,7 @@ def test_box_tia_routes_across_the_sizing_range(tmp_path, ma, mb, rf):
              "Rf": {"device": "res_high_po", "ohms": rf[0], "w": rf[1], "segments": rf[2]}}
     path = tmp_path / "sizes.json"
     path.write_text(json.dumps(sizes))
-    assert build.main(["--sizes", str(path), "--out", str(tmp_path / "out")]) == 0
+    assert build.main(["--sizes", str(path), "--out", str(tmp_path / "out"), "--cells", "box_tia"]) == 0
 
 
 @pytest.mark.parametrize("mc, m1, rg, cz", [
@@ -240,7 +240,7 @@ def test_whole_box_tia_routes_across_the_compensation_range(tmp_path, mc, m1, rg
     sizes["Cz"].update(w=cz, l=cz)
     path = tmp_path / "sizes.json"
     path.write_text(json.dumps(sizes))
-    assert build.main(["--sizes", str(path), "--out", str(tmp_path / "out")]) == 0
+    assert build.main(["--sizes", str(path), "--out", str(tmp_path / "out"), "--cells", "box_tia"]) == 0
 
 
 # decoupling array
@@ -276,7 +276,7 @@ def test_box_tia_without_its_array_has_no_plates_but_cz(tmp_path, drawn):
 
 
 def test_main_loop_alone_carries_its_array(tmp_path):
-    assert build.main(["--sizes", str(EXAMPLE), "--out", str(tmp_path)]) == 0
+    assert build.main(["--sizes", str(EXAMPLE), "--out", str(tmp_path), "--cells", "box_tia"]) == 0
     spice = (tmp_path / "spice" / "box_tia.spice").read_text()
     assert "XCdec_p_0 VDD VSS" in spice and "XCdec_n_0 VSS VDD" in spice
 
@@ -306,3 +306,79 @@ def test_a_channel_narrower_than_a_plate_gap_and_two_edges_is_not_used(gap, part
 @pytest.mark.parametrize("width, found", [(30, [(0, 30)]), (30.005, [])])
 def test_an_open_row_takes_one_plate_up_to_the_largest(width, found):
     assert spans(width, []) == found
+
+
+SINGLE = CASES / "sizes_single.json"
+
+
+def test_single_is_drawn_by_the_box_code_under_its_own_name(tmp_path, drawn):
+    assert build.main(["--sizes", str(SINGLE), "--out", str(tmp_path)]) == 0
+    assert written(tmp_path) == ["gds/box_tia.gds", "gds/tia_single.gds", "spice/box_tia.spice", "spice/tia_single.spice"]
+    ports, devices = subcircuit(tmp_path / "spice" / "tia_single.spice")
+    assert ports == ["IN", "FB", "OUT", "VDD", "VSS"]
+    nets = {}
+    for name, terminals, model in devices:
+        nets.setdefault(name.rsplit("_", 1)[0], set()).add((tuple(terminals), model))
+    assert nets["XMa"] == {(("OUT", "IN", "VSS", "VSS"), "sky130_fd_pr__nfet_01v8")}
+    assert nets["XMb"] == {(("OUT", "IN", "VDD", "VDD"), "sky130_fd_pr__pfet_01v8")}
+    assert not {"XMdn", "XMdp", "XMc", "XM1", "XRg", "XCz"} & set(nets)
+    sizes = json.loads(SINGLE.read_text())["single"]
+    assert len([name for name, _, _ in devices if name.startswith("XMa_")]) == sizes["Ma"]["nf"]
+    assert len([name for name, _, _ in devices if name.startswith("XMb_")]) == sizes["Mb"]["nf"]
+    feedback = [net for name, terminals, _ in devices if name.startswith("XRf_") for net in terminals[:2]]
+    assert "OUT" in feedback and "FB" in feedback and "IN" not in feedback
+
+    layout = drawn(tmp_path / "gds" / "tia_single.gds")
+    assert layout.top.name == "tia_single"
+    texts = {name for metal in ("met1", "met2") for name, _, _ in layout.texts(f"{metal}_label")}
+    assert texts == {"IN", "FB", "OUT", "VDD", "VSS"}
+
+
+def test_single_leaves_the_box_netlist_unchanged(tmp_path):
+    assert build.main(["--sizes", str(SINGLE), "--out", str(tmp_path / "with"), "--cells", "box_tia"]) == 0
+    assert build.main(["--sizes", str(WHOLE), "--out", str(tmp_path / "without"), "--cells", "box_tia"]) == 0
+    assert (tmp_path / "with" / "spice" / "box_tia.spice").read_bytes() == (tmp_path / "without" / "spice" / "box_tia.spice").read_bytes()
+
+
+def test_single_with_a_diode_load_draws_it(tmp_path):
+    sizes = json.loads(SINGLE.read_text())
+    sizes["single"]["Mdn"] = {"device": "nfet_01v8", "w": 5.0, "l": 0.15, "nf": 2}
+    sizes["single"]["Mdp"] = {"device": "pfet_01v8", "w": 10.0, "l": 0.15, "nf": 4}
+    assert build.main(["--sizes", str(broken(tmp_path, json.dumps(sizes))), "--out", str(tmp_path / "out"), "--cells", "tia_single"]) == 0
+    _, devices = subcircuit(tmp_path / "out" / "spice" / "tia_single.spice")
+    assert {tuple(terminals) for name, terminals, _ in devices if name.startswith("XMdn_")} == {("OUT", "OUT", "VSS", "VSS")}
+    assert len([name for name, _, _ in devices if name.startswith("XMdp_")]) == 4
+
+
+def test_single_needs_its_sizes(tmp_path, capsys):
+    out = tmp_path / "out"
+    assert build.main(["--sizes", str(WHOLE), "--out", str(out), "--cells", "tia_single"]) == 2
+    assert "has no entry single, which tia_single is drawn from" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def single_changed(change):
+    sizes = json.loads(SINGLE.read_text())
+    change(sizes["single"])
+    return json.dumps(sizes)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda entry: entry.pop("Rf"), "single has no entry for Rf"),
+    (lambda entry: entry.pop("Ma"), "single has no entry for Ma"),
+    (lambda entry: entry.update(Mc={"device": "pfet_01v8", "w": 5.0, "l": 0.15, "nf": 2}), "single names Mc, which tia_single does not draw"),
+    (lambda entry: entry["Mb"].update(nf="58"), "single.Mb.nf must be a int"),
+    (lambda entry: entry["Ma"].update(device="pfet_01v8"), "single.Ma.device must be 'nfet_01v8'"),
+    (lambda entry: entry.update(Mdn=[]), "single has no entry for Mdn"),
+])
+def test_garbled_single_sizes_are_refused(tmp_path, capsys, change, words):
+    out = tmp_path / "out"
+    assert build.main(["--sizes", str(broken(tmp_path, single_changed(change))), "--out", str(out)]) == 2
+    assert words in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_single_that_is_not_an_object_is_refused(tmp_path, capsys):
+    text = json.dumps({**json.loads(WHOLE.read_text()), "single": [1]})
+    assert build.main(["--sizes", str(broken(tmp_path, text)), "--out", str(tmp_path / "out")]) == 2
+    assert "single must be a JSON object" in capsys.readouterr().err

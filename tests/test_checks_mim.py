@@ -85,7 +85,7 @@ def test_missing_unreadable_and_plateless_gds_fail(tmp_path):
         assert out.splitlines()[-1] == "MIM plates: failed"
 
 
-@pytest.mark.parametrize("cell", ["box_tia", "prim_cap_single", "prim_cap_array", "prim_cap_array_wide",
+@pytest.mark.parametrize("cell", ["box_tia", "tia_single", "prim_cap_single", "prim_cap_array", "prim_cap_array_wide",
                                   "prim_cap_two_columns", "prim_cap_three_columns", "prim_cap_large_grid"])
 def test_built_cells_keep_their_plates_clear(cell):
     path = ROOT / "build" / "gds" / f"{cell}.gds"

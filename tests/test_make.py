@@ -114,7 +114,7 @@ def test_check_guard_takes_every_transistor_cell(tmp_path):
     cells = tomllib.loads(configuration)["library"]["cells"]
     gds = [word for word in guard_command(tmp_path) if word.endswith(".gds")]
     transistors = sorted(cell for cell in cells if cell.startswith(("prim_nfet_", "prim_pfet_")))
-    assert gds == ["build/gds/box_tia.gds"] + [f"build/gds/{cell}.gds" for cell in sorted(transistors + ["prim_pfet_added"])]
+    assert gds == ["build/gds/box_tia.gds", "build/gds/tia_single.gds"] + [f"build/gds/{cell}.gds" for cell in sorted(transistors + ["prim_pfet_added"])]
     assert transistors and not [word for word in gds if "prim_res_" in word or "prim_cap_" in word]
 
 

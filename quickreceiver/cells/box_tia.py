@@ -195,12 +195,12 @@ def decouple(cell, insides, low):
     return rows
 
 
-def build(sizes, decoupling=True):
-    # The main loop drawn alone names X as OUT, because the sizing simulates it in that form.
+def build(sizes, decoupling=True, name="box_tia"):
+    # The main loop drawn alone names X as OUT, because the sizing simulates it in that form and tia_single is drawn so.
     whole = "Mc" in sizes
     x = "X" if whole else "OUT"
     ma, mb, rf = sizes["Ma"], sizes["Mb"], sizes["Rf"]
-    cell = Cell("box_tia", PORTS)
+    cell = Cell(name, PORTS)
 
     nfet = transistor(ma["device"], ma["w"], ma["l"], ma["nf"], {"g": "IN", "d": x, "s": "VSS", "b": "VSS"}, gate="bottom", name="Ma", straps=True)
     pfet = transistor(mb["device"], mb["w"], mb["l"], mb["nf"], {"g": "IN", "d": x, "s": "VDD", "b": "VDD"}, gate="bottom", name="Mb", straps=True)

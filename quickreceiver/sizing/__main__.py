@@ -15,6 +15,7 @@ from quickreceiver.sizing.prediction import predicted
 from quickreceiver.sizing.report import noise_cost, report
 from quickreceiver.sizing.runs import settle, simulate_split, with_noise
 from quickreceiver.sizing.search import refuse_complex, search
+from quickreceiver.sizing.single import single_report, single_sizes, size_single
 
 
 def main(argv=None):
@@ -47,9 +48,16 @@ def main(argv=None):
     written = sizes(candidate, measured)
     written.update(stage_sizes(choice.placement.stage))
     written["figures"] = predicted(block)
+    try:
+        single = size_single(written, out / "sizing" / "single")
+    except (ValueError, RuntimeError) as error:
+        print(f"sizing: tia_single: {error}", file=sys.stderr)
+        return 1
+    written["single"] = single_sizes(single.chosen.chosen)
     (out / "sizes.json").write_text(json.dumps(written, indent=2) + "\n")
     text = report(candidate, evaluation, runs, refusals, cost, split, time.time() - start)
     text += stage_report(choice, history, block, margins)
+    text += single_report(single)
     (out / "sizing.txt").write_text(text)
     print(text, end="")
     return 0
