@@ -139,7 +139,7 @@ Layout
 
 The cell holds three guard rings side by side. A p+ ring on VSS holds Rf, Mdn and Ma. An n+ ring in n-well on VDD holds Mb, Mdp and Mc. A second p+ ring on VSS holds M1 and Rg, with Cz above Rg on met3 and met4. The decoupling array covers the first two rings on met3 and met4. Each transistor has one dummy gate at each end, tied to its source, and each resistor string has a dummy segment at each end, shorted to VSS. The router joins the pins on met1 and met2. The cell is 1353.4 um² and carries 181.2 fF of extracted wiring capacitance.
 
-The rings are held by our own layout check, ``make check-guard``, which runs ``python -m quickreceiver.checks.guard_ring`` on the box TIA and on every transistor test cell. It reads each GDS with ``klayout.db`` and takes every diffusion under poly as a transistor, dummies included. Each one must lie in a hole of a single merged tap polygon. An nfet needs a p+ ring tied by metal to the VSS label, and a pfet needs an n+ ring tied to VDD in the pfet's own n-well. The check prints one line for each device, named by the part that draws it (for example ``box_tia Ma nfet at (21.515, 2.590): p+ ring on VSS``). A failing device gets one of three causes: guard ring missing, guard ring open, or guard ring of the wrong kind. A ring that holds only part of a device's diffusion is reported as open. A GDS that is missing, unreadable or holds no transistor fails as well.
+The rings are held by our own layout check, ``make check-guard``, which runs ``python -m quickreceiver.checks.guard_ring`` on the box TIA, on tia_single and on every transistor test cell. It reads each GDS with ``klayout.db`` and takes every diffusion under poly as a transistor, dummies included. Each one must lie in a hole of a single merged tap polygon. An nfet needs a p+ ring tied by metal to the VSS label, and a pfet needs an n+ ring tied to VDD in the pfet's own n-well. The check prints one line for each device, named by the part that draws it (for example ``box_tia Ma nfet at (21.515, 2.590): p+ ring on VSS``). A failing device gets one of three causes: guard ring missing, guard ring open, or guard ring of the wrong kind. A ring that holds only part of a device's diffusion is reported as open. A GDS that is missing, unreadable or holds no transistor fails as well.
 
 Ma and Mb face each other across the gap between the first two rings, with their gate bars at the bottom and their drain buses at the top. The IN wiring stays in the bottom band and the X wiring in the top band, which keeps the capacitance across Rf small. Mc's gate bar is at the top, so its gate pad lies next to Mdp's drain bus and X takes one short hop to it. M1's drain bus is level with Mc's, so the stage's current crosses between the rings on one met2 bridge, and OUT leaves the top edge just above it. Rg is turned so that its OUT end faces M1's drain and its G1 end lies near M1's gate bar. Cz is turned so that its VSS pad lies on the ring's top bar and its G1 pad faces M1's gate bar. IN and FB leave the bottom edge side by side, where the level above joins them.
 
@@ -392,9 +392,202 @@ The array buys nothing against ripple from the supply at these frequencies, and 
 
 ``tests/test_supply.py`` holds the study's measurement to a hand calculation, |1 / (1 + Zpkg Y)| on a stand-in of 20 ohm and 1 nF, within 1 % at both frequencies. It also holds the ripple computed from the admittance under an ideal source to the package run. On the extracted block of commit 1957016, which had no array, the admittance under an ideal source (``tests/cases/supply_admittance.sp``, 7.51 - j0.16 mS at 100 MHz and 6.37 + j0.68 mS at 1 GHz) gives 992.44 and 997.09 mV by hand, within 0.01 % of that block's package run.
 
+Plain single-stage reference
+----------------------------
+
+The specification's stretch row compares the box with a plain single-stage TIA at the same supply current. That reference is the cell tia_single. It is an inverter, Ma (nfet_01v8) and Mb (pfet_01v8) with both gates on IN and both drains on OUT, and a res_high_po Rf from OUT back to FB. It has no gain-setting load and no compensation stage, so its loop gain A is that of the inverter alone (about 10 at tt). ``box_tia.build`` draws it from the ``single`` entry of ``build/sizes.json`` as the main loop alone, under the cell name tia_single, with the same fingers, rings and decoupling array as the box. Its ports are those of the box. It is signed off as a cell of ``signoff/box_tia.toml``. In the whole run on the build of commit e49c1d0 it was clean in the kit's KLayout deck and in Magic, matched in LVS (90 devices and 5 ports) and extracted with R and C. The box's rows name box_tia, so they do not judge it.
+
+.. list-table:: Sizes of tia_single
+   :header-rows: 1
+
+   * - device
+     - size
+   * - Ma (nfet_01v8)
+     - 70 um, L 0.15 um, 28 fingers
+   * - Mb (pfet_01v8)
+     - 145 um, L 0.15 um, 58 fingers
+   * - Rf (res_high_po, 1.41 um wide)
+     - 2000 ohm in 2 segments
+
+The cell is 685.4 um² and carries 196.6 fF of extracted wiring capacitance.
+
+Sizing
+~~~~~~
+
+The reference must be the best plain TIA that we can build at the box's current, or the ratio flatters the box. ``quickreceiver/sizing/single.py`` sizes it on the schematic after the box is sized. The box's current at tt comes from an operating point of the box's schematic (2.062 mA), and every candidate must draw at most that and no more than 3 % less at tt, also on the schematic. The search runs over L (0.15, 0.18, 0.2, 0.25 and 0.3 um), the ratio of Mb to Ma (0.75 to 4, in pairs of the box's 2.5 um fingers) and Rf (1000 to 5000 ohm in steps of 100 ohm). At each L and ratio the size is the one whose current falls in that window. Each candidate carries 300 fF at IN and 100 fF at OUT, as the box does, and must keep its peaking within 1.5 dB and its transimpedance at 60 dBOhm or more at the seven corners and at ss, -40 C and ff, 125 C with low and high passives. Of those, the largest transimpedance times bandwidth at tt wins. A plain inverter TIA is fastest near a Butterworth pair of poles, so there is no rule on real poles here.
+
+Every Rf is run at tt first. The other corners take each shape's Rf values in falling order of their product at tt, two at a time, so the first value that holds every rule is that shape's best. The search writes each device as one line with m set to its finger count, because the drawn fingers are all alike and this parses several times faster. The sizing then runs the drawn cell's netlist at tt and stops if its current or bandwidth differs from the search's by more than 0.1 %. ``test_search_netlist_matches_the_drawn_cell`` holds the two forms to each other at ss, -40 C.
+
+The best product at each L in the run of commit e49c1d0 was:
+
+.. list-table:: Best candidate at each L (schematic, tt)
+   :header-rows: 1
+
+   * - L
+     - best ratio
+     - Ma, Mb
+     - Rf
+     - product
+   * - 0.15 um
+     - 2
+     - 70, 145 um
+     - 2000 ohm
+     - 2.808 THz Ohm
+   * - 0.18 um
+     - 3
+     - 105, 315 um
+     - 2000 ohm
+     - 2.329 THz Ohm
+   * - 0.2 um
+     - 4
+     - 120, 480 um
+     - 2200 ohm
+     - 2.067 THz Ohm
+   * - 0.25 um
+     - 2.5
+     - 240, 600 um
+     - 1800 ohm
+     - 1.477 THz Ohm
+   * - 0.3 um
+     - 4
+     - 245, 980 um
+     - 2100 ohm
+     - 1.182 THz Ohm
+
+At L = 0.15 um the product moves little with the ratio (2.69 to 2.81 THz Ohm from 1.5 to 4). A longer channel needs far wider devices for the same current, and their capacitance at IN costs more than the gain they add. ``build/sizing.txt`` lists every L and ratio. A diode-connected load (Mdn and Mdp of one or two finger pairs each) was tried at each length's best ratio. It lowers A and takes current from the inverter, and the best loaded candidate reached 1.746 THz Ohm, so tia_single has no load. No rule binds the winner. Its worst peaking is 0.20 dB and its lowest transimpedance 63.49 dBOhm, both at ss_cold_low, and 2000 ohm is where its product at tt peaks.
+
+The search added 30 to 36 s to the sizing on four cores, and 57 s on two cores in a run of the search alone (``SIZING_JOBS=2``).
+
+The bandwidth of the drawn cell at tt is compared with a two-node model in ``test_bandwidth_against_the_two_node_model``. The model takes gm, gds and the capacitances of one finger of Ma and of Mb from the operating point of the schematic, times their finger counts. ngspice gives the intrinsic capacitances as signed derivatives dQx/dVy, and at the trip point the pfet's dQg/dVd is positive and takes back most of its overlap, so Cgd is cgdo - cgd (18.3 fF, where cgdo + abs(cgd) would give 37.3 fF). With Cin = 529.1 fF, Cout = 157.8 fF, gm = 32.0 mS and gds = 2.71 mS the model gives 1515 MHz and 65.18 dBOhm, against 1548 MHz and 65.17 dBOhm from the schematic. The test allows 15 % and 0.3 dB.
+
+Results against the box
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/tzbw.sp`` runs the box and tia_single side by side, each with 300 fF at IN, FB joined to IN by a 0 V source, 100 fF at OUT and the photocurrent parameter of the ac bench. It prints ``ratio``, the box's transimpedance times bandwidth over tia_single's (ohms times hertz, -3 dB from the 1 MHz value as in the ac bench), both supply currents, and each cell's transimpedance, bandwidth and peaking. The stretch row tz_bandwidth_gain holds ratio at 1.3 or more. It is measured at every corner in the whole run and gates nothing.
+
+The box falls short of 1.3 at every corner. The lowest ratio is 0.600 at ss_cold_low, where the box gives 63.09 dBOhm and 949 MHz and tia_single 63.77 dBOhm and 1462 MHz, and the highest is 1.047 at ff_hot_high. On the schematics the box gives 0.933 of the reference's product at tt, 0.628 at ss_cold and 0.908 at ff_hot.
+
+.. list-table:: tia_single extracted with R and C, dark, and the ratio of the box's product to it
+   :header-rows: 1
+
+   * - corner
+     - tz dBOhm
+     - bandwidth MHz
+     - peaking dB
+     - current mA (box)
+     - ratio, extracted
+     - ratio, schematic
+   * - tt
+     - 65.39
+     - 1406
+     - 0
+     - 1.896 (1.930)
+     - 0.901
+     - 0.933
+   * - tt_cold
+     - 65.16
+     - 1403
+     - 0
+     - 0.961 (0.978)
+     - 0.793
+     - 0.796
+   * - tt_hot
+     - 65.78
+     - 1313
+     - 0
+     - 3.245 (3.297)
+     - 0.963
+     - 0.997
+   * - ss_cold
+     - 65.12
+     - 1331
+     - 0.42
+     - 0.474 (0.484)
+     - 0.667
+     - 0.628
+   * - ss_hot
+     - 65.83
+     - 1461
+     - 0
+     - 2.401 (2.448)
+     - 0.925
+     - 0.948
+   * - ff_cold
+     - 65.11
+     - 1256
+     - 0
+     - 1.778 (1.802)
+     - 0.877
+     - 0.896
+   * - ff_hot
+     - 65.70
+     - 1142
+     - 0
+     - 4.223 (4.282)
+     - 0.910
+     - 0.908
+   * - ss_cold_high
+     - 66.23
+     - 1227
+     - 0.32
+     - 0.474 (0.484)
+     - 0.728
+     - 0.704
+   * - ss_cold_low
+     - 63.77
+     - 1462
+     - 0.55
+     - 0.474 (0.484)
+     - 0.600
+     - 0.546
+   * - ff_hot_high
+     - 66.80
+     - 999
+     - 0
+     - 4.223 (4.282)
+     - 1.047
+     - 1.083
+   * - ff_hot_low
+     - 64.38
+     - 1340
+     - 0
+     - 4.223 (4.282)
+     - 0.756
+     - 0.712
+
+The extracted figures are from the whole run of ``signoff run signoff/box_tia.toml`` on the build of commit e49c1d0, and the schematic ratios from ``signoff sim signoff/box_tia.toml tzbw --corner NAME --schematic`` on the same build. On the schematics the currents are 2.062 mA (box) and 2.016 mA (tia_single) at tt, and 4.658 and 4.572 mA at ff_hot.
+
+What costs the box most is its gain-setting load on X. We ran the built schematics at tt, ss_cold and ff_hot with the lines of some devices deleted from the netlists (a run outside the project's code, on the build of commit e49c1d0, with the bandwidth read as the sizing reads it). All figures are dark and against tia_single's product at the same corner.
+
+.. list-table:: The box's schematic with parts removed, product over tia_single's
+   :header-rows: 1
+
+   * - netlist
+     - tt
+     - ss_cold
+     - ff_hot
+   * - the box as built
+     - 0.932
+     - 0.628
+     - 0.909
+   * - the box without Mdn and Mdp
+     - 1.976 (3.46 dB of peaking)
+     - 1.269 (2.29 dB)
+     - 2.385 (2.36 dB)
+   * - the main loop alone, X loaded by 100 fF
+     - 0.397
+     - 0.434
+     - 0.437
+   * - the main loop alone without Mdn and Mdp
+     - 1.263
+     - 1.119
+     - 1.266
+
+The load holds A near 3.3 where the inverter alone has about 10, and the main loop with it reaches only 0.40 of the reference's product. Without it the same loop beats the reference on less current (1.28 mA against 2.02 mA at tt), because its devices are smaller. The compensation stage multiplies the main loop's product by 2.3 at tt, which is not enough to make up for the load. Without Mdn and Mdp the whole box reaches twice the reference's product at tt, but the zero no longer sits on the loop's pole and the response peaks by 2.3 to 3.5 dB, so that box would need its stage placed again. Kc under 1 costs less. At tt Kc is 0.865 in the dark, which takes 1.26 dB of transimpedance and so 13.5 % of the product. With Kc = 1 and nothing else changed the ratio at tt would be about 1.08, still under 1.3.
+
 Not met or not run
 ------------------
 
-The loop's phase margin (the project's row loop_phase_margin, at least 45 degrees) has no bench yet, so it stands in ``signoff/pending``. The stretch row on the transimpedance-bandwidth product is not measured, because tia_single and its bench are not built. The crossing study is only partly run: the four passive corners are in the sign-off, but ff, 125 C at 1.71 V and tt with each passive corner are not.
+The loop's phase margin (the project's row loop_phase_margin, at least 45 degrees) has no bench yet, so it stands in ``signoff/pending``. The stretch row on the transimpedance-bandwidth product is measured and missed at every corner, from 0.600 at ss_cold_low to 1.047 at ff_hot_high against 1.3 (see Plain single-stage reference). The crossing study is only partly run: the four passive corners are in the sign-off, but ff, 125 C at 1.71 V and tt with each passive corner are not.
 
 The first part's input-pole budget (700 MHz at ss, -40 C with high resistance, for the main loop alone) is not met. The main loop alone reaches 494 MHz there in the model, because Rf carries the transimpedance that Kc cannot give. That budget stood for the case of a zero that misses its pole, and the peaking rows at the passive corners now cover that case in the sign-off. ``test_main_loop_alone_clears_700_mhz_at_ss_cold`` is kept as a listed miss.

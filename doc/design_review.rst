@@ -50,8 +50,8 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
    * - DR8
      - The single-stage reference draws 13 to 67 % less current than the box.
      - low
-     - The same sizing code is to solve tia_single for the box's current at tt.
-     - Not covered yet (tia_single and the tzbw bench are not built).
+     - The sizing solves tia_single (L, the Mb to Ma ratio, the size and Rf) for the box's current at tt on the schematic, at most that and no more than 3 % under it. The tzbw bench prints both currents at every corner.
+     - The sizing's current window and its tests (``test_current_just_inside_and_just_past_the_window``, ``test_drawn_cell_draws_the_box_current_at_tt``), and the tzbw bench in the whole sign-off run on the build of commit e49c1d0, which printed 1.930 mA for the box and 1.896 mA for tia_single at tt and 4.282 and 4.223 mA at ff_hot, extracted with R and C.
    * - DR9
      - Ma 60 um and Mb 120 um at L = 0.3 um draw only 0.1 mA at ss, -40 C, where the main loop gives 59.2 dBOhm and 0.92 GHz.
      - high

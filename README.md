@@ -2,7 +2,7 @@
 
 A Python library, built on `klayout.db`, that draws analog layout primitives for SKY130 (sky130A) and writes a matching SPICE netlist for every cell it draws. Each cell has one Python description, and both its GDS and its schematic netlist are written from it. Inside each primitive the shapes and the netlist lines come from separate code, so the two views can still disagree, and LVS in the sign-off is what shows that they match. The library holds multi-finger nfet_01v8 and pfet_01v8 devices with end dummies, res_high_po strings with dummy ends, cap_mim_m3_1 plates and arrays brought down to met2 pads, rows of cap_mim_m3_1 plates for supply decoupling, substrate and n-well guard rings, and a small Manhattan router on met1 and met2 that joins pins by net name.
 
-The library is proven on the box TIA, the multi-path transimpedance amplifier of "High Bandwidth Transimpedance Amplifier Design Using Active Transmission Lines", redrawn for nfet_01v8 and pfet_01v8 at 1.8 V. The cell holds the main loop (Ma, Mb, a diode-connected load on X and the feedback resistor Rf) and the compensation amplifier (Mc with the active-inductor load M1, Rg and the MIM capacitor Cz) inside their guard rings, with a MIM decoupling array between VDD and VSS over the first two rings. The sizing sizes both parts together and also draws the main loop alone, which it extracts and simulates on its way. `doc/box_tia.rst` describes the design and its results, and `doc/design_review.rst` the review of its plan.
+The library is proven on the box TIA, the multi-path transimpedance amplifier of "High Bandwidth Transimpedance Amplifier Design Using Active Transmission Lines", redrawn for nfet_01v8 and pfet_01v8 at 1.8 V. The cell holds the main loop (Ma, Mb, a diode-connected load on X and the feedback resistor Rf) and the compensation amplifier (Mc with the active-inductor load M1, Rg and the MIM capacitor Cz) inside their guard rings, with a MIM decoupling array between VDD and VSS over the first two rings. The sizing sizes both parts together and also draws the main loop alone, which it extracts and simulates on its way. A second cell, tia_single, is the plain single-stage TIA that the specification's stretch row compares the box with: an inverter with Rf and nothing else, sized by the same sizing code at the box's supply current and drawn by the box TIA's drawing code under the cell name tia_single. The bench `benches/tzbw.sp` runs the two side by side. `doc/box_tia.rst` describes the design and its results, and `doc/design_review.rst` the review of its plan.
 
 ## Set-up on a fresh machine
 
@@ -31,10 +31,10 @@ The sky130A kit must be under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` fr
 
 | target | what it does |
 |---|---|
-| `make build` | sizing (`build/sizes.json`, `build/sizing.txt`), then the GDS (`build/gds/`) and netlist (`build/spice/`) of the box TIA and of every primitive test cell (`prim_*`) |
+| `make build` | sizing (`build/sizes.json`, `build/sizing.txt`), then the GDS (`build/gds/`) and netlist (`build/spice/`) of the box TIA, of tia_single and of every primitive test cell (`prim_*`) |
 | `make signoff` | `signoff run signoff/primitives.toml`, then `signoff run signoff/box_tia.toml` even when the first fails, and fails if either did |
 | `make test` | build, pytest, `make check-guard`, sign-off, then `make prediction` |
-| `make check-guard` | the guard-ring check (`python -m quickreceiver.checks.guard_ring`) on the built box TIA and on every `prim_nfet_*` and `prim_pfet_*` test cell named in `signoff/primitives.toml`; fails unless every transistor lies inside a closed tap ring of its kind, tied to its supply |
+| `make check-guard` | the guard-ring check (`python -m quickreceiver.checks.guard_ring`) on the built box TIA and tia_single and on every `prim_nfet_*` and `prim_pfet_*` test cell named in `signoff/primitives.toml`; fails unless every transistor lies inside a closed tap ring of its kind, tied to its supply |
 | `make prediction` | the sizing's current, transimpedance and bandwidth against the last box TIA sign-off run at the seven corners with typical passives; fails beyond 10 % |
 | `make resistance` | extracts the box TIA with R and C and writes the wiring resistance from each pin to every device terminal (`build/resistance.md`); X and G1, which have no pin, are measured from their drivers |
 | `make supply` | the supply ripple at the VDD pin and at OUT, at 100 MHz and 1 GHz, through a package model of 1 nH and 1 ohm at tt, dark and with 100 uA (`benches/supply.sp`), on the box TIA drawn with and without its decoupling array and extracted with R and C. The report (`build/supply.md`) also gives the array's capacitance and the supply current |
