@@ -24,20 +24,11 @@ def area_um2(value_nm2):
     return f"{value_nm2 / 1e6:.6g}"
 
 
-def transistor_lines(name, device, nets, finger_nm, length_nm, diffusions):
-    """One line for each finger (drain, gate, source, body), as Magic extracts shared diffusion.
-
-    diffusions holds, for every finger, the drain and source (area nm2, perimeter nm) that
-    fall to it, a shared region giving each of its gates an equal part.
-    """
-    model = f"sky130_fd_pr__{device}"
-    order = (nets["d"], nets["g"], nets["s"], nets["b"])
-    lines = []
-    for finger, (drain, source) in enumerate(diffusions):
-        params = {"ad": area_um2(drain[0]), "pd": um(drain[1]), "as": area_um2(source[0]), "ps": um(source[1]),
-                  "w": um(finger_nm), "l": um(length_nm)}
-        lines.append(Device(f"{name}_{finger}", model, order, params))
-    return lines
+def finger_line(name, model, nets, finger_nm, length_nm, drain, source):
+    """One finger (nets drain, gate, source, body) with the drain and source (area nm2, perimeter nm) that fall to it."""
+    params = {"ad": area_um2(drain[0]), "pd": um(drain[1]), "as": area_um2(source[0]), "ps": um(source[1]),
+              "w": um(finger_nm), "l": um(length_nm)}
+    return Device(name, model, tuple(nets), params)
 
 
 def resistor_model(width_nm):

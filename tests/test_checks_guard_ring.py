@@ -338,6 +338,8 @@ def expected_devices():
                 if isinstance(entry, dict) and entry.get("device") in tech.TRANSISTORS and entry["nf"] > 0}
     library = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())["library"]["cells"]
     expected |= {(cell, "M1", cell.split("_")[1]) for cell in library if cell.startswith(("prim_nfet_", "prim_pfet_"))}
+    # a group is one placed part, under its group name
+    expected |= {(cell, "M", "pfet" if cell.endswith("_pfet") else "nfet") for cell in library if cell.startswith("prim_group_")}
     return expected
 
 

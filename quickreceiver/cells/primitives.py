@@ -9,7 +9,7 @@ from quickreceiver import tech
 from quickreceiver.capacitor import capacitor
 from quickreceiver.cell import Cell, box
 from quickreceiver.guard_ring import TAP, guard_ring
-from quickreceiver.mosfet import transistor
+from quickreceiver.mosfet import group, transistor
 from quickreceiver.resistor import resistor_string
 
 CLEAR = 1200
@@ -64,8 +64,12 @@ def cells():
                        "n", "VDD", ["G", "D", "VDD"]))
     made.append(ringed("prim_nfet_diode", transistor("nfet_01v8", 5.0, 0.15, 2, diode, gate="top", name="M1"),
                        "p", "VSS", ["D", "VSS"]))
+    # an odd diode ends on a drain strip beyond its last gate, which the top bar still reaches
+    made.append(ringed("prim_nfet_diode_odd", transistor("nfet_01v8", 1.5, 0.15, 3, diode, gate="top", name="M1"),
+                       "p", "VSS", ["D", "VSS"]))
     made.append(ringed("prim_pfet_strap", transistor("pfet_01v8", 5.0, 0.15, 2, pfet, gate="bottom", straps=True, name="M1"),
                        "n", "VDD", ["G", "D", "VDD"]))
+    made += groups()
     made.append(ringed("prim_res_narrow", resistor_string(2500.0, 0.35, 1, ("A", "B"), dummy_net="VSS", name="R1"),
                        "p", "VSS", ["A", "B", "VSS"]))
     made.append(ringed("prim_res_wide", resistor_string(600.0, 5.73, 4, ("A", "B"), dummy_net="VSS", name="R1"),
@@ -82,6 +86,27 @@ def cells():
                        "p", "VSS", ["A", "B", "VSS"]))
     made.append(ringed("prim_cap_large_grid", capacitor(24.245, 15.655, ("A", "B"), units=(2, 3), name="C1"),
                        "p", "VSS", ["A", "B", "VSS"]))
+    return made
+
+
+def groups():
+    """Interdigitated rows: a mirror row, rows that need breaks, a differential pair, a pfet row and a group of one."""
+    made = []
+    mirror = {"A": {"g": "DA", "d": "DA", "s": "VSS"}, "B": {"g": "DA", "d": "DB", "s": "VSS"}, "b": "VSS"}
+    made.append(ringed("prim_group_aabb", group("nfet_01v8", 2.0, 0.5, "AABB", mirror, name="M"),
+                       "p", "VSS", ["DA", "DB", "VSS"]))
+    common = {"A": {"g": "G", "d": "DA", "s": "VSS"}, "B": {"g": "G", "d": "DB", "s": "VSS"}, "b": "VSS"}
+    made.append(ringed("prim_group_abba", group("nfet_01v8", 1.0, 0.15, "ABBA", common, name="M"),
+                       "p", "VSS", ["G", "DA", "DB", "VSS"]))
+    pair = {"A": {"g": "INP", "d": "DA", "s": "TAIL"}, "B": {"g": "INN", "d": "DB", "s": "TAIL"}, "b": "VSS"}
+    made.append(ringed("prim_group_abab", group("nfet_01v8", 1.5, 0.15, "ABAB", pair, name="M"),
+                       "p", "VSS", ["INP", "INN", "DA", "DB", "TAIL", "VSS"]))
+    load = {"A": {"g": "G", "d": "DA", "s": "VDD"}, "B": {"g": "G", "d": "DB", "s": "VDD"}, "b": "VDD"}
+    made.append(ringed("prim_group_pfet", group("pfet_01v8", 2.0, 0.35, "AABB", load, name="M"),
+                       "n", "VDD", ["G", "DA", "DB", "VDD"]))
+    single = {"A": {"g": "G", "d": "D", "s": "VSS"}, "b": "VSS"}
+    made.append(ringed("prim_group_odd", group("nfet_01v8", 1.0, 0.15, "AAAAA", single, name="M"),
+                       "p", "VSS", ["G", "D", "VSS"]))
     return made
 
 
