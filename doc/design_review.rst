@@ -1,7 +1,7 @@
 Design review of the box TIA
 ============================
 
-Findings DR1 to DR9 came from the review of the plan before design work, which worked concrete cases through it. Simulating the sizing then showed that the plan's main loop could not hold the real-pole rule of DR2 (DR10). The change made for DR10 was put through the same kind of review, which gave R1 to R3. A second reading of the plan and the specification gave the photocurrent case (P1). Signing off with the wiring's resistance extracted gave X1. Findings CS1 to CS4 come from the design review of the compensation stage's plan, which worked cases by simulation on the extracted main loop with feasibility sizes. L1 and L2 came up while the supply decoupling and the guard-ring check were built. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
+Findings DR1 to DR9 came from the review of the plan before design work, which worked concrete cases through it. Simulating the sizing then showed that the plan's main loop could not hold the real-pole rule of DR2 (DR10). The change made for DR10 was put through the same kind of review, which gave R1 to R3. A second reading of the plan and the specification gave the photocurrent case (P1). Signing off with the wiring's resistance extracted gave X1. Findings CS1 to CS4 come from the design review of the compensation stage's plan, which worked cases by simulation on the extracted main loop with feasibility sizes. L1 and L2 came up while the supply decoupling and the guard-ring check were built, and L3 while the row code was split out of ``transistor()``. MP1 to MP5 come from the review of the plan for interdigitated groups and common-centroid mirrors, which worked the rules of the row code, the kit's netgen setup and the kit's mismatch model. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,28 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
      - medium
      - ``make check-guard`` runs ``python -m quickreceiver.checks.guard_ring`` on the box TIA and every transistor test cell, and ``make test`` runs it. A via3 on a MIM plate joins met4 to the plate only, so the decoupling array does not join VDD to VSS in the check.
      - ``tests/test_checks_guard_ring.py`` (a missing, open, partial, wrong-kind and wrong-net ring, and a missing, unreadable or transistor-free GDS, each failing), and the planted fault guard_ring_absent, which must make ``make check-guard`` print "guard ring missing" in the faults check of the whole run.
+   * - L3
+     - A diode-connected ``transistor()`` with an odd number of fingers ends on a drain strip beyond its last gate. The top gate bar's li1 stopped at the last gate contact, so the mcon that joins the bar to that strip had no li1 under it (ct.4 in the kit's KLayout deck, on a three-finger diode drawn with the code of commit b2ab19f). No signed-off cell drew such a diode.
+     - low
+     - The li1 bar spans every drain strip that it joins.
+     - The test cell prim_nfet_diode_odd in the whole primitives run, and ``test_odd_diode_joins_its_end_strip_on_li1``.
+   * - MP1
+     - In an ABAB differential pair at L = 0.15 um, a top bar in poly from A's first finger to its second crosses B's finger and the dummies at the break. A finger without a top bar ends 130 nm past the diffusion, where the bar's poly would start, so INP, INN and the tail would be one net. In pfet_01v8 the gap would be 45 nm, under poly.2 (210 nm).
+     - high
+     - A bar never crosses a finger of another net or a dummy. Fingers that it does not own stop at their end cap, and wherever a top bar spans one of them, the bar is raised to stand poly.2 above the cap. The bottom bar lies below the source met1 bus, where only its own fingers reach.
+     - The test cells prim_group_abab (two gate nets with breaks) and prim_group_abba, clean in DRC and matched in LVS in the whole primitives run, and ``test_two_gate_nets_put_one_bar_on_top_and_one_at_the_bottom``.
+   * - MP2
+     - ABBA is forced to DA S DB S DA and BAAB to DB S DA S DB, so all four row ends of the planned 1:1 mirror are drains. A dummy against a drain strip with its gate and other side on the source is an extra device in LVS, so a break is needed at every such end, and the plan's "no breaks" was wrong. An odd run inside a row (BBABB) forces a break that moves fingers and B's centroid by about 270 nm.
+     - medium
+     - The row draws a break before an end dummy wherever the end strip is not on the dummy net, and an island of two dummies at a break inside the row. The mirror's patterns have even runs only, which start and end on the source.
+     - ``test_fingers_share_strips_where_their_nets_allow`` (the plan's table and five more rows worked by hand), ``test_a_break_inside_the_row_gets_a_dummy_on_each_side``, and the test cells prim_group_abba, prim_group_abab and prim_group_odd in the whole primitives run. The mirror comes with its own cells.
+   * - MP4
+     - The kit's netgen setup merges parallel fingers (widths added, lengths compared) and drops nf, as, ad, sa and sb. ABBA drawn as AABB passes LVS, and so does a device drawn as two fingers of 5 um against four of 2.5 um. The kit's Monte Carlo varies each finger on its own with no gradient, so no bench sees the pattern either, and a centroid computed from the generator's own gate list only compares the code with itself.
+     - medium
+     - A check of our own reads each written GDS back, learns each gate's drain and gate net from the connectivity to the labelled pins, and compares the finger order with the declared pattern. The documents no longer claim that LVS checks nf.
+     - Not covered yet. The check and its planted fault stand in ``signoff/pending`` as unbuilt:check:pattern and unbuilt:fault:finger_swap.
+   * - MP5
+     - If only one device's drain reached met2, its path would carry a via1 (4.5 ohm a cut in Magic's tech) that the other's lacks. A 2.5 um n+ strip with seven licons and seven mcons is about 27.7 ohm, so one via1 adds 16 % to one path and the extracted drain paths could not match within 10 %.
+     - low
+     - In a row of two drains, every drain strip of both devices carries the same mcon column and the same via1 column under a met2 strap, and the strips that carry via1 are widened to 0.26 um for via.4a.
+     - ``test_both_drains_reach_met2_through_the_same_cuts`` on AABB, ABAB and ABBA. The resistance study on the mirror cells comes with the mirror.
