@@ -14,7 +14,10 @@ SIZING_SOURCES := $(filter-out quickreceiver/build.py quickreceiver/cells/primit
 # The res_* and cap_* test cells hold no transistor, which the guard-ring check fails, so they are left out.
 GUARDED := box_tia tia_single $(sort $(shell grep -oE 'prim_([np]fet|group)_[a-z0-9_]*' signoff/primitives.toml))
 
-.PHONY: all build signoff check-guard prediction resistance supply test clean
+# Every group and mirror test cell, read back from its GDS against the patterns that the build declared beside it
+MATCHED := $(sort $(shell grep -oE 'prim_(group|mirror)_[a-z0-9_]*' signoff/primitives.toml))
+
+.PHONY: all build signoff check-guard check-pattern prediction resistance supply test clean
 
 all: build signoff
 
@@ -40,6 +43,15 @@ check-guard:
 	@test -n "$(filter prim_%,$(GUARDED))" || { echo "no prim_nfet_*, prim_pfet_* or prim_group_* cell found in signoff/primitives.toml" >&2; exit 1; }
 	$(PYTHON) -m quickreceiver.checks.guard_ring $(GUARDED:%=build/gds/%.gds)
 
+# Every cell is checked even after one fails, and the target fails at the end if any did.
+check-pattern:
+	@test -n "$(MATCHED)" || { echo "no prim_group_* or prim_mirror_* cell found in signoff/primitives.toml" >&2; exit 1; }
+	@status=0; \
+	for cell in $(MATCHED); do \
+		$(PYTHON) -m quickreceiver.checks.pattern build/gds/$$cell.gds --expect build/gds/$$cell.pattern.json || status=1; \
+	done; \
+	exit $$status
+
 # The sizing's predictions against the box TIA's last sign-off run, at the seven corners with typical passives.
 # The model holds typical passives, so the sign-off's passive corners are left out.
 PREDICTED := tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot
@@ -59,6 +71,7 @@ supply: build/sizes.json
 test: build
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) check-guard
+	$(MAKE) check-pattern
 	$(MAKE) signoff
 	$(MAKE) prediction
 

@@ -123,3 +123,35 @@ def test_check_guard_without_the_configuration_fails(tmp_path):
     done = subprocess.run(["make", "check-guard"], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode != 0
     assert "no prim_nfet_*, prim_pfet_* or prim_group_* cell found in signoff/primitives.toml" in done.stderr
+
+
+def test_check_pattern_takes_every_group_and_mirror_cell(tmp_path):
+    shutil.copy(ROOT / "Makefile", tmp_path)
+    (tmp_path / "signoff").mkdir()
+    configuration = (ROOT / "signoff" / "primitives.toml").read_text()
+    (tmp_path / "signoff" / "primitives.toml").write_text(configuration.replace('cells = [', 'cells = ["prim_mirror_added", ', 1))
+    cells = tomllib.loads(configuration)["library"]["cells"]
+    matched = sorted(cell for cell in cells if cell.startswith(("prim_group_", "prim_mirror_"))) + ["prim_mirror_added"]
+    done = subprocess.run(["make", "-n", "check-pattern"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "for cell in " + " ".join(sorted(matched)) + ";" in done.stdout
+    assert [cell for cell in matched if cell.startswith("prim_group_")]
+
+
+def test_check_pattern_checks_every_cell_and_fails_after_one_fails(tmp_path):
+    # a stand-in Python that logs the GDS it is given and fails on the ABBA row
+    stand_in = tmp_path / "python"
+    stand_in.write_text(f'#!/bin/sh\necho "$3" >> {tmp_path / "calls"}\ncase "$3" in *abba*) exit 1;; esac\nexit 0\n')
+    stand_in.chmod(0o755)
+    done = subprocess.run(["make", "-s", "check-pattern", f"PYTHON={stand_in}"], cwd=ROOT, capture_output=True, text=True)
+    cells = sorted(cell for cell in tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())["library"]["cells"]
+                   if cell.startswith(("prim_group_", "prim_mirror_")))
+    assert done.returncode != 0
+    assert (tmp_path / "calls").read_text().splitlines() == [f"build/gds/{cell}.gds" for cell in cells]
+
+
+def test_check_pattern_without_the_configuration_fails(tmp_path):
+    shutil.copy(ROOT / "Makefile", tmp_path)
+    done = subprocess.run(["make", "check-pattern"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "no prim_group_* or prim_mirror_* cell found in signoff/primitives.toml" in done.stderr

@@ -1,6 +1,7 @@
 """Test cells of one primitive each, inside its guard ring, for DRC and LVS on their own."""
 
 import argparse
+import json
 import sys
 
 import klayout.db as db
@@ -89,24 +90,32 @@ def cells():
     return made
 
 
+def declare(cell, nets, rows):
+    """Attach the patterns that the pattern check holds the written cell to, rows from the bottom up."""
+    cell.declared = {"written_by": "python -m quickreceiver.cells.primitives",
+                     "devices": {letter: terminals for letter, terminals in nets.items() if letter != "b"},
+                     "rows": list(rows)}
+    return cell
+
+
 def groups():
     """Interdigitated rows: a mirror row, rows that need breaks, a differential pair, a pfet row and a group of one."""
     made = []
     mirror = {"A": {"g": "DA", "d": "DA", "s": "VSS"}, "B": {"g": "DA", "d": "DB", "s": "VSS"}, "b": "VSS"}
-    made.append(ringed("prim_group_aabb", group("nfet_01v8", 2.0, 0.5, "AABB", mirror, name="M"),
-                       "p", "VSS", ["DA", "DB", "VSS"]))
+    made.append(declare(ringed("prim_group_aabb", group("nfet_01v8", 2.0, 0.5, "AABB", mirror, name="M"),
+                               "p", "VSS", ["DA", "DB", "VSS"]), mirror, ["AABB"]))
     common = {"A": {"g": "G", "d": "DA", "s": "VSS"}, "B": {"g": "G", "d": "DB", "s": "VSS"}, "b": "VSS"}
-    made.append(ringed("prim_group_abba", group("nfet_01v8", 1.0, 0.15, "ABBA", common, name="M"),
-                       "p", "VSS", ["G", "DA", "DB", "VSS"]))
+    made.append(declare(ringed("prim_group_abba", group("nfet_01v8", 1.0, 0.15, "ABBA", common, name="M"),
+                               "p", "VSS", ["G", "DA", "DB", "VSS"]), common, ["ABBA"]))
     pair = {"A": {"g": "INP", "d": "DA", "s": "TAIL"}, "B": {"g": "INN", "d": "DB", "s": "TAIL"}, "b": "VSS"}
-    made.append(ringed("prim_group_abab", group("nfet_01v8", 1.5, 0.15, "ABAB", pair, name="M"),
-                       "p", "VSS", ["INP", "INN", "DA", "DB", "TAIL", "VSS"]))
+    made.append(declare(ringed("prim_group_abab", group("nfet_01v8", 1.5, 0.15, "ABAB", pair, name="M"),
+                               "p", "VSS", ["INP", "INN", "DA", "DB", "TAIL", "VSS"]), pair, ["ABAB"]))
     load = {"A": {"g": "G", "d": "DA", "s": "VDD"}, "B": {"g": "G", "d": "DB", "s": "VDD"}, "b": "VDD"}
-    made.append(ringed("prim_group_pfet", group("pfet_01v8", 2.0, 0.35, "AABB", load, name="M"),
-                       "n", "VDD", ["G", "DA", "DB", "VDD"]))
+    made.append(declare(ringed("prim_group_pfet", group("pfet_01v8", 2.0, 0.35, "AABB", load, name="M"),
+                               "n", "VDD", ["G", "DA", "DB", "VDD"]), load, ["AABB"]))
     single = {"A": {"g": "G", "d": "D", "s": "VSS"}, "b": "VSS"}
-    made.append(ringed("prim_group_odd", group("nfet_01v8", 1.0, 0.15, "AAAAA", single, name="M"),
-                       "p", "VSS", ["G", "D", "VSS"]))
+    made.append(declare(ringed("prim_group_odd", group("nfet_01v8", 1.0, 0.15, "AAAAA", single, name="M"),
+                               "p", "VSS", ["G", "D", "VSS"]), single, ["AAAAA"]))
     return made
 
 
@@ -117,6 +126,10 @@ def main(argv=None):
     for cell in cells():
         gds, spice = cell.write(options.out)
         print(f"{cell.name}: {gds} and {spice}")
+        if getattr(cell, "declared", None):
+            expect = gds.with_suffix(".pattern.json")
+            expect.write_text(json.dumps(cell.declared, indent=1) + "\n")
+            print(f"{cell.name}: declared patterns in {expect}")
     return 0
 
 
