@@ -136,7 +136,7 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
      - The kit's netgen setup merges parallel fingers (widths added, lengths compared) and drops nf, as, ad, sa and sb. ABBA drawn as AABB passes LVS, and so does a device drawn as two fingers of 5 um against four of 2.5 um. The kit's Monte Carlo varies each finger on its own with no gradient, so no bench sees the pattern either, and a centroid computed from the generator's own gate list only compares the code with itself.
      - medium
      - A check of our own reads each written GDS back, learns each gate's drain and gate net from the connectivity to the labelled pins, and compares the finger order with the declared pattern. The documents no longer claim that LVS checks nf.
-     - Not covered yet. The check and its planted fault stand in ``signoff/pending`` as unbuilt:check:pattern and unbuilt:fault:finger_swap.
+     - ``make check-pattern`` on every group test cell (``python -m quickreceiver.checks.pattern``, against the patterns that the build declares beside each GDS), and ``tests/test_checks_pattern.py`` on hand-drawn rows (two fingers swapped, a finger on no pin, a break that hides a wrong order, AABB against BBAA in both orders, each failing). The planted swap of two fingers of a drawn mirror comes with the mirror and stands in ``signoff/pending`` as unbuilt:fault:finger_swap.
    * - MP5
      - If only one device's drain reached met2, its path would carry a via1 (4.5 ohm a cut in Magic's tech) that the other's lacks. A 2.5 um n+ strip with seven licons and seven mcons is about 27.7 ohm, so one via1 adds 16 % to one path and the extracted drain paths could not match within 10 %.
      - low

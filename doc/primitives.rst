@@ -56,7 +56,7 @@ Drains of different nets each get a bus. The first drain's bus is met1 and the s
 
 A group reports, in ``part.facts``, each device's number of fingers (``fingers``) and the mean x of its gate centres in nm (``centroids_nm``). ``pattern_centroids(pattern)`` gives each letter's count and mean finger position from the pattern alone, counted from 0 at the left. The two differ where breaks move fingers, which is why the mirror uses patterns without breaks.
 
-The netlist has one line for each finger, with its own device's nets, in the order of the row, in the form that Magic's extraction writes. Dummies are not listed, as before. The kit's netgen setup merges parallel fingers (widths added, lengths compared) and drops nf, so LVS checks each device's total width and length, and never the pattern or the finger count (MP4). A row drawn ABBA and one drawn AABB give the same LVS result. The project's own pattern check, which reads the order back from the GDS, is not built yet and is listed in ``signoff/pending``.
+The netlist has one line for each finger, with its own device's nets, in the order of the row, in the form that Magic's extraction writes. Dummies are not listed, as before. The kit's netgen setup merges parallel fingers (widths added, lengths compared) and drops nf, so LVS checks each device's total width and length, and never the pattern or the finger count (MP4). A row drawn ABBA and one drawn AABB give the same LVS result, so the pattern check below reads the order back from the GDS.
 
 The group refuses the following, each with the rule in its message.
 
@@ -104,6 +104,22 @@ Here is a differential pair, placed inside a p+ guard ring on VSS with a port pa
    pair = group("nfet_01v8", 1.5, 0.15, "ABBA", nets, name="M")
    cell = ringed("pair", pair, "p", "VSS", ["INP", "INN", "OUTP", "OUTN", "TAIL", "VSS"])
    gds, spice = cell.write("build")   # build/gds/pair.gds and build/spice/pair.spice
+
+Pattern check
+-------------
+
+``python -m quickreceiver.checks.pattern CELL.gds --expect CELL.pattern.json`` reads a written GDS with ``klayout.db`` and traces every gate (poly over diffusion) through diffusion, licon, li1, mcon, met1, via1 and met2 to the labelled pins. That gives each finger's gate net and the nets of the diffusion on its left and right. A finger whose gate and both sides are on one net is a dummy and is skipped. Every other finger must match exactly one declared device by its gate net and its pair of diffusion nets, and becomes that device's letter. Fingers are grouped into rows by their height, bottom row first, and read left to right, and each row must equal the declared pattern. The check prints each row and fails with the row, the position and the two letters wherever they differ, and it also fails on a finger that matches no device (a gate or diffusion that reaches no pin, for instance), a missing or extra row, and a missing or unreadable GDS or declaration. Here is its output for the ABBA test cell:
+
+.. code-block:: text
+
+   prim_group_abba row 1 at y = 0.000 um: ABBA (declared ABBA)
+   pattern check passed: build/gds/prim_group_abba.gds
+
+The declarations are written by ``python -m quickreceiver.cells.primitives`` beside each GDS (``build/gds/CELL.pattern.json``), from the pattern and nets that the test cell itself passes to ``group()``, so a fault in the drawing code shows as a difference. ``make check-pattern`` runs the check on every ``prim_group_*`` and ``prim_mirror_*`` cell named in ``signoff/primitives.toml``, and ``make test`` runs it. The box TIA has no matched rows, so it is not checked.
+
+The check reads the order of letters, not the geometry. It does not measure the centroids or the spacing of the fingers, and it does not see which way each finger faces (a finger with source and drain swapped reads as the same letter). It reads only the labelled top cell, as the sign-off does. Two devices on the same three nets cannot be told apart, so such a declaration is refused.
+
+In ``make check-pattern`` at commit ecbc32a, the five group cells read back as declared: AABB (prim_group_aabb), ABBA (prim_group_abba), ABAB (prim_group_abab), AABB (prim_group_pfet) and AAAAA (prim_group_odd). The tests draw rows by hand (``tests/cases/pattern_rows.py``, which writes the GDS into a temporary folder when the tests run) and hold the check to a row that matches, two fingers swapped, a finger with no pin, a row with a break read as one row, a break that hides a wrong order, AABB against BBAA in both orders, two rows, and a missing or unreadable GDS or declaration.
 
 Test cells
 ----------

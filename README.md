@@ -50,8 +50,9 @@ The sky130A kit must be under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` fr
 |---|---|
 | `make build` | sizing (`build/sizes.json`, `build/sizing.txt`), then the GDS (`build/gds/`) and netlist (`build/spice/`) of the box TIA, of tia_single and of every primitive test cell (`prim_*`) |
 | `make signoff` | `signoff run signoff/primitives.toml`, then `signoff run signoff/box_tia.toml` even when the first fails, and fails if either did |
-| `make test` | build, pytest, `make check-guard`, sign-off, then `make prediction` |
+| `make test` | build, pytest, `make check-guard`, `make check-pattern`, sign-off, then `make prediction` |
 | `make check-guard` | the guard-ring check (`python -m quickreceiver.checks.guard_ring`) on the built box TIA and tia_single and on every `prim_nfet_*`, `prim_pfet_*` and `prim_group_*` test cell named in `signoff/primitives.toml`; fails unless every transistor lies inside a closed tap ring of its kind, tied to its supply |
+| `make check-pattern` | the pattern check (`python -m quickreceiver.checks.pattern`) on every `prim_group_*` and `prim_mirror_*` test cell: each row of fingers is read back from the GDS and must equal the pattern that the build declared beside it (`build/gds/CELL.pattern.json`) |
 | `make prediction` | the sizing's current, transimpedance and bandwidth against the last box TIA sign-off run at the seven corners with typical passives; fails beyond 10 % |
 | `make resistance` | extracts the box TIA with R and C and writes the wiring resistance from each pin to every device terminal (`build/resistance.md`); X and G1, which have no pin, are measured from their drivers |
 | `make supply` | the supply ripple at the VDD pin and at OUT, at 100 MHz and 1 GHz, through a package model of 1 nH and 1 ohm at tt, dark and with 100 uA (`benches/supply.sp`), on the box TIA drawn with and without its decoupling array and extracted with R and C. The report (`build/supply.md`) also gives the array's capacitance and the supply current |
