@@ -1,7 +1,7 @@
 Design review of the box TIA
 ============================
 
-Findings DR1 to DR9 came from the review of the plan before design work, which worked concrete cases through it. Simulating the sizing then showed that the plan's main loop could not hold the real-pole rule of DR2 (DR10). The change made for DR10 was put through the same kind of review, which gave R1 to R3. A second reading of the plan and the specification gave the photocurrent case (P1). Signing off with the wiring's resistance extracted gave X1. Findings CS1 to CS4 come from the design review of the compensation stage's plan, which worked cases by simulation on the extracted main loop with feasibility sizes. L1 and L2 came up while the supply decoupling and the guard-ring check were built, and L3 while the row code was split out of ``transistor()``. MP1 to MP5 come from the review of the plan for interdigitated groups and common-centroid mirrors, which worked the rules of the row code, the kit's netgen setup and the kit's mismatch model. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
+Findings DR1 to DR9 came from the review of the plan before design work, which worked concrete cases through it. Simulating the sizing then showed that the plan's main loop could not hold the real-pole rule of DR2 (DR10). The change made for DR10 was put through the same kind of review, which gave R1 to R3. A second reading of the plan and the specification gave the photocurrent case (P1). Signing off with the wiring's resistance extracted gave X1. Findings CS1 to CS4 come from the design review of the compensation stage's plan, which worked cases by simulation on the extracted main loop with feasibility sizes. L1 and L2 came up while the supply decoupling and the guard-ring check were built, and L3 and L4 while the row code was split out of ``transistor()`` and groups were drawn. MP1 to MP5 come from the review of the plan for interdigitated groups and common-centroid mirrors, which worked the rules of the row code, the kit's netgen setup and the kit's mismatch model. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -118,10 +118,15 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
      - ``make check-guard`` runs ``python -m quickreceiver.checks.guard_ring`` on the box TIA and every transistor test cell, and ``make test`` runs it. A via3 on a MIM plate joins met4 to the plate only, so the decoupling array does not join VDD to VSS in the check.
      - ``tests/test_checks_guard_ring.py`` (a missing, open, partial, wrong-kind and wrong-net ring, and a missing, unreadable or transistor-free GDS, each failing), and the planted fault guard_ring_absent, which must make ``make check-guard`` print "guard ring missing" in the faults check of the whole run.
    * - L3
-     - A diode-connected ``transistor()`` with an odd number of fingers ends on a drain strip beyond its last gate. The top gate bar's li1 stopped at the last gate contact, so the mcon that joins the bar to that strip had no li1 under it (ct.4 in the kit's KLayout deck, on a three-finger diode drawn with the code of commit b2ab19f). No signed-off cell drew such a diode.
+     - Two faults of the old ``transistor()`` in diode-connected devices, found while its row code was split into steps. With an odd number of fingers the row ends on a drain strip beyond the last gate, and the top bar's li1 stopped at the last gate contact, so the mcon that joins the bar to that strip had no li1 under it (ct.4). With fingers of 4 um the top bar's mcons stood at the top edge of the drain bus with no met1 beyond them (m1.4 in the kit's KLayout deck and met1.4 in Magic's rules, for a pfet of two 4 um fingers). Both were seen in DRC on cells drawn with the code of commit b2ab19f. No signed-off cell drew such a diode.
      - low
-     - The li1 bar spans every drain strip that it joins.
-     - The test cell prim_nfet_diode_odd in the whole primitives run, and ``test_odd_diode_joins_its_end_strip_on_li1``.
+     - The li1 bar spans every drain strip that it joins, and a diode's drain strip reaches 60 nm past the bar's mcons where the bus ends within 30 nm of them.
+     - The test cells prim_nfet_diode_odd (three fingers) and prim_pfet_diode_wide (two 4 um fingers) in the whole primitives run, and ``test_odd_diode_joins_its_end_strip_on_li1``.
+   * - L4
+     - The router's fillers close a gap between a wire and a shape of another piece of metal, but two fillers of one net could leave a notch of 60 by 70 nm against a bus corner, which is a spacing error (m1.2) within one net. It was seen in DRC on one of 48 groups drawn with a seeded draw of patterns, sizes and gate sides (drawn with the code of commit fed227f, pattern BBBA, 2.5 um fingers at L = 2 um, no dummies).
+     - low
+     - After routing, every gap under the spacing between two pieces of one net on met1 or met2 is filled.
+     - ``test_a_notch_between_a_wire_and_a_bus_corner_is_filled`` and the two tests beside it. The seeded draw of 48 groups was clean in both DRC decks and in LVS after the fix. It is a score, not a gate, and is not part of the tests.
    * - MP1
      - In an ABAB differential pair at L = 0.15 um, a top bar in poly from A's first finger to its second crosses B's finger and the dummies at the break. A finger without a top bar ends 130 nm past the diffusion, where the bar's poly would start, so INP, INN and the tail would be one net. In pfet_01v8 the gap would be 45 nm, under poly.2 (210 nm).
      - high

@@ -124,7 +124,7 @@ In ``make check-pattern`` at commit ecbc32a, the five group cells read back as d
 Test cells
 ----------
 
-Each test cell holds one primitive inside its guard ring, with a port pad for every other net, routed by the library's router. ``signoff/primitives.toml`` signs them off in the kit's KLayout deck and Magic's full rules, in LVS and in extraction with R and C. The group cells and the odd diode are these:
+Each test cell holds one primitive inside its guard ring, with a port pad for every other net, routed by the library's router. ``signoff/primitives.toml`` signs them off in the kit's KLayout deck and Magic's full rules, in LVS and in extraction with R and C. The group cells and the two diodes added with them are these:
 
 .. list-table::
    :header-rows: 1
@@ -171,9 +171,17 @@ Each test cell holds one primitive inside its guard ring, with a port pad for ev
      - VSS x VSS M1 D M1 VSS M1 D | VSS x VSS
      - 59.6
      - 3 devices, 2 ports
+   * - prim_pfet_diode_wide
+     - pfet_01v8, 4 um, 0.15 um
+     - two fingers, diode connected
+     - VDD x VDD M1 D M1 VDD x VDD
+     - 94.6
+     - 2 devices, 2 ports
 
-LVS counts fingers before netgen merges them, so the device counts above are finger counts. All six cells are clean in both DRC decks, match in LVS and extract with R and C in ``signoff run signoff/primitives.toml`` at commit 1bb07c2, which signed off all 26 cells in 16.5 s of wall time on two cores. Only the two resistor rows stay open there, for the tool reason given in ``signoff/pending``. The guard-ring check (``make check-guard``) finds each group inside a p+ ring on VSS, or an n+ ring on VDD for the pfet row.
+LVS counts fingers before netgen merges them, so the device counts above are finger counts. All seven cells are clean in both DRC decks, match in LVS and extract with R and C in ``signoff run signoff/primitives.toml``. At commit 1bb07c2 that run took 16.5 s of wall time on two cores for 26 cells, and the pfet diode was added after it as the 27th. Only the two resistor rows stay open there, for the tool reason given in ``signoff/pending``. The guard-ring check (``make check-guard``) finds each group inside a p+ ring on VSS, or an n+ ring on VDD for the pfet row.
 
-The odd diode covers a fault of the old ``transistor()``, found while splitting it into these steps. A diode with an odd number of fingers ends on a drain strip to the right of its last gate, and the old code put the mcon that joins the top gate bar to that strip outside the bar's li1, so KLayout reported ct.4. No signed-off cell used such a diode. The li1 bar now spans every drain strip that it joins.
+The two diodes cover faults of the old ``transistor()``, found while splitting it into these steps (L3 in ``doc/design_review.rst``). A diode with an odd number of fingers ends on a drain strip to the right of its last gate, and the old code put the mcon that joins the top gate bar to that strip outside the bar's li1 (ct.4). With fingers of 4 um, the bar's mcons stood at the top edge of the drain bus with no met1 beyond them (m1.4). No signed-off cell used such a diode. The li1 bar now spans every drain strip that it joins, and a diode's strip reaches past its bus where the bus would end within 30 nm of the bar's mcons.
+
+As a score, 48 groups drawn from a seeded draw (both models, two to eight fingers of A and B, finger widths of 0.42 to 4 um, lengths of 0.15 to 2 um, with and without dummies, differential pairs, mirror rows and common gates on every side) were put in rings and run through both DRC decks and LVS. After the fixes above and the router's notch fill (L4) all 48 were clean. The draw is not part of the tests.
 
 The row code was split out of ``transistor()`` without changing what it draws. The box TIA's netlist built from ``tests/cases/sizes_whole.json`` is compared byte for byte with the one committed before the change (``test_box_tia_netlist_is_unchanged_by_the_row_code``). At commit 1bb07c2, the box TIA, tia_single and the 20 older test cells were built from ``build/sizes.json`` with the code of commit b2ab19f and with the new code, and every netlist was the same and every GDS equal in KLayout's LayoutDiff. The shapes, pins and netlist lines of 3600 ``transistor()`` calls (both models, five finger widths, three lengths, one to seven fingers, with and without dummies and straps, each gate side, diode or not) were also compared between the two codes, and the only ones that differed were the 660 odd diodes above. That comparison used the old code from git and is not part of the tests.

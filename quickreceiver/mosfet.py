@@ -336,7 +336,7 @@ def drain_levels(level, drains, at):
     return at.drain_m1_bottom - tech.M1_2, first_top + tech.M2_2 + MARGIN
 
 
-def draw_strips(part, regions, source, drains, at):
+def draw_strips(part, regions, source, drains, at, diodes=()):
     """Contacts, li1 and met1 of every source and drain strip, and the via1 column and met2 strap of every drain strip in a row of two drains.
 
     The two drains' strips carry the same mcons and via1 so that their paths match (MP5).
@@ -367,7 +367,11 @@ def draw_strips(part, regions, source, drains, at):
             level = drains.index(net)
             strip_top, bus_bottom = drain_levels(level, drains, at)
             half = VIA_STRIP_HALF if shared_vias else STRIP_HALF
-            part.add("met1", box(centre - half, cuts[0] - tech.M1_5, centre + half, strip_top), net)
+            # A diode's strip reaches past its bus where the top bar's mcon would stand at the bus's edge (m1.4).
+            metal_top = strip_top
+            if net in diodes and at.top_cut_top + tech.M1_4 > strip_top:
+                metal_top = at.top_cut_top + tech.M1_5
+            part.add("met1", box(centre - half, cuts[0] - tech.M1_5, centre + half, metal_top), net)
             if shared_vias:
                 for cut in via_cuts:
                     part.add("via", box(centre - tech.VIA_1A // 2, cut, centre + tech.VIA_1A // 2, cut + tech.VIA_1A))
@@ -522,7 +526,8 @@ def draw_row(part, device, finger, length, pattern, nets, names, source, drains,
     at = stack(finger, tech.TRANSISTORS[device], clear_top, len(drains))
 
     draw_diffusion(part, items, device, finger, body)
-    draw_strips(part, regions, source, drains, at)
+    diodes = [net for net in top_nets if net in drains]
+    draw_strips(part, regions, source, drains, at, diodes)
     draw_buses(part, regions, source, drains, at, part.name, straps)
 
     npc = []

@@ -368,8 +368,31 @@ def route(area, shapes, pins, nets, keep_apart=(), blocked=()):
             grid.edge_touch[layer][(node, direction)].add(net)
         wires += wires_of(grid, net, used_nodes, used_edges, vias)
 
+    wires += notch_fillers(shapes, wires)
     check_spacing(shapes, wires)
     return wires
+
+
+def notch_fillers(shapes, wires):
+    """Metal that closes every gap under SPACE between two pieces of one net, such as a filler beside a bus corner."""
+    found = []
+    # Half a spacing less one nm closes gaps under SPACE and leaves those at it; mode 4 keeps square corners.
+    half = (SPACE - 1) // 2
+    for layer in LAYERS:
+        regions = defaultdict(db.Region)
+        for shape in shapes:
+            if shape.layer == layer and shape.net:
+                regions[shape.net].insert(shape.box)
+        for wire_layer, wire_box, net in wires:
+            if wire_layer == layer:
+                regions[net].insert(wire_box)
+        for net in sorted(regions):
+            metal = regions[net].merged()
+            gaps = metal.sized(half, half, 4).sized(-half, -half, 4) - metal
+            for polygon in gaps.each():
+                for piece in polygon.decompose_trapezoids():
+                    found.append((layer, piece.bbox(), net))
+    return found
 
 
 def check_spacing(shapes, wires):

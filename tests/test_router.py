@@ -4,7 +4,7 @@ import pytest
 
 from quickreceiver import tech
 from quickreceiver.cell import Pin, Shape, box
-from quickreceiver.router import SPACE, RoutingError, check_spacing, drawn_groups, route
+from quickreceiver.router import SPACE, RoutingError, check_spacing, drawn_groups, notch_fillers, route
 
 AREA = box(-2000, -2000, 12000, 8000)
 
@@ -240,3 +240,25 @@ def test_route_keeps_off_blocked_ground_on_that_layer():
     crossing = line.box.enlarged(SPACE - 1, 0)
     assert not any(layer == "met1" and wire_box.overlaps(crossing) for layer, wire_box, _ in wires)
     assert any(layer == "met2" and wire_box.overlaps(line.box) for layer, wire_box, _ in wires)
+
+
+def test_a_gap_under_the_spacing_in_one_net_is_filled():
+    shapes = [Shape("met1", box(0, 0, 300, 1000), "A"), Shape("met1", box(300 + SPACE - tech.GRID, 0, 800, 1000), "A")]
+    found = notch_fillers(shapes, [])
+    assert found == [("met1", box(300, 0, 300 + SPACE - tech.GRID, 1000), "A")]
+
+
+def test_a_gap_at_the_spacing_or_between_two_nets_is_left():
+    apart = [Shape("met1", box(0, 0, 300, 1000), "A"), Shape("met1", box(300 + SPACE, 0, 800, 1000), "A")]
+    assert notch_fillers(apart, []) == []
+    two_nets = [Shape("met1", box(0, 0, 300, 1000), "A"), Shape("met2", box(350, 0, 800, 1000), "A"),
+                Shape("met1", box(350, 0, 800, 1000), "B"), Shape("met1", box(850, 0, 900, 1000), None)]
+    assert notch_fillers(two_nets, [("met1", box(850, 0, 1000, 100), "A")]) == []
+
+
+def test_a_notch_between_a_wire_and_a_bus_corner_is_filled():
+    # a strip rising into a bus, and a routed filler that stops 70 nm under the bus beside the strip
+    shapes = [Shape("met1", box(0, 0, 260, 3000), "D"), Shape("met1", box(0, 2600, 5000, 3000), "D")]
+    wires = [("met1", box(260, 2200, 320, 2530), "D"), ("met1", box(320, 2200, 650, 2600), "D")]
+    found = notch_fillers(shapes, wires)
+    assert found == [("met1", box(260, 2530, 320, 2600), "D")]

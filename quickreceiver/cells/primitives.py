@@ -68,6 +68,10 @@ def cells():
     # an odd diode ends on a drain strip beyond its last gate, which the top bar still reaches
     made.append(ringed("prim_nfet_diode_odd", transistor("nfet_01v8", 1.5, 0.15, 3, diode, gate="top", name="M1"),
                        "p", "VSS", ["D", "VSS"]))
+    # fingers of 4 um put the top bar's contacts at the top edge of the drain bus
+    made.append(ringed("prim_pfet_diode_wide", transistor("pfet_01v8", 8.0, 0.15, 2, {"g": "D", "d": "D", "s": "VDD", "b": "VDD"},
+                                                          gate="top", name="M1"),
+                       "n", "VDD", ["D", "VDD"]))
     made.append(ringed("prim_pfet_strap", transistor("pfet_01v8", 5.0, 0.15, 2, pfet, gate="bottom", straps=True, name="M1"),
                        "n", "VDD", ["G", "D", "VDD"]))
     made += groups()
