@@ -9,6 +9,7 @@ from quickreceiver import tech
 from quickreceiver.capacitor import capacitor
 from quickreceiver.cell import Cell, box
 from quickreceiver.guard_ring import TAP, guard_ring
+from quickreceiver.mirror import mirror
 from quickreceiver.mosfet import group, transistor
 from quickreceiver.resistor import resistor_string
 
@@ -16,22 +17,32 @@ CLEAR = 1200
 PORT = 800
 
 
-def ringed(name, part, kind, ring_net, ports, orientation=db.Trans.R0):
-    """The part inside a ring of kind, with a port pad for every other net along the left side."""
+def ringed(name, part, kind, ring_net, ports, orientation=db.Trans.R0, labelled=()):
+    """The part inside a ring of kind, with a port pad for every other net along the left side.
+
+    A net in labelled gets no pad and no route; its port is labelled on the part's one pin of that net.
+    """
     cell = Cell(name, ports)
     placed = cell.place(part, 0, 0, orientation)
+    padded = [net for net in ports if net not in labelled]
     inside = placed.bbox().enlarged(CLEAR, CLEAR)
-    inside = box(inside.left - (len(ports) + 1) * 2 * PORT, inside.bottom, inside.right, inside.top)
+    inside = box(inside.left - (len(padded) + 1) * 2 * PORT, inside.bottom, inside.right, inside.top)
     cell.place(guard_ring(kind, inside, ring_net, name=f"ring_{kind}"))
     x = inside.left + PORT
     for net in ports:
         if net == ring_net:
             cell.label(net, "met1", box(inside.left - TAP, inside.bottom - TAP, inside.left, inside.bottom + PORT))
             continue
+        if net in labelled:
+            pins = placed.pins_of(net)
+            if len(pins) != 1:
+                raise ValueError(f"{name}: {net} is labelled on the part, which has {len(pins)} pins of it")
+            cell.label(net, pins[0].layer, pins[0].box)
+            continue
         y = (inside.bottom + inside.top) // 2 // tech.GRID * tech.GRID
         cell.port(net, "met2", box(x, y - PORT // 2, x + PORT, y + PORT // 2))
         x += 2 * PORT
-    cell.route([net for net in ports if net != ring_net] + [ring_net])
+    cell.route([net for net in padded if net != ring_net] + [ring_net])
     return cell
 
 
@@ -70,6 +81,7 @@ def cells():
     made.append(ringed("prim_pfet_strap", transistor("pfet_01v8", 5.0, 0.15, 2, pfet, gate="bottom", straps=True, name="M1"),
                        "n", "VDD", ["G", "D", "VDD"]))
     made += groups()
+    made += mirrors()
     made.append(ringed("prim_res_narrow", resistor_string(2500.0, 0.35, 1, ("A", "B"), dummy_net="VSS", name="R1"),
                        "p", "VSS", ["A", "B", "VSS"]))
     made.append(ringed("prim_res_wide", resistor_string(600.0, 5.73, 4, ("A", "B"), dummy_net="VSS", name="R1"),
@@ -107,6 +119,23 @@ def groups():
     single = {"A": {"g": "G", "d": "D", "s": "VSS"}, "b": "VSS"}
     made.append(ringed("prim_group_odd", group("nfet_01v8", 1.0, 0.15, "AAAAA", single, name="M"),
                        "p", "VSS", ["G", "D", "VSS"]))
+    return made
+
+
+def mirrors():
+    """Common-centroid mirrors at 1:1 and 1:4 in nfet_01v8 and at 1:1 in pfet_01v8, four fingers of A each.
+
+    Their drain ports are labelled on the mirror's own leads, so that the paths of A and B stay alike.
+    """
+    made = []
+    sink = {"da": "DA", "db": "DB", "s": "VSS", "b": "VSS"}
+    source = {"da": "DA", "db": "DB", "s": "VDD", "b": "VDD"}
+    made.append(ringed("prim_mirror_nfet_1to1", mirror("nfet_01v8", 2.5, 3.5, 1, sink), "p", "VSS",
+                       ["DA", "DB", "VSS"], labelled=("DA", "DB")))
+    made.append(ringed("prim_mirror_nfet_1to4", mirror("nfet_01v8", 2.5, 3.5, 4, sink), "p", "VSS",
+                       ["DA", "DB", "VSS"], labelled=("DA", "DB")))
+    made.append(ringed("prim_mirror_pfet_1to1", mirror("pfet_01v8", 2.5, 3.5, 1, source), "n", "VDD",
+                       ["DA", "DB", "VDD"], labelled=("DA", "DB")))
     return made
 
 
