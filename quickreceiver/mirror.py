@@ -150,6 +150,16 @@ def mirror(device, finger_w, l, ratio, nets, patterns=None, name="M"):
     block = part.add("met1", box(min(upper_da.left, lower_da.left), lower_da.bottom,
                                  max(upper_da.right, lower_da.right), upper_da.top), nets["da"])
     output = only_pin(lower, nets["db"], "met2")
+
+    # B's bus is widened to A's block, except beside A's met2 straps, so that both carry the rows' current alike
+    straps = db.Region()
+    for shape in part.shapes:
+        if shape.layer == "met2" and shape.net == nets["da"]:
+            straps.insert(shape.box.enlarged(tech.M2_2, tech.M2_2))
+    plate = db.Region(box(output.left, block.bottom, output.right, block.top)) - straps
+    for piece in plate.decompose_trapezoids_to_region().each():
+        part.add("met2", piece.bbox(), nets["db"])
+
     half = BUS // 2
     lead_a = part.add("met1", box(block.left - LEAD, axis - half, block.left, axis + half), nets["da"])
     lead_b = part.add("met2", box(output.right, axis - half, output.right + LEAD, axis + half), nets["db"])

@@ -125,7 +125,8 @@ def groups():
 def mirrors():
     """Common-centroid mirrors at 1:1 and 1:4 in nfet_01v8 and at 1:1 in pfet_01v8, four fingers of A each.
 
-    Their drain ports are labelled on the mirror's own leads, so that the paths of A and B stay alike.
+    Their drain ports are labelled on the mirror's own leads, so that the paths of A and B stay alike. The
+    pfet fingers are wider and shorter than the nfet ones, to keep the diode's Vsg near 1.4 V at 50 uA.
     """
     made = []
     sink = {"da": "DA", "db": "DB", "s": "VSS", "b": "VSS"}
@@ -134,7 +135,7 @@ def mirrors():
                        ["DA", "DB", "VSS"], labelled=("DA", "DB")))
     made.append(ringed("prim_mirror_nfet_1to4", mirror("nfet_01v8", 2.5, 3.5, 4, sink), "p", "VSS",
                        ["DA", "DB", "VSS"], labelled=("DA", "DB")))
-    made.append(ringed("prim_mirror_pfet_1to1", mirror("pfet_01v8", 2.5, 3.5, 1, source), "n", "VDD",
+    made.append(ringed("prim_mirror_pfet_1to1", mirror("pfet_01v8", 5.0, 2.0, 1, source), "n", "VDD",
                        ["DA", "DB", "VDD"], labelled=("DA", "DB")))
     return made
 

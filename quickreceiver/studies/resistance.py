@@ -349,6 +349,27 @@ def paths(path, schematic):
     return rows
 
 
+def from_pins(path, schematic):
+    """(net, group, ohms) from the pin of each net to the diffusions of each device group on it, the group's joined.
+
+    In a mirror, the source pin to MA and to MB are the source paths of its two devices.
+    """
+    extraction = load(path)
+    nodes = defaultdict(lambda: defaultdict(list))
+    for net, terminal in terminals(extraction, schematic):
+        if terminal.terminal == "diffusion" and terminal.group not in ("", "dummy", "not in the schematic"):
+            nodes[net][terminal.group].append(terminal.node)
+    rows = []
+    for net in sorted(nodes):
+        wiring = extraction.wiring(net)
+        if not wiring or net not in extraction.ports:
+            continue
+        pin = origin(extraction, net, [])[1]
+        for group in sorted(nodes[net]):
+            rows.append((net, group, between(wiring, pin, nodes[net][group])))
+    return rows
+
+
 def summary(terminals):
     ordered = sorted(terminals, key=lambda item: (item.ohms, item.device))
     return ordered[-1], statistics.median(item.ohms for item in ordered), ordered[0]
@@ -368,6 +389,12 @@ def table(results):
 def path_table(rows):
     lines = ["| net | from | to | ohms |", "|---|---|---|---|"]
     lines += [f"| {net} | {first} | {second} | {ohms:.2f} |" for net, first, second, ohms in rows]
+    return "\n".join(lines) + "\n"
+
+
+def pin_table(rows):
+    lines = ["| net | group | ohms |", "|---|---|---|"]
+    lines += [f"| {net} | {group} | {ohms:.2f} |" for net, group, ohms in rows]
     return "\n".join(lines) + "\n"
 
 
@@ -391,6 +418,8 @@ def main(argv=None):
     if arguments.schematic:
         print("\nBetween the diffusions and resistor ends of device groups on one net, each group's joined\n")
         print(path_table(paths(arguments.netlist, arguments.schematic)), end="")
+        print("\nFrom the pin of each net to the diffusions of each device group on it, the group's joined\n")
+        print(pin_table(from_pins(arguments.netlist, arguments.schematic)), end="")
     return 0
 
 
