@@ -12,7 +12,7 @@ SIZING_SOURCES := $(filter-out quickreceiver/build.py quickreceiver/cells/primit
 	$(wildcard quickreceiver/*.py quickreceiver/*/*.py))
 
 # The res_* and cap_* test cells hold no transistor, which the guard-ring check fails, so they are left out.
-GUARDED := box_tia tia_single $(sort $(shell grep -oE 'prim_([np]fet|group)_[a-z0-9_]*' signoff/primitives.toml))
+GUARDED := box_tia tia_single $(sort $(shell grep -oE 'prim_([np]fet|group|mirror)_[a-z0-9_]*' signoff/primitives.toml))
 
 .PHONY: all build signoff check-guard prediction resistance supply test clean
 
@@ -37,7 +37,7 @@ signoff:
 	exit $$status
 
 check-guard:
-	@test -n "$(filter prim_%,$(GUARDED))" || { echo "no prim_nfet_*, prim_pfet_* or prim_group_* cell found in signoff/primitives.toml" >&2; exit 1; }
+	@test -n "$(filter prim_%,$(GUARDED))" || { echo "no prim_nfet_*, prim_pfet_*, prim_group_* or prim_mirror_* cell found in signoff/primitives.toml" >&2; exit 1; }
 	$(PYTHON) -m quickreceiver.checks.guard_ring $(GUARDED:%=build/gds/%.gds)
 
 # The sizing's predictions against the box TIA's last sign-off run, at the seven corners with typical passives.

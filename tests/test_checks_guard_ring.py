@@ -340,6 +340,7 @@ def expected_devices():
     expected |= {(cell, "M1", cell.split("_")[1]) for cell in library if cell.startswith(("prim_nfet_", "prim_pfet_"))}
     # a group is one placed part, under its group name
     expected |= {(cell, "M", "pfet" if cell.endswith("_pfet") else "nfet") for cell in library if cell.startswith("prim_group_")}
+    expected |= {(cell, "M", cell.split("_")[2]) for cell in library if cell.startswith("prim_mirror_")}
     return expected
 
 

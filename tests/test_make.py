@@ -113,7 +113,7 @@ def test_check_guard_takes_every_transistor_cell(tmp_path):
     (tmp_path / "signoff" / "primitives.toml").write_text(configuration.replace('cells = [', 'cells = ["prim_pfet_added", ', 1))
     cells = tomllib.loads(configuration)["library"]["cells"]
     gds = [word for word in guard_command(tmp_path) if word.endswith(".gds")]
-    transistors = sorted(cell for cell in cells if cell.startswith(("prim_nfet_", "prim_pfet_", "prim_group_")))
+    transistors = sorted(cell for cell in cells if cell.startswith(("prim_nfet_", "prim_pfet_", "prim_group_", "prim_mirror_")))
     assert gds == ["build/gds/box_tia.gds", "build/gds/tia_single.gds"] + [f"build/gds/{cell}.gds" for cell in sorted(transistors + ["prim_pfet_added"])]
     assert transistors and not [word for word in gds if "prim_res_" in word or "prim_cap_" in word]
 
@@ -122,4 +122,4 @@ def test_check_guard_without_the_configuration_fails(tmp_path):
     shutil.copy(ROOT / "Makefile", tmp_path)
     done = subprocess.run(["make", "check-guard"], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode != 0
-    assert "no prim_nfet_*, prim_pfet_* or prim_group_* cell found in signoff/primitives.toml" in done.stderr
+    assert "no prim_nfet_*, prim_pfet_*, prim_group_* or prim_mirror_* cell found in signoff/primitives.toml" in done.stderr

@@ -173,8 +173,9 @@ def monte_carlo(device, finger_w, l, fingers_a, fingers_b, folder, seeds, curren
         output = spice.run(with_mismatch(deck, seed), Path(folder) / f"seed_{seed}")
         found = [spice.value(output, f"pair{pair}_error") for pair in range(PAIRS)]
         errors += found
-    if len(errors) > 1 and statistics.pstdev(errors) == 0:
-        raise MismatchError("every sample gave the same error, so mismatch was not on")
+    # Nominal samples still differ by solver noise, far under 1e-4 %, so that is the floor.
+    if len(errors) < 2 or statistics.pstdev(errors) < 1e-4:
+        raise MismatchError("the samples agree within 1e-4 %, so mismatch was not on")
     return errors
 
 
