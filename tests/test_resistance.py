@@ -57,6 +57,20 @@ def test_between_the_two_fingers_is_the_hand_figure():
     assert resistance.paths(PAIR, SCHEMATIC) == [("OUT", "Ma", "Mb", pytest.approx(ACROSS, rel=1e-9))]
 
 
+def test_pin_to_each_group_is_the_hand_figure():
+    assert resistance.from_pins(PAIR, SCHEMATIC) == [("OUT", "Ma", pytest.approx(NEAR, rel=1e-9)),
+                                                     ("OUT", "Mb", pytest.approx(FAR, rel=1e-9))]
+    # with the two devices swapped the far finger is Ma's
+    assert resistance.from_pins(SWAPPED, SCHEMATIC)[0][2] == pytest.approx(FAR, rel=1e-9)
+
+
+def test_drops_with_every_finger_drawing_one_amp_are_the_hand_figures():
+    # 2 A through the strap, then the bridged branches solved by hand: 5x - 2y = 60 and -2x + 3y = 60
+    assert resistance.drops(PAIR, SCHEMATIC, 1.0) == [("OUT", "Ma", 1, pytest.approx(20 + 300 / 11, rel=1e-9)),
+                                                      ("OUT", "Mb", 1, pytest.approx(20 + 420 / 11, rel=1e-9))]
+    assert resistance.drops(SWAPPED, SCHEMATIC, 1.0)[0][3] == pytest.approx(20 + 420 / 11, rel=1e-9)
+
+
 def test_only_the_wired_nets_are_reported():
     results = resistance.study(PAIR)
     assert list(results) == ["OUT"]

@@ -370,6 +370,49 @@ def from_pins(path, schematic):
     return rows
 
 
+def drops(path, schematic, amps):
+    """(net, group, fingers, volts): the mean drop from each net's pin to a group's diffusions on it, every finger drawing amps.
+
+    In a mirror of equal fingers, the difference of the source drops of A and B, times gm/Id, is the ratio
+    error that the wiring leaves.
+    """
+    extraction = load(path)
+    nodes = defaultdict(lambda: defaultdict(list))
+    for net, terminal in terminals(extraction, schematic):
+        if terminal.terminal == "diffusion" and terminal.group not in ("", "dummy", "not in the schematic"):
+            nodes[net][terminal.group].append(terminal.node)
+    rows = []
+    for net in sorted(nodes):
+        wiring = extraction.wiring(net)
+        if not wiring or net not in extraction.ports:
+            continue
+        pin = origin(extraction, net, [])[1][0]
+        everything = sorted({node for entry in wiring for node in entry[:2]} | {pin})
+        index = {node: position for position, node in enumerate(everything)}
+        cut = sorted({node for found in nodes[net].values() for node in found} - set(index))
+        if cut:
+            raise NetlistError(f"{', '.join(cut)} not wired to {pin}")
+        laplacian = numpy.zeros((len(everything), len(everything)))
+        for first, second, ohms in wiring:
+            a, b = index[first], index[second]
+            if a != b:
+                laplacian[a, a] += 1 / ohms
+                laplacian[b, b] += 1 / ohms
+                laplacian[a, b] -= 1 / ohms
+                laplacian[b, a] -= 1 / ohms
+        currents = numpy.zeros(len(everything))
+        for found in nodes[net].values():
+            for node in found:
+                currents[index[node]] += amps
+        keep = [position for position in range(len(everything)) if position != index[pin]]
+        volts = numpy.zeros(len(everything))
+        volts[keep] = numpy.linalg.solve(laplacian[numpy.ix_(keep, keep)], currents[keep])
+        for group in sorted(nodes[net]):
+            found = nodes[net][group]
+            rows.append((net, group, len(found), float(numpy.mean([volts[index[node]] for node in found]))))
+    return rows
+
+
 def summary(terminals):
     ordered = sorted(terminals, key=lambda item: (item.ohms, item.device))
     return ordered[-1], statistics.median(item.ohms for item in ordered), ordered[0]
@@ -403,6 +446,8 @@ def main(argv=None):
                                      description="Wiring resistance from each pin to the device terminals of an extracted netlist")
     parser.add_argument("netlist", help="flat RC netlist, such as signoff extract writes")
     parser.add_argument("--schematic", help="the cell's schematic netlist, to name the device groups")
+    parser.add_argument("--finger-current", type=float, metavar="AMPS",
+                        help="with --schematic, the mean drop to each group when every finger draws AMPS")
     arguments = parser.parse_args(argv)
     try:
         results = study(arguments.netlist, arguments.schematic)
@@ -420,6 +465,13 @@ def main(argv=None):
         print(path_table(paths(arguments.netlist, arguments.schematic)), end="")
         print("\nFrom the pin of each net to the diffusions of each device group on it, the group's joined\n")
         print(pin_table(from_pins(arguments.netlist, arguments.schematic)), end="")
+        if arguments.finger_current is not None:
+            print(f"\nMean drop from the pin of each net to each group's diffusions, every finger drawing "
+                  f"{arguments.finger_current:g} A\n")
+            lines = ["| net | group | fingers | mean drop (mV) |", "|---|---|---|---|"]
+            lines += [f"| {net} | {group} | {count} | {1e3 * volts:.4f} |"
+                      for net, group, count, volts in drops(arguments.netlist, arguments.schematic, arguments.finger_current)]
+            print("\n".join(lines))
     return 0
 
 
