@@ -37,7 +37,7 @@ The two rows are chosen from the ratio. Every run of a letter is even, so each r
      - BBBBAABBBB
      - BBBBAABBBB
 
-An odd ratio puts one more pair of B on one side of A and swaps the sides on the lower row. An even ratio puts half of B on each side. Other rows can be given with ``patterns=(upper, lower)``. They must be two strings of A and B of one length holding ``ratio`` fingers of B to one of A. The mirror measures the centroids of A and B from the drawn gates (x along the rows, y at the middle of each row's diffusion) and refuses rows whose centroids differ by more than one 5 nm grid step in x or in y. Moving one finger of B on the 1:1 mirror (AABB over BBAA becomes ABAB over BBAA) is refused, because A's centroid moves by a quarter of a finger pitch and the ABAB row also needs breaks.
+An odd ratio puts one more pair of B on one side of A and swaps the sides on the lower row. An even ratio puts half of B on each side. Other rows can be given with ``patterns=(upper, lower)``. They must be two strings of A and B of one length holding ``ratio`` fingers of B to one of A. The mirror measures the centroids of A and B from the drawn gates (x along the rows, y at the middle of each row's diffusion) and refuses rows whose centroids differ by more than one 5 nm grid step in x or in y. Moving one finger of B on the 1:1 mirror (AABB over BBAA becomes ABAB over BBAA) is refused, because the centroids of A and B then lie 1.89 um apart in x at 2.5 um by 3.5 um, half a finger pitch.
 
 Rows, dummies and buses
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -171,7 +171,7 @@ gm/Id at ss_cold and ff_hot is 5.82 and 3.88 for the nfet finger and 5.73 and 4.
 Rows
 ~~~~
 
-Each mirror has two rows of its own in ``signoff/primitives.toml``. The systematic row holds the bench's ratio error after RC extraction at tt, ss_cold and ff_hot. The mismatch row holds 3-sigma of the ratio error over 20 fixed-seed samples at tt.
+Each mirror has two rows of its own in ``signoff/primitives.toml``. The systematic row holds the bench's ratio error after RC extraction at tt, ss_cold and ff_hot. The mismatch row holds the ratio error over 20 fixed-seed samples at tt, where the sign-off judges the mean plus and minus 3-sigma, so both ends are bounded.
 
 .. list-table::
    :header-rows: 1
@@ -181,12 +181,78 @@ Each mirror has two rows of its own in ``signoff/primitives.toml``. The systemat
      - 3-sigma limit over 20 samples (%)
    * - ``prim_mirror_nfet_1to1``
      - -0.5 to 0.5
-     - 2.0
+     - -2.0 to 2.0
    * - ``prim_mirror_nfet_1to4``
      - -1.0 to 1.0
-     - 1.6
+     - -1.6 to 1.6
    * - ``prim_mirror_pfet_1to1``
      - -0.5 to 0.5
-     - 3.2
+     - -3.2 to 3.2
 
 The systematic limits leave at least twice the largest estimate. The 3-sigma limits are 1.6 times the estimate, which covers the spread of a sigma measured on 20 samples (1.32 times the true sigma at its 97.5 % point) with room to spare. The 2 % of the 1:1 nfet is its sizing target.
+
+Bench
+~~~~~
+
+``benches/mirror.sp`` holds all three mirror cells. Each reference takes 50 uA from an ideal source, and a VCVS copies the reference's drain voltage onto the output through a 0 V source that senses the output current. It prints ``ratio_error_pct_nfet_1to1``, ``ratio_error_pct_nfet_1to4`` and ``ratio_error_pct_pfet_1to1``, each 100 (Iout / (ratio x 50 uA) - 1). The sign-off runs it on the netlists extracted with R and C. In a mismatch sample every finger of the three cells draws its own threshold.
+
+The figures below are from the whole run ``signoff run signoff/primitives.toml`` of commit 245177a, read from its ``report.json``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - tt (%)
+     - ss_cold (%)
+     - ff_hot (%)
+     - estimate at tt (%)
+   * - ``prim_mirror_nfet_1to1``
+     - -0.00013
+     - -0.00015
+     - -0.00011
+     - -0.002
+   * - ``prim_mirror_nfet_1to4``
+     - 0.083
+     - 0.100
+     - 0.067
+     - 0.29
+   * - ``prim_mirror_pfet_1to1``
+     - 0.00029
+     - 0.00033
+     - 0.00025
+     - -0.001
+
+The estimate of the 1:4 mirror is 3.5 times the bench, because it joins all the sources of each device into one node. After the bench had run we took a second calculation on the same extracted network, with every finger drawing its own 12.5 uA at its own source node: ``python -m quickreceiver.studies.resistance build/extracted/prim_mirror_nfet_1to4.spice --schematic build/spice/prim_mirror_nfet_1to4.spice --finger-current 12.5e-6`` puts A's sources 0.140 mV above B's on average, which is 0.068 % at tt, within 20 % of the bench.
+
+Over the 20 mismatch samples at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - mean (%)
+     - 3-sigma (%)
+     - mean - 3-sigma to mean + 3-sigma (%)
+     - estimate, 3-sigma (%)
+   * - ``prim_mirror_nfet_1to1``
+     - -0.10
+     - 1.46
+     - -1.56 to 1.36
+     - 1.25
+   * - ``prim_mirror_nfet_1to4``
+     - 0.12
+     - 1.06
+     - -0.94 to 1.18
+     - 0.99
+   * - ``prim_mirror_pfet_1to1``
+     - 0.26
+     - 2.06
+     - -1.80 to 2.32
+     - 1.98
+
+The sigma of 20 samples is 1.17, 1.07 and 1.04 times the estimate, inside the spread that 20 samples allow. The schematic Monte Carlo of 200 bare pairs, in the table of estimates, is the tighter check. ``test_estimate_of_the_1to1_nfet_mirror_against_60_bare_pairs`` holds the estimate of the 1:1 nfet to 60 bare pairs within 25 % in every test run.
+
+What is not covered
+~~~~~~~~~~~~~~~~~~~
+
+Magic writes no sa or sb, so the kit's length-of-diffusion effect reaches no bench, and no figure claims the worth of the dummies against it. The kit's Monte Carlo draws every finger on its own with no gradient, so the bench cannot see the pattern either, and LVS merges parallel fingers. The finger order is left to the pattern check, which is not built yet. The bench holds the output at the reference's drain voltage, so the mirror's output resistance is not measured.
