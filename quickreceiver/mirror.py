@@ -9,8 +9,8 @@ import klayout.db as db
 
 from quickreceiver import tech
 from quickreceiver.cell import Part, box
-from quickreceiver.mosfet import (BUS, PAD, check_group, columns, draw_buses, draw_diffusion, draw_dummies,
-                                  draw_strips, group, merged_npc, orient, row_kinds, stack)
+from quickreceiver.mosfet import (BUS, PAD, columns, draw_buses, draw_diffusion, draw_dummies, draw_strips, group,
+                                  merged_npc, orient, row_kinds, stack)
 
 # The drain leads of A and B are alike in length and width, A's in met1 to the left and B's in met2 to the right.
 LEAD = 2000
@@ -103,7 +103,6 @@ def mirror(device, finger_w, l, ratio, nets, patterns=None, name="M"):
     source = nets["s"]
     row_nets = {"A": {"g": nets["da"], "d": nets["da"], "s": source},
                 "B": {"g": nets["da"], "d": nets["db"], "s": source}, "b": nets["b"]}
-    check_group(device, finger_w, l, "AB", row_nets, None)
 
     rows = [group(device, finger_w, l, pattern, row_nets, name=name) for pattern in patterns]
     finger, length = rows[0].facts["finger_nm"], rows[0].facts["length_nm"]
@@ -130,7 +129,7 @@ def mirror(device, finger_w, l, ratio, nets, patterns=None, name="M"):
     for piece in (top, upper, lower, bottom):
         part.shapes += piece.shapes
     count = {"A": 0, "B": 0}
-    for row, pattern in zip(rows, patterns):
+    for row in rows:
         for device_line in row.devices:
             letter = device_line.name[len(name)]
             device_line.name = f"{name}{letter}_{count[letter]}"

@@ -28,9 +28,9 @@ def test_chooser_gives_even_runs_for_each_ratio(ratio, rows):
     assert sum(row.count("B") for row in rows) == ratio * sum(row.count("A") for row in rows)
 
 
-@pytest.mark.parametrize("ratio", [1, 2, 4])
-def test_chosen_mirror_puts_both_centroids_on_one_point(ratio):
-    part = drawn(ratio)
+@pytest.mark.parametrize("ratio, device", [(1, "nfet_01v8"), (2, "nfet_01v8"), (4, "nfet_01v8"), (1, "pfet_01v8")])
+def test_chosen_mirror_puts_both_centroids_on_one_point(ratio, device):
+    part = drawn(ratio, device=device)
     (ax, ay), (bx, by) = part.facts["centroids_nm"]["A"], part.facts["centroids_nm"]["B"]
     assert abs(ax - bx) <= tech.GRID and abs(ay - by) <= tech.GRID
     assert part.facts["fingers"] == {"A": 4, "B": 4 * ratio}
@@ -151,3 +151,15 @@ def test_mismatch_left_off_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(mismatch, "with_mismatch", lambda deck, seed: deck)
     with pytest.raises(mismatch.MismatchError, match="mismatch was not on"):
         mismatch.monte_carlo("nfet_01v8", 2.5, 3.5, 4, 4, tmp_path, seeds=(1,))
+
+
+def test_per_bin_deck_loads_the_older_library_instead():
+    deck = mismatch.pair_deck("nfet_01v8", 2.5, 3.5, 4, 4, 50e-6, pairs=1, per_bin=True)
+    assert "libs.tech/ngspice/sky130.lib.spice tt" in deck
+    assert "continuous" not in deck
+
+
+def test_per_bin_library_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(mismatch.MismatchError, match="per-bin model library is missing"):
+        mismatch.pair_deck("nfet_01v8", 2.5, 3.5, 4, 4, 50e-6, per_bin=True)

@@ -102,16 +102,13 @@ def model_name(device):
 def gm_over_id(device, finger_w, l, current, folder, corner="tt"):
     """gm/Id (1/V) of one diode-connected finger carrying current (A), from an ngspice operating point."""
     entry = spice.corner(corner)
-    supply, ground = ("vdd", "0") if device == "pfet_01v8" else ("0", "0")
-    node = "d"
     if device == "pfet_01v8":
-        lines = [f"Vdd vdd 0 {entry.vdd}", f"I1 {node} 0 {current}", f"Xa {node} {node} vdd vdd sky130_fd_pr__{device} w={finger_w} l={l}"]
+        lines = [f"Vdd vdd 0 {entry.vdd}", f"I1 d 0 {current}", f"Xa d d vdd vdd sky130_fd_pr__{device} w={finger_w} l={l}"]
     else:
-        lines = [f"I1 {ground} {node} {current}", f"Xa {node} {node} 0 0 sky130_fd_pr__{device} w={finger_w} l={l}"]
+        lines = [f"I1 0 d {current}", f"Xa d d 0 0 sky130_fd_pr__{device} w={finger_w} l={l}"]
     name = model_name(device)
     deck = "\n".join([f"* gm/Id of one {device} finger", spice.header(entry).rstrip(), *lines, ".control", "op",
                       f"let gm_id = abs(@{name}[gm] / @{name}[id])", "print gm_id", ".endc", ".end", ""])
-    del supply
     return spice.value(spice.run(deck, folder), "gm_id")
 
 
@@ -141,11 +138,20 @@ def estimate(device, finger_w, l, fingers_a, fingers_b, folder, current=CURRENT)
     return Estimate(gm_id, sigma, 100 * gm_id * spread)
 
 
-def pair_deck(device, finger_w, l, fingers_a, fingers_b, current, pairs=PAIRS):
+def per_bin_header(entry):
+    """The older per-bin models under libs.tech/ngspice, whose nfet and pfet draw vth0, voff and toxe, at entry's process."""
+    library = tech.pdk_root() / "sky130A/libs.tech/ngspice/sky130.lib.spice"
+    if not library.is_file():
+        raise MismatchError(f"the kit's per-bin model library is missing: {library}")
+    return f".lib {library} {entry.process}\n.temp {entry.temp}\n.param vdd={entry.vdd}\n"
+
+
+def pair_deck(device, finger_w, l, fingers_a, fingers_b, current, pairs=PAIRS, per_bin=False):
     """Bare pairs of separate finger instances, each with its output held at its reference's drain voltage."""
     entry = spice.corner("tt")
     ratio = fingers_b / fingers_a
-    lines = [f"* {pairs} bare {device} pairs of {fingers_a} and {fingers_b} fingers", spice.header(entry).rstrip()]
+    header = per_bin_header(entry) if per_bin else spice.header(entry)
+    lines = [f"* {pairs} bare {device} pairs of {fingers_a} and {fingers_b} fingers", header.rstrip()]
     pfet = device == "pfet_01v8"
     rail = "vdd" if pfet else "0"
     if pfet:
@@ -165,9 +171,9 @@ def pair_deck(device, finger_w, l, fingers_a, fingers_b, current, pairs=PAIRS):
     return "\n".join(lines + control + [".endc", ".end", ""])
 
 
-def monte_carlo(device, finger_w, l, fingers_a, fingers_b, folder, seeds, current=CURRENT):
+def monte_carlo(device, finger_w, l, fingers_a, fingers_b, folder, seeds, current=CURRENT, per_bin=False):
     """Ratio errors (%) of PAIRS bare pairs for each seed, the kit's mismatch switched on."""
-    deck = pair_deck(device, finger_w, l, fingers_a, fingers_b, current)
+    deck = pair_deck(device, finger_w, l, fingers_a, fingers_b, current, per_bin=per_bin)
     errors = []
     for seed in seeds:
         output = spice.run(with_mismatch(deck, seed), Path(folder) / f"seed_{seed}")
@@ -188,6 +194,8 @@ def main(argv=None):
     parser.add_argument("fingers_b", type=int)
     parser.add_argument("--samples", type=int, default=200, help=f"a multiple of {PAIRS}")
     parser.add_argument("--out", default="build/mismatch")
+    parser.add_argument("--per-bin", action="store_true",
+                        help="run the Monte Carlo on the older per-bin models, which the sign-off does not load")
     options = parser.parse_args(argv)
     if options.samples < PAIRS or options.samples % PAIRS:
         parser.error(f"--samples must be a multiple of {PAIRS}")
@@ -195,14 +203,15 @@ def main(argv=None):
         found = estimate(options.device, options.finger_w, options.l, options.fingers_a, options.fingers_b,
                          Path(options.out) / "op")
         errors = monte_carlo(options.device, options.finger_w, options.l, options.fingers_a, options.fingers_b,
-                             Path(options.out) / "mc", range(1, options.samples // PAIRS + 1))
-    except (MismatchError, spice.SimulationError) as error:
+                             Path(options.out) / "mc", range(1, options.samples // PAIRS + 1), per_bin=options.per_bin)
+    except (MismatchError, spice.SimulationError, tech.TechError) as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
     sigma = statistics.stdev(errors)
     print(f"gm/Id {found.gm_id:.3f} 1/V, finger threshold sigma {1e3 * found.finger_sigma_v:.4f} mV")
     print(f"estimate: sigma {found.sigma_pct:.3f} %, 3-sigma {found.three_sigma_pct:.3f} %")
-    print(f"Monte Carlo of {len(errors)} bare pairs: mean {statistics.mean(errors):.3f} %, sigma {sigma:.3f} %, "
+    models = "the older per-bin models" if options.per_bin else "the sign-off's models"
+    print(f"Monte Carlo of {len(errors)} bare pairs on {models}: mean {statistics.mean(errors):.3f} %, sigma {sigma:.3f} %, "
           f"3-sigma {3 * sigma:.3f} %, largest {max(errors, key=abs):.3f} %")
     print(f"samples' sigma over the estimate: {sigma / found.sigma_pct:.3f}")
     return 0
