@@ -56,28 +56,34 @@ The test cells put the mirror inside its guard ring and label the drain ports on
      - fingers of A and B
      - finger (um)
      - gate area of A (um2)
+     - cell area (um2)
    * - ``prim_mirror_nfet_1to1``
      - nfet_01v8
      - 4 and 4
      - 2.5 by 3.5
      - 35
+     - 622.6
    * - ``prim_mirror_nfet_1to4``
      - nfet_01v8
      - 4 and 16
      - 2.5 by 3.5
      - 35
+     - 1043.1
    * - ``prim_mirror_pfet_1to1``
      - pfet_01v8
      - 4 and 4
      - 5.0 by 2.0
      - 40
+     - 705.9
+
+The cell area is that of the test cell, ring and ports included, as the LVS check of the whole run of commit 738c0a9 reports it. All three cells are clean in the kit's KLayout deck and in Magic's full rules, and match their schematics in LVS with every device's total width and length, in that run.
 
 The pfet fingers are wider and shorter than the nfet ones because pfet_01v8 at 2.5 um by 3.5 um needs 1.75 V of Vsg for 12.5 uA a finger at tt, which leaves no room below the diode. At 5 um by 2 um the diode sits at 1.40 V at tt and 1.48 V at ss, -40 C.
 
 Resistance of the paths
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The resistance study was run on each mirror cell after ``signoff extract signoff/primitives.toml CELL``, with ``python -m quickreceiver.studies.resistance build/extracted/CELL.spice --schematic build/spice/CELL.spice``. Its last table gives the resistance from each pin to the diffusions of each device, joined. On the 1:1 cells the drain and source paths of A and B agree within 3 %.
+The resistance study was run on each mirror cell of commit 738c0a9 after ``signoff extract signoff/primitives.toml CELL``, with ``python -m quickreceiver.studies.resistance build/extracted/CELL.spice --schematic build/spice/CELL.spice``. Its last table gives the resistance from each pin to the diffusions of each device, joined. On the 1:1 cells the drain and source paths of A and B agree within 3 %.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +202,7 @@ Bench
 
 ``benches/mirror.sp`` holds all three mirror cells. Each reference takes 50 uA from an ideal source, and a VCVS copies the reference's drain voltage onto the output through a 0 V source that senses the output current. It prints ``ratio_error_pct_nfet_1to1``, ``ratio_error_pct_nfet_1to4`` and ``ratio_error_pct_pfet_1to1``, each 100 (Iout / (ratio x 50 uA) - 1). The sign-off runs it on the netlists extracted with R and C. In a mismatch sample every finger of the three cells draws its own threshold.
 
-The figures below are from the whole run ``signoff run signoff/primitives.toml`` of commit 245177a, read from its ``report.json``.
+The figures below are from the whole run ``signoff run signoff/primitives.toml`` of commit 245177a, read from its ``report.json``. The whole run of commit 738c0a9 gave the same figures.
 
 .. list-table::
    :header-rows: 1
