@@ -163,3 +163,10 @@ def test_per_bin_library_missing_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(mismatch.MismatchError, match="per-bin model library is missing"):
         mismatch.pair_deck("nfet_01v8", 2.5, 3.5, 4, 4, 50e-6, per_bin=True)
+
+
+@pytest.mark.parametrize("arguments", [["nfet_01v8", "2.5", "3.5", "4", "4", "--corner", "nokit"],
+                                       ["nfet_01v8", "2.5", "3.5", "4", "0"]])
+def test_study_with_a_garbled_argument_fails(tmp_path, arguments, capsys):
+    assert mismatch.main(arguments + ["--samples", "20", "--out", str(tmp_path)]) == 1
+    assert capsys.readouterr().err.startswith("mismatch: ")

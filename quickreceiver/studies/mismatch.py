@@ -99,17 +99,25 @@ def model_name(device):
     return f"m.xa.msky130_fd_pr__{device}"
 
 
-def gm_over_id(device, finger_w, l, current, folder, corner="tt"):
-    """gm/Id (1/V) of one diode-connected finger carrying current (A), from an ngspice operating point."""
+def operating_point(device, finger_w, l, current, folder, corner="tt"):
+    """gm/Id (1/V) and |Vgs| (V) of one diode-connected finger carrying current (A), from an ngspice operating point."""
     entry = spice.corner(corner)
     if device == "pfet_01v8":
         lines = [f"Vdd vdd 0 {entry.vdd}", f"I1 d 0 {current}", f"Xa d d vdd vdd sky130_fd_pr__{device} w={finger_w} l={l}"]
+        diode = f"{entry.vdd} - v(d)"
     else:
         lines = [f"I1 0 d {current}", f"Xa d d 0 0 sky130_fd_pr__{device} w={finger_w} l={l}"]
+        diode = "v(d)"
     name = model_name(device)
     deck = "\n".join([f"* gm/Id of one {device} finger", spice.header(entry).rstrip(), *lines, ".control", "op",
-                      f"let gm_id = abs(@{name}[gm] / @{name}[id])", "print gm_id", ".endc", ".end", ""])
-    return spice.value(spice.run(deck, folder), "gm_id")
+                      f"let gm_id = abs(@{name}[gm] / @{name}[id])", f"let diode_v = {diode}", "print gm_id",
+                      "print diode_v", ".endc", ".end", ""])
+    output = spice.run(deck, folder)
+    return spice.value(output, "gm_id"), spice.value(output, "diode_v")
+
+
+def gm_over_id(device, finger_w, l, current, folder, corner="tt"):
+    return operating_point(device, finger_w, l, current, folder, corner)[0]
 
 
 @dataclass(frozen=True)
@@ -117,13 +125,14 @@ class Estimate:
     gm_id: float
     finger_sigma_v: float
     sigma_pct: float
+    diode_v: float = float("nan")
 
     @property
     def three_sigma_pct(self):
         return 3 * self.sigma_pct
 
 
-def estimate(device, finger_w, l, fingers_a, fingers_b, folder, current=CURRENT):
+def estimate(device, finger_w, l, fingers_a, fingers_b, folder, current=CURRENT, corner="tt"):
     """The random ratio error of A (fingers_a, diode, carrying current) against B at the same finger current.
 
     A device of N fingers averages N independent draws, so its threshold varies by sigma / sqrt(N), and B's
@@ -133,9 +142,9 @@ def estimate(device, finger_w, l, fingers_a, fingers_b, folder, current=CURRENT)
         if isinstance(count, bool) or not isinstance(count, int) or count < 1:
             raise MismatchError(f"finger counts must be whole numbers of at least 1, not {count!r}")
     sigma = vth_sigma(device, finger_w, l)
-    gm_id = gm_over_id(device, finger_w, l, current / fingers_a, folder)
+    gm_id, diode = operating_point(device, finger_w, l, current / fingers_a, folder, corner)
     spread = sigma * math.sqrt(1 / fingers_a + 1 / fingers_b)
-    return Estimate(gm_id, sigma, 100 * gm_id * spread)
+    return Estimate(gm_id, sigma, 100 * gm_id * spread, diode)
 
 
 def per_bin_header(entry):
@@ -194,6 +203,7 @@ def main(argv=None):
     parser.add_argument("fingers_b", type=int)
     parser.add_argument("--samples", type=int, default=200, help=f"a multiple of {PAIRS}")
     parser.add_argument("--out", default="build/mismatch")
+    parser.add_argument("--corner", default="tt", help="corner of the estimate's operating point; the Monte Carlo is at tt")
     parser.add_argument("--per-bin", action="store_true",
                         help="run the Monte Carlo on the older per-bin models, which the sign-off does not load")
     options = parser.parse_args(argv)
@@ -201,15 +211,16 @@ def main(argv=None):
         parser.error(f"--samples must be a multiple of {PAIRS}")
     try:
         found = estimate(options.device, options.finger_w, options.l, options.fingers_a, options.fingers_b,
-                         Path(options.out) / "op")
+                         Path(options.out) / "op", corner=options.corner)
         errors = monte_carlo(options.device, options.finger_w, options.l, options.fingers_a, options.fingers_b,
                              Path(options.out) / "mc", range(1, options.samples // PAIRS + 1), per_bin=options.per_bin)
-    except (MismatchError, spice.SimulationError, tech.TechError) as error:
+    except (MismatchError, spice.SimulationError, tech.TechError, ValueError) as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
     sigma = statistics.stdev(errors)
-    print(f"gm/Id {found.gm_id:.3f} 1/V, finger threshold sigma {1e3 * found.finger_sigma_v:.4f} mV")
-    print(f"estimate: sigma {found.sigma_pct:.3f} %, 3-sigma {found.three_sigma_pct:.3f} %")
+    print(f"at {options.corner}: gm/Id {found.gm_id:.3f} 1/V and diode |Vgs| {found.diode_v:.3f} V, "
+          f"finger threshold sigma {1e3 * found.finger_sigma_v:.4f} mV")
+    print(f"estimate at {options.corner}: sigma {found.sigma_pct:.3f} %, 3-sigma {found.three_sigma_pct:.3f} %")
     models = "the older per-bin models" if options.per_bin else "the sign-off's models"
     print(f"Monte Carlo of {len(errors)} bare pairs on {models}: mean {statistics.mean(errors):.3f} %, sigma {sigma:.3f} %, "
           f"3-sigma {3 * sigma:.3f} %, largest {max(errors, key=abs):.3f} %")
