@@ -78,7 +78,7 @@ The test cells put the mirror inside its guard ring and label the drain ports on
 
 The cell area is that of the test cell, ring and ports included, as the LVS check of the whole run of commit 738c0a9 reports it. All three cells are clean in the kit's KLayout deck and in Magic's full rules, and match their schematics in LVS with every device's total width and length, in that run.
 
-The pfet fingers are wider and shorter than the nfet ones because pfet_01v8 at 2.5 um by 3.5 um needs 1.75 V of Vsg for 12.5 uA a finger at tt, which leaves no room below the diode. At 5 um by 2 um the diode sits at 1.40 V at tt and 1.48 V at ss, -40 C. The nfet diode sits at 0.94 V at tt. These are the diode voltages that ``python -m quickreceiver.studies.mismatch DEVICE FINGER_W L 4 4 --corner CORNER`` prints, at commit 60f7145 and later.
+The pfet fingers are wider and shorter than the nfet ones because pfet_01v8 at 2.5 um by 3.5 um needs 1.75 V of Vsg for 12.5 uA a finger at tt, which leaves no room below the diode. At 5 um by 2 um the diode sits at 1.40 V at tt and 1.48 V at ss, -40 C. The nfet diode sits at 0.94 V at tt. These are the diode voltages that ``python -m quickreceiver.studies.mismatch DEVICE FINGER_W L 4 4 --corner CORNER`` prints, at commit 3e5dcee.
 
 Resistance of the paths
 ~~~~~~~~~~~~~~~~~~~~~~~
