@@ -108,14 +108,14 @@ def mirror(device, finger_w, l, ratio, nets, patterns=None, name="M"):
     finger, length = rows[0].facts["finger_nm"], rows[0].facts["length_nm"]
     templates = [columns(row_kinds(orient(pattern, row_nets, source), source), length) for pattern in patterns]
 
-    # rows, the upper one flipped so that its output bus falls on the lower row's
+    # rows, the upper one flipped onto the lower one's output bus
     lower_db = only_pin(rows[1], nets["db"], "met2")
     shift = lower_db.bottom + lower_db.top
     upper = rows[0].transformed(db.Trans(db.Trans.M0, 0, shift))
     lower = rows[1]
     axis = shift // 2
 
-    # dummy rows, each with its source bus against the source bus of its neighbour
+    # dummy rows, source bus to source bus
     top = dummy_row(device, finger, length, templates[0], source, nets["b"], f"{name}_top")
     top_bus = only_pin(top, source, "met1")
     upper_bus = only_pin(upper, source, "met1")
@@ -144,7 +144,7 @@ def mirror(device, finger_w, l, ratio, nets, patterns=None, name="M"):
             total += well
         part.add("nwell", total, nets["b"])
 
-    # A's buses joined in met1 under B's shared met2 bus, and a lead from each to its pin
+    # A's buses joined under B's
     upper_da, lower_da = only_pin(upper, nets["da"], "met1"), only_pin(lower, nets["da"], "met1")
     block = part.add("met1", box(min(upper_da.left, lower_da.left), lower_da.bottom,
                                  max(upper_da.right, lower_da.right), upper_da.top), nets["da"])
@@ -159,6 +159,7 @@ def mirror(device, finger_w, l, ratio, nets, patterns=None, name="M"):
     for piece in plate.decompose_trapezoids_to_region().each():
         part.add("met2", piece.bbox(), nets["db"])
 
+    # leads and pins
     half = BUS // 2
     lead_a = part.add("met1", box(block.left - LEAD, axis - half, block.left, axis + half), nets["da"])
     lead_b = part.add("met2", box(output.right, axis - half, output.right + LEAD, axis + half), nets["db"])
@@ -168,7 +169,7 @@ def mirror(device, finger_w, l, ratio, nets, patterns=None, name="M"):
         for piece in (dummy, active):
             part.pin(source, "met1", only_pin(piece, source, "met1"), group=f"{name}.s.{side}")
 
-    # centroids of the drawn gates, x along the rows and y at the middle of each row's diffusion
+    # centroids of the drawn gates
     centres = {"A": [], "B": []}
     for row, pattern, middle in ((rows[0], patterns[0], shift - finger / 2), (rows[1], patterns[1], finger / 2)):
         for letter in "AB":
