@@ -83,7 +83,7 @@ The pfet fingers are wider and shorter than the nfet ones because pfet_01v8 at 2
 Resistance of the paths
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The resistance study was run on each mirror cell of commit 738c0a9 after ``signoff extract signoff/primitives.toml CELL``, with ``python -m quickreceiver.studies.resistance build/extracted/CELL.spice --schematic build/spice/CELL.spice``. Its last table gives the resistance from each pin to the diffusions of each device, joined. On the 1:1 cells the drain and source paths of A and B agree within 3 %.
+The resistance study was run on each mirror cell of commit 738c0a9 after ``signoff extract signoff/primitives.toml CELL``, with ``python -m quickreceiver.studies.resistance build/extracted/CELL.spice --schematic build/spice/CELL.spice``. Its table of paths from each pin gives the resistance from the pin to the diffusions of each device, joined. On the 1:1 cells the drain and source paths of A and B agree within 3 %.
 
 .. list-table::
    :header-rows: 1
@@ -150,9 +150,9 @@ The estimates below were written before the mirror bench was first run, and the 
      - 1.982
      - 0.659
 
-The last column is a schematic Monte Carlo of bare pairs (separate finger instances, 50 uA into A, B held at A's drain voltage), 20 pairs a run with seeds 1 to 10, run with ``python -m quickreceiver.studies.mismatch DEVICE FINGER_W L 4 FINGERS_B --samples 200``. It agrees with the estimate within 1 %.
+The last column is a schematic Monte Carlo of bare pairs (separate finger instances, 50 uA into A, B held at A's drain voltage), 20 pairs a run with seeds 1 to 10, run with ``python -m quickreceiver.studies.mismatch DEVICE FINGER_W L 4 FINGERS_B --samples 200`` at commit b91723f. Its sigma is 0.997 to 0.999 times the estimate.
 
-The vth0, voff and toxe slopes of the architecture (3.356 mV um, 7 mV um and 0.34 % um for nfet_01v8) belong to the older per-bin models under ``libs.tech/ngspice``, which the sign-off does not load. On those models ``python -m quickreceiver.studies.mismatch nfet_01v8 2.5 3.5 4 4 --samples 200 --per-bin`` gives sigma 0.549 % for the same 200 bare pairs of the 1:1 nfet, 1.32 times our estimate, as MP3 found. No test runs it. The 1:1 nfet mirror is sized so that both stay under the 2 % target at 3-sigma (1.25 % and 1.65 %).
+The vth0, voff and toxe slopes of the architecture (3.356 mV um, 7 mV um and 0.34 % um for nfet_01v8) belong to the older per-bin models under ``libs.tech/ngspice``, which the sign-off does not load. On those models ``python -m quickreceiver.studies.mismatch nfet_01v8 2.5 3.5 4 4 --samples 200 --per-bin`` at commit b91723f gives sigma 0.549 % for the same 200 bare pairs of the 1:1 nfet, 1.32 times our estimate, as MP3 found. No test runs it. The 1:1 nfet mirror is sized so that both stay under the 2 % target at 3-sigma (1.25 % and 1.65 %).
 
 *Systematic error.* A and B have the same finger size and the bench holds their drains at one voltage, so what remains is the wiring. We take the source paths from the table above, with the resistance shared by both paths found from the three figures of each cell (R_shared = (R_A + R_B - R_AB) / 2). The source of A then sits above that of B by I_A (R_A - R_shared) + I_B (R_shared - R_B), and B's current rises by gm/Id times that voltage. The drain paths move Vds by under 0.3 mV, which we neglect.
 
