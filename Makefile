@@ -8,11 +8,11 @@ CELLS := box_tia tia_single
 CONFIGS := primitives box_tia
 
 # The sizing simulates the netlist of the box TIA as drawn, so it depends on the drawing code too.
-SIZING_SOURCES := $(filter-out quickreceiver/build.py quickreceiver/cells/primitives.py quickreceiver/studies/% quickreceiver/checks/%,\
+SIZING_SOURCES := $(filter-out quickreceiver/build.py quickreceiver/cells/primitives.py quickreceiver/mirror.py quickreceiver/studies/% quickreceiver/checks/%,\
 	$(wildcard quickreceiver/*.py quickreceiver/*/*.py))
 
 # The res_* and cap_* test cells hold no transistor, which the guard-ring check fails, so they are left out.
-GUARDED := box_tia tia_single $(sort $(shell grep -oE 'prim_([np]fet|group)_[a-z0-9_]*' signoff/primitives.toml))
+GUARDED := box_tia tia_single $(sort $(shell grep -oE 'prim_([np]fet|group|mirror)_[a-z0-9_]*' signoff/primitives.toml))
 
 # Every group and mirror test cell, read back from its GDS against the patterns that the build declared beside it
 MATCHED := $(sort $(shell grep -oE 'prim_(group|mirror)_[a-z0-9_]*' signoff/primitives.toml))
@@ -40,7 +40,7 @@ signoff:
 	exit $$status
 
 check-guard:
-	@test -n "$(filter prim_%,$(GUARDED))" || { echo "no prim_nfet_*, prim_pfet_* or prim_group_* cell found in signoff/primitives.toml" >&2; exit 1; }
+	@test -n "$(filter prim_%,$(GUARDED))" || { echo "no prim_nfet_*, prim_pfet_*, prim_group_* or prim_mirror_* cell found in signoff/primitives.toml" >&2; exit 1; }
 	$(PYTHON) -m quickreceiver.checks.guard_ring $(GUARDED:%=build/gds/%.gds)
 
 # Every cell is checked even after one fails, and the target fails at the end if any did.

@@ -137,13 +137,18 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
      - medium
      - The row draws a break before an end dummy wherever the end strip is not on the dummy net, and an island of two dummies at a break inside the row. The mirror's patterns have even runs only, which start and end on the source.
      - ``test_fingers_share_strips_where_their_nets_allow`` (the plan's table and five more rows worked by hand), ``test_a_break_inside_the_row_gets_a_dummy_on_each_side``, and the test cells prim_group_abba, prim_group_abab and prim_group_odd in the whole primitives run. The mirror comes with its own cells.
+   * - MP3
+     - The kit's nfet_01v8 mismatch was planned from its vth0, voff and toxe slopes. For four fingers of 2.5 um by 2.3 um a device (23 um2) at 50 uA, the vth0 term alone gives a 3-sigma ratio error of 1.83 %, while 300 fixed-seed samples of the bare pair gave sigma 0.785 % (3-sigma 2.35 %), and at 2 to 80 um2 the samples read 1.19 to 1.29 times the vth0 estimate.
+     - medium
+     - The estimate reads the kit's mismatch from the model library that the sign-off simulates, and is checked against a schematic Monte Carlo of the bare pair. That library varies only the threshold of nfet_01v8 and pfet_01v8 (delvto, with a geometry factor of 1.080 on the nfet at 2.5 um by 3.5 um), so there the estimate at the finger's gm/Id is the whole figure, and 200 bare pairs of each mirror cell's size read 0.997 to 0.999 times it (commit b91723f). The three slopes belong to the older per-bin models under libs.tech/ngspice, where 200 bare pairs of the 1:1 nfet read 1.32 times that estimate (``python -m quickreceiver.studies.mismatch nfet_01v8 2.5 3.5 4 4 --samples 200 --per-bin`` at commit b91723f, which no test runs). The 1:1 nfet mirror has 35 um2 of gate a device, 3-sigma 1.25 % in the sign-off's library and 1.65 % in the older one, and its 20-sample row is held to 2 %.
+     - ``test_estimate_of_the_1to1_nfet_mirror_against_60_bare_pairs`` and ``test_finger_threshold_sigma_is_the_kit_slope_with_its_geometry_factor`` in ``tests/test_mirror.py``, and the rows mirror_nfet_1to1_mismatch, mirror_nfet_1to4_mismatch and mirror_pfet_1to1_mismatch in the whole primitives run (3-sigma 1.46, 1.06 and 2.06 % over 20 samples at tt in the run of commit 245177a).
    * - MP4
      - The kit's netgen setup merges parallel fingers (widths added, lengths compared) and drops nf, as, ad, sa and sb. ABBA drawn as AABB passes LVS, and so does a device drawn as two fingers of 5 um against four of 2.5 um. The kit's Monte Carlo varies each finger on its own with no gradient, so no bench sees the pattern either, and a centroid computed from the generator's own gate list only compares the code with itself.
      - medium
      - A check of our own reads each written GDS back, learns each gate's drain and gate net from the connectivity to the labelled pins, and compares the finger order with the declared pattern. The documents no longer claim that LVS checks nf.
-     - ``make check-pattern`` on every group test cell (``python -m quickreceiver.checks.pattern``, against the patterns that the build declares beside each GDS), and ``tests/test_checks_pattern.py`` on hand-drawn rows (two fingers swapped, a finger on no pin, a break that hides a wrong order, AABB against BBAA in both orders, each failing). The planted swap of two fingers of a drawn mirror comes with the mirror and stands in ``signoff/pending`` as unbuilt:fault:finger_swap.
+     - ``make check-pattern`` on every group test cell (``python -m quickreceiver.checks.pattern``, against the patterns that the build declares beside each GDS), and ``tests/test_checks_pattern.py`` on hand-drawn rows (two fingers swapped, a finger on no pin, a break that hides a wrong order, AABB against BBAA in both orders, each failing). The planted fault finger_swap draws the 1:1 mirrors ABAB over BABA, which stays clean in DRC and matches in LVS, and must make ``make check-pattern`` print "prim_mirror_nfet_1to1 row 1, position 2: drawn A, declared B" in the faults check of the whole primitives run. ``test_a_swap_that_lvs_passes_fails_the_check`` shows LVS passing under it.
    * - MP5
      - If only one device's drain reached met2, its path would carry a via1 (4.5 ohm a cut in Magic's tech) that the other's lacks. A 2.5 um n+ strip with seven licons and seven mcons is about 27.7 ohm, so one via1 adds 16 % to one path and the extracted drain paths could not match within 10 %.
      - low
      - In a row of two drains, every drain strip of both devices carries the same mcon column and the same via1 column under a met2 strap, and the strips that carry via1 are widened to 0.26 um for via.4a.
-     - ``test_both_drains_reach_met2_through_the_same_cuts`` on AABB, ABAB and ABBA. The resistance study on the mirror cells comes with the mirror.
+     - ``test_both_drains_reach_met2_through_the_same_cuts`` on AABB, ABAB and ABBA, and the resistance study on the mirror cells of commit 738c0a9. The drain paths of A and B read 17.03 and 17.40 ohm on the 1:1 nfet mirror and 23.98 and 24.19 ohm on the 1:1 pfet mirror. On the 1:4 mirror single strips agree within 5 %, but B's path is 5.59 ohm against A's 17.94 ohm because B's bus carries sixteen fingers, and at the bench's currents B's drain drop is 25 % above A's (1.12 against 0.90 mV, under 0.01 % of ratio). The 10 % aim is missed there by design of the ratio, and no row holds it.

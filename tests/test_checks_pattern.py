@@ -1,4 +1,6 @@
 import json
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -135,3 +137,25 @@ def test_the_library_rows_read_back_as_declared():
         gds = expect.with_name(expect.name.replace(".pattern.json", ".gds"))
         lines, faults = pattern.check(gds, expect)
         assert faults == 0, lines
+
+
+def test_a_swap_that_lvs_passes_fails_the_check(tmp_path):
+    """The planted finger_swap, applied to a copy: LVS of the 1:1 mirror still passes, and the pattern check fails."""
+    for name in ("quickreceiver", "signoff", "tests"):
+        shutil.copytree(ROOT / name, tmp_path / name, ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "finger_swap.patch")], cwd=tmp_path, check=True,
+                   capture_output=True)
+    subprocess.run([sys.executable, "-m", "quickreceiver.cells.primitives", "--out", "build"], cwd=tmp_path, check=True,
+                   capture_output=True)
+
+    lines, faults = pattern.check(tmp_path / "build" / "gds" / "prim_mirror_nfet_1to1.gds",
+                                  tmp_path / "build" / "gds" / "prim_mirror_nfet_1to1.pattern.json")
+    assert faults == 4
+    assert "prim_mirror_nfet_1to1 row 1, position 2: drawn A, declared B" in lines
+
+    configuration = (ROOT / "signoff" / "primitives.toml").read_text().split("[[corner]]")[0]
+    configuration = re.sub(r"cells = \[[^\]]*\]", 'cells = ["prim_mirror_nfet_1to1"]', configuration)
+    (tmp_path / "signoff" / "swap.toml").write_text(configuration)
+    subprocess.run(["signoff", "run", "signoff/swap.toml", "--only", "lvs"], cwd=tmp_path, capture_output=True, text=True)
+    report = json.loads((tmp_path / "build" / "signoff" / "swap" / "report.json").read_text())
+    assert [item["status"] for item in report["checks"]["lvs"]["items"]] == ["pass"]

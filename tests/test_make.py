@@ -73,7 +73,7 @@ def test_sizes_are_redone_after_a_source_changes(copied, source):
 
 @pytest.mark.parametrize("source", ["quickreceiver/studies/resistance.py", "quickreceiver/studies/supply.py",
                                     "quickreceiver/cells/primitives.py", "quickreceiver/checks/guard_ring.py",
-                                    "quickreceiver/checks/mim.py"])
+                                    "quickreceiver/checks/mim.py", "quickreceiver/checks/pattern.py", "quickreceiver/mirror.py"])
 def test_sizes_are_kept_after_a_study_test_cell_or_check_changes(copied, source):
     assert "quickreceiver.sizing" not in dry_run(copied, "-W", source)
 
@@ -113,7 +113,7 @@ def test_check_guard_takes_every_transistor_cell(tmp_path):
     (tmp_path / "signoff" / "primitives.toml").write_text(configuration.replace('cells = [', 'cells = ["prim_pfet_added", ', 1))
     cells = tomllib.loads(configuration)["library"]["cells"]
     gds = [word for word in guard_command(tmp_path) if word.endswith(".gds")]
-    transistors = sorted(cell for cell in cells if cell.startswith(("prim_nfet_", "prim_pfet_", "prim_group_")))
+    transistors = sorted(cell for cell in cells if cell.startswith(("prim_nfet_", "prim_pfet_", "prim_group_", "prim_mirror_")))
     assert gds == ["build/gds/box_tia.gds", "build/gds/tia_single.gds"] + [f"build/gds/{cell}.gds" for cell in sorted(transistors + ["prim_pfet_added"])]
     assert transistors and not [word for word in gds if "prim_res_" in word or "prim_cap_" in word]
 
@@ -122,7 +122,7 @@ def test_check_guard_without_the_configuration_fails(tmp_path):
     shutil.copy(ROOT / "Makefile", tmp_path)
     done = subprocess.run(["make", "check-guard"], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode != 0
-    assert "no prim_nfet_*, prim_pfet_* or prim_group_* cell found in signoff/primitives.toml" in done.stderr
+    assert "no prim_nfet_*, prim_pfet_*, prim_group_* or prim_mirror_* cell found in signoff/primitives.toml" in done.stderr
 
 
 def test_check_pattern_takes_every_group_and_mirror_cell(tmp_path):
