@@ -349,16 +349,22 @@ def paths(path, schematic):
     return rows
 
 
+def diffusion_nodes(extraction, schematic):
+    """{net: {device group: [nodes]}} of the source and drain diffusions of the schematic's devices."""
+    nodes = defaultdict(lambda: defaultdict(list))
+    for net, terminal in terminals(extraction, schematic):
+        if terminal.terminal == "diffusion" and terminal.group not in ("", "dummy", "not in the schematic"):
+            nodes[net][terminal.group].append(terminal.node)
+    return nodes
+
+
 def from_pins(path, schematic):
     """(net, group, ohms) from the pin of each net to the diffusions of each device group on it, the group's joined.
 
     In a mirror, the source pin to MA and to MB are the source paths of its two devices.
     """
     extraction = load(path)
-    nodes = defaultdict(lambda: defaultdict(list))
-    for net, terminal in terminals(extraction, schematic):
-        if terminal.terminal == "diffusion" and terminal.group not in ("", "dummy", "not in the schematic"):
-            nodes[net][terminal.group].append(terminal.node)
+    nodes = diffusion_nodes(extraction, schematic)
     rows = []
     for net in sorted(nodes):
         wiring = extraction.wiring(net)
@@ -377,10 +383,7 @@ def drops(path, schematic, amps):
     error that the wiring leaves.
     """
     extraction = load(path)
-    nodes = defaultdict(lambda: defaultdict(list))
-    for net, terminal in terminals(extraction, schematic):
-        if terminal.terminal == "diffusion" and terminal.group not in ("", "dummy", "not in the schematic"):
-            nodes[net][terminal.group].append(terminal.node)
+    nodes = diffusion_nodes(extraction, schematic)
     rows = []
     for net in sorted(nodes):
         wiring = extraction.wiring(net)
