@@ -8,7 +8,8 @@ CELLS := box_tia tia_single
 CONFIGS := primitives box_tia
 
 # The sizing simulates the netlist of the box TIA as drawn, so it depends on the drawing code too.
-SIZING_SOURCES := $(filter-out quickreceiver/build.py quickreceiver/cells/primitives.py quickreceiver/mirror.py quickreceiver/studies/% quickreceiver/checks/%,\
+SIZING_SOURCES := $(filter-out quickreceiver/build.py quickreceiver/cells/primitives.py quickreceiver/mirror.py quickreceiver/studies/% quickreceiver/checks/% \
+	quickreceiver/cells/photocurrent.py quickreceiver/sizing/photocurrent.py,\
 	$(wildcard quickreceiver/*.py quickreceiver/*/*.py))
 
 # The res_* and cap_* test cells hold no transistor, which the guard-ring check fails, so they are left out.
@@ -17,7 +18,7 @@ GUARDED := box_tia tia_single $(sort $(shell grep -oE 'prim_([np]fet|group|mirro
 # Every group and mirror test cell, read back from its GDS against the patterns that the build declared beside it
 MATCHED := $(sort $(shell grep -oE 'prim_(group|mirror)_[a-z0-9_]*' signoff/primitives.toml))
 
-.PHONY: all build signoff check-guard check-pattern prediction resistance supply test clean
+.PHONY: all build signoff check-guard check-pattern prediction resistance supply photocurrent test clean
 
 all: build signoff
 
@@ -67,6 +68,10 @@ resistance: build
 # The recipe sets pipefail, because tee would otherwise hide a failed study.
 supply: build/sizes.json
 	set -o pipefail; $(PYTHON) -m quickreceiver.studies.supply --sizes build/sizes.json --out build/supply | tee build/supply.md
+
+# The photocurrent loop, sized on the schematic box TIA at the sign-off's corners; it is not part of the build yet.
+photocurrent: build/sizes.json
+	set -o pipefail; $(PYTHON) -m quickreceiver.sizing.photocurrent --sizes build/sizes.json --out build/photocurrent | tee build/photocurrent.txt
 
 test: build
 	$(PYTHON) -m pytest -q tests

@@ -62,7 +62,7 @@ def test_sizes_are_kept_while_no_source_changed(copied):
 
 
 def sizing_sources():
-    package = sorted((ROOT / "quickreceiver" / "sizing").glob("*.py"))
+    package = sorted(path for path in (ROOT / "quickreceiver" / "sizing").glob("*.py") if path.name != "photocurrent.py")
     return ["quickreceiver/spice.py"] + [str(path.relative_to(ROOT)) for path in package]
 
 
@@ -73,7 +73,8 @@ def test_sizes_are_redone_after_a_source_changes(copied, source):
 
 @pytest.mark.parametrize("source", ["quickreceiver/studies/resistance.py", "quickreceiver/studies/supply.py",
                                     "quickreceiver/cells/primitives.py", "quickreceiver/checks/guard_ring.py",
-                                    "quickreceiver/checks/mim.py", "quickreceiver/checks/pattern.py", "quickreceiver/mirror.py"])
+                                    "quickreceiver/checks/mim.py", "quickreceiver/checks/pattern.py", "quickreceiver/mirror.py",
+                                    "quickreceiver/sizing/photocurrent.py", "quickreceiver/cells/photocurrent.py"])
 def test_sizes_are_kept_after_a_study_test_cell_or_check_changes(copied, source):
     assert "quickreceiver.sizing" not in dry_run(copied, "-W", source)
 

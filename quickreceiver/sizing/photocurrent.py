@@ -1,0 +1,668 @@
+"""Sizing of the photocurrent loop on the schematic box TIA, with its figures at the sign-off's corners.
+
+Every figure comes from ngspice runs of the box TIA's schematic netlist with the loop's netlist attached to
+its IN and X. The box TIA itself is read, never changed.
+"""
+
+import argparse
+import json
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from quickreceiver import capacitor, spice
+from quickreceiver.cells import photocurrent
+from quickreceiver.sizing.compensation import with_mismatch
+from quickreceiver.sizing.devices import parallel
+
+BOLTZMANN = 1.380649e-23
+
+# budgets
+CAPACITY = 200e-6
+CAPACITY_TARGET = 220e-6
+SLIP = 10e-6
+SWEEP_TOP = 300e-6
+SWEEP_STEP = 2e-6
+LOW_CORNER = 100e3
+LOW_CORNER_TARGET = 70e3
+AC_LIGHTS = (100e-6, 200e-6)
+TAIL_MARGIN = 0.05
+STANDING_LEAST = 1e-6
+ADDED_NOISE = 0.15e-6
+FILTER_FIRST_OHMS = 1500.0
+# Each filter is a resistor to AC ground for the signal on IN and X, and on this box 10 kOhm takes about a
+# tenth of the bandwidth at ss, -40 C, so the sizing tries larger ones as well.
+FILTER_CHOICES = ((10e3, 3), (20e3, 4), (40e3, 6))
+FILTER_CORNER = spice.Corner("ss_cold", "ss", -40)
+# The settling limit is set from the loop's design before the step bench runs: the tail slews the
+# integrating capacitor across the sink's gate swing, then the loop closes with its corner at 100 uA.
+# Twice that estimate is allowed, because the tail current and the swing both move with the corner.
+SETTLE_BAND = 5e-3
+SETTLE_FACTOR = 2.0
+STEP = 100e-6
+MISMATCH_SEEDS = tuple(range(1, 21))
+HAND_TOLERANCE = 0.3
+
+# The corners that the sign-off does not hold but the loop must: 1.71 V with high passives at 125 C (RD2)
+# and with low passives at -40 C, where IN is lowest (RD5).
+EXTRA_CORNERS = (
+    spice.Corner("ss_hot_high_1v71", "ss", 125, 1.71, "high"),
+    spice.Corner("ff_hot_high_1v71", "ff", 125, 1.71, "high"),
+    spice.Corner("tt_hot_high_1v71", "tt", 125, 1.71, "high"),
+    spice.Corner("ss_cold_low_1v71", "ss", -40, 1.71, "low"),
+)
+
+PAIR_LENGTHS = (0.5, 0.35, 0.25, 0.15)
+# fingers of A (IN) and B (X) in common-centroid rows, by rising designed offset n UT ln(B/A)
+PAIR_PATTERNS = ("BABABABAB", "BABABBABAB", "BABBABBABBAB")
+RS_CHOICES = (3000.0, 2700.0, 2400.0, 2200.0, 2000.0, 1800.0, 1600.0)
+MS_FINGERS = (2, 4, 6, 8, 12)
+FINGER = 2.5
+CINT_SIDE_MAX = 30.0
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+def start_sizes():
+    """The loop before the search: the filters, the load and the bias are fixed, the rest is searched."""
+    filter_rest = FILTER_CHOICES[0][0] - FILTER_FIRST_OHMS
+    return {
+        "Ms": {"device": "nfet_01v8", "w": 8 * FINGER, "l": 0.15, "nf": 8},
+        "Rs": {"device": "res_high_po", "ohms": 2000.0, "w": 1.41, "segments": 2},
+        "Rfi1": {"device": "res_high_po", "ohms": FILTER_FIRST_OHMS, "w": 0.35, "segments": 1},
+        "Rfi2": {"device": "res_high_po", "ohms": filter_rest, "w": 0.35, "segments": 3},
+        "Rfx1": {"device": "res_high_po", "ohms": FILTER_FIRST_OHMS, "w": 0.35, "segments": 1},
+        "Rfx2": {"device": "res_high_po", "ohms": filter_rest, "w": 0.35, "segments": 3},
+        "Cfi": {"device": "cap_mim_m3_1", "w": 20.0, "l": 20.0},
+        "Cfx": {"device": "cap_mim_m3_1", "w": 20.0, "l": 20.0},
+        "pair": {"device": "pfet_01v8", "finger_w": 4.0, "l": 0.5, "pattern": "BABBABBABBAB"},
+        "load_a": {"device": "nfet_01v8", "finger_w": 1.0, "l": 2.0, "ratio": 1},
+        "load_b": {"device": "nfet_01v8", "finger_w": 1.0, "l": 2.0, "ratio": 1},
+        "load_p": {"device": "pfet_01v8", "finger_w": 1.0, "l": 2.0, "ratio": 1},
+        "bias": {"device": "pfet_01v8", "finger_w": 1.0, "l": 2.0, "pattern": "AAAAAAAABAAAAAAAA"},
+        "Rb": {"device": "res_high_po", "ohms": 400e3, "w": 0.35, "segments": 10},
+        "Cint": {"device": "cap_mim_m3_1", "w": 30.0, "l": 30.0, "units": [2, 1]},
+    }
+
+
+# inputs
+
+def read_corners(config):
+    """The [[corner]] entries of a sign-off configuration and of the files it includes, as spice corners."""
+    config = Path(config)
+    if not config.is_file():
+        raise SizingError(f"{config}: no such configuration")
+    found = []
+    try:
+        data = tomllib.loads(config.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{config}: {error}") from None
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        path = Path(name) if Path(name).is_absolute() else config.parent.parent / name
+        if not path.is_file():
+            path = config.parent / Path(name).name
+        found += read_corners(path)
+    for entry in data.get("corner", []):
+        try:
+            res, cap = entry.get("res", "nom"), entry.get("cap", "nom")
+            if res != cap:
+                raise SizingError(f"{config}: corner {entry['name']} has res {res} and cap {cap}; the model header takes one passive corner")
+            found.append(spice.Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]), res))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SizingError(f"{config}: corner entry {entry!r} cannot be read ({error})") from None
+    return found
+
+
+def expose_x(box_text):
+    """The box TIA's subcircuit renamed box_tia_x, with its internal node X as a sixth port."""
+    head = re.search(r"^\.subckt box_tia IN FB OUT VDD VSS[ \t]*$", box_text, re.M | re.I)
+    if not head or not re.search(r"^\.ends box_tia\s*$", box_text, re.M | re.I):
+        raise SizingError("the schematic holds no .subckt box_tia IN FB OUT VDD VSS ... .ends box_tia")
+    body = box_text[head.end():]
+    if not re.search(r"^X\S+ .*\bX\b", body, re.M):
+        raise SizingError("the box TIA's netlist has no device on X")
+    text = box_text[:head.start()] + ".subckt box_tia_x IN FB OUT VDD VSS X" + box_text[head.end():]
+    return re.sub(r"^\.ends box_tia\s*$", ".ends box_tia_x", text, flags=re.M | re.I)
+
+
+def read_box(sizes_path, schematic_path):
+    sizes_path, schematic_path = Path(sizes_path), Path(schematic_path)
+    for path in (sizes_path, schematic_path):
+        if not path.is_file():
+            raise SizingError(f"{path}: no such file")
+    try:
+        sizes = json.loads(sizes_path.read_text())
+    except json.JSONDecodeError as error:
+        raise SizingError(f"{sizes_path}: {error}") from None
+    rf = sizes.get("Rf", {}).get("ohms") if isinstance(sizes, dict) else None
+    if not isinstance(rf, (int, float)) or not rf > 0:
+        raise SizingError(f"{sizes_path}: no Rf ohms")
+    return float(rf), expose_x(schematic_path.read_text())
+
+
+# decks
+
+@dataclass(frozen=True)
+class Setup:
+    box: str
+    rf: float
+    folder: Path
+
+
+def deck(setup, entry, loop_sizes, control, iavg=0.0, source=None, seed=None):
+    """The box TIA with the loop on IN and X (loop_sizes None for none), the sign-off's bench elements and control."""
+    lines = [f"* photocurrent loop at {entry.name}", spice.header(entry).rstrip(), setup.box.rstrip()]
+    if loop_sizes is not None:
+        lines += [photocurrent.spice(loop_sizes).rstrip(), "Xloop sink x vdd vss photocurrent_loop"]
+    else:
+        lines.append("Rnone sink 0 1e12")
+    lines += ["Xdut in fb out vdd vss x box_tia_x", "Vsink in sink 0", "Vfb fb in 0", "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+              "Cd in 0 300f", "Cload out 0 100f", source or f"Iin 0 in dc {iavg} ac 1", ".control", "set wr_singlescale"]
+    lines += control + [".endc", ".end", ""]
+    text = "\n".join(lines)
+    return with_mismatch(text, seed) if seed is not None else text
+
+
+def finger_count(pattern, letter):
+    return pattern.count(letter)
+
+
+def operating_point(setup, entry, sizes, iavg, tag, seed=None):
+    ms = "@m.xloop.xms_0.msky130_fd_pr__nfet_01v8"
+    tail = "@m.xloop.xmtb_0.msky130_fd_pr__pfet_01v8"
+    pair_a = "@m.xloop.xmpa_0.msky130_fd_pr__pfet_01v8"
+    pair_b = "@m.xloop.xmpb_0.msky130_fd_pr__pfet_01v8"
+    control = ["op", "print v(in) v(x) v(xloop.vg) v(xloop.tail) i(vsink) i(vfb)",
+               f"print {tail}[vds] {tail}[vdsat] {tail}[id]",
+               f"print {pair_a}[gm] {pair_a}[id] {pair_b}[gm] {pair_b}[id]",
+               f"print {ms}[gm] {ms}[gmbs] {ms}[vds] {ms}[vdsat]"]
+    output = spice.run(deck(setup, entry, sizes, control, iavg, seed=seed), setup.folder / tag)
+    get = lambda name: spice.value(output, name)
+    pattern = sizes["pair"]["pattern"]
+    return {
+        "in": get("v(in)"), "x": get("v(x)"), "vg": get("v(xloop.vg)"), "sink": get("i(vsink)"), "rf_current": get("i(vfb)"),
+        "tail_margin": abs(get(f"{tail}[vds]")) - abs(get(f"{tail}[vdsat]")), "tail": abs(get(f"{tail}[id]")),
+        "gm_a": get(f"{pair_a}[gm]") * finger_count(pattern, "A"), "gm_b": get(f"{pair_b}[gm]") * finger_count(pattern, "B"),
+        "id_a": abs(get(f"{pair_a}[id]")) * finger_count(pattern, "A"), "id_b": abs(get(f"{pair_b}[id]")) * finger_count(pattern, "B"),
+        "gm_s": get(f"{ms}[gm]") * sizes["Ms"]["nf"], "gmb_s": get(f"{ms}[gmbs]") * sizes["Ms"]["nf"],
+        "ms_margin": get(f"{ms}[vds]") - get(f"{ms}[vdsat]"),
+    }
+
+
+def columns(path):
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        if line.strip():
+            try:
+                rows.append([float(word) for word in line.split()])
+            except ValueError:
+                raise SizingError(f"{path}: unparsed line {line!r}") from None
+    if not rows or len({len(row) for row in rows}) != 1:
+        raise SizingError(f"{path}: no table of numbers")
+    return [list(column) for column in zip(*rows)]
+
+
+def sweep(setup, entry, sizes, tag):
+    folder = setup.folder / tag
+    control = [f"dc Iin 0 {SWEEP_TOP} {SWEEP_STEP}", "wrdata sweep.txt i(vfb)"]
+    spice.run(deck(setup, entry, sizes, control), folder)
+    currents, rf_currents = columns(folder / "sweep.txt")
+    return capacity(currents, rf_currents)
+
+
+def response(setup, entry, sizes, iavg, tag, low=10.0):
+    folder = setup.folder / tag
+    control = [f"ac dec 40 {low:g} 30e9", "wrdata response.txt vdb(out)"]
+    spice.run(deck(setup, entry, sizes, control, iavg), folder)
+    return columns(folder / "response.txt")
+
+
+def noise(setup, entry, sizes, iavg, tag, edge=None):
+    """Input noise integrated from 1 MHz to the run's own bandwidth, or to edge when given, and that upper end."""
+    if edge is None:
+        control = ["ac dec 100 1e6 30e9", "meas ac reference_dbohm find vdb(out) at=1e6", "let relative = vdb(out) - reference_dbohm",
+                   "meas ac edge_hz when relative=-3 fall=last", "set edge = $&edge_hz", "noise v(out) Iin dec 100 1e6 $edge",
+                   "print inoise_total"]
+    else:
+        control = [f"noise v(out) Iin dec 100 1e6 {edge:.6g}", "print inoise_total", f"let edge_hz = {edge:.6g}", "print edge_hz"]
+    output = spice.run(deck(setup, entry, sizes, control, iavg), setup.folder / tag)
+    return spice.value(output, "inoise_total"), spice.value(output, "edge_hz")
+
+
+def step(setup, entry, sizes, tag, up=2e-6, down=102e-6, end=202e-6):
+    folder = setup.folder / tag
+    source = f"Iin 0 in pwl(0 0 {up} 0 {up + 100e-9} {STEP} {down} {STEP} {down + 100e-9} 0 {end} 0)"
+    control = [f"tran 10n {end}", "wrdata step.txt v(x)"]
+    spice.run(deck(setup, entry, sizes, control, source=source), folder)
+    times, x = columns(folder / "step.txt")
+    return settling(times, x, up, down, SETTLE_BAND), settling(times, x, down, end, SETTLE_BAND)
+
+
+# measurements
+
+def capacity(currents, rf_currents, slip=SLIP):
+    """The highest photocurrent of the sweep up to which the current in Rf stays within slip of its dark value."""
+    if len(currents) != len(rf_currents) or len(currents) < 2:
+        raise SizingError("the sweep holds no photocurrent against current in Rf")
+    dark = rf_currents[0]
+    held = currents[0]
+    for current, rf_current in zip(currents, rf_currents):
+        if abs(rf_current - dark) > slip:
+            break
+        held = current
+    return held
+
+
+def mid_band(frequencies, tz_db, at=1e6):
+    for index in range(1, len(frequencies)):
+        if frequencies[index] >= at:
+            low_f, high_f = frequencies[index - 1], frequencies[index]
+            share = math.log(at / low_f) / math.log(high_f / low_f) if high_f > low_f else 0.0
+            return tz_db[index - 1] + share * (tz_db[index] - tz_db[index - 1])
+    raise SizingError(f"the response does not reach {at:g} Hz")
+
+
+def low_corner(frequencies, tz_db, at=1e6):
+    """The highest frequency under at where the response is 3 dB under its value at at, on a log axis."""
+    reference = mid_band(frequencies, tz_db, at) - 3.0
+    found = None
+    for index in range(1, len(frequencies)):
+        if frequencies[index] > at:
+            break
+        below, above = tz_db[index - 1] - reference, tz_db[index] - reference
+        if below < 0 <= above:
+            share = -below / (above - below)
+            found = math.exp(math.log(frequencies[index - 1]) + share * math.log(frequencies[index] / frequencies[index - 1]))
+    if found is None:
+        if tz_db[0] >= reference:
+            raise SizingError(f"the response never falls 3 dB under its {at:g} Hz value above {frequencies[0]:g} Hz")
+        raise SizingError("no low corner found")
+    return found
+
+
+def band(frequencies, tz_db, at=1e6):
+    """Transimpedance at at, the highest -3 dB frequency and the peaking above at, as the ac bench takes them."""
+    reference = mid_band(frequencies, tz_db, at)
+    edge = None
+    for index in range(1, len(frequencies)):
+        if frequencies[index] <= at:
+            continue
+        before, after = tz_db[index - 1] - reference + 3, tz_db[index] - reference + 3
+        if before >= 0 > after:
+            share = before / (before - after)
+            edge = math.exp(math.log(frequencies[index - 1]) + share * math.log(frequencies[index] / frequencies[index - 1]))
+    if edge is None:
+        raise SizingError("the response never falls 3 dB above 1 MHz")
+    top = max(value for frequency, value in zip(frequencies, tz_db) if frequency >= at)
+    return reference, edge, top - reference
+
+
+def settling(times, values, start, stop, tolerance):
+    """Time after start until values stay within tolerance of their value at stop."""
+    inside = [(time, value) for time, value in zip(times, values) if start <= time <= stop]
+    if len(inside) < 2:
+        raise SizingError(f"the transient holds no points between {start:g} and {stop:g} s")
+    final = inside[-1][1]
+    last_out = None
+    for time, value in inside:
+        if abs(value - final) > tolerance:
+            last_out = time
+    if last_out is None:
+        return 0.0
+    if last_out >= inside[-2][0]:
+        raise SizingError(f"X has not settled within {tolerance * 1e3:g} mV by {stop:g} s")
+    return last_out - start
+
+
+def worst(figures, pick):
+    """The corner and value that pick (min or max) chooses from a dict of corner to value."""
+    if not figures:
+        raise SizingError("no figures to pick from")
+    name = pick(figures, key=lambda key: figures[key])
+    return name, figures[name]
+
+
+def hand_noise(rs, filter_ohms, temp_c, low, high):
+    """Rs's 4kT/R at IN, and each filter's, because above its corner a filter's far end sits on its capacitor.
+
+    The X side's filter is taken as if it were at IN. Ms's own channel noise is left out, because the
+    degeneration holds it under Rs's.
+    """
+    kt4 = 4 * BOLTZMANN * (temp_c + 273.15)
+    return math.sqrt(kt4 * (1 / rs + sum(1 / ohms for ohms in filter_ohms)) * (high - low))
+
+
+def hand_corner(gm_a, gm_b, rf, gm_s, gmb_s, rs, cint):
+    """The loop's corner from the OTA's gm, Rf, the sink's degenerated transconductance and the integrating capacitor."""
+    ota = 2 * gm_a * gm_b / (gm_a + gm_b)
+    sink = gm_s / (1 + (gm_s + gmb_s) * rs)
+    return ota * rf * sink / (2 * math.pi * cint)
+
+
+def hand_standing(id_b, gm_b, pattern, rf):
+    """Sink current in the dark from the pair's designed offset n UT ln(B/A) over Rf, with n UT = I/gm of B."""
+    ratio = pattern.count("B") / pattern.count("A")
+    return id_b / gm_b * math.log(ratio) / rf
+
+
+def within(measured, hand, tolerance=HAND_TOLERANCE):
+    return hand > 0 and abs(measured / hand - 1) <= tolerance
+
+
+def filter_ohms(sizes):
+    return (sizes["Rfi1"]["ohms"] + sizes["Rfi2"]["ohms"], sizes["Rfx1"]["ohms"] + sizes["Rfx2"]["ohms"])
+
+
+def plate_farads(entry):
+    units = entry.get("units", [1, 1])
+    return capacitor.unit_farads(entry["w"], entry["l"]) * units[0] * units[1]
+
+
+def cint_for(farads):
+    """The squarest set of MIM plates, each at most CINT_SIDE_MAX um, that gives farads."""
+    for count in range(1, 65):
+        side = capacitor.square_side(farads, count) / 1000
+        if side <= CINT_SIDE_MAX:
+            columns_count = math.ceil(math.sqrt(count))
+            rows = math.ceil(count / columns_count)
+            side = capacitor.square_side(farads, columns_count * rows) / 1000
+            return {"device": "cap_mim_m3_1", "w": side, "l": side, "units": [columns_count, rows]}
+    raise SizingError(f"{farads:g} F needs more than 64 MIM plates")
+
+
+# budgets
+
+def verdicts(figures):
+    """Each budget as (name, held, text), from a dict of the figures' worst values."""
+    rows = []
+
+    def row(name, held, text):
+        rows.append((name, bool(held), text))
+
+    corner, value = figures["capacity"]
+    row("capacity", value >= CAPACITY, f"sink capacity {value * 1e6:.0f} uA at {corner}, at least {CAPACITY * 1e6:.0f} uA (RD2)")
+    corner, value = figures["low_corner"]
+    row("low_corner", value <= LOW_CORNER, f"low corner {value / 1e3:.1f} kHz at {corner}, at most {LOW_CORNER / 1e3:.0f} kHz")
+    corner, value = figures["tail_margin"]
+    row("tail_margin", value >= TAIL_MARGIN, f"tail vds - vdsat {value * 1e3:.0f} mV at {corner}, at least {TAIL_MARGIN * 1e3:.0f} mV (RD5)")
+    corner, value = figures["standing"]
+    row("standing", value >= STANDING_LEAST, f"dark sink current {value * 1e6:.2f} uA at {corner}, at least {STANDING_LEAST * 1e6:.0f} uA (RD4)")
+    corner, value = figures["added_noise"]
+    row("added_noise", value <= ADDED_NOISE, f"added input noise {value * 1e6:.3f} uA at {corner}, at most {ADDED_NOISE * 1e6:.2f} uA")
+    corner, value = figures["settling"]
+    limit = figures["settle_limit"]
+    row("settling", value <= limit, f"settling of X to {SETTLE_BAND * 1e3:g} mV {value * 1e6:.1f} us at {corner}, at most {limit * 1e6:.1f} us")
+    return rows
+
+
+# search
+
+def all_corners(config):
+    return read_corners(config) + list(EXTRA_CORNERS)
+
+
+def with_filters(sizes, ohms, segments):
+    rest = {"device": "res_high_po", "ohms": ohms - FILTER_FIRST_OHMS, "w": 0.35, "segments": segments}
+    return dict(sizes, Rfi2=dict(rest), Rfx2=dict(rest))
+
+
+def choose_filters(setup, sizes):
+    """The filters that cost the block the least bandwidth in the dark at ss, -40 C, where it is lowest."""
+    def one(choice):
+        frequencies, tz_db = response(setup, FILTER_CORNER, with_filters(sizes, *choice), 0.0, f"filters/{choice[0]:.0f}", low=1e5)
+        return band(frequencies, tz_db)[1]
+
+    found = dict(zip((ohms for ohms, _ in FILTER_CHOICES), parallel(one, list(FILTER_CHOICES))))
+    ohms = max(found, key=lambda key: found[key])
+    segments = dict(FILTER_CHOICES)[ohms]
+    return with_filters(sizes, ohms, segments), found
+
+
+def choose_pair(setup, corners, sizes):
+    """The longest pair that leaves the tail its margin at every corner, dark and at 200 uA."""
+    best = None
+    for length in PAIR_LENGTHS:
+        trial = dict(sizes, pair=dict(sizes["pair"], l=length))
+        jobs = [(entry, light) for entry in corners for light in (0.0, CAPACITY)]
+        points = parallel(lambda job: operating_point(setup, job[0], trial, job[1], f"pair/{length}/{job[0].name}_{job[1] * 1e6:.0f}"), jobs)
+        margins = {f"{entry.name} {light * 1e6:.0f} uA": point["tail_margin"] for (entry, light), point in zip(jobs, points)}
+        least = worst(margins, min)
+        best = (trial, least)
+        if least[1] >= TAIL_MARGIN:
+            break
+    return best
+
+
+def capacities(setup, corners, sizes, tag):
+    found = parallel(lambda entry: sweep(setup, entry, sizes, f"{tag}/{entry.name}"), corners)
+    return dict(zip((entry.name for entry in corners), found))
+
+
+def choose_sink(setup, corners, sizes):
+    """The largest Rs, for the least noise, and then the fewest fingers of Ms that hold the capacity target."""
+    tried = []
+    for rs in RS_CHOICES:
+        for fingers in MS_FINGERS:
+            trial = dict(sizes, Ms=dict(sizes["Ms"], nf=fingers, w=fingers * FINGER), Rs=dict(sizes["Rs"], ohms=rs))
+            found = capacities(setup, corners, trial, f"sink/{rs:.0f}_{fingers}")
+            least = worst(found, min)
+            tried.append((rs, fingers, least))
+            if least[1] >= CAPACITY_TARGET:
+                return trial, found, tried
+    rs, fingers, _ = max(tried, key=lambda item: item[2][1])
+    trial = dict(sizes, Ms=dict(sizes["Ms"], nf=fingers, w=fingers * FINGER), Rs=dict(sizes["Rs"], ohms=rs))
+    return trial, capacities(setup, corners, trial, "sink/best"), tried
+
+
+def corners_of(setup, corners, sizes, tag):
+    jobs = [(entry, light) for entry in corners for light in AC_LIGHTS]
+
+    def one(job):
+        entry, light = job
+        frequencies, tz_db = response(setup, entry, sizes, light, f"{tag}/{entry.name}_{light * 1e6:.0f}")
+        return low_corner(frequencies, tz_db)
+
+    found = parallel(one, jobs)
+    return {f"{entry.name} {light * 1e6:.0f} uA": value for (entry, light), value in zip(jobs, found)}
+
+
+def choose_cint(setup, corners, sizes):
+    """Cint scaled once from a trial so that the worst corner lands on its target, then run again."""
+    trial = corners_of(setup, corners, sizes, "cint/trial")
+    _, highest = worst(trial, max)
+    farads = plate_farads(sizes["Cint"]) * highest / LOW_CORNER_TARGET
+    sized = dict(sizes, Cint=cint_for(farads))
+    return sized, corners_of(setup, corners, sized, "cint/sized")
+
+
+# figures
+
+def block_table(setup, sizes, names=("tt", "ss_cold", "ff_hot")):
+    jobs = [(spice.corner(name), light, loop) for name in names for light in (0.0, 100e-6, 200e-6) for loop in (False, True)]
+
+    def one(job):
+        entry, light, loop = job
+        frequencies, tz_db = response(setup, entry, sizes if loop else None, light,
+                                      f"table/{entry.name}_{light * 1e6:.0f}_{'loop' if loop else 'bare'}", low=1e5)
+        return band(frequencies, tz_db)
+
+    found = parallel(one, jobs)
+    return [(entry.name, light, loop) + tuple(values) for (entry, light, loop), values in zip(jobs, found)]
+
+
+def choose_offset(setup, corners, sizes):
+    """The smallest designed offset that keeps the sink on in the dark at every mismatch sample and every corner."""
+    for pattern in PAIR_PATTERNS:
+        trial = dict(sizes, pair=dict(sizes["pair"], pattern=pattern))
+        samples = standing_samples(setup, trial, f"offset/{pattern}")
+        nominal = parallel(lambda entry: operating_point(setup, entry, trial, 0.0, f"offset/{pattern}/{entry.name}")["sink"], corners)
+        least = worst({**samples, **dict(zip((entry.name for entry in corners), nominal))}, min)
+        if least[1] >= STANDING_LEAST:
+            break
+    return trial, least
+
+
+def standing_samples(setup, sizes, tag="mismatch"):
+    entry = spice.corner("tt")
+    points = parallel(lambda seed: operating_point(setup, entry, sizes, 0.0, f"{tag}/seed{seed}", seed=seed), list(MISMATCH_SEEDS))
+    currents = [point["sink"] for point in points]
+    if len(set(currents)) == 1:
+        raise SizingError("every mismatch sample gave one sink current, so mismatch was not on")
+    return dict(zip((f"tt seed {seed}" for seed in MISMATCH_SEEDS), currents))
+
+
+def settle_limit(point, sizes, corner_hz):
+    """Twice the slew of Cint by the tail across the gate's swing plus ln(swing of X / band) loop time constants."""
+    swing = point["vg_lit"] - point["vg_dark"]
+    slew = plate_farads(sizes["Cint"]) * swing / point["tail"]
+    x_step = STEP * point["rf"]
+    closing = math.log(x_step / SETTLE_BAND) / (2 * math.pi * corner_hz)
+    return SETTLE_FACTOR * (slew + closing)
+
+
+def run(sizes_path, schematic_path, config, out):
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    rf, box = read_box(sizes_path, schematic_path)
+    setup = Setup(box, rf, out / "runs")
+    corners = all_corners(config)
+    tt = spice.corner("tt")
+
+    sizes = start_sizes()
+    sizes, pair_margin = choose_pair(setup, corners, sizes)
+    sizes, offset_least = choose_offset(setup, corners, sizes)
+    sizes, capacity_found, tried = choose_sink(setup, corners, sizes)
+    sizes, filter_bandwidths = choose_filters(setup, sizes)
+    sizes, low_corners = choose_cint(setup, corners, sizes)
+
+    # headroom, standing current and hand figures at every corner
+    jobs = [(entry, light) for entry in corners for light in (0.0, 100e-6, CAPACITY)]
+    points = parallel(lambda job: operating_point(setup, job[0], sizes, job[1], f"op/{job[0].name}_{job[1] * 1e6:.0f}"), jobs)
+    point_at = {(entry.name, light): point for (entry, light), point in zip(jobs, points)}
+    tail_margins = {f"{name} {light * 1e6:.0f} uA": point["tail_margin"] for (name, light), point in point_at.items()}
+    ms_margins = {f"{name} {light * 1e6:.0f} uA": point["ms_margin"] for (name, light), point in point_at.items() if light == CAPACITY}
+    dark = {name: point["sink"] for (name, light), point in point_at.items() if light == 0.0}
+    samples = standing_samples(setup, sizes)
+
+    # noise at tt and the corners that bound it, with 100 uA
+    noise_corners = [tt, spice.corner("ss_cold"), spice.corner("ff_hot")]
+    # Without the loop the light moves X and the bandwidth, so the loop's run at 100 uA is set against the bare
+    # block in the dark, where X sits where the loop holds it, integrated over the same band.
+    lit_found = parallel(lambda entry: noise(setup, entry, sizes, 100e-6, f"noise/{entry.name}_loop"), noise_corners)
+    bare_found = parallel(lambda pair: noise(setup, pair[0], None, 0.0, f"noise/{pair[0].name}_bare", edge=pair[1][1]),
+                          list(zip(noise_corners, lit_found)))
+    noise_at = {}
+    for entry, lit_noise, bare_noise in zip(noise_corners, lit_found, bare_found):
+        noise_at[(entry.name, True)] = lit_noise
+        noise_at[(entry.name, False)] = bare_noise
+    added = {}
+    for entry in noise_corners:
+        with_loop, edge = noise_at[(entry.name, True)]
+        bare, _ = noise_at[(entry.name, False)]
+        added[entry.name] = math.sqrt(max(with_loop * with_loop - bare * bare, 0.0))
+
+    # settling, with its limit set from the design before the step runs
+    step_corners = [tt, spice.corner("ss_cold"), spice.corner("ff_hot")]
+    limit_point = {"vg_dark": point_at[("tt", 0.0)]["vg"], "vg_lit": point_at[("tt", 100e-6)]["vg"],
+                   "tail": point_at[("tt", 0.0)]["tail"], "rf": rf}
+    limit = settle_limit(limit_point, sizes, low_corners["tt 100 uA"])
+    steps = parallel(lambda entry: step(setup, entry, sizes, f"step/{entry.name}"), step_corners)
+    settles = {}
+    for entry, (rise, fall) in zip(step_corners, steps):
+        settles[f"{entry.name} up"] = rise
+        settles[f"{entry.name} down"] = fall
+
+    table = block_table(setup, sizes)
+
+    # hand figures at tt
+    lit = point_at[("tt", 100e-6)]
+    hand = {
+        "corner": (low_corners["tt 100 uA"], hand_corner(lit["gm_a"], lit["gm_b"], rf, lit["gm_s"], lit["gmb_s"],
+                                                         sizes["Rs"]["ohms"], plate_farads(sizes["Cint"]))),
+        "noise": (added["tt"], hand_noise(sizes["Rs"]["ohms"], filter_ohms(sizes), 27.0, 1e6, noise_at[("tt", True)][1])),
+        "noise_rs_alone": (added["tt"], hand_noise(sizes["Rs"]["ohms"], (), 27.0, 1e6, noise_at[("tt", True)][1])),
+        "standing": (dark["tt"], hand_standing(point_at[("tt", 0.0)]["id_b"], point_at[("tt", 0.0)]["gm_b"],
+                                               sizes["pair"]["pattern"], rf)),
+    }
+
+    figures = {
+        "capacity": worst(capacity_found, min),
+        "low_corner": worst(low_corners, max),
+        "tail_margin": worst(tail_margins, min),
+        "standing": worst({**samples, **{f"{name} nominal": value for name, value in dark.items()}}, min),
+        "added_noise": worst(added, max),
+        "settling": worst(settles, max),
+        "settle_limit": limit,
+    }
+    rows = verdicts(figures)
+
+    record = {"generator": "quickreceiver.sizing.photocurrent", **sizes}
+    (out / "sizes.json").write_text(json.dumps(record, indent=2) + "\n")
+    (out / "loop.spice").write_text(photocurrent.spice(sizes))
+    data = {"capacity": capacity_found, "low_corner": low_corners, "tail_margin": tail_margins, "ms_margin": ms_margins,
+            "dark_sink": dark, "mismatch_sink": samples, "added_noise": added,
+            "noise": {f"{name} {'loop' if loop else 'bare'}": list(value) for (name, loop), value in noise_at.items()},
+            "settling": settles, "settle_limit": limit, "hand": {key: list(value) for key, value in hand.items()},
+            "table": table, "pair_margin": list(pair_margin), "offset_least": list(offset_least), "filter_bandwidths": filter_bandwidths, "sink_tried": tried,
+            "verdicts": [list(row) for row in rows]}
+    (out / "figures.json").write_text(json.dumps(data, indent=2) + "\n")
+    (out / "report.txt").write_text(report(sizes, data, rows))
+    return rows
+
+
+def report(sizes, data, rows):
+    lines = ["Photocurrent loop, sized on the schematic box TIA (written by quickreceiver.sizing.photocurrent)", ""]
+    lines.append("Sizes")
+    lines.append(f"  Ms {sizes['Ms']['nf']} fingers of {FINGER} um by {sizes['Ms']['l']} um, Rs {sizes['Rs']['ohms']:.0f} ohm in {sizes['Rs']['w']} um")
+    lines.append(f"  filters {FILTER_FIRST_OHMS:.0f} + {sizes['Rfi2']['ohms']:.0f} ohm in 0.35 um, "
+                 f"{plate_farads(sizes['Cfi']) * 1e12:.2f} pF each")
+    lines.append(f"  pair {sizes['pair']['pattern']} of {sizes['pair']['finger_w']} by {sizes['pair']['l']} um, "
+                 f"nfet mirrors and pfet mirror 1:1 of {sizes['load_a']['finger_w']} by {sizes['load_a']['l']} um")
+    lines.append(f"  bias {sizes['bias']['pattern']} of {sizes['bias']['finger_w']} by {sizes['bias']['l']} um, Rb {sizes['Rb']['ohms'] / 1e3:.0f} kOhm in 0.35 um")
+    cint = sizes["Cint"]
+    lines.append(f"  Cint {plate_farads(cint) * 1e12:.2f} pF in {cint['units'][0]} x {cint['units'][1]} plates of {cint['w']} um")
+    lines += ["", "Budgets"]
+    lines += [f"  {'held' if held else 'FAILED'}  {text}" for _, held, text in rows]
+    lines += ["", "Hand figures at tt (simulated, hand)"]
+    for key, (measured, hand) in data["hand"].items():
+        lines.append(f"  {key:<11} {measured:.4g}  {hand:.4g}  ratio {measured / hand:.3f}")
+    lines += ["", "Bandwidth at ss_cold in the dark for each filter (ohm, MHz)"]
+    for ohms, edge in data["filter_bandwidths"].items():
+        lines.append(f"  {float(ohms):8.0f} {edge / 1e6:7.1f}")
+    lines += ["", "Per corner"]
+    for key in ("capacity", "low_corner", "tail_margin", "ms_margin", "dark_sink", "added_noise", "settling"):
+        lines.append(f"  {key}")
+        for name, value in data[key].items():
+            lines.append(f"    {name:<28} {value:.4g}")
+    lines.append("  mismatch_sink (tt, dark)")
+    lines.append("    " + " ".join(f"{value * 1e6:.2f}" for value in data["mismatch_sink"].values()) + " uA")
+    lines += ["", "Block with and without the loop (corner, uA, loop, dBOhm, MHz, dB)"]
+    for name, light, loop, tz, edge, peaking in data["table"]:
+        lines.append(f"  {name:<7} {light * 1e6:5.0f} {'loop' if loop else 'bare':<5} {tz:7.2f} {edge / 1e6:8.1f} {peaking:6.2f}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Size the photocurrent loop on the schematic box TIA")
+    parser.add_argument("--sizes", required=True)
+    parser.add_argument("--schematic", default="build/spice/box_tia.spice")
+    parser.add_argument("--config", default="signoff/box_tia.toml")
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    try:
+        rows = run(args.sizes, args.schematic, args.config, args.out)
+    except (SizingError, spice.SimulationError, ValueError) as error:
+        print(f"photocurrent sizing: {error}", file=sys.stderr)
+        return 1
+    print((Path(args.out) / "report.txt").read_text(), end="")
+    return 0 if all(held for _, held, _ in rows) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
