@@ -10,7 +10,7 @@ import math
 import re
 import sys
 import tomllib
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 from quickreceiver import capacitor, spice
