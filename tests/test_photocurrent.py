@@ -183,6 +183,15 @@ def test_missing_configuration_fails(tmp_path):
         loop.read_corners(tmp_path / "none.toml")
 
 
+def test_missing_included_limits_fail(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    path = tmp_path / "signoff" / "config.toml"
+    path.write_text('include = "signoff/none.limits.toml"\n')
+    with pytest.raises(loop.SizingError):
+        loop.read_corners(path)
+    assert loop.main(["--sizes", str(SIZES), "--config", str(path), "--out", str(tmp_path / "out")]) == 1
+
+
 def test_garbled_schematic_fails():
     with pytest.raises(loop.SizingError):
         loop.expose_x(".subckt other IN FB OUT VDD VSS\nR1 IN X 1k\n.ends other\n")
