@@ -1,7 +1,7 @@
 Design review of the box TIA
 ============================
 
-Findings DR1 to DR9 came from the review of the plan before design work, which worked concrete cases through it. Simulating the sizing then showed that the plan's main loop could not hold the real-pole rule of DR2 (DR10). The change made for DR10 was put through the same kind of review, which gave R1 to R3. A second reading of the plan and the specification gave the photocurrent case (P1). Signing off with the wiring's resistance extracted gave X1. Findings CS1 to CS4 come from the design review of the compensation stage's plan, which worked cases by simulation on the extracted main loop with feasibility sizes. L1 and L2 came up while the supply decoupling and the guard-ring check were built, and L3 and L4 while the row code was split out of ``transistor()`` and groups were drawn. MP1 to MP5 come from the review of the plan for interdigitated groups and common-centroid mirrors, which worked the rules of the row code, the kit's netgen setup and the kit's mismatch model. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
+Findings DR1 to DR9 came from the review of the plan before design work, which worked concrete cases through it. Simulating the sizing then showed that the plan's main loop could not hold the real-pole rule of DR2 (DR10). The change made for DR10 was put through the same kind of review, which gave R1 to R3. A second reading of the plan and the specification gave the photocurrent case (P1). Signing off with the wiring's resistance extracted gave X1. Findings CS1 to CS4 come from the design review of the compensation stage's plan, which worked cases by simulation on the extracted main loop with feasibility sizes. L1 and L2 came up while the supply decoupling and the guard-ring check were built, and L3 and L4 while the row code was split out of ``transistor()`` and groups were drawn. MP1 to MP5 come from the review of the plan for interdigitated groups and common-centroid mirrors, which worked the rules of the row code, the kit's netgen setup and the kit's mismatch model. RD1 to RD5 come from the review of the plan for the redesign and the photocurrent loop, which ran the loop on feasibility schematics. The loop is so far sized and simulated on the schematic only, so their coverage is partial. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,28 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
      - low
      - In a row of two drains, every drain strip of both devices carries the same mcon column and the same via1 column under a met2 strap, and the strips that carry via1 are widened to 0.26 um for via.4a.
      - ``test_both_drains_reach_met2_through_the_same_cuts`` on AABB, ABAB and ABBA, and the resistance study on the mirror cells of commit 738c0a9. The drain paths of A and B read 17.03 and 17.40 ohm on the 1:1 nfet mirror and 23.98 and 24.19 ohm on the 1:1 pfet mirror. On the 1:4 mirror single strips agree within 5 %, but B's path is 5.59 ohm against A's 17.94 ohm because B's bus carries sixteen fingers, and at the bench's currents B's drain drop is 25 % above A's (1.12 against 0.90 mV, under 0.01 % of ratio). The 10 % aim is missed there by design of the ratio, and no row holds it.
+   * - RD1
+     - The kit's model puts half of each segment's capacitance at each end, so a 100 kOhm filter in two 216 um segments puts about 16 fF on IN and 16 fF on X, and peaking at ss, -40 C dark reads 0.92 dB. The strings hold about 4900 um2 of 1.41 um poly, and the bias string measures 414 kOhm, not 200 kOhm.
+     - medium
+     - The filters are res_high_po 0.35 um wide with a short first segment of 1500 ohm. Their total is chosen from 10, 20 and 40 kOhm by the block's bandwidth at ss, -40 C dark, because on this box a filter acts as a resistor to AC ground on IN and X. 40 kOhm gave 914 MHz against 853 MHz for 10 kOhm. The bias resistor Rb is res_high_po 0.35 um wide, 400 kOhm in 10 segments.
+     - Now: the photocurrent sizing's runs of the schematic block with the loop (``make photocurrent`` at commit 349604b), which count the filters' load in every figure, and ``test_loop_netlist_holds_kit_devices_only``. The box TIA's sizing model does not count the filters yet. To come: the loop's layout, and the peaking rows at the passive corners in the whole run with the loop drawn.
+   * - RD2
+     - At ss, 125 C with high passives, 1.71 V and 100 uA, Ms keeps 46 mV of Vds above Vdsat and leaves saturation near 108 uA (ff, 125 C: near 113 uA). Above capacity the excess flows in Rf and X falls.
+     - medium
+     - Ms (6 fingers of 2.5 um) and Rs (2700 ohm) are sized for a capacity of 220 uA at every corner of the sign-off and at 1.71 V with high passives at 125 C. Capacity is measured on the closed loop, so the OTA's swing and Ms's body effect are in it. The OTA is a current-mirror OTA, so the sink's gate can reach about 1.6 V. The worst is 224 uA at ss, 125 C, 1.71 V, high passives, where Ms keeps 68 mV of Vds above Vdsat at 200 uA.
+     - Now: the capacity budget of the photocurrent sizing at 15 corners, ``test_each_budget_holds_inside_and_fails_past`` and the capacity tests in ``tests/test_photocurrent.py``. To come: the block's rows at 200 uA in the whole run, and the crossing study at 125 C and 1.71 V with high passives.
+   * - RD3
+     - 0.92 dB of peaking at ss, -40 C dark with typical passives against the 0.7 dB budget, and 1.28 dB with high passives against 1.2 dB (1.28 dB at ss, 125 C with high passives at 1.71 V).
+     - low
+     - The z/p search runs the high passive corners at ss, -40 C and 125 C and at 1.71 V.
+     - Not yet: the box TIA's sizing was left unchanged in this step. On the schematic with the loop the block peaks by 0.00 dB at tt, ss_cold and ff_hot, dark, with 100 uA and with 200 uA. To come: the z/p search's added corners, and the peaking rows at the passive corners in the whole run with the loop drawn.
+   * - RD4
+     - In 9 of 20 mismatch samples at tt the sink gate sits at 0.28 to 0.46 V in the dark, the sink carries under 60 nA and the loop is open.
+     - low
+     - The pair has 5 fingers of B (on X) to 4 of A (on IN), a designed offset that the sizing chose as the smallest of 5:4, 3:2 and 2:1 that keeps the sink at 1 uA or more in the dark. X sits 18.8 mV above IN at tt. The dark sink current is 3.30 to 13.66 uA over 20 fixed-seed samples at tt and 4.80 to 10.95 uA at the 15 corners without mismatch. The pattern was chosen on the same 20 samples.
+     - Now: the photocurrent sizing's mismatch run, which prints the dark sink current of every sample, and ``test_standing_current_against_designed_offset``. To come: the settling bench and a mismatch row in the whole run.
+   * - RD5
+     - With low passives at ss, -40 C and 1.71 V the tail has Vds of 89 mV against a Vdsat of 91 mV, because IN sits at 0.777 V and leaves under 100 mV below the nfet pair.
+     - low
+     - The pair is a pfet pair at L = 0.15 um, the longest L that keeps the tail's Vds - Vdsat at 50 mV or more at every corner. The worst is 175 mV, dark at ss, -40 C and 1.71 V with low passives.
+     - Now: the tail-margin budget of the photocurrent sizing at 15 corners, dark, at 100 uA and at 200 uA, and its tests. To come: the same margin on the extracted loop.
