@@ -373,20 +373,28 @@ def route(area, shapes, pins, nets, keep_apart=(), blocked=()):
     return wires
 
 
+def metal_by_net(shapes, wires, layer):
+    """The drawn shapes and wires of layer as one region a net, unnamed shapes under FOREIGN."""
+    regions = defaultdict(db.Region)
+    for shape in shapes:
+        if shape.layer == layer:
+            regions[shape.net or FOREIGN].insert(shape.box)
+    for wire_layer, wire_box, net in wires:
+        if wire_layer == layer:
+            regions[net].insert(wire_box)
+    return regions
+
+
 def notch_fillers(shapes, wires):
     """Metal that closes every gap under SPACE between two pieces of one net, such as a filler beside a bus corner."""
     found = []
     # Half a spacing less one nm closes gaps under SPACE and leaves those at it; mode 4 keeps square corners.
     half = (SPACE - 1) // 2
     for layer in LAYERS:
-        regions = defaultdict(db.Region)
-        for shape in shapes:
-            if shape.layer == layer and shape.net:
-                regions[shape.net].insert(shape.box)
-        for wire_layer, wire_box, net in wires:
-            if wire_layer == layer:
-                regions[net].insert(wire_box)
+        regions = metal_by_net(shapes, wires, layer)
         for net in sorted(regions):
+            if net == FOREIGN:
+                continue
             metal = regions[net].merged()
             gaps = metal.sized(half, half, 4).sized(-half, -half, 4) - metal
             for polygon in gaps.each():
@@ -398,13 +406,7 @@ def notch_fillers(shapes, wires):
 def check_spacing(shapes, wires):
     """Every pair of nets keeps SPACE on each routing layer once the wires are in."""
     for layer in LAYERS:
-        regions = defaultdict(db.Region)
-        for shape in shapes:
-            if shape.layer == layer:
-                regions[shape.net or FOREIGN].insert(shape.box)
-        for wire_layer, wire_box, net in wires:
-            if wire_layer == layer:
-                regions[net].insert(wire_box)
+        regions = metal_by_net(shapes, wires, layer)
         nets = sorted(regions)
         for index, net in enumerate(nets):
             # Metal exactly SPACE away only touches the grown region, so the AND stays empty.

@@ -16,7 +16,7 @@ from pathlib import Path
 from quickreceiver import capacitor, spice
 from quickreceiver.cells import photocurrent
 from quickreceiver.sizing.compensation import with_mismatch
-from quickreceiver.sizing.devices import parallel
+from quickreceiver.sizing.devices import parallel, read_columns
 
 BOLTZMANN = 1.380649e-23
 
@@ -163,7 +163,8 @@ def deck(setup, entry, loop_sizes, control, iavg=0.0, source=None, seed=None):
     else:
         lines.append("Rnone sink 0 1e12")
     lines += ["Xdut in fb out vdd vss x box_tia_x", "Vsink in sink 0", "Vfb fb in 0", "Vdd vdd 0 {vdd}", "Vss vss 0 0",
-              "Cd in 0 300f", "Cload out 0 100f", source or f"Iin 0 in dc {iavg} ac 1", ".control", "set wr_singlescale"]
+              "Cd in 0 300f", "Cload out 0 100f", source or f"Iin 0 in dc {iavg} ac 1", ".control", "set wr_singlescale",
+              "set wr_vecnames"]
     lines += control + [".endc", ".end", ""]
     text = "\n".join(lines)
     return with_mismatch(text, seed) if seed is not None else text
@@ -195,24 +196,11 @@ def operating_point(setup, entry, sizes, iavg, tag, seed=None):
     }
 
 
-def columns(path):
-    rows = []
-    for line in Path(path).read_text().splitlines():
-        if line.strip():
-            try:
-                rows.append([float(word) for word in line.split()])
-            except ValueError:
-                raise SizingError(f"{path}: unparsed line {line!r}") from None
-    if not rows or len({len(row) for row in rows}) != 1:
-        raise SizingError(f"{path}: no table of numbers")
-    return [list(column) for column in zip(*rows)]
-
-
 def sweep(setup, entry, sizes, tag):
     folder = setup.folder / tag
     control = [f"dc Iin 0 {SWEEP_TOP} {SWEEP_STEP}", "wrdata sweep.txt i(vfb)"]
     spice.run(deck(setup, entry, sizes, control), folder)
-    currents, rf_currents = columns(folder / "sweep.txt")
+    currents, rf_currents = read_columns(folder / "sweep.txt", 1)
     return capacity(currents, rf_currents)
 
 
@@ -220,7 +208,7 @@ def response(setup, entry, sizes, iavg, tag, low=10.0):
     folder = setup.folder / tag
     control = [f"ac dec 40 {low:g} 30e9", "wrdata response.txt vdb(out)"]
     spice.run(deck(setup, entry, sizes, control, iavg), folder)
-    return columns(folder / "response.txt")
+    return read_columns(folder / "response.txt", 1)
 
 
 def noise(setup, entry, sizes, iavg, tag, edge=None):
@@ -240,7 +228,7 @@ def step(setup, entry, sizes, tag, up=2e-6, down=102e-6, end=202e-6):
     source = f"Iin 0 in pwl(0 0 {up} 0 {up + 100e-9} {STEP} {down} {STEP} {down + 100e-9} 0 {end} 0)"
     control = [f"tran 10n {end}", "wrdata step.txt v(x)"]
     spice.run(deck(setup, entry, sizes, control, source=source), folder)
-    times, x = columns(folder / "step.txt")
+    times, x = read_columns(folder / "step.txt", 1)
     return settling(times, x, up, down, SETTLE_BAND), settling(times, x, down, end, SETTLE_BAND)
 
 
