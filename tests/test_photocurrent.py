@@ -272,3 +272,10 @@ def test_standing_current_against_designed_offset(tt_runs):
     dark = tt_runs["dark"]
     hand = loop.hand_standing(dark["id_b"], dark["gm_b"], tt_runs["sizes"]["pair"]["pattern"], tt_runs["rf"])
     assert loop.within(dark["sink"], hand), (dark["sink"], hand)
+
+
+def test_added_noise_is_the_difference_of_squares_and_less_with_the_loop_fails():
+    assert loop.added_noise(0.5e-6, 0.3e-6, "tt") == pytest.approx(0.4e-6, abs=0, rel=1e-9)
+    assert loop.added_noise(0.3e-6, 0.3e-6, "tt") == 0.0
+    with pytest.raises(loop.SizingError, match="tt: input noise with the loop"):
+        loop.added_noise(0.29e-6, 0.3e-6, "tt")

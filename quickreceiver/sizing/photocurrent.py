@@ -316,6 +316,14 @@ def worst(figures, pick):
     return name, figures[name]
 
 
+def added_noise(with_loop, bare, corner):
+    """The noise that the loop adds at the input, from the totals with and without it."""
+    # Less noise with the loop than without it would mean the two runs do not compare, so it fails rather than read zero.
+    if with_loop < bare:
+        raise SizingError(f"{corner}: input noise with the loop, {with_loop:.4g} A, is under the bare block's {bare:.4g} A")
+    return math.sqrt(with_loop * with_loop - bare * bare)
+
+
 def hand_noise(rs, filter_ohms, temp_c, low, high):
     """Rs's 4kT/R at IN, and each filter's, because above its corner a filter's far end sits on its capacitor.
 
@@ -553,7 +561,7 @@ def run(sizes_path, schematic_path, config, out):
     for entry in noise_corners:
         with_loop, edge = noise_at[(entry.name, True)]
         bare, _ = noise_at[(entry.name, False)]
-        added[entry.name] = math.sqrt(max(with_loop * with_loop - bare * bare, 0.0))
+        added[entry.name] = added_noise(with_loop, bare, entry.name)
 
     # settling, with its limit set from the design before the step runs
     step_corners = [tt, spice.corner("ss_cold"), spice.corner("ff_hot")]

@@ -116,10 +116,6 @@ def operating_point(device, finger_w, l, current, folder, corner="tt"):
     return spice.value(output, "gm_id"), spice.value(output, "diode_v")
 
 
-def gm_over_id(device, finger_w, l, current, folder, corner="tt"):
-    return operating_point(device, finger_w, l, current, folder, corner)[0]
-
-
 @dataclass(frozen=True)
 class Estimate:
     gm_id: float
