@@ -69,8 +69,12 @@ resistance: build
 supply: build/sizes.json
 	set -o pipefail; $(PYTHON) -m quickreceiver.studies.supply --sizes build/sizes.json --out build/supply | tee build/supply.md
 
+# The photocurrent sizing reads the box TIA's schematic netlist, so that netlist is rebuilt when it is stale.
+build/spice/box_tia.spice: build/sizes.json quickreceiver/build.py $(SIZING_SOURCES)
+	$(PYTHON) -m quickreceiver.build --sizes build/sizes.json --out build --cells $(CELLS)
+
 # The photocurrent loop, sized on the schematic box TIA at the sign-off's corners; it is not part of the build yet.
-photocurrent: build/sizes.json
+photocurrent: build/sizes.json build/spice/box_tia.spice
 	set -o pipefail; $(PYTHON) -m quickreceiver.sizing.photocurrent --sizes build/sizes.json --out build/photocurrent | tee build/photocurrent.txt
 
 test: build

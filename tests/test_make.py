@@ -100,6 +100,45 @@ def test_resistance_study_failure_is_not_hidden_by_tee(copied, tmp_path, python,
     assert (copied / "build" / "resistance.md").is_file()
 
 
+def photocurrent_dry_run(folder):
+    done = subprocess.run(["make", "-n", "photocurrent"], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return done.stdout
+
+
+def test_photocurrent_rebuilds_a_netlist_older_than_the_sizes(copied):
+    netlist = copied / "build" / "spice" / "box_tia.spice"
+    netlist.parent.mkdir()
+    netlist.write_text("* stale\n")
+    past = time.time() - 1800
+    os.utime(netlist, (past, past))
+    assert "quickreceiver.build --sizes build/sizes.json" in photocurrent_dry_run(copied)
+
+
+def test_photocurrent_rebuilds_a_missing_netlist(copied):
+    assert "quickreceiver.build --sizes build/sizes.json" in photocurrent_dry_run(copied)
+
+
+def test_photocurrent_keeps_a_netlist_newer_than_its_sources(copied):
+    netlist = copied / "build" / "spice" / "box_tia.spice"
+    netlist.parent.mkdir()
+    netlist.write_text("* fresh\n")
+    commands = photocurrent_dry_run(copied)
+    assert "quickreceiver.build" not in commands
+    assert "quickreceiver.sizing.photocurrent" in commands
+
+
+@pytest.mark.parametrize("source", ["quickreceiver/cells/box_tia.py", "quickreceiver/build.py", "quickreceiver/router.py"])
+def test_photocurrent_rebuilds_the_netlist_after_its_code_changes(copied, source):
+    netlist = copied / "build" / "spice" / "box_tia.spice"
+    netlist.parent.mkdir()
+    netlist.write_text("* fresh\n")
+    done = subprocess.run(["make", "-n", "-o", "build/sizes.json", "-W", source, "photocurrent"], cwd=copied,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "quickreceiver.build --sizes build/sizes.json" in done.stdout
+
+
 def guard_command(folder):
     done = subprocess.run(["make", "-n", "check-guard"], cwd=folder, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr

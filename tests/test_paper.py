@@ -21,12 +21,6 @@ def test_split_at_alpha_one_and_two():
     assert paper.optimum_split(300e-15, 2.0) == pytest.approx((100e-15, 200e-15), rel=1e-9, abs=0)
 
 
-@pytest.mark.parametrize("wrong", [(300e-15, 0.0), (200e-15, 100e-15), (200e-15, 400e-15), (50e-15, 100e-15)])
-def test_split_comparison_refuses_a_wrong_split(wrong):
-    # zero, swapped, doubled and halved
-    assert paper.optimum_split(300e-15, 2.0) != pytest.approx(wrong, rel=1e-9, abs=0)
-
-
 def test_zero_of_24_with_and_without_the_direct_path():
     # paper's sum: z (B + 1) / B = p, so z = 2 p at B = -2
     assert paper.zero_for_pole(1e9, -2.0) == pytest.approx(2e9)

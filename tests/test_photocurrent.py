@@ -153,7 +153,7 @@ def test_cint_plates_stay_within_the_largest_plate():
     for farads in (1e-12, 3.6e-12, 9e-12):
         entry = loop.cint_for(farads)
         assert entry["w"] <= loop.CINT_SIDE_MAX
-        assert loop.plate_farads(entry) == pytest.approx(farads, rel=0.02)
+        assert loop.plate_farads(entry) == pytest.approx(farads, rel=0.02, abs=0)
 
 
 # inputs
