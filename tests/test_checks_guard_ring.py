@@ -185,6 +185,91 @@ def test_ring_of_mixed_implant(tmp_path, capsys):
     assert lines[0].endswith(": guard ring of the wrong kind (mixed tap ring around the nfet)")
 
 
+@pytest.mark.parametrize("overlap, verdict", [
+    (0, "p+ ring on VSS"),
+    (tech.GRID, "guard ring of the wrong kind (mixed tap ring around the nfet)"),
+    (TAP, "guard ring of the wrong kind (mixed tap ring around the nfet)"),
+])
+def test_p_ring_reaching_into_an_n_well(tmp_path, capsys, overlap, verdict):
+    # An n-well beside the ring, its edge moved in over the right bar by overlap.
+    part = nfet()
+    inside = around(part)
+    ring = guard_ring("p", inside, "VSS")
+    edge = inside.right + TAP - overlap
+    ring.add("nwell", box(edge, inside.bottom - TAP, edge + 2 * tech.NWELL_1, inside.top + TAP))
+    gds = write(tmp_path, [part, ring], "VSS")
+    code, lines = run(capsys, gds)
+    assert code == (0 if overlap == 0 else 1), lines
+    assert lines[0].endswith(f": {verdict}")
+
+
+def test_p_ring_over_an_n_well_frame(tmp_path, capsys):
+    part = nfet()
+    inside = around(part)
+    ring = guard_ring("p", inside, "VSS")
+    for bar in sides(inside, TAP).values():
+        ring.add("nwell", bar)
+    gds = write(tmp_path, [part, ring], "VSS")
+    code, lines = run(capsys, gds)
+    assert code == 1
+    assert lines[0].endswith(": guard ring of the wrong kind (mixed tap ring around the nfet)")
+
+
+@pytest.mark.parametrize("short, verdict", [
+    (0, "n+ ring on VDD"),
+    (tech.GRID, "guard ring of the wrong kind (mixed tap ring around the pfet)"),
+])
+def test_n_ring_leaving_its_well(tmp_path, capsys, short, verdict):
+    # The ring's well stops short of the outer edge of its right bar, while it still holds the pfet's well.
+    part = pfet()
+    inside = around(part)
+    ring = guard_ring("n", inside, "VDD")
+    well = [shape.box for shape in ring.shapes if shape.layer == "nwell"][0]
+    ring.shapes = [shape for shape in ring.shapes if shape.layer != "nwell"]
+    ring.add("nwell", box(well.left, well.bottom, inside.right + TAP - short, well.top))
+    gds = write(tmp_path, [part, ring], "VDD")
+    code, lines = run(capsys, gds)
+    assert code == (0 if short == 0 else 1), lines
+    assert lines[0].endswith(f": {verdict}")
+
+
+def test_n_ring_without_a_well(tmp_path, capsys):
+    part = pfet()
+    ring = guard_ring("n", around(part), "VDD")
+    ring.shapes = [shape for shape in ring.shapes if shape.layer != "nwell"]
+    gds = write(tmp_path, [part, ring], "VDD")
+    code, lines = run(capsys, gds)
+    assert code == 1
+    assert lines[0].endswith(": guard ring of the wrong kind (mixed tap ring around the pfet)")
+
+
+@pytest.mark.parametrize("device, implant, kind, supply", [(pfet, "nsdm", "n", "VDD"), (nfet, "psdm", "p", "VSS")])
+def test_diffusion_under_both_implants_takes_the_kind_of_its_well(tmp_path, capsys, device, implant, kind, supply):
+    part = device()
+    part.add(implant, part.bbox(["diff"]))
+    gds = write(tmp_path, [part, guard_ring(kind, around(part), supply)], supply)
+    code, lines = run(capsys, gds)
+    assert code == 0, lines
+    assert lines[0].startswith(f"dut M1 {device.__name__} at (")
+    assert lines[0].endswith(f": {kind}+ ring on {supply}")
+
+
+@pytest.mark.parametrize("short, verdict", [
+    (0, "guard ring of the wrong kind (p+ ring around the pfet)"),
+    (tech.GRID, "nfet diffusion in an n-well"),
+])
+def test_diffusion_under_both_implants_at_the_edge_of_a_well(tmp_path, capsys, short, verdict):
+    # Only a diffusion wholly in the n-well is a pfet, so a well one grid short leaves an nfet in a well.
+    part = nfet()
+    diffusion = part.bbox(["diff"])
+    part.add("psdm", diffusion)
+    part.add("nwell", box(diffusion.left, diffusion.bottom, diffusion.right - short, diffusion.top))
+    gds = write(tmp_path, [part, guard_ring("p", around(part), "VSS")], "VSS")
+    code, lines = run(capsys, gds)
+    assert code == 1
+    assert lines[0].endswith(f": {verdict}")
+
+
 def test_diffusion_without_implant(tmp_path, capsys):
     part = nfet()
     part.shapes = [shape for shape in part.shapes if shape.layer != "nsdm"]

@@ -70,6 +70,20 @@ def test_unequal_rows_fail_in_both_orders(rows, name, drawn, declared):
     assert sum("position" in line for line in lines) == 4
 
 
+@pytest.mark.parametrize("name, drawn, declared", [
+    ("aabb_as_aabbb", "AABB", "AABBB"),
+    ("aab_as_aabb", "AAB", "AABB"),
+    ("aabb_as_aab", "AABB", "AAB"),
+])
+def test_a_row_of_another_finger_count_fails(rows, name, drawn, declared):
+    code, lines = case(rows, name)
+    assert code == 1, lines
+    assert f"{name} row 1 at y = 0.000 um: {drawn} (declared {declared})" in lines
+    assert f"{name} row 1: {len(drawn)} fingers drawn, {len(declared)} declared" in lines
+    assert not any("position" in line for line in lines)
+    assert lines[-1] == f"pattern check failed: 1 faults in {rows / name}.gds"
+
+
 def test_rows_are_read_from_the_bottom_up(rows):
     code, lines = case(rows, "two_rows")
     assert code == 0, lines

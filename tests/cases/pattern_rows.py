@@ -121,6 +121,10 @@ def write_all(folder):
         "bbaa": ([["S B DB B S A DA A S"]], DEVICES, ["BBAA"]),
         "aabb_as_bbaa": ([["S A DA A S B DB B S"]], DEVICES, ["BBAA"]),
         "bbaa_as_aabb": ([["S B DB B S A DA A S"]], DEVICES, ["AABB"]),
+        # rows one finger short of the declaration, and one finger over it
+        "aabb_as_aabbb": ([["S A DA A S B DB B S"]], DEVICES, ["AABBB"]),
+        "aab_as_aabb": ([["S A DA A S B DB"]], DEVICES, ["AABB"]),
+        "aabb_as_aab": ([["S A DA A S B DB B S"]], DEVICES, ["AAB"]),
         "two_rows": ([["S A DA A S B DB B S"]], DEVICES, ["AABB", "BBAA"]),
         "two_rows_reversed": ([["S A DA A S B DB B S"]], DEVICES, ["BBAA", "AABB"]),
     }
