@@ -6,7 +6,8 @@ keeps the metal spacing to every shape it does not join. Each net grows a tree f
 first pin group to the nearest group left by Dijkstra's search, with via1 between layers,
 and raises RoutingError naming the net when a group cannot be reached. A group whose pins
 are joined only through li1 or poly (through = False) is reached at one pin, and the tree
-grows on from that pin alone.
+grows on from that pin alone. A wire that overlaps a shape of its own net too little to
+join it is open only where another shape of that net, which the wire joins, holds the overlap.
 """
 
 import heapq
@@ -86,6 +87,9 @@ class Grid:
         self.edge_touch = {layer: defaultdict(set) for layer in LAYERS}
         self.edge_clash = {layer: set() for layer in LAYERS}
         self.edge_fill = {layer: defaultdict(list) for layer in LAYERS}
+        self.graze = {layer: defaultdict(list) for layer in LAYERS}
+        self.edge_graze = {layer: defaultdict(list) for layer in LAYERS}
+        self.drawn = {layer: defaultdict(list) for layer in LAYERS}
         self.no_via = set()
 
     def x(self, column):
@@ -116,26 +120,41 @@ class Grid:
                 yield column, row
 
     def add(self, layer, shape_box, net):
+        self.drawn[layer][net].append(shape_box)
         for node in self.span(shape_box):
             square = self.square(node)
             found = relation(square, shape_box)
             filler = gap_filler(square, shape_box) if found == "clash" else None
+            overlap = square & shape_box
             if found == "touch":
                 self.touch[layer][node].add(net)
             elif filler is not None:
                 self.fill[layer][node].append((net, filler))
+            elif found == "clash" and not overlap.empty():
+                self.graze[layer][node].append((net, overlap))
             elif found == "clash":
                 self.clash[layer].add(node)
             for direction in (0, 1):
                 segment = self.segment(node, direction)
                 found = relation(segment, shape_box)
                 filler = gap_filler(segment, shape_box) if found == "clash" else None
+                overlap = segment & shape_box
                 if found == "touch":
                     self.edge_touch[layer][(node, direction)].add(net)
                 elif filler is not None:
                     self.edge_fill[layer][(node, direction)].append((net, filler))
+                elif found == "clash" and not overlap.empty():
+                    self.edge_graze[layer][(node, direction)].append((net, overlap))
                 elif found == "clash":
                     self.edge_clash[layer].add((node, direction))
+
+    def held(self, layer, wire, grazes):
+        # An overlap under the minimum width both ways can leave a neck, so it must lie inside another
+        # shape of that net which the wire joins in full, as a strip's end lies inside its bus.
+        for net, overlap in grazes:
+            if not any(overlap.inside(other) and relation(wire, other) == "touch" for other in self.drawn[layer][net]):
+                return False
+        return True
 
     def add_via(self, cut):
         half = tech.VIA_1A // 2
@@ -149,6 +168,9 @@ class Grid:
     def open(self, layer, node, net):
         if node in self.clash[layer] or not self.touch[layer].get(node, set()) <= {net}:
             return False
+        grazes = self.graze[layer].get(node)
+        if grazes and not self.held(layer, self.square(node), grazes):
+            return False
         return all(owner == net for owner, _ in self.fill[layer].get(node, ()))
 
     def reaches(self, layer, node, shape_box):
@@ -159,6 +181,9 @@ class Grid:
     def open_edge(self, layer, node, direction, net):
         key = (node, direction)
         if key in self.edge_clash[layer] or not self.edge_touch[layer].get(key, set()) <= {net}:
+            return False
+        grazes = self.edge_graze[layer].get(key)
+        if grazes and not self.held(layer, self.segment(node, direction), grazes):
             return False
         return all(owner == net for owner, _ in self.edge_fill[layer].get(key, ()))
 

@@ -4,7 +4,9 @@ import pytest
 
 from quickreceiver import tech
 from quickreceiver.cell import Pin, Shape, box
-from quickreceiver.router import SPACE, RoutingError, check_spacing, drawn_groups, notch_fillers, route
+from quickreceiver.cells.primitives import ringed
+from quickreceiver.mosfet import transistor
+from quickreceiver.router import PITCH, SPACE, Grid, RoutingError, check_spacing, drawn_groups, notch_fillers, route
 
 AREA = box(-2000, -2000, 12000, 8000)
 
@@ -262,3 +264,47 @@ def test_a_notch_between_a_wire_and_a_bus_corner_is_filled():
     wires = [("met1", box(260, 2200, 320, 2530), "D"), ("met1", box(320, 2200, 650, 2600), "D")]
     found = notch_fillers(shapes, wires)
     assert found == [("met1", box(260, 2530, 320, 2600), "D")]
+
+
+def grazing(strip):
+    """A grid with net A's bus under the node at (960, 960) and the segment to its left, and a strip of A."""
+    grid = Grid(AREA)
+    grid.add("met1", box(0, 400, 1300, 900), "A")
+    grid.add("met1", strip, "A")
+    node = (960 // PITCH - grid.left, 960 // PITCH - grid.bottom)
+    left = (node[0] - 1, node[1])
+    return grid, node, left
+
+
+def test_a_strip_end_inside_the_bus_leaves_the_track_open():
+    # the strip's corner overlaps the square by 115 by 105 nm, all of it inside the bus
+    grid, node, left = grazing(box(1010, 0, 1240, 900))
+    assert grid.open("met1", node, "A")
+    assert grid.open_edge("met1", left, 0, "A")
+    assert not grid.open("met1", node, "B")
+    assert not grid.open_edge("met1", left, 0, "B")
+
+
+def test_a_corner_overlap_outside_the_bus_closes_the_track():
+    # 5 by 5 nm of the strip's corner in the square would leave a neck under the minimum width
+    grid, node, left = grazing(box(1120, 1120, 1400, 1500))
+    assert not grid.open("met1", node, "A")
+    assert not grid.open_edge("met1", left, 0, "A")
+
+
+def metal_pieces(cell, net):
+    shapes = [shape for shape in cell.shapes() if shape.layer in ("met1", "met2", "via")]
+    return joined(shapes, [], net)
+
+
+# Every node over the drain bus was closed, by the gate pads, by a source strip's corner or by the end
+# of a drain strip, and that end lies inside the bus, so it must not close the node.
+@pytest.mark.parametrize("w, l, nf, gate", [(33.9, 0.24, 1, "both"), (33.9, 0.24, 1, "top"), (33.25, 0.24, 2, "both")])
+def test_drain_bus_between_the_gate_pads_routes(w, l, nf, gate):
+    nets = {"g": "G", "d": "D", "s": "S", "b": "VDD"}
+    part = transistor("pfet_01v8", w, l, nf, nets, gate=gate, dummies=False, straps=False, name="M1")
+    cell = ringed("prim_pfet_tall", part, "n", "VDD", ["G", "D", "S", "VDD"])
+    # A top bar's two pads are joined on li1, so the router reaches only one of them.
+    assert len(metal_pieces(cell, "G")) == (1 if gate == "both" else 2)
+    for net in ("D", "S"):
+        assert len(metal_pieces(cell, net)) == 1, net
