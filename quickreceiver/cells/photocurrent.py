@@ -13,7 +13,8 @@ from quickreceiver.resistor import resistor_string
 
 NAME = "photocurrent_loop"
 PORTS = ("IN", "X", "VDD", "VSS")
-DEVICES = ("Ms", "Rs", "Rfi1", "Rfi2", "Rfx1", "Rfx2", "Cfi", "Cfx", "pair", "load_a", "load_b", "load_p", "bias", "Rb", "Cint")
+DEVICES = ("Ms", "Rs", "Rped", "Rfi1", "Rfi2", "Rfx1", "Rfx2", "Cfi", "Cfx", "pair", "load_a", "load_b", "load_p", "bias", "Rb",
+           "Cint")
 
 
 def check_sizes(sizes):
@@ -47,6 +48,9 @@ def parts(sizes):
     # sink
     found = [transistor(ms["device"], ms["w"], ms["l"], ms["nf"], {"g": "VG", "d": "IN", "s": "SS", "b": "VSS"}, name="Ms"),
              string(sizes["Rs"], ("SS", "VSS"), "Rs")]
+
+    # pedestal: the sink's standing current, fed into IN so that it keeps out of Rf
+    found.append(string(sizes["Rped"], ("VDD", "IN"), "Rped"))
 
     # filters, each with its short segment next to IN or X
     found += [string(sizes["Rfi1"], ("IN", "FI1"), "Rfi1"), string(sizes["Rfi2"], ("FI1", "FI"), "Rfi2"),

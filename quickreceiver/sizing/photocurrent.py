@@ -1,22 +1,26 @@
 """Sizing of the photocurrent loop on the schematic box TIA, with its figures at the sign-off's corners.
 
 Every figure comes from ngspice runs of the box TIA's schematic netlist with the loop's netlist attached to
-its IN and X. The box TIA itself is read, never changed.
+its IN and X, except the hand figures' second simulations, which run one part of the loop alone. The box TIA
+itself is read, never changed.
 """
 
 import argparse
 import json
 import math
 import re
+import statistics
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from quickreceiver import capacitor, spice
+from quickreceiver import capacitor, netlist, spice
 from quickreceiver.cells import photocurrent
+from quickreceiver.mirror import choose_patterns as mirror_patterns
 from quickreceiver.sizing.compensation import with_mismatch
 from quickreceiver.sizing.devices import parallel, read_columns
+from quickreceiver.studies import mismatch
 
 BOLTZMANN = 1.380649e-23
 
@@ -31,6 +35,10 @@ LOW_CORNER_TARGET = 70e3
 AC_LIGHTS = (100e-6, 200e-6)
 TAIL_MARGIN = 0.05
 STANDING_LEAST = 1e-6
+# The dark sink current must stay this many standard deviations of its mismatch spread above zero at every corner.
+# A standard deviation from 20 samples is itself uncertain by about 16 %, so the pedestal is chosen for 5.
+STANDING_SIGMAS = 4.0
+CHOSEN_SIGMAS = 5.0
 ADDED_NOISE = 0.15e-6
 FILTER_FIRST_OHMS = 1500.0
 # Each filter is a resistor to AC ground for the signal on IN and X, and on this box 10 kOhm takes about a
@@ -43,8 +51,20 @@ FILTER_CORNER = spice.Corner("ss_cold", "ss", -40)
 SETTLE_BAND = 5e-3
 SETTLE_FACTOR = 2.0
 STEP = 100e-6
-MISMATCH_SEEDS = tuple(range(1, 21))
+# Right after an edge the slow loop has not moved, so the step flows in Rf and X moves by A / (1 + A) of
+# STEP Rf. A step that moves X by less than half of STEP Rf did not reach X.
+EXCURSION_SHARE = 0.5
+# The pedestal is chosen on one set of mismatch seeds and the standing current is reported on the other.
+CHOOSING_SEEDS = tuple(range(1, 21))
+REPORTING_SEEDS = tuple(range(21, 41))
+LOW_SUPPLY = 1.71
 HAND_TOLERANCE = 0.3
+# The hand figure of the standing current leaves out the OTA's own systematic offset over Rf, a few millivolts.
+STANDING_TOLERANCE = 0.2
+# A device's room to the edge of saturation, read from a sweep of its drain alone, ends where its current
+# has fallen this share below its value at the operating point.
+KNEE_SHARE = 0.05
+SWEEP_POINT = 2e-3
 
 # The corners that the sign-off does not hold but the loop must: 1.71 V with high passives at 125 C (RD2)
 # and with low passives at -40 C, where IN is lowest (RD5).
@@ -56,8 +76,15 @@ EXTRA_CORNERS = (
 )
 
 PAIR_LENGTHS = (0.5, 0.35, 0.25, 0.15)
-# fingers of A (IN) and B (X) in common-centroid rows, by rising designed offset n UT ln(B/A)
-PAIR_PATTERNS = ("BABABABAB", "BABABBABAB", "BABBABBABBAB")
+# the OTA's mirrors by their names in the netlist
+LOADS = {"load_a": "mla", "load_b": "mlb", "load_p": "mlp"}
+# A (IN) and B (X) with one centroid and no designed offset, so that no standing current flows in Rf
+PAIR_PATTERN = "ABBAABBA"
+# A resistor from VDD into IN carries the sink's standing current, by falling resistance (ohm, segments).
+# A designed offset of the pair would carry it through Rf instead, and at ss, -40 C every microampere in Rf
+# costs the block about 21 MHz. Every choice has 4 segments, so that each device of the loop draws the same
+# mismatch from one seed whichever is tried.
+PEDESTAL_CHOICES = ((100e3, 4), (80e3, 4), (60e3, 4), (50e3, 4), (40e3, 4), (30e3, 4))
 RS_CHOICES = (3000.0, 2700.0, 2400.0, 2200.0, 2000.0, 1800.0, 1600.0)
 MS_FINGERS = (2, 4, 6, 8, 12)
 FINGER = 2.5
@@ -80,14 +107,22 @@ def start_sizes():
         "Rfx2": {"device": "res_high_po", "ohms": filter_rest, "w": 0.35, "segments": 3},
         "Cfi": {"device": "cap_mim_m3_1", "w": 20.0, "l": 20.0},
         "Cfx": {"device": "cap_mim_m3_1", "w": 20.0, "l": 20.0},
-        "pair": {"device": "pfet_01v8", "finger_w": 4.0, "l": 0.5, "pattern": "BABBABBABBAB"},
-        "load_a": {"device": "nfet_01v8", "finger_w": 1.0, "l": 2.0, "ratio": 1},
-        "load_b": {"device": "nfet_01v8", "finger_w": 1.0, "l": 2.0, "ratio": 1},
-        "load_p": {"device": "pfet_01v8", "finger_w": 1.0, "l": 2.0, "ratio": 1},
+        # Loads of 2 by 4 um and pair fingers of 8 um hold the OTA's random offset near 5 mV. With loads of
+        # 1 by 2 um and fingers of 4 um the kit's mismatch gives about 9.5 mV, most of it from the loads, whose
+        # threshold steps reach the input scaled by the short pair's large I / gm.
+        "pair": {"device": "pfet_01v8", "finger_w": 8.0, "l": 0.5, "pattern": PAIR_PATTERN},
+        "load_a": {"device": "nfet_01v8", "finger_w": 2.0, "l": 4.0, "ratio": 1},
+        "load_b": {"device": "nfet_01v8", "finger_w": 2.0, "l": 4.0, "ratio": 1},
+        "load_p": {"device": "pfet_01v8", "finger_w": 2.0, "l": 4.0, "ratio": 1},
         "bias": {"device": "pfet_01v8", "finger_w": 1.0, "l": 2.0, "pattern": "AAAAAAAABAAAAAAAA"},
         "Rb": {"device": "res_high_po", "ohms": 400e3, "w": 0.35, "segments": 10},
         "Cint": {"device": "cap_mim_m3_1", "w": 30.0, "l": 30.0, "units": [2, 1]},
+        "Rped": pedestal(*PEDESTAL_CHOICES[0]),
     }
+
+
+def pedestal(ohms, segments):
+    return {"device": "res_high_po", "ohms": ohms, "w": 0.35, "segments": segments}
 
 
 # inputs
@@ -175,24 +210,31 @@ def finger_count(pattern, letter):
 
 
 def operating_point(setup, entry, sizes, iavg, tag, seed=None):
+    """The loop's operating point. Per-device figures are one finger's times the finger count, which holds only
+    without mismatch; the sink's current is summed over its fingers, because mismatch runs read it."""
     ms = "@m.xloop.xms_0.msky130_fd_pr__nfet_01v8"
+    sink_fingers = [f"@m.xloop.xms_{index}.msky130_fd_pr__nfet_01v8[id]" for index in range(sizes["Ms"]["nf"])]
     tail = "@m.xloop.xmtb_0.msky130_fd_pr__pfet_01v8"
     pair_a = "@m.xloop.xmpa_0.msky130_fd_pr__pfet_01v8"
     pair_b = "@m.xloop.xmpb_0.msky130_fd_pr__pfet_01v8"
-    control = ["op", "print v(in) v(x) v(xloop.vg) v(xloop.tail) i(vsink) i(vfb)",
+    loads = {key: f"@m.xloop.x{name}a_0.msky130_fd_pr__{sizes[key]['device']}" for key, name in LOADS.items()}
+    control = ["op", "print v(in) v(x) v(xloop.vg) v(xloop.tail) v(xloop.ss) i(vfb)",
                f"print {tail}[vds] {tail}[vdsat] {tail}[id]",
                f"print {pair_a}[gm] {pair_a}[id] {pair_b}[gm] {pair_b}[id]",
-               f"print {ms}[gm] {ms}[gmbs] {ms}[vds] {ms}[vdsat]"]
+               f"print {ms}[gm] {ms}[gmbs] {ms}[vds] {ms}[vdsat]", "print " + " ".join(sink_fingers),
+               "print " + " ".join(f"{device}[gm] {device}[id]" for device in loads.values())]
     output = spice.run(deck(setup, entry, sizes, control, iavg, seed=seed), setup.folder / tag)
     get = lambda name: spice.value(output, name)
     pattern = sizes["pair"]["pattern"]
     return {
-        "in": get("v(in)"), "x": get("v(x)"), "vg": get("v(xloop.vg)"), "sink": get("i(vsink)"), "rf_current": get("i(vfb)"),
+        "in": get("v(in)"), "x": get("v(x)"), "vg": get("v(xloop.vg)"), "tail_node": get("v(xloop.tail)"), "ss": get("v(xloop.ss)"),
+        "sink": sum(get(name) for name in sink_fingers), "rf_current": get("i(vfb)"),
         "tail_margin": abs(get(f"{tail}[vds]")) - abs(get(f"{tail}[vdsat]")), "tail": abs(get(f"{tail}[id]")),
         "gm_a": get(f"{pair_a}[gm]") * finger_count(pattern, "A"), "gm_b": get(f"{pair_b}[gm]") * finger_count(pattern, "B"),
         "id_a": abs(get(f"{pair_a}[id]")) * finger_count(pattern, "A"), "id_b": abs(get(f"{pair_b}[id]")) * finger_count(pattern, "B"),
         "gm_s": get(f"{ms}[gm]") * sizes["Ms"]["nf"], "gmb_s": get(f"{ms}[gmbs]") * sizes["Ms"]["nf"],
         "ms_margin": get(f"{ms}[vds]") - get(f"{ms}[vdsat]"),
+        "load_gm_per_id": {key: get(f"{device}[gm]") / abs(get(f"{device}[id]")) for key, device in loads.items()},
     }
 
 
@@ -229,10 +271,88 @@ def step(setup, entry, sizes, tag, up=2e-6, down=102e-6, end=202e-6):
     control = [f"tran 10n {end}", "wrdata step.txt v(x)"]
     spice.run(deck(setup, entry, sizes, control, source=source), folder)
     times, x = read_columns(folder / "step.txt", 1)
-    return settling(times, x, up, down, SETTLE_BAND), settling(times, x, down, end, SETTLE_BAND)
+    least = EXCURSION_SHARE * STEP * setup.rf
+    return settling(times, x, up, down, SETTLE_BAND, least), settling(times, x, down, end, SETTLE_BAND, least)
+
+
+def alone(sizes, names, ports):
+    """A subcircuit of the loop's own parts named names, such as the sink Ms and Rs, with the loop's nets ports."""
+    devices = [device for part in photocurrent.parts(sizes) if part.name in names for device in part.devices]
+    if not devices:
+        raise SizingError(f"the loop has no part named {', '.join(names)}")
+    return netlist.subcircuit("alone", ports, devices)
+
+
+def alone_sweep(setup, entry, text, sources, swept, start, stop, tag):
+    """A DC sweep of one bench source of a part alone, from start to stop: (voltages, currents in that source)."""
+    folder = setup.folder / tag
+    step_size = SWEEP_POINT if stop > start else -SWEEP_POINT
+    lines = [f"* {tag}", spice.header(entry).rstrip(), text.rstrip(), "Xalone " + " ".join(name for name, _ in sources) + " alone"]
+    lines += [f"V{name} {name} 0 {value:.6g}" for name, value in sources]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"dc V{swept} {start:.6g} {stop:.6g} {step_size:g}",
+              f"wrdata sweep.txt i(V{swept})", ".endc", ".end", ""]
+    spice.run("\n".join(lines), folder)
+    return read_columns(folder / "sweep.txt", 1)
+
+
+def sink_current(setup, entry, sizes, gate, drain, tag):
+    """The current of Ms and Rs alone with the gate and drain held."""
+    text = alone(sizes, ("Ms", "Rs"), ("VG", "IN", "VSS"))
+    _, currents = alone_sweep(setup, entry, text, (("VG", gate), ("IN", drain), ("VSS", 0.0)), "IN", drain, drain - SWEEP_POINT, tag)
+    return abs(currents[0])
+
+
+def hand_capacity(setup, entry, sizes, dark):
+    """The capacity from Ms and Rs alone, with the gate at the OTA's highest output and the drain at IN's dark level.
+
+    At the capacity the sink carries its dark current plus the photocurrent, less the slip that flows in Rf.
+    """
+    top = operating_point(setup, entry, sizes, SWEEP_TOP, f"hand/top_{entry.name}")
+    most = sink_current(setup, entry, sizes, top["vg"], dark["in"], f"hand/sink_{entry.name}")
+    return most - dark["sink"] + SLIP
+
+
+def sink_room(setup, entry, sizes, gate, drain, source, tag):
+    """Ms's room below its drain voltage before its current falls KNEE_SHARE, from Ms alone with its source held.
+
+    Rs is left out, because its feedback holds the current up well past the edge of saturation.
+    """
+    text = alone(sizes, ("Ms",), ("VG", "IN", "SS", "VSS"))
+    sources = (("VG", gate), ("IN", drain), ("SS", source), ("VSS", 0.0))
+    voltages, currents = alone_sweep(setup, entry, text, sources, "IN", drain, source, tag)
+    return knee_room(voltages, currents)
+
+
+def tail_room(setup, entry, sizes, tail, tag):
+    """The tail's room above its drain voltage before its current falls KNEE_SHARE, from the bias mirror and Rb alone."""
+    text = alone(sizes, ("Mt", "Rb"), ("TAIL", "VDD", "VSS"))
+    voltages, currents = alone_sweep(setup, entry, text, (("TAIL", tail), ("VDD", entry.vdd), ("VSS", 0.0)), "TAIL", tail,
+                                     entry.vdd, tag)
+    return knee_room(voltages, currents)
 
 
 # measurements
+
+def knee_room(voltages, currents, share=KNEE_SHARE):
+    """How far a sweep that starts at the operating point goes before the current falls share below its saturated trend.
+
+    The trend is the line through the first two points, so that the output conductance of a short device
+    (drain-induced barrier lowering) is not read as the edge of saturation.
+    """
+    if len(voltages) != len(currents) or len(voltages) < 3:
+        raise SizingError("the sweep holds no voltages against currents")
+    first = abs(currents[0])
+    if not first > 0:
+        raise SizingError("the device carries no current at its operating point")
+    slope = (abs(currents[1]) - first) / (voltages[1] - voltages[0])
+    shortfall = [abs(current) - (1 - share) * (first + slope * (voltage - voltages[0])) for voltage, current in zip(voltages, currents)]
+    for index in range(1, len(voltages)):
+        before, after = shortfall[index - 1], shortfall[index]
+        if after <= 0:
+            part = before / (before - after) if before != after else 0.0
+            return abs(voltages[index - 1] + part * (voltages[index] - voltages[index - 1]) - voltages[0])
+    raise SizingError(f"the current never fell {share:.0%} below its saturated trend")
+
 
 def capacity(currents, rf_currents, slip=SLIP):
     """The highest photocurrent of the sweep up to which the current in Rf stays within slip of its dark value."""
@@ -291,11 +411,18 @@ def band(frequencies, tz_db, at=1e6):
     return reference, edge, top - reference
 
 
-def settling(times, values, start, stop, tolerance):
-    """Time after start until values stay within tolerance of their value at stop."""
+def settling(times, values, start, stop, tolerance, least_excursion):
+    """Time after start until values stay within tolerance of their value at stop.
+
+    A step that never reaches the node would read as settled at once, so the values must first move by
+    least_excursion from where they start.
+    """
     inside = [(time, value) for time, value in zip(times, values) if start <= time <= stop]
     if len(inside) < 2:
         raise SizingError(f"the transient holds no points between {start:g} and {stop:g} s")
+    excursion = max(abs(value - inside[0][1]) for _, value in inside)
+    if excursion < least_excursion:
+        raise SizingError(f"the step at {start:g} s moved X by {excursion * 1e3:.1f} mV, under the {least_excursion * 1e3:.1f} mV expected")
     final = inside[-1][1]
     last_out = None
     for time, value in inside:
@@ -324,31 +451,69 @@ def added_noise(with_loop, bare, corner):
     return math.sqrt(with_loop * with_loop - bare * bare)
 
 
-def hand_noise(rs, filter_ohms, temp_c, low, high):
-    """Rs's 4kT/R at IN, and each filter's, because above its corner a filter's far end sits on its capacitor.
+def hand_noise(rs, shunts, temp_c, low, high):
+    """Rs's 4kT/R at IN, and that of every other resistor from IN to AC ground.
 
-    The X side's filter is taken as if it were at IN. Ms's own channel noise is left out, because the
-    degeneration holds it under Rs's.
+    Above its corner a filter's far end sits on its capacitor, so each filter counts, and the X side's
+    is taken as if it were at IN. Ms's own channel noise is left out, because the degeneration holds it
+    under Rs's.
     """
     kt4 = 4 * BOLTZMANN * (temp_c + 273.15)
-    return math.sqrt(kt4 * (1 / rs + sum(1 / ohms for ohms in filter_ohms)) * (high - low))
+    return math.sqrt(kt4 * (1 / rs + sum(1 / ohms for ohms in shunts)) * (high - low))
 
 
 def hand_corner(gm_a, gm_b, rf, gm_s, gmb_s, rs, cint):
     """The loop's corner from the OTA's gm, Rf, the sink's degenerated transconductance and the integrating capacitor."""
-    ota = 2 * gm_a * gm_b / (gm_a + gm_b)
+    ota = ota_gm(gm_a, gm_b)
     sink = gm_s / (1 + (gm_s + gmb_s) * rs)
     return ota * rf * sink / (2 * math.pi * cint)
 
 
-def hand_standing(id_b, gm_b, pattern, rf):
-    """Sink current in the dark from the pair's designed offset n UT ln(B/A) over Rf, with n UT = I/gm of B."""
-    ratio = pattern.count("B") / pattern.count("A")
-    return id_b / gm_b * math.log(ratio) / rf
+def ota_gm(gm_a, gm_b):
+    """The current-mirror OTA's transconductance from its two halves."""
+    return 2 * gm_a * gm_b / (gm_a + gm_b)
+
+
+def hand_settling(cint, swing, tail, gm, x_step, corner_hz, band=SETTLE_BAND):
+    """Settling after a step: the tail slews Cint until X's error falls to the OTA's linear range, tail / gm,
+    and the loop then closes from there with its corner's time constant."""
+    linear = tail / gm
+    slew = cint * swing * max(0.0, 1 - linear / x_step) / tail
+    return slew + math.log(min(linear, x_step) / band) / (2 * math.pi * corner_hz)
+
+
+def hand_offset_sigma(sizes, point):
+    """The OTA's random input offset from the kit's threshold mismatch of each finger.
+
+    A threshold step in a mirror shifts its current by gm / I times the step, and the pair takes it back with
+    I / gm of its own, so each mirror counts at the ratio of the two gm / I.
+    """
+    pair = sizes["pair"]
+    pair_finger = mismatch.vth_sigma(pair["device"], pair["finger_w"], pair["l"])
+    variance = pair_finger ** 2 * (1 / pair["pattern"].count("A") + 1 / pair["pattern"].count("B"))
+    pair_gm_per_id = point["gm_b"] / point["id_b"]
+    for key in LOADS:
+        load = sizes[key]
+        rows = mirror_patterns(load["ratio"])
+        fingers = ["".join(rows).count(letter) for letter in "AB"]
+        finger = mismatch.vth_sigma(load["device"], load["finger_w"], load["l"])
+        scale = point["load_gm_per_id"][key] / pair_gm_per_id
+        variance += (finger * scale) ** 2 * (1 / fingers[0] + 1 / fingers[1])
+    return math.sqrt(variance)
+
+
+def hand_standing(vdd, v_in, rped):
+    """Sink current in the dark: the pedestal's current into IN, the OTA's own offset over Rf left out."""
+    return (vdd - v_in) / rped
 
 
 def within(measured, hand, tolerance=HAND_TOLERANCE):
     return hand > 0 and abs(measured / hand - 1) <= tolerance
+
+
+def shunt_ohms(sizes):
+    """The filters and the pedestal, each a resistor from IN to AC ground for the signal."""
+    return filter_ohms(sizes) + (sizes["Rped"]["ohms"],)
 
 
 def filter_ohms(sizes):
@@ -389,6 +554,9 @@ def verdicts(figures):
     row("tail_margin", value >= TAIL_MARGIN, f"tail vds - vdsat {value * 1e3:.0f} mV at {corner}, at least {TAIL_MARGIN * 1e3:.0f} mV (RD5)")
     corner, value = figures["standing"]
     row("standing", value >= STANDING_LEAST, f"dark sink current {value * 1e6:.2f} uA at {corner}, at least {STANDING_LEAST * 1e6:.0f} uA (RD4)")
+    corner, value = figures["standing_sigmas"]
+    row("standing_sigmas", value >= STANDING_SIGMAS,
+        f"dark sink current {value:.2f} standard deviations of its mismatch spread at {corner}, at least {STANDING_SIGMAS:g} (RD4)")
     corner, value = figures["added_noise"]
     row("added_noise", value <= ADDED_NOISE, f"added input noise {value * 1e6:.3f} uA at {corner}, at most {ADDED_NOISE * 1e6:.2f} uA")
     corner, value = figures["settling"]
@@ -492,25 +660,87 @@ def block_table(setup, sizes, names=("tt", "ss_cold", "ff_hot")):
     return [(entry.name, light, loop) + tuple(values) for (entry, light, loop), values in zip(jobs, found)]
 
 
-def choose_offset(setup, corners, sizes):
-    """The smallest designed offset that keeps the sink on in the dark at every mismatch sample and every corner."""
-    for pattern in PAIR_PATTERNS:
-        trial = dict(sizes, pair=dict(sizes["pair"], pattern=pattern))
-        samples = standing_samples(setup, trial, f"offset/{pattern}")
-        nominal = parallel(lambda entry: operating_point(setup, entry, trial, 0.0, f"offset/{pattern}/{entry.name}")["sink"], corners)
-        least = worst({**samples, **dict(zip((entry.name for entry in corners), nominal))}, min)
-        if least[1] >= STANDING_LEAST:
+# standing current
+
+def supply_variants(corners, low=LOW_SUPPLY):
+    """Every corner at 1.8 V and at the low supply, each once; a low-supply variant is named with a _1v71 suffix."""
+    suffix = f"_{low:g}".replace(".", "v")
+    found = {}
+    for entry in corners:
+        base = entry.name.removesuffix(suffix)
+        for vdd, name in ((1.8, base), (low, base + suffix)):
+            key = (entry.process, entry.temp, vdd, entry.passives)
+            if key not in found:
+                found[key] = spice.Corner(name, entry.process, entry.temp, vdd, entry.passives)
+    return list(found.values())
+
+
+def dark_sinks(setup, corners, sizes, tag):
+    points = parallel(lambda entry: operating_point(setup, entry, sizes, 0.0, f"{tag}/{entry.name}"), corners)
+    return {entry.name: point["sink"] for entry, point in zip(corners, points)}
+
+
+def standing_samples(setup, corners, sizes, seeds, tag):
+    """The dark sink current at each corner for each mismatch seed, as {corner: [current for each seed]}."""
+    if len(seeds) < 2:
+        raise SizingError("one mismatch seed cannot show whether mismatch was on")
+    jobs = [(entry, seed) for entry in corners for seed in seeds]
+    points = parallel(lambda job: operating_point(setup, job[0], sizes, 0.0, f"{tag}/{job[0].name}/seed{job[1]}", seed=job[1]), jobs)
+    found = {entry.name: [] for entry in corners}
+    for (entry, _), point in zip(jobs, points):
+        found[entry.name].append(point["sink"])
+    for name, currents in found.items():
+        if len(set(currents)) == 1:
+            raise SizingError(f"{name}: every mismatch sample gave one sink current, so mismatch was not on")
+    return found
+
+
+def standing_margins(nominal, samples):
+    """For each corner, the nominal dark sink current over the samples' standard deviation, and the least sample."""
+    found = {}
+    for name, currents in samples.items():
+        if name not in nominal:
+            raise SizingError(f"{name}: no nominal dark sink current")
+        if len(currents) < 2:
+            raise SizingError(f"{name}: fewer than two mismatch samples")
+        spread = statistics.stdev(currents)
+        if not spread > 0:
+            raise SizingError(f"{name}: the mismatch samples do not spread, so mismatch was not on")
+        found[name] = (nominal[name] / spread, min(currents))
+    if not found:
+        raise SizingError("no mismatch samples")
+    return found
+
+
+def standing_held(margins, sigmas_least=STANDING_SIGMAS):
+    return all(sigmas >= sigmas_least and least >= STANDING_LEAST for sigmas, least in margins.values())
+
+
+def pick_pedestal(tried):
+    """The first pedestal tried whose margins hold at every corner, else the one with the most standard deviations."""
+    if not tried:
+        raise SizingError("no pedestal was tried")
+    for entry in tried:
+        if standing_held(entry[1], CHOSEN_SIGMAS):
+            return entry
+    return max(tried, key=lambda entry: min(sigmas for sigmas, _ in entry[1].values()))
+
+
+def choose_pedestal(setup, corners, sizes):
+    """The largest pedestal resistor, for the least current and noise, that keeps the dark sink current CHOSEN_SIGMAS
+    standard deviations above zero and above STANDING_LEAST at every corner, judged on the choosing seeds only."""
+    tried = []
+    for ohms, segments in PEDESTAL_CHOICES:
+        trial = dict(sizes, Rped=pedestal(ohms, segments))
+        nominal = dark_sinks(setup, corners, trial, f"pedestal/{ohms:.0f}/nominal")
+        samples = standing_samples(setup, corners, trial, CHOOSING_SEEDS, f"pedestal/{ohms:.0f}")
+        tried.append((trial, standing_margins(nominal, samples)))
+        if standing_held(tried[-1][1], CHOSEN_SIGMAS):
             break
-    return trial, least
-
-
-def standing_samples(setup, sizes, tag="mismatch"):
-    entry = spice.corner("tt")
-    points = parallel(lambda seed: operating_point(setup, entry, sizes, 0.0, f"{tag}/seed{seed}", seed=seed), list(MISMATCH_SEEDS))
-    currents = [point["sink"] for point in points]
-    if len(set(currents)) == 1:
-        raise SizingError("every mismatch sample gave one sink current, so mismatch was not on")
-    return dict(zip((f"tt seed {seed}" for seed in MISMATCH_SEEDS), currents))
+    trial, margins = pick_pedestal(tried)
+    summary = [(entry["Rped"]["ohms"], worst({name: sigmas for name, (sigmas, _) in found.items()}, min),
+                worst({name: least for name, (_, least) in found.items()}, min)) for entry, found in tried]
+    return trial, summary
 
 
 def settle_limit(point, sizes, corner_hz):
@@ -528,23 +758,29 @@ def run(sizes_path, schematic_path, config, out):
     rf, box = read_box(sizes_path, schematic_path)
     setup = Setup(box, rf, out / "runs")
     corners = all_corners(config)
+    standing_corners = supply_variants(corners)
     tt = spice.corner("tt")
 
     sizes = start_sizes()
     sizes, pair_margin = choose_pair(setup, corners, sizes)
-    sizes, offset_least = choose_offset(setup, corners, sizes)
+    sizes, pedestal_tried = choose_pedestal(setup, standing_corners, sizes)
     sizes, capacity_found, tried = choose_sink(setup, corners, sizes)
     sizes, filter_bandwidths = choose_filters(setup, sizes)
     sizes, low_corners = choose_cint(setup, corners, sizes)
 
-    # headroom, standing current and hand figures at every corner
+    # headroom and hand figures at every corner
     jobs = [(entry, light) for entry in corners for light in (0.0, 100e-6, CAPACITY)]
     points = parallel(lambda job: operating_point(setup, job[0], sizes, job[1], f"op/{job[0].name}_{job[1] * 1e6:.0f}"), jobs)
     point_at = {(entry.name, light): point for (entry, light), point in zip(jobs, points)}
     tail_margins = {f"{name} {light * 1e6:.0f} uA": point["tail_margin"] for (name, light), point in point_at.items()}
     ms_margins = {f"{name} {light * 1e6:.0f} uA": point["ms_margin"] for (name, light), point in point_at.items() if light == CAPACITY}
-    dark = {name: point["sink"] for (name, light), point in point_at.items() if light == 0.0}
-    samples = standing_samples(setup, sizes)
+
+    # standing current at 1.8 V and 1.71 V, on the seeds that chose nothing
+    dark = dark_sinks(setup, standing_corners, sizes, "standing/nominal")
+    samples = standing_samples(setup, standing_corners, sizes, REPORTING_SEEDS, "standing")
+    margins = standing_margins(dark, samples)
+    sample_sinks = {f"{name} seed {seed}": current for name, currents in samples.items()
+                    for seed, current in zip(REPORTING_SEEDS, currents)}
 
     # noise at tt and the corners that bound it, with 100 uA
     noise_corners = [tt, spice.corner("ss_cold"), spice.corner("ff_hot")]
@@ -581,17 +817,24 @@ def run(sizes_path, schematic_path, config, out):
     hand = {
         "corner": (low_corners["tt 100 uA"], hand_corner(lit["gm_a"], lit["gm_b"], rf, lit["gm_s"], lit["gmb_s"],
                                                          sizes["Rs"]["ohms"], plate_farads(sizes["Cint"]))),
-        "noise": (added["tt"], hand_noise(sizes["Rs"]["ohms"], filter_ohms(sizes), 27.0, 1e6, noise_at[("tt", True)][1])),
+        "noise": (added["tt"], hand_noise(sizes["Rs"]["ohms"], shunt_ohms(sizes), 27.0, 1e6, noise_at[("tt", True)][1])),
         "noise_rs_alone": (added["tt"], hand_noise(sizes["Rs"]["ohms"], (), 27.0, 1e6, noise_at[("tt", True)][1])),
-        "standing": (dark["tt"], hand_standing(point_at[("tt", 0.0)]["id_b"], point_at[("tt", 0.0)]["gm_b"],
-                                               sizes["pair"]["pattern"], rf)),
+        "standing": (dark["tt"], hand_standing(tt.vdd, point_at[("tt", 0.0)]["in"], sizes["Rped"]["ohms"])),
+        "offset_sigma": (statistics.stdev(samples["tt"]) * rf, hand_offset_sigma(sizes, point_at[("tt", 0.0)])),
+        "capacity": (capacity_found["tt"], hand_capacity(setup, tt, sizes, point_at[("tt", 0.0)])),
+        "ms_margin": (ms_margins["tt 200 uA"], sink_room(setup, tt, sizes, point_at[("tt", CAPACITY)]["vg"],
+                                                         point_at[("tt", CAPACITY)]["in"], point_at[("tt", CAPACITY)]["ss"], "hand/ms")),
+        "tail_margin": (tail_margins["tt 0 uA"], tail_room(setup, tt, sizes, point_at[("tt", 0.0)]["tail_node"], "hand/tail")),
+        "settling": (settles["tt up"], hand_settling(plate_farads(sizes["Cint"]), lit["vg"] - point_at[("tt", 0.0)]["vg"], lit["tail"],
+                                                     ota_gm(lit["gm_a"], lit["gm_b"]), STEP * rf, low_corners["tt 100 uA"])),
     }
 
     figures = {
         "capacity": worst(capacity_found, min),
         "low_corner": worst(low_corners, max),
         "tail_margin": worst(tail_margins, min),
-        "standing": worst({**samples, **{f"{name} nominal": value for name, value in dark.items()}}, min),
+        "standing": worst({**sample_sinks, **{f"{name} nominal": value for name, value in dark.items()}}, min),
+        "standing_sigmas": worst({name: sigmas for name, (sigmas, _) in margins.items()}, min),
         "added_noise": worst(added, max),
         "settling": worst(settles, max),
         "settle_limit": limit,
@@ -602,10 +845,12 @@ def run(sizes_path, schematic_path, config, out):
     (out / "sizes.json").write_text(json.dumps(record, indent=2) + "\n")
     (out / "loop.spice").write_text(photocurrent.spice(sizes))
     data = {"capacity": capacity_found, "low_corner": low_corners, "tail_margin": tail_margins, "ms_margin": ms_margins,
-            "dark_sink": dark, "mismatch_sink": samples, "added_noise": added,
+            "dark_sink": dark, "mismatch_sink": samples, "standing_sigmas": {name: sigmas for name, (sigmas, _) in margins.items()},
+            "least_sink": {name: least for name, (_, least) in margins.items()},
+            "seeds": {"choosing": list(CHOOSING_SEEDS), "reporting": list(REPORTING_SEEDS)}, "added_noise": added,
             "noise": {f"{name} {'loop' if loop else 'bare'}": list(value) for (name, loop), value in noise_at.items()},
             "settling": settles, "settle_limit": limit, "hand": {key: list(value) for key, value in hand.items()},
-            "table": table, "pair_margin": list(pair_margin), "offset_least": list(offset_least), "filter_bandwidths": filter_bandwidths, "sink_tried": tried,
+            "table": table, "pair_margin": list(pair_margin), "pedestal_tried": pedestal_tried, "filter_bandwidths": filter_bandwidths, "sink_tried": tried,
             "verdicts": [list(row) for row in rows]}
     (out / "figures.json").write_text(json.dumps(data, indent=2) + "\n")
     (out / "report.txt").write_text(report(sizes, data, rows))
@@ -623,6 +868,7 @@ def report(sizes, data, rows):
     lines.append(f"  bias {sizes['bias']['pattern']} of {sizes['bias']['finger_w']} by {sizes['bias']['l']} um, Rb {sizes['Rb']['ohms'] / 1e3:.0f} kOhm in 0.35 um")
     cint = sizes["Cint"]
     lines.append(f"  Cint {plate_farads(cint) * 1e12:.2f} pF in {cint['units'][0]} x {cint['units'][1]} plates of {cint['w']} um")
+    lines.append(f"  Rped {sizes['Rped']['ohms'] / 1e3:.0f} kOhm in 0.35 um from VDD to IN")
     lines += ["", "Budgets"]
     lines += [f"  {'held' if held else 'FAILED'}  {text}" for _, held, text in rows]
     lines += ["", "Hand figures at tt (simulated, hand)"]
@@ -632,12 +878,19 @@ def report(sizes, data, rows):
     for ohms, edge in data["filter_bandwidths"].items():
         lines.append(f"  {float(ohms):8.0f} {edge / 1e6:7.1f}")
     lines += ["", "Per corner"]
-    for key in ("capacity", "low_corner", "tail_margin", "ms_margin", "dark_sink", "added_noise", "settling"):
+    for key in ("capacity", "low_corner", "tail_margin", "ms_margin", "added_noise", "settling"):
         lines.append(f"  {key}")
         for name, value in data[key].items():
             lines.append(f"    {name:<28} {value:.4g}")
-    lines.append("  mismatch_sink (tt, dark)")
-    lines.append("    " + " ".join(f"{value * 1e6:.2f}" for value in data["mismatch_sink"].values()) + " uA")
+    seeds = data["seeds"]
+    lines += ["", f"Pedestal, chosen on mismatch seeds {seeds['choosing'][0]} to {seeds['choosing'][-1]} "
+                  "(kOhm, fewest standard deviations and where, least sample and where)"]
+    for ohms, (sigma_corner, sigmas), (least_corner, least) in data["pedestal_tried"]:
+        lines.append(f"  {ohms / 1e3:5.0f} {sigmas:6.2f} {sigma_corner:<22} {least * 1e6:7.2f} uA {least_corner}")
+    lines += ["", f"Dark sink current on mismatch seeds {seeds['reporting'][0]} to {seeds['reporting'][-1]}, which chose nothing "
+                  "(corner, nominal uA, least sample uA, standard deviations)"]
+    for name, nominal in data["dark_sink"].items():
+        lines.append(f"  {name:<22} {nominal * 1e6:7.2f} {data['least_sink'][name] * 1e6:7.2f} {data['standing_sigmas'][name]:6.2f}")
     lines += ["", "Block with and without the loop (corner, uA, loop, dBOhm, MHz, dB)"]
     for name, light, loop, tz, edge, peaking in data["table"]:
         lines.append(f"  {name:<7} {light * 1e6:5.0f} {'loop' if loop else 'bare':<5} {tz:7.2f} {edge / 1e6:8.1f} {peaking:6.2f}")
