@@ -418,6 +418,53 @@ def test_zero_against_the_stage_alone(built, tmp_path):
     assert predicted == pytest.approx(measured_zero, rel=0.20)
 
 
+COUPLING_HZ = 10e6
+
+
+def mc_deck(entry, stage, bias):
+    """Mc alone at its operating point, with its gate and drain each held by a source and 1 V AC on the drain."""
+    omega = 2 * math.pi * COUPLING_HZ
+    return "\n".join([f"* Mc gate-drain coupling at {entry.name}", spice.header(entry).rstrip(), "Vdd vdd 0 {vdd}",
+                      f"Vx x 0 {bias.x:.6f}", f"Vout out 0 {bias.out:.6f} ac 1",
+                      compensation.stage_lines("", stage, "x", "out", "vdd")[0], ".control",
+                      f"ac lin 1 {COUPLING_HZ:g} {COUPLING_HZ:g}", f"let coupling = imag(i(vx)) / {omega:.8g}", "print coupling",
+                      ".endc", ".end"]) + "\n"
+
+
+# Listed miss: gate_drain adds the size of the signed intrinsic cgd to the overlap, where the AC run takes it
+# away, so Mc's Cgd reads 13 times high at tt and its load on X 23 % high. The mend stops the sizing's joint
+# rounds of the main loop and the stage from settling.
+MC_CGD_MISS = "gate_drain adds the pfet's signed intrinsic cgd to its overlap, and the signed rule stops the joint rounds from settling"
+
+
+@pytest.mark.xfail(strict=True, reason=MC_CGD_MISS)
+def test_mc_gate_drain_against_ac(built, tmp_path):
+    # Mc's coupling is a small difference of two figures near its overlap, so it is held in parts of the overlap
+    _sizes, _candidate, stage, _measured, points = built
+    entry = points[("tt", 0.0)]
+    simulated = spice.value(spice.run(mc_deck(spice.corner("tt"), stage, entry), tmp_path), "coupling")
+    assert compensation.gate_drain(entry.mc) == pytest.approx(simulated, rel=0, abs=0.05 * entry.mc["cgdo"])
+
+
+def load_deck(entry, stage, bias):
+    """The stage with X driven by a source at the main loop's DC level and OUT loaded as in the bench."""
+    omega = 2 * math.pi * COUPLING_HZ
+    lines = [f"* compensation stage's load on X at {entry.name}", spice.header(entry).rstrip(), "Vdd vdd 0 {vdd}",
+             f"Vx x 0 {bias.x:.6f} ac 1", f"Cload out 0 {compensation.OUTPUT_LOAD * 1e15:g}f"]
+    lines += compensation.stage_lines("", stage, "x", "out", "vdd")
+    lines += [".control", f"ac lin 1 {COUPLING_HZ:g} {COUPLING_HZ:g}", f"let load = -imag(i(vx)) / {omega:.8g}", "print load",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.xfail(strict=True, reason=MC_CGD_MISS)
+def test_mc_load_on_x_against_ac(built, tmp_path):
+    _sizes, _candidate, stage, _measured, points = built
+    entry = points[("tt", 0.0)]
+    simulated = spice.value(spice.run(load_deck(spice.corner("tt"), stage, entry), tmp_path), "load")
+    assert compensation.input_capacitance(entry) == pytest.approx(simulated, rel=0.10, abs=0)
+
+
 def test_whole_block_holds_at_ss_cold_and_ff_hot(built, tmp_path):
     """The schematic of the built block, dark and lit, against the transimpedance and peaking budgets."""
     _sizes, candidate, stage, measured, _points = built

@@ -132,6 +132,20 @@ def test_input_pole_against_its_formula():
     assert entry.input_pole() == pytest.approx((1 + gain) / (1600 * (400e-15 + (1 + gain) * 20e-15)), rel=1e-9, abs=0)
 
 
+def test_feedback_capacitance_counts_ma_and_mb_only():
+    # the diode load has its gate and drain both on X, so it adds nothing across Rf
+    volts = [0.3, 0.9, 1.5]
+
+    def side(current, cgd):
+        return {"id": current, "gm": [1e-3] * 3, "gds": [0.1e-3] * 3, "cgs": [5e-15] * 3, "cgd": [cgd] * 3,
+                "cgb": [1e-15] * 3, "cx": [2e-15] * 3}
+
+    table = devices.Table(volts, side([0.0, 1e-4, 2e-4], 1e-15), side([2e-4, 1e-4, 0.0], 0.1e-15))
+    data = devices.CornerData(spice.corner("tt"), {0.15: table}, (100.0, 300.0))
+    entry = model.loop(data, model.Candidate(0.15, 3, 5, 2, 1, 1500.0), data, 0.0)
+    assert entry.cf == pytest.approx(3 * 1e-15 + 5 * 0.1e-15, rel=1e-9, abs=0)
+
+
 def test_complex_poles_are_refused():
     # a fast, lightly loaded inverter with a heavy X: Q above 0.5
     heavy = hand_loop(go=0.3e-3, cx=150e-15, cf=2e-15)
@@ -275,6 +289,82 @@ def test_trip_point_and_gain_against_the_extracted_cell(sized):
     for corner in ("tt", "ss_cold", "ff_hot"):
         assert predicted.box[corner].trip == pytest.approx(simulated[corner].trip, abs=0.01)
         assert predicted.box[corner].gain == pytest.approx(simulated[corner].gain, rel=0.10, abs=0)
+
+
+# Gate-drain coupling against an AC run of the drawn main loop
+
+COUPLING_HZ = 10e6
+
+
+def trip_deck(entry, main_text):
+    return "\n".join([f"* main loop trip point at {entry.name}", spice.header(entry).rstrip(), main_text,
+                      "Xmain in fb x vdd 0 main_loop", "Vfb fb in 0", "Vdd vdd 0 {vdd}", ".control", "op", "print v(in)",
+                      ".endc", ".end"]) + "\n"
+
+
+def coupling_deck(entry, main_text, trip, length):
+    """The drawn main loop with IN, FB and X held at the trip point and 1 V AC on X, beside a lone finger pair of each kind.
+
+    FB has a source of its own, so Rf's current never reaches IN's source, which carries Ma's and Mb's coupling alone.
+    """
+    held, unit, omega = f"{trip:.6f}", 2 * devices.FINGER, 2 * math.pi * COUPLING_HZ
+    lines = [f"* gate-drain coupling at {entry.name}", spice.header(entry).rstrip(), main_text,
+             "Xmain in fb x vdd 0 main_loop", f"Vin in 0 {held}", f"Vfb fb 0 {held}", f"Vx x 0 {held} ac 1", "Vdd vdd 0 {vdd}",
+             f"Vgn gn 0 {held}", devices.device_line("Npair", "x", "gn", "0", "0", "nfet_01v8", unit, length, 2),
+             f"Vgp gp 0 {held}", devices.device_line("Ppair", "x", "gp", "vdd", "vdd", "pfet_01v8", unit, length, 2),
+             ".control", "op"]
+    for name, kind in (("npair", "nfet"), ("ppair", "pfet")):
+        lines += [f"let {name}_cgdo = @m.x{name}.msky130_fd_pr__{kind}_01v8[cgdo]", f"print {name}_cgdo"]
+    lines += [f"ac lin 1 {COUPLING_HZ:g} {COUPLING_HZ:g}",
+              f"let inverter_c = imag(i(vin)) / {omega:.8g}", "let inverter_g = real(i(vin))",
+              f"let rf_c = imag(i(vfb)) / {omega:.8g}", "let rf_g = real(i(vfb))",
+              f"let npair_c = imag(i(vgn)) / {omega:.8g}", f"let ppair_c = imag(i(vgp)) / {omega:.8g}",
+              "print inverter_c inverter_g rf_c rf_g npair_c ppair_c", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(scope="module")
+def coupling(built, tmp_path_factory):
+    """The model's loop at tt and the AC figures of the drawn main loop at its own trip point."""
+    from quickreceiver.sizing.compensation import main_subcircuit
+    candidate, _corners, measured = built
+    entry, data = spice.corner("tt"), measured["tt"]
+    text = main_subcircuit(candidate, measured)
+    trip = spice.value(spice.run(trip_deck(entry, text), tmp_path_factory.mktemp("trip")), "v(in)")
+    output = spice.run(coupling_deck(entry, text, trip, candidate.length), tmp_path_factory.mktemp("coupling"))
+    names = ("npair_cgdo", "ppair_cgdo", "inverter_c", "inverter_g", "rf_c", "rf_g", "npair_c", "ppair_c")
+    return model.loop(data, candidate, data, BUDGETS.compensation_input), data.tables[candidate.length], \
+        {name: spice.value(output, name) for name in names}
+
+
+# Listed miss: the tables take the overlap cgdo as Cgd, but at the trip point the pfet's signed intrinsic cgd
+# (dQg/dVd) takes most of it back, so the model's Cf reads 1.6 times the AC run. Taking cgdo - cgd brings it
+# within 2 %, but then the sizing's joint rounds of the main loop and the stage no longer settle.
+PFET_CGD_MISS = "the model counts the pfet's whole overlap as Cgd, and the signed rule stops the joint rounds from settling"
+
+
+@pytest.mark.xfail(strict=True, reason=PFET_CGD_MISS)
+def test_feedback_capacitance_within_25_percent(coupling):
+    loop, _table, simulated = coupling
+    assert loop.cf == pytest.approx(simulated["inverter_c"], rel=0.25, abs=0)
+
+
+@pytest.mark.parametrize("kind, pair", [
+    ("nfet", "npair"),
+    pytest.param("pfet", "ppair", marks=pytest.mark.xfail(strict=True, reason=PFET_CGD_MISS)),
+])
+def test_gate_drain_of_a_finger_pair_against_ac(coupling, kind, pair):
+    # The pfet's coupling is a small difference of two figures near its overlap, so it is held in parts of the overlap
+    loop, table, simulated = coupling
+    assert table.at(kind, "cgd", loop.trip) == pytest.approx(simulated[f"{pair}_c"], rel=0, abs=0.05 * simulated[f"{pair}_cgdo"])
+
+
+def test_rf_string_stays_apart_from_the_inverter(coupling):
+    loop, _table, simulated = coupling
+    assert simulated["rf_g"] == pytest.approx(1 / loop.rf, rel=0.01, abs=0)
+    assert abs(simulated["inverter_g"]) < 0.001 * simulated["rf_g"]
+    # the model leaves out what the string's own capacitance couples across it
+    assert abs(simulated["rf_c"]) < 0.05 * simulated["inverter_c"]
 
 
 @pytest.fixture(scope="module")
