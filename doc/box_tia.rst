@@ -94,6 +94,14 @@ The run took two rounds. The first main loop, Ma 30 um and Mb 60 um with Rf 2540
 
 The model's lower root at tt is 552 MHz, and z/p = 1.3 puts the zero at 718 MHz with C1 = 192.8 fF. Exact cancellation (z/p = 1) peaks by 2.66 dB at the worst corner on the schematic, and z/p = 1.3 by 0.96 dB. The worst cases are lit and at the high passive corner, where the pole has moved up and Cz has grown. The worst-case bandwidth on the schematic falls from 1313 MHz at z/p = 1 to 1070 MHz at z/p = 1.3.
 
+The model's Cf is too large. The device tables take each finger pair's overlap capacitance cgdo as its gate-drain coupling, but at the trip point the pfet's intrinsic cgd (dQg/dVd, which ngspice gives as a signed figure) is positive and takes most of that overlap back. We compare the model with an AC run of the drawn main loop at tt, with IN, FB and X each held by a source at the loop's trip point (0.860 V) and 1 V on X. The current into IN's source gives a Cf of 10.84 fF, of which Ma gives 9.86 fF and Mb only 0.98 fF (0.049 fF a finger pair, against a cgdo of 0.364 fF). The model gives 17.14 fF, 1.58 times as much, and the whole difference is in Mb. FB has a source of its own in this run, so Rf's current never reaches IN's source and nothing has to be subtracted. The string's own capacitance couples -0.23 fF across it (its middle node's capacitance to the body, seen through the two segments), which the model leaves out.
+
+Taking Cf as cgdo - cgd, with cgd signed, gives 10.62 fF at tt. For one finger pair this rule follows the AC coupling within 0.03 fF at every corner from 0.6 to 1.2 V, and at ff it turns the pfet's coupling negative, as the AC run does. With it the model's lower root moves up by 4.4 to 8.0 %, from 552 to 585 MHz at tt, and lies within 0.5 % of pz at every corner, where with the overlap alone it sits 4.1 to 7.8 % under pz. The zero is placed on that root, so the built zero of 718 MHz is 1.23 times the corrected root rather than 1.3 times. The z/p search on the schematic has absorbed the model's 6 % error at tt. The overlap alone also makes the poles look more real than they are. On the built sizes the signed rule lowers the discriminant's share at ss, -40 C from 0.55 to 0.50, and with low resistance from 0.40 to 0.36, which still clears the budget of 0.20.
+
+The compensation stage takes Mc's Cgd as cgdo plus the size of cgd, which adds the same intrinsic part instead of taking it away. For the built Mc at its bias at tt that gives 6.21 fF, against 0.48 fF in an AC run and 0.39 fF with the signed rule, so Mc's load on X reads 60.7 fF where an AC run of the stage alone gives 49.2 fF.
+
+The signed rule is not in the sizing, because the sizing no longer finishes with it. We ran the sizing twice with the rule applied, once to the tables alone and once to both places, and neither time did the rounds that size the main loop and the stage on each other settle. With the rule in both places the second round reached 1660 MHz of worst-case bandwidth on the schematic at z/p = 1.25, but its main loop broke its own budgets with that stage's load, and the loop of the last round missed the raised transimpedance budget on the extracted cell (65.58 against 66.18 dBOhm at ss, -40 C). With the rule in the tables alone the last round found no stage up to z/p = 1.3. The built sizes hold every budget of the model with the signed rule in either place. Four cases hold the figures above as listed misses, and each of them passes with the signed rule. They are ``test_feedback_capacitance_within_25_percent`` and the pfet's ``test_gate_drain_of_a_finger_pair_against_ac`` in ``tests/test_sizing.py``, and ``test_mc_gate_drain_against_ac`` and ``test_mc_load_on_x_against_ac`` in ``tests/test_compensation.py``. The AC figures come from these tests' runs at commit 7dd0db2 on the sizes of commit 11e1d22, and the figures with the signed rule from the same runs and the sizing's model on a copy of commit 7dd0db2 with the rule applied. The sweep of one finger pair over the corners and the two sizing runs with the rule were made on such a copy and are not kept in the project.
+
 The paper's alpha from (34) is 1.12 at B = -Kc = -0.86 (tt) and 1.00 at B = -1. The built split has Cgs,Mb / Cgs,Ma = 2.45 and 110.1 fF of Cgs, well under the 300 fF of (32) and (33). Rf's noise dominates, and the noise cost of the smaller split is small. The model gives 0.086 uA to 700 MHz at tt for the main loop as built and 0.083 uA at the optimum split, where the inverter would draw 3.96 mA.
 
 The whole block has its own small-signal model on four nodes (IN, X, OUT and G1). The main loop's part comes from the device tables, and Mc's and M1's from their operating points. Its noise adds Rg, Mc and M1 to Rf and the inverter's channels. The sizing writes the model's current, transimpedance and bandwidth at every corner into ``build/sizes.json``, and ``make prediction`` holds them to the sign-off within 10 % at the seven corners with typical passives. In the CI run of commit a6717c8 the model reads the current 3.6 to 5.7 % high, the transimpedance 3.2 to 5.7 % low and the bandwidth 8.7 % low to 8.6 % high.
@@ -131,8 +139,16 @@ Each kind of figure that the sizing computes and the sign-off does not re-simula
      - 54.07 mV, the sizing's bias run
      - 53.16 mV, operating point of the drawn netlist
      - ``test_mc_margin_of_the_drawn_netlist_against_the_bias_run``, within 2 mV
+   * - Mc's Cgd
+     - 6.21 fF, cgdo plus the size of cgd
+     - 0.48 fF, Mc alone with 1 V on its drain
+     - ``test_mc_gate_drain_against_ac``, within 5 % of Mc's cgdo, a listed miss
+   * - Mc's load on X
+     - 60.7 fF with Cgd taken 1 + Kc times
+     - 49.2 fF, the stage alone driven at X
+     - ``test_mc_load_on_x_against_ac``, within 10 %, a listed miss
 
-Every tolerance in this table is under 50 %, so each comparison fails by itself on a figure at twice or half the ngspice value. The margin's 2 mV is tighter still. On the drawn netlist with one finger less in Mc, one finger less in M1, or Rf 5 % longer, the margin reads 69.78, -33.89 and 42.44 mV, and all three fail it. One finger less in Mdn gives 54.39 mV, which it does not catch. The ngspice figures in this table were printed from the tests' own runs on the sizes of commit 8aa362a, and the margin's from the run of commit 039f3b5 on the same sizes.
+Every tolerance in this table is under 50 %, so each comparison fails by itself on a figure at twice or half the ngspice value. The margin's 2 mV is tighter still. On the drawn netlist with one finger less in Mc, one finger less in M1, or Rf 5 % longer, the margin reads 69.78, -33.89 and 42.44 mV, and all three fail it. One finger less in Mdn gives 54.39 mV, which it does not catch. The ngspice figures in this table were printed from the tests' own runs on the sizes of commit 8aa362a, and the margin's from the run of commit 039f3b5 on the same sizes. The rows of Mc's Cgd and load come from the run of commit 7dd0db2 on the sizes of commit 11e1d22.
 
 Layout
 ------

@@ -70,8 +70,8 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
    * - R2
      - The one-pole formula for the input pole sat 17 to 29 % under the loop's lower pole, and the model's root 7 to 12 % under it, partly because the model's Cf took the pfet's intrinsic cgd as a coupling. A zero placed on the formula would spend about 1 dB of peaking.
      - medium
-     - The model's Cf now counts the overlap capacitance only, which brings its lower root within 4 % of pz at every corner in the sizing run at commit e0de913. The zero is placed on the lower root, not on the formula.
-     - ``test_model_lower_root_within_10_percent_of_pz``, ``test_zero_lands_on_the_ratio_times_the_pole`` and ``test_zero_against_the_stage_alone``.
+     - The model's Cf now counts the overlap capacitance only, which brings its lower root within 4 % of pz at every corner in the sizing run at commit e0de913. The zero is placed on the lower root, not on the formula. The overlap alone still reads Cf 1.58 times an AC run of the built main loop, because the pfet's intrinsic cgd takes most of its overlap back, and in the build of commit 11e1d22 the root sits 4.1 to 7.8 % under pz. The signed rule cgdo - cgd brings it within 0.5 %, but the sizing does not finish with it, so it is a listed miss (see the section Sizing of Box TIA).
+     - ``test_model_lower_root_within_10_percent_of_pz``, ``test_zero_lands_on_the_ratio_times_the_pole``, ``test_zero_against_the_stage_alone``, and ``test_feedback_capacitance_within_25_percent``, a listed miss.
    * - R3
      - The layout read only Ma, Mb and Rf, so the cell would be drawn without Mdn and Mdp and still match its own netlist.
      - medium
