@@ -107,9 +107,9 @@ def start_sizes():
         "Rfx2": {"device": "res_high_po", "ohms": filter_rest, "w": 0.35, "segments": 3},
         "Cfi": {"device": "cap_mim_m3_1", "w": 20.0, "l": 20.0},
         "Cfx": {"device": "cap_mim_m3_1", "w": 20.0, "l": 20.0},
-        # Loads of 2 by 4 um and pair fingers of 8 um hold the OTA's random offset near 5 mV. With loads of
-        # 1 by 2 um and fingers of 4 um the kit's mismatch gives about 9.5 mV, most of it from the loads, whose
-        # threshold steps reach the input scaled by the short pair's large I / gm.
+        # Loads of 2 by 4 um and pair fingers of 8 um hold the OTA's random offset near 4 mV. With loads of
+        # 1 by 2 um and fingers of 4 um at L = 0.15 um the kit's mismatch gives 7.7 mV at tt, 5.8 mV of it
+        # from the loads, whose threshold steps reach the input scaled up by the short pair's large I / gm.
         "pair": {"device": "pfet_01v8", "finger_w": 8.0, "l": 0.5, "pattern": PAIR_PATTERN},
         "load_a": {"device": "nfet_01v8", "finger_w": 2.0, "l": 4.0, "ratio": 1},
         "load_b": {"device": "nfet_01v8", "finger_w": 2.0, "l": 4.0, "ratio": 1},

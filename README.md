@@ -73,7 +73,7 @@ The sky130A kit must be under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` fr
 | `make prediction` | the sizing's current, transimpedance and bandwidth against the last box TIA sign-off run at the seven corners with typical passives; fails beyond 10 % |
 | `make resistance` | extracts the box TIA with R and C and writes the wiring resistance from each pin to every device terminal (`build/resistance.md`); X and G1, which have no pin, are measured from their drivers |
 | `make supply` | the supply ripple at the VDD pin and at OUT, at 100 MHz and 1 GHz, through a package model of 1 nH and 1 ohm at tt, dark and with 100 uA (`benches/supply.sp`), on the box TIA drawn with and without its decoupling array and extracted with R and C. The report (`build/supply.md`) also gives the array's capacitance and the supply current |
-| `make photocurrent` | sizes the photocurrent loop on the schematic box TIA at the sign-off's corners and writes `build/photocurrent/` (sizes, report and figures); the loop is not drawn in the cell yet |
+| `make photocurrent` | sizes the photocurrent loop on the schematic box TIA at the sign-off's corners and writes `build/photocurrent/` (sizes, report and figures), after rebuilding the box TIA's netlist when it is stale; the loop is not drawn in the cell yet |
 | `make` | build, then sign-off |
 
 Both configurations are signed off on netlists extracted with wiring resistance and capacitance (`parasitics = "rc"`). `signoff/primitives.toml` signs off 30 test cells, one primitive each inside its guard ring, in DRC and LVS. Five of them are interdigitated groups (AABB as a mirror row, ABBA, an ABAB differential pair, a pfet AABB and a group of one device with five fingers), and three are common-centroid mirrors (nfet 1:1 and 1:4, pfet 1:1) with the bench `benches/mirror.sp` and rows of their own for the ratio error at three corners and over 20 mismatch samples, all described in `doc/primitives.rst`. The planted fault finger_swap swaps fingers of the 1:1 mirrors, which LVS does not see, and the pattern check must catch it. Six of them hold cap_mim_m3_1 capacitors: a single 6 by 4 um plate, 2 by 2 arrays of 3 and 3.01 um plates, and arrays of 2 by 1, 3 by 1 and 2 by 3 wide plates. LVS compares each plate by its area with the top plate first. A plate's outline must not cross nwell, diff, tap, poly, li1 or met1 (capm.10 in the SKY130 periphery rules), which neither the kit's KLayout deck nor Magic's rules check, so the router keeps met1 off every plate's outline and `python -m quickreceiver.checks.mim` checks every built cell with plates in pytest. One met4 sheet covers every plate of an array, because separate met4 columns wider than 3 um, joined by a narrow bus, break Magic's met4.5a. LVS does not compare resistor bodies, so the bench `benches/res_string.sp` holds the two res_high_po test cells to the values they are drawn for, within 1 % at tt after extraction. With R extracted, Magic adds the head contacts that the kit's model already holds, and the strings read 2567.2 ohm for 2500 and 631.6 ohm for 600 in the run of commit e0de913, so both rows stand in `signoff/pending` with a tool reason. `test_extracted_bodies_hold_the_drawn_value` stands in: the kit model gives 2500.5 and 600.3 ohm for the extracted bodies.
