@@ -701,11 +701,11 @@ The load holds A near 3.3 where the inverter alone has about 10, and the main lo
 Photocurrent loop
 -----------------
 
-Without help, the photodiode's average current flows in Rf, so X falls by Iavg Rf with light and every figure of the block moves with the light level. The photocurrent loop takes that average off IN. An nfet sink Ms with source degeneration Rs draws current from IN to VSS. An OTA compares IN with X through low-pass filters and drives Ms's gate, which carries the integrating capacitor Cint. In steady state the loop sets IN and X equal, up to the OTA's offset, so the average no longer flows in Rf and X stays at the dark trip point.
+Without help, the photodiode's average current flows in Rf, so X falls by Iavg Rf with light and every figure of the block moves with the light level. The photocurrent loop takes that average off IN. An nfet sink Ms with source degeneration Rs draws current from IN to VSS. An OTA compares IN with X through low-pass filters and drives Ms's gate, which carries the integrating capacitor Cint. In steady state the loop sets IN and X equal, up to the OTA's offset, so the average no longer flows in Rf and X stays at the dark trip point. A pedestal resistor from VDD to IN gives the sink a standing current to carry in the dark, so that the loop stays closed whatever the sign of the OTA's offset.
 
 The loop is so far sized and run on the schematic only. Its netlist is written by ``quickreceiver/cells/photocurrent.py`` from ``build/photocurrent/sizes.json``, and every device line comes from the library's own primitives (``transistor()``, ``group()``, ``mirror()``, ``resistor_string()`` and ``capacitor()``), so the netlist is the one that the drawn loop will extract to. It has the ports IN, X, VDD and VSS and attaches to the box TIA's IN and X. The box TIA's cell, netlist and sizes are unchanged.
 
-Unless a figure names another run, figures here come from ``build/photocurrent/report.txt`` of ``make photocurrent`` at commit 349604b, run on four cores in about four minutes.
+Unless a figure names another run, figures here come from ``build/photocurrent/report.txt`` and ``figures.json`` of ``make photocurrent`` at commit c059785, run on six cores in about six minutes.
 
 Circuit
 ~~~~~~~
@@ -725,6 +725,10 @@ Circuit
      - res_high_po 1.41 um, 2700 ohm in 2 segments
      - SS to VSS
      - degeneration; sets the sink's noise and, with the OTA's swing, its capacity
+   * - Rped
+     - res_high_po 0.35 um, 100 kOhm in 4 segments
+     - VDD to IN
+     - the pedestal, which feeds the sink's standing current into IN
    * - Rfi1, Rfx1
      - res_high_po 0.35 um, 1500 ohm in 1 segment
      - IN to FI1, X to FX1
@@ -738,15 +742,15 @@ Circuit
      - FI and FX to VSS
      - the filters' capacitors
    * - Mp (pair)
-     - pfet_01v8 group BABABABAB, fingers of 4 by 0.15 um, body on VDD
+     - pfet_01v8 group ABBAABBA, fingers of 8 by 0.25 um, body on VDD
      - A: gate FI, drain DA; B: gate FX, drain DB; source TAIL
-     - the OTA's input pair, with 5 fingers of B to 4 of A
+     - the OTA's input pair, 4 fingers each on one centroid
    * - Mla, Mlb
-     - nfet_01v8 common-centroid mirrors 1:1, fingers of 1 by 2 um
+     - nfet_01v8 common-centroid mirrors 1:1, fingers of 2 by 4 um
      - diode DA to VG, diode DB to PM
      - the pair's loads; Mla sinks A's current from VG
    * - Mlp
-     - pfet_01v8 common-centroid mirror 1:1, fingers of 1 by 2 um
+     - pfet_01v8 common-centroid mirror 1:1, fingers of 2 by 4 um
      - diode PM to VG
      - turns B's current and sources it into VG
    * - Mt (tail)
@@ -758,30 +762,38 @@ Circuit
      - PB to VSS
      - sets the reference current
    * - Cint
-     - cap_mim_m3_1, 2 plates of 23.18 um (2.18 pF)
+     - cap_mim_m3_1, 2 plates of 25.89 um (2.71 pF)
      - VG to VSS
      - the integrating capacitor
 
 The OTA is a current-mirror OTA. Each half of the pair works into the diode of its own nfet mirror, so the pair's drains sit at a diode's Vgs whatever the sink's gate does. A first form with a simple mirror load put the output on the pair's drain, and there the drain-induced shift of the short pair's threshold held the loop gain near 4 (24 uA of a 100 uA step stayed in Rf at tt). With the pair's drains held, 1 % of the step stays in Rf. The sink's gate can also swing up to about 1.6 V, which is what gives the sink its capacity at 1.71 V.
 
-The signs work as follows. Light raises IN against X, A conducts less, Mla sinks less from VG, and VG rises, so Ms sinks more. B has 5 fingers to A's 4, so at balance X sits (I / gm) ln(5/4) above IN, 14.7 mV at tt by hand and 18.8 mV in the simulation. That designed offset drives a standing current of offset / Rf through Rf from X to IN, and the sink carries it in the dark, so the loop stays closed at every mismatch sample (RD4).
+The signs work as follows. Light raises IN against X, A conducts less, Mla sinks less from VG, and VG rises, so Ms sinks more.
 
-The pair is a pfet pair, because IN falls to 0.77 V at ss, -40 C and 1.71 V and an nfet pair would leave its tail under 100 mV (RD5). It runs at L = 0.15 um, where the pfet's threshold is lowest. At 30 nA in a 4 um finger at ss, -40 C the source-gate drop is 0.69 V at L = 0.15 um against 0.84 V at 0.25 um and 0.95 V at 0.5 um. The tail carries 123 nA at tt (112 nA at ss, -40 C and 1.71 V, 137 nA at ff, 125 C).
+The sink can only take current out of IN. If the OTA's offset asks for current into IN in the dark, the sink turns off and the loop opens (RD4). The pedestal Rped feeds (VDD - V(IN)) / Rped into IN, 9.4 uA at tt, and the sink takes it back out. The loop still holds X at IN plus the OTA's offset, so the pedestal never flows in Rf, and the sink carries the pedestal plus the offset over Rf. The loop opens only where the offset reaches -Rf / Rped of the pedestal's drop, about -23 mV, which is 6 standard deviations of the OTA's random offset.
 
-Each filter is about 40 kOhm, with its first segment short, because the kit's model puts half of each segment's capacitance at each end (RD1). A filter acts as a resistor to AC ground for the signal, because above its corner the far end sits on its capacitor. On this box a 10 kOhm filter costs about a tenth of the bandwidth at ss, -40 C, so the sizing tries larger ones (see below). The filters' corner, 40 kOhm with 0.81 pF or about 5 MHz, stays two decades above the loop's corner.
+The first form of the loop kept the sink on with a designed offset instead (5 fingers of B to 4 of A), and that offset drives its standing current through Rf, which raises X as negative light would. On this box every microampere in Rf costs about 21 MHz at ss, -40 C, where the bandwidth is lowest (1080 MHz in the dark without the loop, 971 MHz at -5 uA and 867 MHz at -10 uA, from runs of the bare block outside the sizing at commit 11e1d22). A designed offset also shrinks in weak inversion at -40 C, where it is only (n kT/q) ln(B/A), 13 mV for 5:4 at ss, -40 C in a run at commit 11e1d22, and a run of the first form on seeds that had not chosen it left the sink off in one sample in 20 there. Making it 4 standard deviations of the first form's random offset at -40 C would have needed about 2:1 and 15 uA in Rf. The pedestal keeps the pair balanced, and with it the loop costs the block 58 MHz at ss, -40 C in the dark, against 172 MHz with the 5:4 pair (table below and the run of commit 349604b).
+
+The OTA's random offset comes from its pair and its mirrors. A threshold step in a mirror device moves its current by gm / I times the step, and the pair takes that back with its own I / gm, so each mirror counts at the ratio of the two. By hand from the kit's threshold mismatch per finger (``quickreceiver.studies.mismatch.vth_sigma``) and the operating point at tt, the first form's 4 um pair fingers at L = 0.15 um and 1 by 2 um mirror fingers give 7.7 mV, 5.1 mV of it from the pair and 5.8 mV from the mirrors, whose steps the short pair's I / gm of 66 mV raises by up to 1.6 times (worked at commit 63c7a76 on the first form's sizes). The pair now has 8 um fingers at L = 0.25 um and the mirrors 2 by 4 um fingers, and the same estimate gives 3.4 mV at tt against 3.96 mV over the reporting seeds. That also narrows the spread of X about IN, which moves the bandwidth at ss, -40 C by about 35 MHz a standard deviation (1.77 uA of spread in the sink's current there, times 21 MHz a microampere).
+
+The pair is a pfet pair, because IN falls to 0.77 V at ss, -40 C and 1.71 V and an nfet pair would leave its tail under 100 mV (RD5). At 30 nA a finger the pfet's source-gate drop grows with L, so L is the longest that leaves the tail its margin at every corner. With 8 um fingers that is 0.25 um. The tail carries 122 nA at tt (110 nA at ss, -40 C and 136 nA at ff, 125 C).
+
+Each filter is about 40 kOhm, with its first segment short, because the kit's model puts half of each segment's capacitance at each end (RD1). A filter acts as a resistor to AC ground for the signal, because above its corner the far end sits on its capacitor. On this box a 10 kOhm filter costs about a tenth of the bandwidth at ss, -40 C, so the sizing tries larger ones (see below). The filters' corner, 40 kOhm with 0.81 pF or about 5 MHz, stays two decades above the loop's corner. The pedestal, at 100 kOhm, is a resistor to AC ground on IN as well, and adds 4 kT / Rped to the input noise.
 
 Sizing
 ~~~~~~
 
-``make photocurrent`` runs ``python -m quickreceiver.sizing.photocurrent --sizes build/sizes.json --out build/photocurrent``. It reads Rf from the box TIA's sizes and the box TIA's schematic netlist (``build/spice/box_tia.spice``), gives that subcircuit X as a sixth port, and runs it with the loop attached in ngspice, one thread a run. The benches are those of the sign-off (300 fF at IN, 100 fF at OUT, FB joined to IN by a 0 V source), with a second 0 V source between IN and the loop that reads the sink's current. The corners are the eleven of ``signoff/box_tia.toml`` and its locked limits file, and four more at 1.71 V: ss, tt and ff at 125 C with high passives (RD2), and ss at -40 C with low passives (RD5). The run writes ``build/photocurrent/sizes.json``, ``report.txt``, ``figures.json`` and ``loop.spice``. It is not part of ``make build`` or of CI's sign-off.
+``make photocurrent`` runs ``python -m quickreceiver.sizing.photocurrent --sizes build/sizes.json --out build/photocurrent``. It reads Rf from the box TIA's sizes and the box TIA's schematic netlist (``build/spice/box_tia.spice``), which it rebuilds first when it is older than the sizes or the drawing code, gives that subcircuit X as a sixth port, and runs it with the loop attached in ngspice, one thread a run. The benches are those of the sign-off (300 fF at IN, 100 fF at OUT, FB joined to IN by a 0 V source), with a second 0 V source between IN and the loop. The corners are the eleven of ``signoff/box_tia.toml`` and its locked limits file, and four more at 1.71 V: ss, tt and ff at 125 C with high passives (RD2), and ss at -40 C with low passives (RD5). The standing current is run at 26 corners: these 15, each also at the other supply (1.8 V or 1.71 V). The run writes ``build/photocurrent/sizes.json``, ``report.txt``, ``figures.json`` and ``loop.spice``. It is not part of ``make build`` or of CI's sign-off.
 
 The steps are taken in this order, each with the earlier ones fixed.
 
-1. The pair's L is the longest of 0.5, 0.35, 0.25 and 0.15 um that keeps the tail's Vds - Vdsat at 50 mV or more at every corner, dark and at 200 uA. 0.25 um left 40 mV at ss, -40 C and 1.71 V with low passives, so 0.15 um is used.
-2. The pair's pattern is the smallest designed offset among 5:4, 3:2 and 2:1 fingers of B to A that keeps the sink at 1 uA or more in the dark at every corner and at each of 20 fixed-seed mismatch samples at tt (seeds 1 to 20). The first, 5:4, holds. Note that the pattern is chosen on the same samples that are reported below, so those samples are not held out.
-3. Rs and Ms are searched from the largest Rs (3000 ohm down in steps to 1600 ohm, for the least noise) and then from the fewest fingers of Ms (2 to 12, for the least capacitance on IN). The first pair that holds a capacity of 220 uA at every corner is kept. Capacity is the highest average photocurrent of a DC sweep (0 to 300 uA in 2 uA steps) up to which the current in Rf stays within 10 uA of its dark value, that is, X within about 25 mV. It counts the OTA's output swing and Ms's body effect because it is measured on the closed loop. 3000 ohm reached at most 216 uA (12 fingers), and 2700 ohm with 6 fingers gives 224 uA.
-4. The filters are 10, 20 or 40 kOhm, and the one that costs the block the least bandwidth in the dark at ss, -40 C is kept. The block gave 852.8, 895.6 and 914.4 MHz, so 40 kOhm is used.
+1. The pair's L is the longest of 0.5, 0.35, 0.25 and 0.15 um that keeps the tail's Vds - Vdsat at 50 mV or more at every corner, dark and at 200 uA. 0.35 um left 0.7 mV at ss, -40 C and 1.71 V with low passives, so 0.25 um is used, with 54 mV there.
+2. Rped is the largest of 100, 80, 60, 50, 40 and 30 kOhm for which, at each of the 26 corners, the dark sink current without mismatch is at least 5 standard deviations of its spread over mismatch seeds 1 to 20, and every one of those samples sinks 1 uA or more. The budget row asks for 4 standard deviations on seeds 21 to 40, which chose nothing. A standard deviation from 20 samples is itself uncertain by about 16 %, so the choice asks for 5. Every choice is drawn in 4 segments, so that one seed gives every device of the loop the same draw whichever is tried. The first, 100 kOhm, holds with 8.14 standard deviations at its worst corner (ff_cold at 1.71 V), so it is used.
+3. Rs and Ms are searched from the largest Rs (3000 ohm down in steps to 1600 ohm, for the least noise) and then from the fewest fingers of Ms (2 to 12, for the least capacitance on IN). The first pair that holds a capacity of 220 uA at every corner is kept. Capacity is the highest average photocurrent of a DC sweep (0 to 300 uA in 2 uA steps) up to which the current in Rf stays within 10 uA of its dark value, that is, X within about 25 mV. It counts the OTA's output swing, Ms's body effect and the pedestal because it is measured on the closed loop. 3000 ohm reached at most 218 uA (12 fingers), and 2700 ohm with 6 fingers gives 226 uA.
+4. The filters are 10, 20 or 40 kOhm, and the one that costs the block the least bandwidth in the dark at ss, -40 C is kept. The block gave 963.6, 1007.6 and 1027.8 MHz, so 40 kOhm is used.
 5. Cint is scaled once from a trial of 2 plates of 30 um, so that the highest low corner over every corner at 100 and 200 uA lands on 70 kHz, and the sized loop is run again. 70 kHz leaves 30 % of the 100 kHz limit for extraction and mismatch.
+
+The sink's current is read as the sum of its fingers' drain currents. Under mismatch every finger draws its own threshold, so one finger's current times the finger count reads the sink wrong by its own threshold step, up to a few microamperes.
 
 Figures on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -796,122 +808,215 @@ Figures on the schematic
      - review run
    * - low corner at 100 and 200 uA
      - at most 100 kHz
-     - 70.5 kHz
-     - ss_cold_low, 200 uA
+     - 68.9 kHz
+     - ff_hot_low, 200 uA
      - 54 kHz at tt with 100 uA, 73.5 kHz at worst
    * - sink capacity
      - at least 200 uA (RD2)
-     - 224 uA
+     - 226 uA
      - ss_hot_high_1v71
      - Ms left saturation near 108 uA at ss, 125 C, high passives, 1.71 V
    * - tail Vds - Vdsat
      - at least 50 mV (RD5)
-     - 175 mV
+     - 54 mV
      - ss_cold_low_1v71, dark
      - 89 mV against a Vdsat of 91 mV
-   * - dark sink current
+   * - dark sink current, every sample of seeds 21 to 40
      - at least 1 uA (RD4)
-     - 3.30 uA
-     - tt, seed 17
+     - 4.18 uA
+     - ff_hot_high_1v71, seed 28
      - under 60 nA in 9 of 20 samples
+   * - dark sink current over its spread, seeds 21 to 40
+     - at least 4 standard deviations (RD4)
+     - 5.30
+     - ff_cold_1v71
+     -
    * - added input noise at 100 uA
      - at most 0.15 uA
-     - 0.115 uA
+     - 0.109 uA
      - tt
      - 0.09 uA
    * - settling of X to 5 mV
-     - at most 44.1 us
-     - 22.5 us
+     - at most 44.3 us
+     - 19.0 us
      - ff_hot, step down
      - 16 to 24 us
 
-The settling limit and the added-noise budget are the sizing's own. The settling limit is set from the design before the step runs: twice the time that the tail takes to slew Cint across the gate's swing from dark to 100 uA, plus ln(100 uA Rf / 5 mV) time constants of the loop's corner at 100 uA, all at tt. The step is a transient of the average photocurrent from 0 to 100 uA at 2 us and back at 102 us, with 100 ns edges, and the settling is the time from each edge until X stays within 5 mV of its value at the end of that half. It was run at tt, ss_cold and ff_hot. At each edge X first moves by 154 to 195 mV and then returns without crossing its final value (read from the step runs' waveforms, outside the sizing).
+The settling limit, the standing-current budgets and the added-noise budget are the sizing's own. The settling limit is set from the design before the step runs: twice the time that the tail takes to slew Cint across the gate's swing from dark to 100 uA, plus ln(100 uA Rf / 5 mV) time constants of the loop's corner at 100 uA, all at tt. The step is a transient of the average photocurrent from 0 to 100 uA at 2 us and back at 102 us, with 100 ns edges, and the settling is the time from each edge until X stays within 5 mV of its value at the end of that half. X must first move by at least half of 100 uA Rf (124 mV) after each edge, or the run fails, because a step that never reaches X would otherwise read as settled at once. It moves by 160 to 200 mV (A / (1 + A) of 100 uA Rf, because the slow loop has not moved yet) and returns without crossing its final value (read from the step runs' waveforms after the run). The step was run at tt, ss_cold and ff_hot.
 
-.. list-table:: Low corner of the transimpedance, capacity, the sink's margin and the dark sink current at each corner
+.. list-table:: Low corner of the transimpedance, capacity and the sink's margin at each corner of the sizing
    :header-rows: 1
 
    * - corner
      - low corner kHz, 100 and 200 uA
      - capacity uA
      - Ms Vds - Vdsat at 200 uA, mV
-     - dark sink current uA
    * - tt
-     - 44.7, 48.2
-     - 282
-     - 205
-     - 7.59
-   * - tt_cold
-     - 49.0, 53.1
+     - 51.4, 54.7
      - 284
-     - 210
-     - 5.68
-   * - tt_hot
-     - 46.2, 50.2
-     - 276
-     - 196
-     - 8.55
-   * - ss_cold
-     - 50.4, 54.9
-     - 276
-     - 198
-     - 5.40
-   * - ss_hot
-     - 50.2, 54.5
-     - 270
-     - 185
-     - 7.87
-   * - ff_cold
-     - 47.4, 50.9
-     - 292
-     - 222
-     - 5.96
-   * - ff_hot
-     - 41.8, 45.5
+     - 192
+   * - tt_cold
+     - 45.8, 48.9
      - 282
-     - 204
-     - 9.38
+     - 193
+   * - tt_hot
+     - 50.2, 53.9
+     - 280
+     - 189
+   * - ss_cold
+     - 45.6, 48.8
+     - 274
+     - 180
+   * - ss_hot
+     - 50.6, 54.1
+     - 272
+     - 176
+   * - ff_cold
+     - 46.4, 49.1
+     - 292
+     - 207
+   * - ff_hot
+     - 49.8, 53.5
+     - 288
+     - 200
    * - ss_cold_high
-     - 40.7, 43.6
-     - 248
-     - 126
-     - 4.80
+     - 37.1, 38.9
+     - 246
+     - 107
    * - ss_cold_low
-     - 64.1, 70.5
+     - 57.7, 62.4
      - 300 or more
-     - 275
-     - 6.23
+     - 257
    * - ff_hot_high
-     - 34.1, 36.4
-     - 254
-     - 124
-     - 8.25
+     - 40.4, 42.5
+     - 258
+     - 119
    * - ff_hot_low
-     - 52.5, 57.9
+     - 63.2, 68.9
      - 300 or more
-     - 287
-     - 10.95
+     - 284
    * - ss_hot_high_1v71
-     - 37.6, 39.6
-     - 224
-     - 68
-     - 6.56
+     - 37.2, 38.3
+     - 226
+     - 58
    * - ff_hot_high_1v71
-     - 31.2, 33.0
-     - 236
-     - 88
-     - 7.85
+     - 36.6, 38.1
+     - 240
+     - 83
    * - tt_hot_high_1v71
-     - 34.6, 36.4
-     - 230
-     - 79
-     - 7.13
+     - 36.9, 38.1
+     - 234
+     - 72
    * - ss_cold_low_1v71
-     - 55.1, 60.5
+     - 49.6, 53.5
      - 286
-     - 233
-     - 5.74
+     - 217
 
-The sweep stops at 300 uA, so "300 or more" means that the current in Rf never left its band. Over the 20 mismatch samples at tt the dark sink current runs from 3.30 to 13.66 uA (7.59 uA without mismatch), so it stays on in every sample. The loop's corner in the dark was not measured.
+The sweep stops at 300 uA, so "300 or more" means that the current in Rf never left its band.
+
+.. list-table:: Dark sink current at each corner at 1.8 V and at 1.71 V, over mismatch seeds 21 to 40, which chose nothing
+   :header-rows: 1
+
+   * - corner
+     - without mismatch, 1.8 V
+     - least sample, 1.8 V
+     - standard deviations, 1.8 V
+     - without mismatch, 1.71 V
+     - least sample, 1.71 V
+     - standard deviations, 1.71 V
+   * - tt
+     - 9.97 uA
+     - 5.91 uA
+     - 6.25
+     - 9.27 uA
+     - 5.22 uA
+     - 5.82
+   * - tt_cold
+     - 10.19 uA
+     - 5.73 uA
+     - 5.82
+     - 9.43 uA
+     - 4.99 uA
+     - 5.40
+   * - tt_hot
+     - 9.37 uA
+     - 5.58 uA
+     - 6.41
+     - 8.72 uA
+     - 4.94 uA
+     - 5.98
+   * - ss_cold
+     - 10.48 uA
+     - 5.97 uA
+     - 5.92
+     - 9.72 uA
+     - 5.23 uA
+     - 5.50
+   * - ss_hot
+     - 9.64 uA
+     - 5.81 uA
+     - 6.52
+     - 8.99 uA
+     - 5.16 uA
+     - 6.08
+   * - ff_cold
+     - 9.88 uA
+     - 5.48 uA
+     - 5.73
+     - 9.12 uA
+     - 4.74 uA
+     - 5.30
+   * - ff_hot
+     - 9.12 uA
+     - 5.37 uA
+     - 6.32
+     - 8.48 uA
+     - 4.74 uA
+     - 5.88
+   * - ss_cold_high
+     - 9.24 uA
+     - 5.29 uA
+     - 5.94
+     - 8.57 uA
+     - 4.63 uA
+     - 5.52
+   * - ss_cold_low
+     - 12.24 uA
+     - 6.95 uA
+     - 5.91
+     - 11.34 uA
+     - 6.08 uA
+     - 5.48
+   * - ff_hot_high
+     - 8.04 uA
+     - 4.74 uA
+     - 6.34
+     - 7.48 uA
+     - 4.18 uA
+     - 5.90
+   * - ff_hot_low
+     - 10.64 uA
+     - 6.26 uA
+     - 6.31
+     - 9.89 uA
+     - 5.52 uA
+     - 5.87
+   * - ss_hot_high
+     - 8.50 uA
+     - 5.13 uA
+     - 6.53
+     - 7.92 uA
+     - 4.55 uA
+     - 6.10
+   * - tt_hot_high
+     - 8.26 uA
+     - 4.92 uA
+     - 6.42
+     - 7.69 uA
+     - 4.36 uA
+     - 5.99
+
+Every reporting sample sinks 4.18 uA or more in the dark, at every corner and at both supplies, so the loop stays closed. At tt the 20 samples run from 5.91 to 13.04 uA (9.97 uA without mismatch). The spread is the OTA's random offset over Rf (3.96 mV at tt), and the pedestal's own mismatch adds little to it. The loop's corner in the dark was not measured.
 
 .. list-table:: Added input noise at 100 uA (integrated from 1 MHz to the bandwidth of the run with the loop)
    :header-rows: 1
@@ -921,17 +1026,17 @@ The sweep stops at 300 uA, so "300 or more" means that the current in Rf never l
      - block in the dark, same band
      - added in quadrature
    * - tt
-     - 0.261 uA
-     - 0.234 uA
-     - 0.115 uA
-   * - ss_cold
-     - 0.194 uA
-     - 0.173 uA
-     - 0.087 uA
-   * - ff_hot
+     - 0.263 uA
      - 0.240 uA
-     - 0.215 uA
-     - 0.107 uA
+     - 0.109 uA
+   * - ss_cold
+     - 0.205 uA
+     - 0.187 uA
+     - 0.084 uA
+   * - ff_hot
+     - 0.244 uA
+     - 0.220 uA
+     - 0.106 uA
 
 Without the loop the light moves X and with it the bandwidth, so the run with the loop at 100 uA is set against the bare block in the dark, where X sits where the loop holds it, over the same band.
 
@@ -945,83 +1050,104 @@ Without the loop the light moves X and with it the bandwidth, so the run with th
    * - tt
      - dark
      - 64.28 dBOhm, 1597 MHz, 0.00 dB
-     - 64.18 dBOhm, 1449 MHz, 0.00 dB
+     - 64.29 dBOhm, 1517 MHz, 0.00 dB
    * - tt
      - 100 uA
      - 65.99 dBOhm, 2318 MHz, 0.47 dB
-     - 64.29 dBOhm, 1448 MHz, 0.00 dB
+     - 64.39 dBOhm, 1499 MHz, 0.00 dB
    * - tt
      - 200 uA
      - 64.23 dBOhm, 1809 MHz, 0.00 dB
-     - 64.30 dBOhm, 1472 MHz, 0.00 dB
+     - 64.39 dBOhm, 1510 MHz, 0.00 dB
    * - ss_cold
      - dark
      - 64.09 dBOhm, 1080 MHz, 0.00 dB
-     - 64.04 dBOhm, 908 MHz, 0.00 dB
+     - 64.12 dBOhm, 1022 MHz, 0.00 dB
    * - ss_cold
      - 100 uA
      - 65.30 dBOhm, 2119 MHz, 0.47 dB
-     - 64.17 dBOhm, 939 MHz, 0.00 dB
+     - 64.21 dBOhm, 1036 MHz, 0.00 dB
    * - ss_cold
      - 200 uA
      - 65.46 dBOhm, 1959 MHz, 0.00 dB
-     - 64.19 dBOhm, 979 MHz, 0.00 dB
+     - 64.21 dBOhm, 1060 MHz, 0.00 dB
    * - ff_hot
      - dark
      - 64.20 dBOhm, 1298 MHz, 0.00 dB
-     - 64.13 dBOhm, 1195 MHz, 0.00 dB
+     - 64.18 dBOhm, 1218 MHz, 0.00 dB
    * - ff_hot
      - 100 uA
      - 64.61 dBOhm, 1580 MHz, 0.00 dB
-     - 64.21 dBOhm, 1169 MHz, 0.00 dB
+     - 64.27 dBOhm, 1183 MHz, 0.00 dB
    * - ff_hot
      - 200 uA
      - 60.49 dBOhm, 1234 MHz, 0.00 dB
-     - 64.21 dBOhm, 1178 MHz, 0.00 dB
+     - 64.25 dBOhm, 1189 MHz, 0.00 dB
 
-With the loop the transimpedance stays within 0.2 dB from dark to 200 uA at each of these corners, where without it ff_hot falls to 60.49 dBOhm at 200 uA. The loop costs bandwidth, though, most at ss_cold in the dark (1080 to 908 MHz on the schematic). We split that loss at ss_cold with runs outside the sizing at the same commit: the standing current, which acts as -5.4 uA of light, takes the bandwidth to 963 MHz, Ms alone with its gate held adds 2 % (944 MHz), and the filters and the OTA take the rest. The sign-off's worst bandwidth today is 949 MHz dark at ss_cold_low on the extracted cell, so a loss of this size would leave roughly 800 MHz against the 700 MHz limit once the loop is drawn. That has not been run.
+With the loop the transimpedance stays within 0.2 dB from dark to 200 uA at each of these corners, where without it ff_hot falls to 60.49 dBOhm at 200 uA. Against the bare block in the dark the loop costs 80 MHz at tt (1597 to 1517 MHz), 58 MHz at ss_cold (1080 to 1022 MHz) and 80 MHz at ff_hot (1298 to 1218 MHz). With the first form's designed offset ss_cold lost 172 MHz. The bare block reads more bandwidth with light only because light pulls X down, which the loop now prevents. The sign-off's worst bandwidth today is 949 MHz dark at ss_cold_low on the extracted cell. The drawn loop has not been extracted or run.
 
 Checks against hand figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each kind of figure is compared once at tt with a hand figure, and the tests in ``tests/test_photocurrent.py`` run the same comparisons on the sized loop (``tests/cases/photocurrent_sizes.json``, a copy of the run's sizes) and allow 30 %, which a factor of 2 breaks.
+Each kind of figure is compared once at tt with a hand figure or a second simulation, and the tests in ``tests/test_photocurrent.py`` run the same comparisons on the sized loop (``tests/cases/photocurrent_sizes.json``, a copy of the run's sizes). They allow 30 %, which a factor of 2 breaks. The standing current is held to 20 %, because its hand figure leaves out only the OTA's own systematic offset over Rf (6 % at tt).
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - hand figure
+     - hand figure or second simulation
      - simulated
      - hand
    * - low corner at 100 uA
      - Gm Rf Gs / (2 pi Cint), with Gm = 2 gm,A gm,B / (gm,A + gm,B) of the pair and Gs = gm / (1 + (gm + gmb) Rs) of the sink, from the operating point
-     - 44.65 kHz
-     - 45.74 kHz
+     - 51.38 kHz
+     - 55.95 kHz
    * - added noise at 100 uA
-     - 4 kT (1 / Rs + 1 / Rfi + 1 / Rfx) over the band, the filters counted because their far ends sit on their capacitors
-     - 0.115 uA
-     - 0.101 uA (0.094 uA from 4 kT / Rs alone)
+     - 4 kT (1 / Rs + 1 / Rfi + 1 / Rfx + 1 / Rped) over the band, the filters counted because their far ends sit on their capacitors
+     - 0.109 uA
+     - 0.103 uA (0.096 uA from 4 kT / Rs alone)
    * - dark sink current
-     - the designed offset (I / gm) ln(5/4) of B over Rf
-     - 7.59 uA
-     - 5.91 uA
+     - the pedestal's current (VDD - V(IN)) / Rped
+     - 9.97 uA
+     - 9.41 uA
+   * - spread of the OTA's offset over mismatch seeds 21 to 40
+     - the kit's threshold mismatch of each finger of the pair and the mirrors, each mirror at its gm / I over the pair's
+     - 3.96 mV
+     - 3.39 mV
+   * - sink capacity
+     - second simulation: Ms and Rs alone, gate at the OTA's highest output (from the loop at 300 uA) and drain at IN's dark level, less the dark sink current, plus the 10 uA slip
+     - 284 uA
+     - 286 uA
+   * - Ms Vds - Vdsat at 200 uA
+     - second simulation: Ms alone with gate and source held, drain swept down from its operating point until the current falls 5 % under its saturated trend
+     - 192 mV
+     - 168 mV
+   * - tail Vds - Vdsat, dark
+     - second simulation: the bias mirror and Rb alone, the tail's drain swept up from its operating point the same way
+     - 205 mV
+     - 193 mV
+   * - settling of X after the step up
+     - the tail slews Cint until X's error falls to the OTA's linear range (tail current over Gm), then ln(that range / 5 mV) time constants of the loop's corner
+     - 14.7 us
+     - 15.4 us
 
-The standing current reads 28 % over its hand figure, close to the tests' 30 %. Part of the difference is the mirrors' own systematic offset, which the hand figure leaves out.
+The saturation sweeps hold the device's source, because Rs's feedback keeps the sink's current up well past the edge of saturation, and they measure the fall from the line through the first two points, because the short devices' output conductance would otherwise read as the edge. Each of these comparisons reads ngspice's own Vds - Vdsat against an edge found in another way, so a factor of 2 in either breaks it.
 
 Not done yet
 ~~~~~~~~~~~~
 
 - The loop is not drawn. Its layout in the box TIA's cell, in its own guard ring, DRC, LVS and extraction with R and C are to come, and every figure here is from the schematic.
 - ``signoff/box_tia.toml`` holds no bench or row of the loop yet. The low corner (``low_corner_khz``), the step bench, the rows at 200 uA and the settling row, and the one-point checks in the sign-off, are to come.
-- The box TIA's sizing model does not count the filters' load on IN and X (RD1). Here it is counted only by running the block with the loop.
-- Noise and settling were run at tt, ss_cold and ff_hot only, the table with and without the loop at those three corners, and mismatch at tt in the dark only. Start-up from a supply ramp was not run.
-- The settling limit and the added-noise budget are the sizing's own, and the capacity's 10 uA band is its own definition.
+- The box TIA's sizing model does not count the filters' or the pedestal's load on IN and X (RD1). Here they are counted only by running the block with the loop.
+- Noise and settling were run at tt, ss_cold and ff_hot only, and the table with and without the loop at those three corners. Start-up from a supply ramp was not run.
+- The settling limit, the standing-current budgets and the added-noise budget are the sizing's own, and the capacity's 10 uA band is its own definition.
+- The pedestal ties IN to VDD through 100 kOhm, so a supply ripple reaches IN as a current of ripple / 100 kOhm. ``make supply`` does not run the loop yet.
 
 Not met or not run
 ------------------
 
 The stretch row on the transimpedance-bandwidth product is measured and missed at every corner, from 0.600 at ss_cold_low to 1.047 at ff_hot_high against 1.3 (see Plain single-stage reference). It gates nothing, and the box does not do what the paper claims for it at our current and our load on X. The crossing study is only partly run: the four passive corners are in the sign-off, but ff, 125 C at 1.71 V and tt with each passive corner are not.
 
-The photocurrent loop is sized and simulated on the schematic only (see Photocurrent loop). It is not drawn in the cell, and its benches and rows are not in the sign-off, so ``signoff/pending`` lists it as unbuilt:block:photocurrent_loop. On the schematic it costs bandwidth, most at ss, -40 C in the dark (1080 to 908 MHz), which the drawn loop must be checked against after extraction.
+The photocurrent loop is sized and simulated on the schematic only (see Photocurrent loop). It is not drawn in the cell, and its benches and rows are not in the sign-off, so ``signoff/pending`` lists it as unbuilt:block:photocurrent_loop. On the schematic it costs 58 to 80 MHz of the block's bandwidth in the dark at tt, ss_cold and ff_hot, which the drawn loop must be checked against after extraction.
 
 The first part's input-pole budget (700 MHz at ss, -40 C with high resistance, for the main loop alone) is not met. The main loop alone reaches 494 MHz there in the model, because Rf carries the transimpedance that Kc cannot give. That budget stood for the case of a zero that misses its pole, and the peaking rows at the passive corners now cover that case in the sign-off. ``test_main_loop_alone_clears_700_mhz_at_ss_cold`` is kept as a listed miss.

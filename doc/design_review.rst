@@ -1,7 +1,7 @@
 Design review of the box TIA
 ============================
 
-Findings DR1 to DR9 came from the review of the plan before design work, which worked concrete cases through it. Simulating the sizing then showed that the plan's main loop could not hold the real-pole rule of DR2 (DR10). The change made for DR10 was put through the same kind of review, which gave R1 to R3. A second reading of the plan and the specification gave the photocurrent case (P1). Signing off with the wiring's resistance extracted gave X1. Findings CS1 to CS4 come from the design review of the compensation stage's plan, which worked cases by simulation on the extracted main loop with feasibility sizes. L1 and L2 came up while the supply decoupling and the guard-ring check were built, and L3 and L4 while the row code was split out of ``transistor()`` and groups were drawn. MP1 to MP5 come from the review of the plan for interdigitated groups and common-centroid mirrors, which worked the rules of the row code, the kit's netgen setup and the kit's mismatch model. RD1 to RD5 come from the review of the plan for the redesign and the photocurrent loop, which ran the loop on feasibility schematics. The loop is so far sized and simulated on the schematic only, so their coverage is partial. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
+Findings DR1 to DR9 came from the review of the plan before design work, which worked concrete cases through it. Simulating the sizing then showed that the plan's main loop could not hold the real-pole rule of DR2 (DR10). The change made for DR10 was put through the same kind of review, which gave R1 to R3. A second reading of the plan and the specification gave the photocurrent case (P1). Signing off with the wiring's resistance extracted gave X1. Findings CS1 to CS4 come from the design review of the compensation stage's plan, which worked cases by simulation on the extracted main loop with feasibility sizes. L1 and L2 came up while the supply decoupling and the guard-ring check were built, L3 and L4 while the row code was split out of ``transistor()`` and groups were drawn, and L5 in a seeded draw of primitives. MP1 to MP5 come from the review of the plan for interdigitated groups and common-centroid mirrors, which worked the rules of the row code, the kit's netgen setup and the kit's mismatch model. RD1 to RD5 come from the review of the plan for the redesign and the photocurrent loop, which ran the loop on feasibility schematics. The loop is so far sized and simulated on the schematic only, so their coverage is partial. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -127,6 +127,11 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
      - low
      - After routing, every gap under the spacing between two pieces of one net on met1 or met2 is filled.
      - ``test_a_notch_between_a_wire_and_a_bus_corner_is_filled`` and the two tests beside it. The seeded draw of 48 groups was clean in both DRC decks and in LVS after the fix. It is a score, not a gate, and is not part of the tests.
+   * - L5
+     - The router could not reach the drain of ``transistor("pfet_01v8", 33.9, 0.24, 1, nets, gate="both", dummies=False, straps=False)`` in a ring ("net D: no routing track can land on pin group M1.d"), found by a seeded draw of primitives. The drain bus is 750 nm wide between the two gate pads, and only one grid column fits over it. That column's upper node overlaps the end of the drain strip by 115 by 100 nm, under the 140 nm minimum, and the grid closed any node that overlapped a shape by less than the minimum, of whatever net. Of 2,688 devices swept around it (widths 33.5 to 34.5 um, both models, four lengths, one and two fingers), 80 failed the same way.
+     - low
+     - A wire may overlap a shape of its own net by less than the minimum where that overlap lies inside another shape of the net that the wire joins, as a strip's end lies inside its bus. Every other narrow overlap still closes the node. No existing cell changed: the netlists of the 30 test cells, the box TIA and tia_single are byte for byte the same and their GDS equal in LayoutDiff.
+     - ``test_drain_bus_between_the_gate_pads_routes`` (the device with gate "both" and "top", and 33.25 um with two fingers), ``test_a_strip_end_inside_the_bus_leaves_the_track_open`` and ``test_a_corner_overlap_outside_the_bus_closes_the_track``. The 80 devices that had failed were clean in both DRC decks and in LVS after the fix, in a run outside the project's configurations.
    * - MP1
      - In an ABAB differential pair at L = 0.15 um, a top bar in poly from A's first finger to its second crosses B's finger and the dummies at the break. A finger without a top bar ends 130 nm past the diffusion, where the bar's poly would start, so INP, INN and the tail would be one net. In pfet_01v8 the gap would be 45 nm, under poly.2 (210 nm).
      - high
@@ -155,12 +160,12 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
    * - RD1
      - The kit's model puts half of each segment's capacitance at each end, so a 100 kOhm filter in two 216 um segments puts about 16 fF on IN and 16 fF on X, and peaking at ss, -40 C dark reads 0.92 dB. The strings hold about 4900 um2 of 1.41 um poly, and the bias string measures 414 kOhm, not 200 kOhm.
      - medium
-     - The filters are res_high_po 0.35 um wide with a short first segment of 1500 ohm. Their total is chosen from 10, 20 and 40 kOhm by the block's bandwidth at ss, -40 C dark, because on this box a filter acts as a resistor to AC ground on IN and X. 40 kOhm gave 914 MHz against 853 MHz for 10 kOhm. The bias resistor Rb is res_high_po 0.35 um wide, 400 kOhm in 10 segments.
-     - Now: the photocurrent sizing's runs of the schematic block with the loop (``make photocurrent`` at commit 349604b), which count the filters' load in every figure, and ``test_loop_netlist_holds_kit_devices_only``. The box TIA's sizing model does not count the filters yet. To come: the loop's layout, and the peaking rows at the passive corners in the whole run with the loop drawn.
+     - The filters are res_high_po 0.35 um wide with a short first segment of 1500 ohm. Their total is chosen from 10, 20 and 40 kOhm by the block's bandwidth at ss, -40 C dark, because on this box a filter acts as a resistor to AC ground on IN and X. 40 kOhm gave 1027.8 MHz against 963.6 MHz for 10 kOhm. The bias resistor Rb is res_high_po 0.35 um wide, 400 kOhm in 10 segments.
+     - Now: the photocurrent sizing's runs of the schematic block with the loop (``make photocurrent`` at commit c059785), which count the filters' load in every figure, and ``test_loop_netlist_holds_kit_devices_only``. The box TIA's sizing model does not count the filters yet. To come: the loop's layout, and the peaking rows at the passive corners in the whole run with the loop drawn.
    * - RD2
      - At ss, 125 C with high passives, 1.71 V and 100 uA, Ms keeps 46 mV of Vds above Vdsat and leaves saturation near 108 uA (ff, 125 C: near 113 uA). Above capacity the excess flows in Rf and X falls.
      - medium
-     - Ms (6 fingers of 2.5 um) and Rs (2700 ohm) are sized for a capacity of 220 uA at every corner of the sign-off and at 1.71 V with high passives at 125 C. Capacity is measured on the closed loop, so the OTA's swing and Ms's body effect are in it. The OTA is a current-mirror OTA, so the sink's gate can reach about 1.6 V. The worst is 224 uA at ss, 125 C, 1.71 V, high passives, where Ms keeps 68 mV of Vds above Vdsat at 200 uA.
+     - Ms (6 fingers of 2.5 um) and Rs (2700 ohm) are sized for a capacity of 220 uA at every corner of the sign-off and at 1.71 V with high passives at 125 C. Capacity is measured on the closed loop, so the OTA's swing and Ms's body effect are in it. The OTA is a current-mirror OTA, so the sink's gate can reach about 1.6 V. It also carries the pedestal's standing current. The worst is 226 uA at ss, 125 C, 1.71 V, high passives, where Ms keeps 58 mV of Vds above Vdsat at 200 uA.
      - Now: the capacity budget of the photocurrent sizing at 15 corners, ``test_each_budget_holds_inside_and_fails_past`` and the capacity tests in ``tests/test_photocurrent.py``. To come: the block's rows at 200 uA in the whole run, and the crossing study at 125 C and 1.71 V with high passives.
    * - RD3
      - 0.92 dB of peaking at ss, -40 C dark with typical passives against the 0.7 dB budget, and 1.28 dB with high passives against 1.2 dB (1.28 dB at ss, 125 C with high passives at 1.71 V).
@@ -168,12 +173,12 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
      - The z/p search runs the high passive corners at ss, -40 C and 125 C and at 1.71 V.
      - Not yet: the box TIA's sizing was left unchanged in this step. On the schematic with the loop the block peaks by 0.00 dB at tt, ss_cold and ff_hot, dark, with 100 uA and with 200 uA. To come: the z/p search's added corners, and the peaking rows at the passive corners in the whole run with the loop drawn.
    * - RD4
-     - In 9 of 20 mismatch samples at tt the sink gate sits at 0.28 to 0.46 V in the dark, the sink carries under 60 nA and the loop is open.
+     - In 9 of 20 mismatch samples at tt the sink gate sits at 0.28 to 0.46 V in the dark, the sink carries under 60 nA and the loop is open. A first fix, a designed offset of 5 fingers of B to 4 of A chosen on seeds 1 to 20 at tt, is only (n kT/q) ln(5/4) in weak inversion at -40 C (13 mV at ss, -40 C), and on other seeds it left the sink off in one sample in 20 there. Its standing current flows in Rf and costs the block about 21 MHz a microampere at ss, -40 C.
      - low
-     - The pair has 5 fingers of B (on X) to 4 of A (on IN), a designed offset that the sizing chose as the smallest of 5:4, 3:2 and 2:1 that keeps the sink at 1 uA or more in the dark. X sits 18.8 mV above IN at tt. The dark sink current is 3.30 to 13.66 uA over 20 fixed-seed samples at tt and 4.80 to 10.95 uA at the 15 corners without mismatch. The pattern was chosen on the same 20 samples.
-     - Now: the photocurrent sizing's mismatch run, which prints the dark sink current of every sample, and ``test_standing_current_against_designed_offset``. To come: the settling bench and a mismatch row in the whole run.
+     - A pedestal resistor Rped from VDD into IN gives the sink a standing current that does not flow in Rf, and the pair has one centroid and no designed offset. Rped is the largest of 100 to 30 kOhm that keeps the dark sink current 5 standard deviations of its spread above zero, and every sample at 1 uA or more, at 26 corners (the sizing's 15, each at 1.8 V and at 1.71 V), on seeds 1 to 20. Larger mirror fingers (2 by 4 um) and pair fingers (8 um) bring the OTA's random offset from 7.7 to 3.4 mV by the kit's estimate at tt. 100 kOhm holds. On seeds 21 to 40, which chose nothing, the least sample sinks 4.18 uA and the least margin is 5.30 standard deviations, both at 1.71 V.
+     - Now: the budgets ``standing`` (1 uA in every sample of seeds 21 to 40 at every corner and both supplies) and ``standing_sigmas`` (4 standard deviations) of ``make photocurrent`` at commit c059785, ``test_standing_current_against_the_pedestal``, ``test_offset_spread_against_the_kit_mismatch``, ``test_standing_samples_of_a_deck_without_the_mismatch_switch_fail`` and the choice's tests on stand-in runs. To come: the settling bench and a mismatch row in the whole run.
    * - RD5
      - With low passives at ss, -40 C and 1.71 V the tail has Vds of 89 mV against a Vdsat of 91 mV, because IN sits at 0.777 V and leaves under 100 mV below the nfet pair.
      - low
-     - The pair is a pfet pair at L = 0.15 um, the longest L that keeps the tail's Vds - Vdsat at 50 mV or more at every corner. The worst is 175 mV, dark at ss, -40 C and 1.71 V with low passives.
+     - The pair is a pfet pair of 8 um fingers at L = 0.25 um, the longest L that keeps the tail's Vds - Vdsat at 50 mV or more at every corner. The worst is 54 mV, dark at ss, -40 C and 1.71 V with low passives, and ``test_tail_margin_against_its_own_drain_sweep`` holds the margin at tt to a sweep of the tail alone.
      - Now: the tail-margin budget of the photocurrent sizing at 15 corners, dark, at 100 uA and at 200 uA, and its tests. To come: the same margin on the extracted loop.
