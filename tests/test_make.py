@@ -128,6 +128,21 @@ def test_photocurrent_keeps_a_netlist_newer_than_its_sources(copied):
     assert "quickreceiver.sizing.photocurrent" in commands
 
 
+def test_photocurrent_rebuilds_the_netlist_as_the_build_writes_it(copied):
+    rebuilt = [line for line in photocurrent_dry_run(copied).splitlines() if "quickreceiver.build" in line]
+    done = subprocess.run(["make", "-n", "build"], cwd=copied, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert rebuilt == [line for line in done.stdout.splitlines() if "quickreceiver.build" in line]
+
+
+@pytest.mark.parametrize("python, failed", [("false", True), ("true", False)])
+def test_photocurrent_failure_is_not_hidden_by_tee(copied, python, failed):
+    done = subprocess.run(["make", "-s", "-o", "build/sizes.json", "-o", "build/spice/box_tia.spice", "photocurrent", f"PYTHON={python}"],
+                          cwd=copied, capture_output=True, text=True)
+    assert (done.returncode != 0) == failed, done.stderr
+    assert (copied / "build" / "photocurrent.txt").is_file()
+
+
 @pytest.mark.parametrize("source", ["quickreceiver/cells/box_tia.py", "quickreceiver/build.py", "quickreceiver/router.py"])
 def test_photocurrent_rebuilds_the_netlist_after_its_code_changes(copied, source):
     netlist = copied / "build" / "spice" / "box_tia.spice"

@@ -56,10 +56,21 @@ def test_each_budget_holds_inside_and_fails_past(key, inside, past):
         assert all(ok for name, ok in rows.items() if name != key)
 
 
+@pytest.mark.parametrize("key, limit", [("capacity", loop.CAPACITY), ("low_corner", loop.LOW_CORNER), ("tail_margin", loop.TAIL_MARGIN),
+                                        ("standing", loop.STANDING_LEAST), ("standing_sigmas", loop.STANDING_SIGMAS),
+                                        ("added_noise", loop.ADDED_NOISE), ("settling", 40e-6)])
+def test_each_budget_holds_at_its_limit(key, limit):
+    figures = good_figures()
+    figures[key] = (figures[key][0], limit)
+    assert all(ok for _, ok, _ in loop.verdicts(figures))
+
+
 def test_verdict_names_the_corner_that_sets_it():
     texts = {name: text for name, _, text in loop.verdicts(good_figures())}
     assert "ss_hot_high_1v71" in texts["capacity"]
     assert "ff_cold 200 uA" in texts["low_corner"]
+    assert "tt seed 24" in texts["standing"]
+    assert "ss_cold_low_1v71" in texts["standing_sigmas"]
 
 
 # worst-corner picks in both orders
@@ -154,6 +165,19 @@ def test_settling_needs_its_least_excursion(least, moved):
             loop.settling(times, exponential(times), 0.0, 100e-6, 5e-3, least)
 
 
+def test_settling_holds_an_excursion_of_exactly_the_least():
+    times = [index * 1e-7 for index in range(1001)]
+    values = [0.5] + [0.75] * 1000
+    assert loop.settling(times, values, 0.0, 100e-6, 5e-3, 0.25) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_settling_excursion_is_counted_from_the_first_point():
+    # X rises 0.2 V, then comes back to 0.1 V above where it started
+    times = [index * 1e-7 for index in range(1001)]
+    values = [0.8] + [0.9 + 0.1 * math.exp(-time / 10e-6) for time in times[1:]]
+    assert loop.settling(times, values, 0.0, 100e-6, 5e-3, 0.15) > 0
+
+
 def test_settling_excursion_is_counted_either_way():
     times = [index * 1e-7 for index in range(1001)]
     falling = exponential(times, start=0.8, final=0.6)
@@ -162,6 +186,37 @@ def test_settling_excursion_is_counted_either_way():
 
 def test_step_needs_half_of_step_rf():
     assert loop.EXCURSION_SHARE * loop.STEP * 2480.0 == pytest.approx(0.124, rel=1e-9)
+
+
+def stand_in_step(height):
+    """read_columns() of X at 0.8 V that moves by height after each edge of the step and comes back with 5 us."""
+    def read_columns(path, count):
+        times = [index * 1e-8 for index in range(20201)]
+        values = []
+        for time in times:
+            if time <= 2.1e-6:
+                values.append(0.8)
+            elif time <= 102.1e-6:
+                values.append(0.8 + height * math.exp(-(time - 2.1e-6) / 5e-6))
+            else:
+                values.append(0.8 - height * math.exp(-(time - 102.1e-6) / 5e-6))
+        return times, values
+    return read_columns
+
+
+@pytest.mark.parametrize("height, reached", [(0.125, True), (0.123, False)])
+def test_step_just_past_half_of_step_rf(monkeypatch, tmp_path, height, reached):
+    # with Rf 2480 ohm half of STEP Rf is 124 mV
+    monkeypatch.setattr(loop.spice, "run", lambda deck, folder: "")
+    monkeypatch.setattr(loop, "read_columns", stand_in_step(height))
+    setup = loop.Setup("", 2480.0, tmp_path)
+    if reached:
+        rise, fall = loop.step(setup, spice.corner("tt"), sized(), "step")
+        assert rise == pytest.approx(5e-6 * math.log(height / 5e-3) + 0.1e-6, abs=0.02e-6)
+        assert fall == pytest.approx(rise, abs=0.02e-6)
+    else:
+        with pytest.raises(loop.SizingError, match="moved X by 123.0 mV, under the 124.0 mV expected"):
+            loop.step(setup, spice.corner("tt"), sized(), "step")
 
 
 # settle limit by hand: 2.5 pF slewed 0.3 V by 125 nA is 6 us, ln(250 mV / 5 mV) / (2 pi 50 kHz) is 12.45 us
@@ -198,6 +253,19 @@ def test_hand_corner_by_hand():
     assert loop.within(hand, hand)
     assert not loop.within(2 * hand, hand)
     assert not loop.within(hand / 2, hand)
+
+
+@pytest.mark.parametrize("tolerance, share", [(loop.HAND_TOLERANCE, 0.3), (loop.STANDING_TOLERANCE, 0.2)])
+def test_hand_tolerances_just_inside_and_past(tolerance, share):
+    for ratio, held in ((1 + 0.99 * share, True), (1 + 1.01 * share, False), (1 - 0.99 * share, True), (1 - 1.01 * share, False)):
+        assert loop.within(ratio * 5e-6, 5e-6, tolerance) is held
+
+
+def test_hand_corner_takes_the_ota_gm_of_unequal_halves():
+    # halves of 1 and 3 uS make 1.5 uS either way round
+    want = 1.5e-6 * 2480 / 2000 / (2 * math.pi * 3.6e-12)
+    assert loop.hand_corner(1e-6, 3e-6, 2480.0, 1.0, 0.0, 2000.0, 3.6e-12) == pytest.approx(want, rel=1e-3)
+    assert loop.hand_corner(3e-6, 1e-6, 2480.0, 1.0, 0.0, 2000.0, 3.6e-12) == pytest.approx(want, rel=1e-3)
 
 
 def test_hand_standing_by_hand():
@@ -300,6 +368,18 @@ def test_loop_without_a_device_fails():
         cell.spice(sizes)
 
 
+def test_loop_without_its_pedestal_fails():
+    sizes = sized()
+    del sizes["Rped"]
+    with pytest.raises(ValueError, match="Rped"):
+        cell.spice(sizes)
+
+
+def test_part_alone_that_the_loop_does_not_hold_fails():
+    with pytest.raises(loop.SizingError, match="no part named Mx"):
+        loop.alone(sized(), ("Mx",), ("IN", "VSS"))
+
+
 # hand figures at tt on the sized loop
 
 @pytest.fixture(scope="module")
@@ -337,6 +417,14 @@ def test_standing_current_against_the_pedestal(tt_runs):
     assert loop.within(dark["sink"], hand, loop.STANDING_TOLERANCE), (dark["sink"], hand)
 
 
+@pytest.mark.parametrize("seed", [None, 21])
+def test_sink_current_is_the_sum_of_its_fingers(tt_runs, seed):
+    # every finger of Ms feeds Rs, so the sum must match the drop across Rs, with or without mismatch
+    sizes = tt_runs["sizes"]
+    point = tt_runs["dark"] if seed is None else loop.operating_point(tt_runs["setup"], tt_runs["tt"], sizes, 0.0, "seeded", seed=seed)
+    assert point["sink"] == pytest.approx(point["ss"] / sizes["Rs"]["ohms"], rel=0.01, abs=0)
+
+
 def test_capacity_against_the_sink_alone(tt_runs):
     setup, sizes, tt = tt_runs["setup"], tt_runs["sizes"], tt_runs["tt"]
     measured = loop.sweep(setup, tt, sizes, "sweep")
@@ -349,6 +437,25 @@ def test_sink_margin_against_its_own_drain_sweep(tt_runs):
     point = loop.operating_point(setup, tt, sizes, loop.CAPACITY, "full")
     room = loop.sink_room(setup, tt, sizes, point["vg"], point["in"], point["ss"], "sink_room")
     assert loop.within(point["ms_margin"], room), (point["ms_margin"], room)
+
+
+def first_currents(monkeypatch):
+    """knee_room() that also keeps the current at the first point of each sweep."""
+    found = []
+    knee_room = loop.knee_room
+    monkeypatch.setattr(loop, "knee_room", lambda voltages, currents, share=loop.KNEE_SHARE: found.append(abs(currents[0])) or
+                        knee_room(voltages, currents, share))
+    return found
+
+
+def test_parts_alone_carry_the_loops_currents(tt_runs, monkeypatch):
+    # a drain sweep of a part alone starts where the loop holds that part, so it starts on the loop's current
+    setup, sizes, tt, dark = tt_runs["setup"], tt_runs["sizes"], tt_runs["tt"], tt_runs["dark"]
+    found = first_currents(monkeypatch)
+    full = loop.operating_point(setup, tt, sizes, loop.CAPACITY, "alone_full")
+    loop.sink_room(setup, tt, sizes, full["vg"], full["in"], full["ss"], "alone_sink")
+    loop.tail_room(setup, tt, sizes, dark["tail_node"], "alone_tail")
+    assert found == [pytest.approx(full["sink"], rel=1e-3, abs=0), pytest.approx(dark["tail"], rel=1e-3, abs=0)]
 
 
 def test_tail_margin_against_its_own_drain_sweep(tt_runs):
@@ -504,6 +611,12 @@ def test_supply_variants_take_every_corner_at_both_supplies_once():
     assert found["ss_hot_high"] == spice.Corner("ss_hot_high", "ss", 125, 1.8, "high")
 
 
+def test_supply_variants_keep_the_first_name_of_a_repeated_corner():
+    # tt_low is tt at 1.71 V under another name, so it adds nothing and renames nothing
+    corners = [spice.corner("tt"), spice.Corner("tt_low", "tt", 27, 1.71, "nom")]
+    assert [entry.name for entry in loop.supply_variants(corners)] == ["tt", "tt_1v71"]
+
+
 def test_supply_variants_of_the_sizing_corners():
     found = loop.supply_variants(loop.all_corners(CONFIG))
     assert len(found) == 26
@@ -522,6 +635,17 @@ def test_standing_margins_by_hand():
     assert least == pytest.approx(10e-6, rel=1e-9, abs=0)
 
 
+def test_standing_margins_of_two_samples():
+    sigmas, least = margins_case(3e-6, [2e-6, 4e-6])
+    assert sigmas == pytest.approx(3e-6 / math.sqrt(2e-12), rel=1e-9)
+    assert least == pytest.approx(2e-6, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("samples", [[10e-6, 14e-6, 12e-6], [12e-6, 14e-6, 10e-6], [14e-6, 10e-6, 12e-6]])
+def test_standing_margins_take_the_least_sample_wherever_it_lies(samples):
+    assert margins_case(12e-6, samples)[1] == pytest.approx(10e-6, rel=1e-9, abs=0)
+
+
 @pytest.mark.parametrize("nominal, held", [(8.002e-6, True), (7.998e-6, False)])
 def test_standing_held_just_inside_and_past_four_deviations(nominal, held):
     margins = {"tt": margins_case(nominal, [10e-6, 12e-6, 14e-6]), "ss_cold": (9.0, 2e-6)}
@@ -531,6 +655,11 @@ def test_standing_held_just_inside_and_past_four_deviations(nominal, held):
 @pytest.mark.parametrize("least, held", [(1.001e-6, True), (0.999e-6, False)])
 def test_standing_held_just_inside_and_past_the_floor(least, held):
     assert loop.standing_held({"tt": (9.0, 5e-6), "ss_cold": (9.0, least)}) is held
+
+
+def test_standing_held_at_exactly_its_limits():
+    assert loop.standing_held({"tt": (loop.STANDING_SIGMAS, loop.STANDING_LEAST), "ss_cold": (9.0, 5e-6)})
+    assert loop.standing_held({"tt": (loop.CHOSEN_SIGMAS, loop.STANDING_LEAST)}, loop.CHOSEN_SIGMAS)
 
 
 @pytest.mark.parametrize("nominal, samples", [
@@ -583,6 +712,44 @@ def test_choose_pedestal_stops_at_the_first_that_holds(monkeypatch, tmp_path, ho
     assert summary[-1][1][1] == pytest.approx(10.0, rel=1e-9)
 
 
+def stub_pedestal(monkeypatch, nominal, samples):
+    """dark_sinks() and standing_samples() from nominal[Rped ohms][corner] and samples[corner], the same for every Rped."""
+    monkeypatch.setattr(loop, "dark_sinks", lambda setup, corners, sizes, tag: dict(nominal[sizes["Rped"]["ohms"]]))
+    monkeypatch.setattr(loop, "standing_samples", lambda setup, corners, sizes, seeds, tag: {name: list(values) for name, values in samples.items()})
+
+
+def test_choose_pedestal_passes_one_that_holds_four_deviations_only(monkeypatch, tmp_path):
+    # samples of 2, 4 and 6 uA spread 2 uA, so 9 uA is 4.5 deviations and 20 uA is 10
+    nominal = {ohms: {"tt": 20e-6} for ohms, _ in loop.PEDESTAL_CHOICES}
+    nominal[loop.PEDESTAL_CHOICES[0][0]] = {"tt": 9e-6}
+    stub_pedestal(monkeypatch, nominal, {"tt": [2e-6, 4e-6, 6e-6]})
+    sizes, summary = loop.choose_pedestal(stub_setup(tmp_path), CORNERS[:1], loop.start_sizes())
+    assert sizes["Rped"]["ohms"] == loop.PEDESTAL_CHOICES[1][0]
+    assert [row[1][1] for row in summary] == [pytest.approx(4.5, rel=1e-9), pytest.approx(10.0, rel=1e-9)]
+
+
+@pytest.mark.parametrize("best", [1, len(loop.PEDESTAL_CHOICES) - 2])
+def test_choose_pedestal_falls_back_to_the_most_deviations(monkeypatch, tmp_path, best):
+    # none reaches five deviations; the best is 4.9 and the last tried is 4.5
+    nominal = {ohms: {"tt": 9e-6} for ohms, _ in loop.PEDESTAL_CHOICES}
+    nominal[loop.PEDESTAL_CHOICES[0][0]] = {"tt": 8e-6}
+    nominal[loop.PEDESTAL_CHOICES[best][0]] = {"tt": 9.8e-6}
+    stub_pedestal(monkeypatch, nominal, {"tt": [2e-6, 4e-6, 6e-6]})
+    sizes, summary = loop.choose_pedestal(stub_setup(tmp_path), CORNERS[:1], loop.start_sizes())
+    assert sizes["Rped"]["ohms"] == loop.PEDESTAL_CHOICES[best][0]
+    assert len(summary) == len(loop.PEDESTAL_CHOICES)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_pedestal_summary_names_the_worst_corner_of_each_margin(monkeypatch, tmp_path, order):
+    # one corner has the fewest deviations (9 against 10), the other the least sample (2 uA against 8 uA)
+    names = ["tt", "ss_cold"][::order]
+    nominal = {ohms: {names[0]: 20e-6, names[1]: 9e-6} for ohms, _ in loop.PEDESTAL_CHOICES}
+    stub_pedestal(monkeypatch, nominal, {names[0]: [2e-6, 4e-6, 6e-6], names[1]: [8e-6, 9e-6, 10e-6]})
+    _, summary = loop.choose_pedestal(stub_setup(tmp_path), CORNERS, loop.start_sizes())
+    assert summary == [(loop.PEDESTAL_CHOICES[0][0], (names[1], pytest.approx(9.0, rel=1e-9)), (names[0], pytest.approx(2e-6, rel=1e-9, abs=0)))]
+
+
 def stub_sinks(values):
     def operating_point(setup, entry, sizes, iavg, tag, seed=None):
         return {"sink": values[entry.name](seed)}
@@ -604,6 +771,30 @@ def test_standing_samples_that_agree_fail_at_the_corner(monkeypatch, tmp_path):
 def test_standing_samples_of_one_seed_fail(tmp_path):
     with pytest.raises(loop.SizingError):
         loop.standing_samples(stub_setup(tmp_path), CORNERS, {}, (21,), "t")
+
+
+def test_standing_samples_need_two_seeds(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(loop, "operating_point", lambda setup, entry, sizes, iavg, tag, seed=None: calls.append(seed) or {"sink": seed * 1e-6})
+    with pytest.raises(loop.SizingError, match="one mismatch seed"):
+        loop.standing_samples(stub_setup(tmp_path), CORNERS, {}, (21,), "t")
+    assert not calls
+    # two seeds are enough
+    assert loop.standing_samples(stub_setup(tmp_path), CORNERS, {}, (21, 22), "t")["tt"] == [21e-6, 22e-6]
+
+
+def test_standing_runs_are_dark(monkeypatch, tmp_path):
+    calls = []
+
+    def operating_point(setup, entry, sizes, iavg, tag, seed=None):
+        calls.append((entry.name, iavg, seed))
+        return {"sink": 10e-6 + (seed or 0) * 1e-7}
+
+    monkeypatch.setattr(loop, "operating_point", operating_point)
+    assert loop.dark_sinks(stub_setup(tmp_path), CORNERS, {}, "t") == {"tt": 10e-6, "ss_cold": 10e-6}
+    loop.standing_samples(stub_setup(tmp_path), CORNERS, {}, (21, 22), "t")
+    assert sorted(calls, key=repr) == sorted([("tt", 0.0, None), ("ss_cold", 0.0, None), ("tt", 0.0, 21), ("tt", 0.0, 22),
+                                              ("ss_cold", 0.0, 21), ("ss_cold", 0.0, 22)], key=repr)
 
 
 def test_choosing_and_reporting_seeds_do_not_meet():
@@ -632,11 +823,18 @@ def test_knee_room_of_a_rising_sweep():
     assert loop.knee_room(voltages, currents) == pytest.approx(1.205, rel=1e-6)
 
 
+def test_knee_room_of_three_points_ending_on_the_knee():
+    # half the current at the last point is exactly on a knee of share 0.5
+    assert loop.knee_room([1.0, 0.5, 0.0], [1.0, 1.0, 0.5], share=0.5) == 1.0
+
+
 @pytest.mark.parametrize("voltages, currents", [
     ([1.0, 0.9], [1e-4, 1e-4]),
     ([1.0, 0.9, 0.8], [0.0, 0.0, 0.0]),
     ([1.0, 0.9, 0.8], [1e-4, 1e-4]),
     ([1.0, 0.9, 0.8], [1e-4, 1e-4, 1e-4]),
+    ([1.0, 0.9], [1e-4, 0.0]),
+    ([1.0, 0.9, 0.8, 0.7], [1e-4, 1e-4, 0.5e-4]),
 ])
 def test_knee_room_of_a_short_dead_or_flat_sweep_fails(voltages, currents):
     with pytest.raises(loop.SizingError):
@@ -694,6 +892,18 @@ def test_hand_offset_sigma_by_hand(monkeypatch):
     assert loop.hand_offset_sigma(sizes, point) == pytest.approx(math.sqrt(18e-6 + 2e-6 * (9 + 1 + 4)), rel=1e-9, abs=0)
 
 
+def test_hand_offset_sigma_of_unequal_finger_counts(monkeypatch):
+    # a pair of 3 A and 6 B fingers of 6 mV is 36 (mV)^2 / 2; a 1:3 pfet mirror has 4 A and 12 B fingers of 3 mV,
+    # which at twice the pair's gm / I is 36 (mV)^2 / 3; each 1:1 nfet mirror of 2 mV counts 8 (mV)^2
+    steps = {("pfet_01v8", 8.0, 0.5): 6e-3, ("nfet_01v8", 2.0, 4.0): 2e-3, ("pfet_01v8", 3.0, 5.0): 3e-3}
+    monkeypatch.setattr(loop.mismatch, "vth_sigma", lambda device, w, l: steps[(device, w, l)])
+    sizes = loop.start_sizes()
+    sizes["pair"] = dict(sizes["pair"], pattern="BABBABBAB")
+    sizes["load_p"] = dict(sizes["load_p"], finger_w=3.0, l=5.0, ratio=3)
+    point = {"gm_b": 15e-6, "id_b": 1e-6, "load_gm_per_id": {"load_a": 30.0, "load_b": 30.0, "load_p": 30.0}}
+    assert loop.hand_offset_sigma(sizes, point) == pytest.approx(math.sqrt(18e-6 + 12e-6 + 2 * 8e-6), rel=1e-9, abs=0)
+
+
 # the whole sizing on stand-in runs
 
 def stand_in_point(setup, entry, sizes, iavg, tag, seed=None):
@@ -710,9 +920,9 @@ def band_pass(setup, entry, sizes, iavg, tag, low=10.0):
                          for frequency in frequencies]
 
 
-def test_the_whole_sizing_writes_every_section(monkeypatch, tmp_path):
+def stand_in_sizing(monkeypatch, operating_point=stand_in_point):
     monkeypatch.setattr(loop, "read_box", lambda sizes, schematic: (2480.0, "* box\n"))
-    monkeypatch.setattr(loop, "operating_point", stand_in_point)
+    monkeypatch.setattr(loop, "operating_point", operating_point)
     monkeypatch.setattr(loop, "sweep", lambda setup, entry, sizes, tag: 240e-6)
     monkeypatch.setattr(loop, "response", band_pass)
     monkeypatch.setattr(loop, "noise", lambda setup, entry, sizes, iavg, tag, edge=None: (2.6e-7 if sizes else 2.3e-7, 1.2e9))
@@ -720,6 +930,10 @@ def test_the_whole_sizing_writes_every_section(monkeypatch, tmp_path):
     monkeypatch.setattr(loop, "sink_current", lambda setup, entry, sizes, gate, drain, tag: 280e-6)
     monkeypatch.setattr(loop, "sink_room", lambda setup, entry, sizes, gate, drain, source, tag: 0.14)
     monkeypatch.setattr(loop, "tail_room", lambda setup, entry, sizes, tail, tag: 0.19)
+
+
+def test_the_whole_sizing_writes_every_section(monkeypatch, tmp_path):
+    stand_in_sizing(monkeypatch)
     rows = loop.run(SIZES, SCHEMATIC, CONFIG, tmp_path)
     assert [name for name, _, _ in rows] == ["capacity", "low_corner", "tail_margin", "standing", "standing_sigmas", "added_noise", "settling"]
     report = (tmp_path / "report.txt").read_text()
@@ -732,3 +946,61 @@ def test_the_whole_sizing_writes_every_section(monkeypatch, tmp_path):
     assert len(figures["dark_sink"]) == 26
     sizes = json.loads((tmp_path / "sizes.json").read_text())
     assert set(cell.DEVICES) <= set(sizes)
+
+
+# Dark sink current in uA at the nominal run, and its change for each seed past 20, at the corners that differ
+# from 12 and 0.1: ss_cold_low_1v71 has the fewest deviations, and ff_hot the least nominal current.
+STANDING = {"ss_cold_low_1v71": (12.0, 0.4), "ff_hot": (4.0, 0.01)}
+
+
+def standing_point(corners, calls):
+    def operating_point(setup, entry, sizes, iavg, tag, seed=None):
+        point = stand_in_point(setup, entry, sizes, iavg, tag)
+        if tag.startswith(("standing/", "pedestal/")):
+            calls.append((tag.split("/")[0], entry.name, iavg, seed))
+        if iavg == 0.0:
+            nominal, change = corners.get(entry.name, (12.0, 0.1))
+            point["sink"] = (nominal + (0 if seed is None else change * (seed - 20))) * 1e-6
+        return point
+    return operating_point
+
+
+@pytest.mark.parametrize("corners, least", [
+    (STANDING, ("ff_hot nominal", 4e-6)),
+    (dict(STANDING, tt_1v71=(6.0, -0.15)), ("tt_1v71 seed 40", 3e-6)),
+])
+def test_the_whole_sizing_reports_the_worst_standing_current(monkeypatch, tmp_path, corners, least):
+    calls = []
+    stand_in_sizing(monkeypatch, standing_point(corners, calls))
+    rows = {name: (held, text) for name, held, text in loop.run(SIZES, SCHEMATIC, CONFIG, tmp_path)}
+    assert f"{least[1] * 1e6:.2f} uA at {least[0]}," in rows["standing"][1]
+    assert "5.07 standard deviations of its mismatch spread at ss_cold_low_1v71," in rows["standing_sigmas"][1]
+    assert rows["standing"][0] and rows["standing_sigmas"][0]
+    figures = json.loads((tmp_path / "figures.json").read_text())
+    assert figures["least_sink"]["ss_cold_low_1v71"] == pytest.approx(12.4e-6, rel=1e-9, abs=0)
+
+    # the pedestal is chosen on the choosing seeds and the current reported on the others, dark at every variant
+    variants = {entry.name for entry in loop.supply_variants(loop.all_corners(CONFIG))}
+    for kind, seeds in (("pedestal", loop.CHOOSING_SEEDS), ("standing", loop.REPORTING_SEEDS)):
+        assert {seed for found, _, _, seed in calls if found == kind} == set(seeds) | {None}
+        assert {name for found, name, _, _ in calls if found == kind} == variants
+    assert {light for _, _, light, _ in calls} == {0.0}
+
+    report = (tmp_path / "report.txt").read_text()
+    assert "  Rped 100 kOhm in 0.35 um from VDD to IN" in report
+    assert re.search(r"^ +100 +5\.07 ss_cold_low_1v71 +3\.81 uA ff_hot$", report, re.M)
+    assert re.search(r"^ +ss_cold_low_1v71 +12\.00 +12\.40 +5\.07$", report, re.M)
+
+
+def test_the_whole_sizing_sets_hand_figures_from_its_runs(monkeypatch, tmp_path):
+    stand_in_sizing(monkeypatch)
+    loop.run(SIZES, SCHEMATIC, CONFIG, tmp_path)
+    hand = json.loads((tmp_path / "figures.json").read_text())["hand"]
+    sizes = json.loads((tmp_path / "sizes.json").read_text())
+    low_corner = json.loads((tmp_path / "figures.json").read_text())["low_corner"]["tt 100 uA"]
+    # the stand-in's tt samples rise 0.1 uA a seed, its gate 0.2 V from dark to 100 uA, and IN sits at 0.86 V
+    assert hand["offset_sigma"][0] == pytest.approx(0.1e-6 * statistics.stdev(loop.REPORTING_SEEDS) * 2480.0, rel=1e-9)
+    assert hand["standing"][1] == pytest.approx((1.8 - 0.86) / sizes["Rped"]["ohms"], rel=1e-9, abs=0)
+    assert hand["noise"][1] == pytest.approx(loop.hand_noise(sizes["Rs"]["ohms"], loop.shunt_ohms(sizes), 27.0, 1e6, 1.2e9), rel=1e-9, abs=0)
+    settling = loop.hand_settling(loop.plate_farads(sizes["Cint"]), 0.2, 120e-9, 1.5e-6, loop.STEP * 2480.0, low_corner)
+    assert hand["settling"][1] == pytest.approx(settling, rel=1e-6, abs=0)
