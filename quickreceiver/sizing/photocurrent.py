@@ -315,7 +315,8 @@ def hand_capacity(setup, entry, sizes, dark):
 def sink_room(setup, entry, sizes, gate, drain, source, tag):
     """Ms's room below its drain voltage before its current falls KNEE_SHARE, from Ms alone with its source held.
 
-    Rs is left out, because its feedback holds the current up well past the edge of saturation.
+    The source is held at its operating point, because Rs's feedback would hold the current up well past the
+    edge of saturation.
     """
     text = alone(sizes, ("Ms",), ("VG", "IN", "SS", "VSS"))
     sources = (("VG", gate), ("IN", drain), ("SS", source), ("VSS", 0.0))
@@ -349,7 +350,7 @@ def knee_room(voltages, currents, share=KNEE_SHARE):
     for index in range(1, len(voltages)):
         before, after = shortfall[index - 1], shortfall[index]
         if after <= 0:
-            part = before / (before - after) if before != after else 0.0
+            part = before / (before - after)
             return abs(voltages[index - 1] + part * (voltages[index] - voltages[index - 1]) - voltages[0])
     raise SizingError(f"the current never fell {share:.0%} below its saturated trend")
 
