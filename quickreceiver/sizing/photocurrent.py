@@ -283,23 +283,28 @@ def alone(sizes, names, ports):
     return netlist.subcircuit("alone", ports, devices)
 
 
+def alone_deck(entry, text, sources, control, tag):
+    """A part alone with each of its ports held by a bench source, and the given control lines."""
+    lines = [f"* {tag}", spice.header(entry).rstrip(), text.rstrip(), "Xalone " + " ".join(name for name, _ in sources) + " alone"]
+    lines += [f"V{name} {name} 0 {value:.6g}" for name, value in sources]
+    return "\n".join(lines + [".control", "set wr_singlescale", "set wr_vecnames"] + control + [".endc", ".end", ""])
+
+
 def alone_sweep(setup, entry, text, sources, swept, start, stop, tag):
     """A DC sweep of one bench source of a part alone, from start to stop: (voltages, currents in that source)."""
     folder = setup.folder / tag
     step_size = SWEEP_POINT if stop > start else -SWEEP_POINT
-    lines = [f"* {tag}", spice.header(entry).rstrip(), text.rstrip(), "Xalone " + " ".join(name for name, _ in sources) + " alone"]
-    lines += [f"V{name} {name} 0 {value:.6g}" for name, value in sources]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"dc V{swept} {start:.6g} {stop:.6g} {step_size:g}",
-              f"wrdata sweep.txt i(V{swept})", ".endc", ".end", ""]
-    spice.run("\n".join(lines), folder)
+    control = [f"dc V{swept} {start:.6g} {stop:.6g} {step_size:g}", f"wrdata sweep.txt i(V{swept})"]
+    spice.run(alone_deck(entry, text, sources, control, tag), folder)
     return read_columns(folder / "sweep.txt", 1)
 
 
 def sink_current(setup, entry, sizes, gate, drain, tag):
     """The current of Ms and Rs alone with the gate and drain held."""
     text = alone(sizes, ("Ms", "Rs"), ("VG", "IN", "VSS"))
-    _, currents = alone_sweep(setup, entry, text, (("VG", gate), ("IN", drain), ("VSS", 0.0)), "IN", drain, drain - SWEEP_POINT, tag)
-    return abs(currents[0])
+    output = spice.run(alone_deck(entry, text, (("VG", gate), ("IN", drain), ("VSS", 0.0)), ["op", "print i(VIN)"], tag),
+                       setup.folder / tag)
+    return abs(spice.value(output, "i(vin)"))
 
 
 def hand_capacity(setup, entry, sizes, dark):
