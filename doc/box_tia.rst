@@ -233,7 +233,7 @@ Ports
      - voltage output of the compensation stage, at M1's Vgs (0.86 to 1.06 V in the dark, up to 1.24 V with 100 uA, on the schematic). The benches load it with 100 fF.
    * - VDD
      - supply
-     - 1.8 V
+     - 1.8 V. The rows are held at 1.8 V. At 1.71 V the bandwidth at ss, -40 C in the dark fails the 700 MHz row.
    * - VSS
      - ground
      - also the substrate
@@ -241,7 +241,7 @@ Ports
 Results
 -------
 
-The sign-off runs on the netlist extracted with R and C (``parasitics = "rc"``), with 300 fF at IN and 100 fF at OUT. Besides the seven corners of the specification it runs ss, -40 C and ff, 125 C with high and with low passives (res and cap together), because Cz does not track Rf and Rg. The lit rows are the project's own and hold the locked limits with 100 uA of average photocurrent into IN. The mismatch rows hold 20 fixed-seed samples at tt. In that run the spec check took 179 s and the faults 60 s, and CI took 15 min 46 s in all.
+The sign-off runs on the netlist extracted with R and C (``parasitics = "rc"``), with 300 fF at IN and 100 fF at OUT. Besides the seven corners of the specification it runs ss, -40 C and ff, 125 C with high and with low passives (res and cap together), because Cz does not track Rf and Rg. At ss the peaking is largest near room temperature, and with high res and cap and 100 uA it fails the 1.5 dB row there, which these corners do not show. The lit rows are the project's own and hold the locked limits with 100 uA of average photocurrent into IN. The mismatch rows hold 20 fixed-seed samples at tt. In that run the spec check took 179 s and the faults 60 s, and CI took 15 min 46 s in all.
 
 .. list-table:: Worst corner of each row, whole block
    :header-rows: 1
@@ -1146,8 +1146,15 @@ Not done yet
 Not met or not run
 ------------------
 
-The stretch row on the transimpedance-bandwidth product is measured and missed at every corner, from 0.600 at ss_cold_low to 1.047 at ff_hot_high against 1.3 (see Plain single-stage reference). It gates nothing, and the box does not do what the paper claims for it at our current and our load on X. The crossing study is only partly run: the four passive corners are in the sign-off, but ff, 125 C at 1.71 V and tt with each passive corner are not.
+The stretch row on the transimpedance-bandwidth product is measured and missed at every corner, from 0.600 at ss_cold_low to 1.047 at ff_hot_high against 1.3 (see Plain single-stage reference). It gates nothing, and the box does not do what the paper claims for it at our current and our load on X.
+
+The crossing study is only partly run. The four passive corners are in the sign-off, but ff, 125 C at 1.71 V and tt with each passive corner are not run. Two cases outside the sign-off's corners fail a row:
+
+- At ss with high res and cap and 100 uA, the peaking fails the 1.5 dB row near 27 C, between the passive corners at -40 C and 125 C.
+- The rows are held at 1.8 V. At 1.71 V the bandwidth at ss, -40 C in the dark fails the 700 MHz row.
+
+``signoff/pending`` lists both under unbuilt:study:crossings.
 
 The photocurrent loop is sized and simulated on the schematic only (see Photocurrent loop). It is not drawn in the cell, and its benches and rows are not in the sign-off, so ``signoff/pending`` lists it as unbuilt:block:photocurrent_loop. On the schematic it costs 58 to 80 MHz of the block's bandwidth in the dark at tt, ss_cold and ff_hot, which the drawn loop must be checked against after extraction.
 
-The first part's input-pole budget (700 MHz at ss, -40 C with high resistance, for the main loop alone) is not met. The main loop alone reaches 494 MHz there in the model, because Rf carries the transimpedance that Kc cannot give. That budget stood for the case of a zero that misses its pole, and the peaking rows at the passive corners now cover that case in the sign-off. ``test_main_loop_alone_clears_700_mhz_at_ss_cold`` is kept as a listed miss.
+The first part's input-pole budget (700 MHz at ss, -40 C with high resistance, for the main loop alone) is not met. The main loop alone reaches 494 MHz there in the model, because Rf carries the transimpedance that Kc cannot give. That budget stood for the case of a zero that misses its pole, and the peaking rows at the four passive corners now cover that case there in the sign-off. ``test_main_loop_alone_clears_700_mhz_at_ss_cold`` is kept as a listed miss.

@@ -1,7 +1,7 @@
 Design review of the box TIA
 ============================
 
-Findings DR1 to DR9 came from the review of the plan before design work, which worked concrete cases through it. Simulating the sizing then showed that the plan's main loop could not hold the real-pole rule of DR2 (DR10). The change made for DR10 was put through the same kind of review, which gave R1 to R3. A second reading of the plan and the specification gave the photocurrent case (P1). Signing off with the wiring's resistance extracted gave X1. Findings CS1 to CS4 come from the design review of the compensation stage's plan, which worked cases by simulation on the extracted main loop with feasibility sizes. L1 and L2 came up while the supply decoupling and the guard-ring check were built, L3 and L4 while the row code was split out of ``transistor()`` and groups were drawn, and L5 in a seeded draw of primitives. MP1 to MP5 come from the review of the plan for interdigitated groups and common-centroid mirrors, which worked the rules of the row code, the kit's netgen setup and the kit's mismatch model. RD1 to RD5 come from the review of the plan for the redesign and the photocurrent loop, which ran the loop on feasibility schematics. The loop is so far sized and simulated on the schematic only, so their coverage is partial. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
+Findings DR1 to DR9 came from the review of the plan before design work, which worked concrete cases through it. Simulating the sizing then showed that the plan's main loop could not hold the real-pole rule of DR2 (DR10). The change made for DR10 was put through the same kind of review, which gave R1 to R3. A second reading of the plan and the specification gave the photocurrent case (P1). Signing off with the wiring's resistance extracted gave X1. Findings CS1 to CS4 come from the design review of the compensation stage's plan, which worked cases by simulation on the extracted main loop with feasibility sizes. L1 and L2 came up while the supply decoupling and the guard-ring check were built, L3 and L4 while the row code was split out of ``transistor()`` and groups were drawn, and L5 in a seeded draw of primitives. C1 came from runs between the sign-off's corners, which are not kept in the project. MP1 to MP5 come from the review of the plan for interdigitated groups and common-centroid mirrors, which worked the rules of the row code, the kit's netgen setup and the kit's mismatch model. RD1 to RD5 come from the review of the plan for the redesign and the photocurrent loop, which ran the loop on feasibility schematics. The loop is so far sized and simulated on the schematic only, so their coverage is partial. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -132,6 +132,11 @@ Findings DR1 to DR9 came from the review of the plan before design work, which w
      - low
      - A wire may overlap a shape of its own net by less than the minimum where that overlap lies inside another shape of the net that the wire joins, as a strip's end lies inside its bus. Every other narrow overlap still closes the node. No existing cell changed: the netlists of the 30 test cells, the box TIA and tia_single are byte for byte the same and their GDS equal in LayoutDiff.
      - ``test_drain_bus_between_the_gate_pads_routes`` (the device with gate "both" and "top", and 33.25 um with two fingers), ``test_a_strip_end_inside_the_bus_leaves_the_track_open`` and ``test_a_corner_overlap_outside_the_bus_closes_the_track``. The 80 devices that had failed were clean in both DRC decks and in LVS after the fix, in a run outside the project's configurations.
+   * - C1
+     - Between the passive corners, ss with high res and cap and 100 uA fails the peaking row near 27 C. At 1.71 V, ss, -40 C dark fails the bandwidth row.
+     - medium
+     - None yet. Both are listed.
+     - ``signoff/pending``
    * - MP1
      - In an ABAB differential pair at L = 0.15 um, a top bar in poly from A's first finger to its second crosses B's finger and the dummies at the break. A finger without a top bar ends 130 nm past the diffusion, where the bar's poly would start, so INP, INN and the tail would be one net. In pfet_01v8 the gap would be 45 nm, under poly.2 (210 nm).
      - high
